@@ -1,0 +1,29 @@
+PYTHON ?= python3
+CORNER ?= tt
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all install test signoff lock vco plots clean
+
+all: signoff
+
+install:
+	$(PYTHON) -m pip install -q numpy scipy matplotlib pytest
+
+test:
+	$(PYTHON) -m pytest -q
+
+signoff:
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@echo "pending:"; cat signoff/pending
+
+lock:
+	$(PYTHON) benches/lock.py --corner $(CORNER)
+
+vco:
+	$(PYTHON) benches/vco.py --corner $(CORNER)
+
+plots:
+	$(PYTHON) doc/plots.py
+
+clean:
+	rm -rf build

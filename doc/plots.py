@@ -1,0 +1,64 @@
+#!/usr/bin/env python3
+"""Writes doc/tuning_tt.png and doc/lock_tt.png from the tt runs of the vco and lock benches.
+
+Run `make vco lock CORNER=tt` first, or give the run folders.
+"""
+
+import argparse
+import json
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def tuning(folder, out):
+    data = json.loads((folder / "tuning.json").read_text())
+    fig, ax = plt.subplots(figsize=(6, 4), dpi=100)
+    for band, points in sorted(data["bands"].items(), key=lambda kv: int(kv[0])):
+        codes = [p["code"] for p in points]
+        ax.plot(codes, [p["f_hz"] / 1e6 for p in points], marker=".", label=f"band {band}")
+    ax.axhspan(400, 800, color="0.9", zorder=0)
+    ax.set_xlabel("DAC code")
+    ax.set_ylabel("frequency (MHz)")
+    ax.set_title(f"oscillator tuning at {data['corner']} (schematic, vco bench)")
+    ax.legend(fontsize=7, ncol=2)
+    ax.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(out)
+
+
+def lock(folder, out):
+    waves = np.load(folder / "lock_waves.npz")
+    t = waves["settle_time"]
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
+    top.plot(t * 1e6, waves["settle_vctl"], lw=0.8)
+    top.set_ylabel("vctl (V)")
+    top.set_title("lock at tt, N = 16 (schematic, lock bench settle run)")
+    errors = np.load(folder / "lock_errors.npz")
+    bottom.plot(errors["time"] * 1e6, errors["error"] * 1e9, ".", ms=3)
+    bottom.axhspan(-1, 1, color="0.9", zorder=0)
+    bottom.set_ylabel("phase error (ns)")
+    bottom.set_xlabel("time (us)")
+    for ax in (top, bottom):
+        ax.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(out)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--vco", default=ROOT / "build/vco/tt", type=Path)
+    parser.add_argument("--lock", default=ROOT / "build/lock/tt", type=Path)
+    args = parser.parse_args()
+    tuning(args.vco, ROOT / "doc/tuning_tt.png")
+    lock(args.lock, ROOT / "doc/lock_tt.png")
+
+
+if __name__ == "__main__":
+    main()
