@@ -9,10 +9,10 @@ all: signoff
 install:
 	$(PYTHON) -m pip install -q numpy scipy matplotlib pytest
 
-test:
+test: install
 	$(PYTHON) -m pytest -q
 
-signoff:
+signoff: install
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "pending:"; cat signoff/pending
 

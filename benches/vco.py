@@ -51,7 +51,7 @@ def divider_deck(header, f_in, modulus, vdd, behavioural):
         "xload clk_out 0 0 vdd vdd tile_clk sky130_fd_sc_hd__clkbuf_16",
         "cwire clk_out 0 150f",
         "xlogic div_clk 0 0 vdd vdd div_seen sky130_fd_sc_hd__inv_1",
-        ".options method=trap",
+        ".options method=trap klu",
         ".control",
         f"tran {period / 50:.4g} {stop:.4g}",
         "wrdata divide.txt v(clk) v(div_clk)",

@@ -1,0 +1,100 @@
+pump in lock, 250 ps up and dn pulses together at 50 MHz into the loop filter
+.include corner.spice
+.include ../../spice/pump.spice
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+.param ip=30u
+.param frac=0.515
+.param v0={frac*vdd}
+.options method=trap
+
+* supplies, the pump on its own source for power
+vdd vdd 0 {vdd}
+vddp vddp 0 {vdd}
+ven en 0 {vdd}
+
+* converter pump branch stand-in
+ib ipump 0 {ip}
+
+* pfd stand-in, both outputs high for 250 ps at 50 MHz
+vpu pu 0 pulse({vdd} 0 2n 100p 100p 185p 20n)
+vpub pub 0 pulse(0 {vdd} 2n 100p 100p 185p 20n)
+vpd pd 0 pulse({vdd} 0 2n 100p 100p 185p 20n)
+vpdb pdb 0 pulse(0 {vdd} 2n 100p 100p 185p 20n)
+xiu pu 0 0 vdd vdd upd sky130_fd_sc_hd__inv_2
+xiub pub 0 0 vdd vdd upbd sky130_fd_sc_hd__inv_2
+xid pd 0 0 vdd vdd dnd sky130_fd_sc_hd__inv_2
+xidb pdb 0 0 vdd vdd dnbd sky130_fd_sc_hd__inv_2
+vmu upd up 0
+vmub upbd upb 0
+vmd dnd dn 0
+vmdb dnbd dnb 0
+
+* wires between blocks, ahead of the input charge sense
+cwu upd 0 5f
+cwub upbd 0 5f
+cwd dnd 0 5f
+cwdb dnbd 0 5f
+cwc vctl 0 5f
+cwi ipump 0 5f
+
+* device under test
+xdut up upb dn dnb en vctl ipump vddp 0 pump
+vq vctl vf 0
+
+* loop filter stand-in, 4.5 kohm and 110 pF, 2.8 pF on vctl
+xr vf fm 0 sky130_fd_pr__res_high_po w=1.41 l=18.4
+xc fm 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=61
+xc2 vf 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=23 m=2
+.ic v(vf)={v0} v(fm)={v0}
+
+.control
+set noaskquit
+let worst = 0
+foreach ipv 15u 30u 80u
+  foreach frac 0.29 0.515 0.74
+    alterparam ip = $ipv
+    alterparam frac = $frac
+    reset
+    tran 5p 242n
+    let vh = v(vdd)[0]
+    let vhalf = vh / 2
+    meas tran q integ i(vq) from=82n to=242n
+    meas tran wup trig v(up) val=$&vhalf rise=5 targ v(up) val=$&vhalf fall=5
+    meas tran wdn trig v(dn) val=$&vhalf rise=5 targ v(dn) val=$&vhalf fall=5
+    meas tran ivdd avg i(vddp) from=82n to=242n
+    meas tran vstart find v(vctl) at=82n
+    meas tran qu integ i(vmu) from=81.9n to=82.27n
+    meas tran qub integ i(vmub) from=81.9n to=82.27n
+    meas tran qd integ i(vmd) from=81.9n to=82.27n
+    meas tran qdb integ i(vmdb) from=81.9n to=82.27n
+    let ipn = $ipv
+    let spe = 1e12 * (q / 8) / ipn
+    let qfc = 1e15 * q / 8
+    let ipu = ipn * 1e6
+    let pw = -1e6 * ivdd * vh
+    let wu = 1e12 * wup
+    let wd = 1e12 * wdn
+    echo "ipump_ua = $&ipu"
+    echo "vctl = $&vstart"
+    echo "up_width_ps = $&wu"
+    echo "dn_width_ps = $&wd"
+    echo "q_fc = $&qfc"
+    echo "spe_ps = $&spe"
+    echo "power_uw = $&pw"
+    let cu = 1e15 * abs(qu) / vh
+    let cub = 1e15 * abs(qub) / vh
+    let cd = 1e15 * abs(qd) / vh
+    let cdb = 1e15 * abs(qdb) / vh
+    echo "cin_up_ff = $&cu"
+    echo "cin_upb_ff = $&cub"
+    echo "cin_dn_ff = $&cd"
+    echo "cin_dnb_ff = $&cdb"
+    if abs(spe) > worst
+      let worst = abs(spe)
+    end
+  end
+end
+echo "spe_ps_max = $&worst"
+.endc
+.end
