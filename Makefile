@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all install test signoff lock vco plots clean
+.PHONY: all install test signoff lock vco tuning plots clean
 
 all: signoff
 
@@ -21,6 +21,9 @@ lock:
 
 vco:
 	$(PYTHON) benches/vco.py --corner $(CORNER)
+
+tuning:
+	$(PYTHON) benches/vco.py --corner $(CORNER) --all-codes --folder build/tuning/$(CORNER)
 
 plots:
 	$(PYTHON) doc/plots.py

@@ -24,7 +24,9 @@ N = 16
 T_VCO = T_REF / N
 REF_DELAY = 5e-9
 RELEASE_CYCLE = 2
-PHASE_ERROR = 2e-9
+# released 2.6 ns after a reference edge for about 2 ns of error at the first
+# comparison, because the divider's count starts on the next ring edge
+RELEASE_OFFSET = 2.6e-9
 SETTLE_CYCLES = 100
 FINE_CYCLES = 10
 LOCK_WINDOW = 1e-9
@@ -265,7 +267,7 @@ def main():
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--behavioural", default="", help="blocks to stand in, comma separated")
-    parser.add_argument("--release-offset", type=float, default=PHASE_ERROR)
+    parser.add_argument("--release-offset", type=float, default=RELEASE_OFFSET)
     args = parser.parse_args()
     folder = Path(args.folder or netlist.ROOT / f"build/lock/{args.corner}").resolve()
     behavioural = tuple(b for b in args.behavioural.split(",") if b)

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Oscillator bench: converter, ring and D2S over every band and code, then the divider.
+"""Oscillator bench: converter, ring and D2S in every band at codes 0, 16 and 31, then the divider.
 
 Prints figures as `name = number` for the sign-off tool and exits non-zero
 when a simulation or a measurement fails.
@@ -18,6 +18,7 @@ import numpy as np  # noqa: E402
 from ragwort import measure, netlist, oscillator, spice  # noqa: E402
 from ragwort.corners import corners  # noqa: E402
 
+CODES = (0, 16, 31)
 DIVIDER_MODULI = (8, 12, 16)
 OUTPUT_CYCLES = 6
 
@@ -80,6 +81,7 @@ def main():
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--behavioural", default="", help="blocks to stand in, comma separated")
+    parser.add_argument("--all-codes", action="store_true", help="every code of every band, for the tuning curves")
     args = parser.parse_args()
     folder = Path(args.folder or netlist.ROOT / f"build/vco/{args.corner}").resolve()
     behavioural = tuple(b for b in args.behavioural.split(",") if b)
@@ -90,8 +92,19 @@ def main():
     curves = {}
     cpu = 0.0
     for band in range(oscillator.BANDS):
-        points, used = oscillator.sweep_band(folder, header, band, vdd, behavioural=behavioural)
-        cpu += used
+        if args.all_codes:
+            points, used = oscillator.sweep_band(folder, header, band, vdd, behavioural=behavioural)
+            cpu += used
+        else:
+            points = []
+            f_guess = 300e6
+            for code in CODES:
+                point = oscillator.run_point(folder, header, band, code=code, vdd=vdd,
+                                             behavioural=behavioural, f_guess=f_guess)
+                cpu += point["cpu_s"]
+                points.append({"code": code, "f_hz": point["f_hz"], "duty": point["duty"],
+                               "power_w": point["power_w"]})
+                f_guess = point["f_hz"] * (3.3 if code == 0 else 1.7)
         curves[band] = points
         result[f"f_b{band}_c0_mhz"] = points[0]["f_hz"] / 1e6
         result[f"f_b{band}_c31_mhz"] = points[-1]["f_hz"] / 1e6

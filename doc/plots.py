@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Writes doc/tuning_tt.png and doc/lock_tt.png from the tt runs of the vco and lock benches.
 
-Run `make vco lock CORNER=tt` first, or give the run folders.
+Run `make tuning lock CORNER=tt` first, or give the run folders.
 """
 
 import argparse
@@ -53,7 +53,7 @@ def lock(folder, out):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--vco", default=ROOT / "build/vco/tt", type=Path)
+    parser.add_argument("--vco", default=ROOT / "build/tuning/tt", type=Path)
     parser.add_argument("--lock", default=ROOT / "build/lock/tt", type=Path)
     args = parser.parse_args()
     tuning(args.vco, ROOT / "doc/tuning_tt.png")

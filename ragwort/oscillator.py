@@ -32,7 +32,7 @@ def deck(header, band, code=None, vctl=None, vdd=1.8, cycles=24, f_guess=800e6, 
     divider and the clock buffer with its kit load.
     """
     period = 1.0 / f_guess
-    start = 6e-9
+    start = max(20e-9, 16 * period)
     stop = start + cycles * period * 1.6
     pins = {f"band{k}": b for k, b in enumerate(bits(band, 3))}
     pins.update({"osc_en": 1, "cp_en": 0, "up": 0, "dn": 0, "upb": 1, "dnb": 1, "div_rst": 0})
@@ -75,26 +75,36 @@ def deck(header, band, code=None, vctl=None, vdd=1.8, cycles=24, f_guess=800e6, 
 
 
 def run_point(folder, header, band, code=None, vctl=None, vdd=1.8, behavioural=(), f_guess=800e6):
-    """Frequency, duty cycle and supply power of the oscillator path at one point."""
-    text, start, stop = deck(header, band, code, vctl, vdd, f_guess=f_guess, behavioural=behavioural)
-    name = f"osc_b{band}_" + (f"c{code}" if vctl is None else f"v{vctl:.3f}")
-    _, cpu = spice.run(text.replace("osc.txt", f"{name}.txt"), folder, name)
-    data = spice.read_wrdata(folder / f"{name}.txt", ["clk", "vring", "idd"])
-    t = data["time"]
-    rises = measure.crossings(t, data["clk"], vdd / 2, True, 0.1 * vdd)
-    falls = measure.crossings(t, data["clk"], vdd / 2, False, 0.1 * vdd)
-    settled = rises[rises > start]
-    if settled.size < 4:
-        raise measure.MeasureError(f"oscillator at band {band} gave {settled.size} edges after start-up")
+    """Frequency, duty cycle and supply power of the oscillator path at one point.
+
+    The time step and the run's length follow f_guess. A point that runs well
+    above its guess is run again at the measured frequency, so every result
+    has at least 40 steps a cycle.
+    """
+    for _ in range(2):
+        text, start, stop = deck(header, band, code, vctl, vdd, f_guess=f_guess,
+                                 behavioural=behavioural)
+        name = f"osc_b{band}_" + (f"c{code}" if vctl is None else f"v{vctl:.3f}")
+        _, cpu = spice.run(text.replace("osc.txt", f"{name}.txt"), folder, name)
+        data = spice.read_wrdata(folder / f"{name}.txt", ["clk", "vring", "idd"])
+        t = data["time"]
+        rises = measure.crossings(t, data["clk"], vdd / 2, True, 0.1 * vdd)
+        falls = measure.crossings(t, data["clk"], vdd / 2, False, 0.1 * vdd)
+        settled = rises[rises > start]
+        if settled.size < 4:
+            raise measure.MeasureError(f"oscillator at band {band} gave {settled.size} edges after start-up")
+        freq = measure.frequency(settled)
+        if freq <= 1.25 * f_guess:
+            break
+        f_guess = freq
     window = (settled[0], settled[-1])
-    freq = measure.frequency(settled)
     duty = measure.duty_cycle(settled, falls[(falls > window[0]) & (falls < window[1])])
     power = -measure.mean_power(t, vdd + 0 * t, data["idd"], *window)
     return {"f_hz": freq, "duty": duty, "power_w": power, "cpu_s": cpu}
 
-
 STEP = 30e-9
 SETTLE = 10e-9
+LEAD = 80e-9
 
 
 def code_waveform(pin_bit, codes, vdd):
@@ -102,7 +112,7 @@ def code_waveform(pin_bit, codes, vdd):
     points = []
     for k, code in enumerate(codes):
         level = vdd * (1 - ((code >> pin_bit) & 1))
-        t = k * STEP
+        t = LEAD + k * STEP
         if k == 0:
             points.append((0.0, level))
         elif level != points[-1][1]:
@@ -112,8 +122,12 @@ def code_waveform(pin_bit, codes, vdd):
 
 
 def sweep_deck(header, band, codes, vdd, behavioural=()):
-    """One band through the DAC's codes, each held for STEP."""
-    stop = len(codes) * STEP
+    """One band through the DAC's codes, each held for STEP.
+
+    The first code is held LEAD longer, because the ring starts slowly from
+    its latch state at the bottom of a band.
+    """
+    stop = LEAD + len(codes) * STEP
     pins = {f"band{k}": b for k, b in enumerate(bits(band, 3))}
     pins.update({"osc_en": 1, "cp_en": 0, "up": 0, "dn": 0, "upb": 1, "dnb": 1, "div_rst": 0,
                  "dac_en": 1})
@@ -166,7 +180,7 @@ def sweep_band(folder, header, band, vdd, codes=tuple(range(CODES)), behavioural
     rises = measure.crossings(t, data["clk"], vdd / 2, True, 0.1 * vdd)
     result = []
     for k, code in enumerate(codes):
-        lo, hi = k * STEP + SETTLE, (k + 1) * STEP
+        lo, hi = LEAD + k * STEP + SETTLE, LEAD + (k + 1) * STEP
         edges = rises[(rises >= lo) & (rises <= hi)]
         keep = (t >= lo) & (t <= hi)
         freq = measure.frequency(edges) if edges.size >= 2 else 0.0

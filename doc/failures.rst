@@ -1,0 +1,128 @@
+Design failures
+===============
+
+Each failure met while the blocks were designed, with its cause and fix. All
+were seen in schematic simulations of the block's own bench unless the note
+says otherwise.
+
+Oscillator, converter and D2S
+-----------------------------
+
+``m`` lost on resistors
+  ``m`` on an instance of the project's own subcircuit multiplied the MOSFETs
+  inside it but not the res_high_po resistors, so the converter's currents came
+  out a third low. Each unit now takes a ``units`` parameter that is passed as
+  ``m`` to every device.
+
+Standard pfet too weak for the mirrors
+  pfet_01v8 at l of 0.3 um and more has a high threshold, and at l = 1 um it
+  passed about 1 nA at 0.9 V. The ring mirror and the pump's bias diode use
+  pfet_01v8_lvt.
+
+Cell switches starved by body effect
+  pfet switches at the cell drains, with their well at vdd, passed about 1 uA.
+  nfet switches at the foot of each degeneration resistor replace them.
+
+kappa capped by body effect
+  With the vctl nfets' body at vss, kappa stayed below about 0.8. The body is
+  tied to the source, which needs isolated p-wells when the block is drawn.
+
+Gate capacitance on vctl
+  w = 32, l = 1 put 3.0 pF on vctl at n = 8. w = 16, l = 0.5 gives 1.2 pF at
+  mid-window.
+
+B drifting with vring
+  An l = 0.5 mirror let B run from 44 to 69 over the window. l = 1 holds it
+  within 43.6 to 54.8.
+
+D2S duty cycle
+  A weak restoring pair gave 45.8 % duty at 1.2 GHz. An equal-strength pair
+  gives 48.5 %.
+
+Start-up window too short
+  The start-up bench first reported a failure at 159 MHz in band 0 because its
+  window held too few cycles. The window was widened and the ring starts in
+  every case.
+
+Pump
+----
+
+Mirror headroom
+  Long-channel pfet_01v8 mirrors needed 1.16 to 1.35 V of Vsg at 80 uA, which
+  left the converter no headroom. The mirrors are pfet_01v8_lvt (0.73 V at
+  ss_hot).
+
+Leakage with en low
+  The lvt up mirror leaked 31 nA at 125 C through the up switch. Headers and
+  footers of l = 0.5 um in every leg bring it to 1.3 nA or less.
+
+DN leg headroom
+  The dn mirror leg saw 1.2 V against the diode's 0.6 V, so dn ran about 2 %
+  high, and a first series diode pushed it into triode at 80 uA. A wider,
+  shorter series diode centres the mismatch.
+
+Replica amplifier offset
+  A small amplifier left 54 to 62 mV on the dummy node at ss_hot and 80 uA,
+  worth 61 ps of static phase error. Wider loads and input pair bring it under
+  12 mV, and an input pair of l = 2 um removes 9 to 11 mV of DIBL offset at
+  15 uA.
+
+Filter and DAC
+--------------
+
+Floating DAC output
+  With the DAC off, its output floated to about 1.5 V at 125 C and the
+  filter's off switches passed 25 to 35 nA into vctl and vint. The output is
+  parked at mid-supply through 1 Mohm, which brings the leakage to 1.5 to
+  1.8 nA.
+
+Preset settling at ss_hot
+  The high-cap corner gives 171 pF at n = 11, and the first preset path
+  settled in 325 ns against 320 ns. A larger vint preset switch (46 ohm) and
+  larger DAC switches give 273 ns.
+
+Band 0 settling
+  Off legs hang on the DAC node through hold switches of about 5 kohm a leg,
+  which slowed band 0 to 352 ns at ss_hot. Hold switches of about 1 kohm a leg
+  give 264 ns.
+
+C2 high by a third
+  Each switched leg's switches add about 0.1 pF, so C2 came to 2.39 pF at
+  n = 8. The MIM part of C2 is trimmed to restore n x 0.225 pF.
+
+DAC end-point error
+  About 9 ohm of string switch put code 31 0.28 LSB low. The first and last
+  string steps are trimmed, which leaves 0.054 LSB or less.
+
+Regular-Vt switches mid-window
+  A 10 + 10 um regular-Vt gate is about 1.1 kohm at 1.71 V mid-window because
+  body effect leaves both devices near threshold. Every analog switch is lvt.
+
+Divider and clock buffer
+------------------------
+
+Charge sharing in the first TSPC stage
+  With the clock pfet at the supply end of the stack, a precharged node shared
+  charge onto the floating first-stage node and flipped a modulus flop. The
+  clock transistor sits next to the internal node in the first stage and next
+  to the output in the third.
+
+Charge sharing in the swallow flop
+  With prog = 0 and the mod nfet on top of the stack, a charged stack node
+  lifted the first-stage node to 0.6 V and gave a first period of 8 at N = 16
+  at ss_hot. The static prog transistor now sits on top.
+
+Modulus path too slow
+  At 2 GHz at tt the modulus path was longer than one input period. lvt nfets,
+  wider first-stage devices and a stronger fout driver fix it.
+
+First count wrong after reset
+  Clearing every flop made the first output come after 8 or 16 edges rather
+  than N, and a release while the input was high gave N - 1. fout is cleared,
+  mod is set, a separate output flop clears low, and a latch lets rstb rise
+  only while the input is low.
+
+Count bench delay
+  The count bench assumed the first output came exactly N edges after release,
+  and printed about 600 ps at high frequency. The delay is taken from the last
+  input edge before the output edge.
