@@ -23,7 +23,7 @@ vco:
 	$(PYTHON) benches/vco.py --corner $(CORNER)
 
 tuning:
-	$(PYTHON) benches/vco.py --corner $(CORNER) --all-codes --folder build/tuning/$(CORNER)
+	$(PYTHON) benches/vco.py --corner $(CORNER) --curves --folder build/tuning/$(CORNER)
 
 plots:
 	$(PYTHON) doc/plots.py

@@ -77,10 +77,10 @@ def bench_deck(header, band, code, vdd, behavioural, release_offset, fine=False,
                initial=None):
     """The loop with its drivers and loads.
 
-    The settle run lets ngspice bypass devices whose terminals are still, which
-    more than halves its time and moves the free-running frequency by about
-    0.04 %. The fine run, which gives the jitter and static phase error, does
-    not bypass.
+    Both runs let ngspice bypass devices whose terminals are still, which more
+    than halves their time. Bypass moves the free-running frequency by about
+    0.04 %, so the two runs must share it: a fine run without it starts with a
+    frequency step that the loop takes some 60 ps of phase to correct.
     """
     probe, ports, rails = netlist.pll_probe()
     pins = {f"band{k}": b for k, b in enumerate(oscillator.bits(band, 3))}
@@ -125,7 +125,7 @@ def bench_deck(header, band, code, vdd, behavioural, release_offset, fine=False,
         lines.append(".ic " + " ".join(f"v({n})={v:.6g}" for n, v in initial.items()))
     else:
         lines.append(".ic v(xpll.outp)=0")
-    lines.append(".options method=trap klu" + ("" if fine else " bypass=1"))
+    lines.append(".options method=trap klu bypass=1")
     return lines, rails
 
 

@@ -19,6 +19,7 @@ from ragwort import measure, netlist, oscillator, spice  # noqa: E402
 from ragwort.corners import corners  # noqa: E402
 
 CODES = (0, 16, 31)
+CURVE_CODES = tuple(range(0, 31, 2)) + (31,)
 DIVIDER_MODULI = (8, 12, 16)
 OUTPUT_CYCLES = 6
 
@@ -81,7 +82,7 @@ def main():
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--behavioural", default="", help="blocks to stand in, comma separated")
-    parser.add_argument("--all-codes", action="store_true", help="every code of every band, for the tuning curves")
+    parser.add_argument("--curves", action="store_true", help="every other code of every band, for the tuning curves")
     args = parser.parse_args()
     folder = Path(args.folder or netlist.ROOT / f"build/vco/{args.corner}").resolve()
     behavioural = tuple(b for b in args.behavioural.split(",") if b)
@@ -92,9 +93,12 @@ def main():
     curves = {}
     cpu = 0.0
     for band in range(oscillator.BANDS):
-        if args.all_codes:
-            points, used = oscillator.sweep_band(folder, header, band, vdd, behavioural=behavioural)
-            cpu += used
+        if args.curves:
+            top = oscillator.run_point(folder, header, band, code=31, vdd=vdd,
+                                       behavioural=behavioural, f_guess=1.5e9)
+            points, used = oscillator.sweep_band(folder, header, band, vdd, CURVE_CODES,
+                                                 behavioural, 1.1 * top["f_hz"])
+            cpu += used + top["cpu_s"]
         else:
             points = []
             f_guess = 300e6

@@ -126,3 +126,37 @@ Count bench delay
   The count bench assumed the first output came exactly N edges after release,
   and printed about 600 ps at high frequency. The delay is taken from the last
   input edge before the output edge.
+
+Loop and benches
+----------------
+
+vctl kicked at loop close
+  The first transistor loop at tt slipped a cycle before it locked. While the
+  pump was disabled its bias diode was cut off, the converter's pump branch
+  pulled ipump to 0 V, and at close ipump climbed back to 1.2 V. Through the
+  converter's gate-drain capacitance this kicked vctl up by about 95 mV, and
+  the ring ran 10 % fast for tens of nanoseconds. The pump now keeps its bias
+  running while disabled and parks its two output legs on the dummy node, so
+  enabling it only moves each leg's current from the park switch to the
+  steering node. The kick is under 0.8 mV at every corner (pump enable
+  bench).
+
+Pump enable switches in the wrong place
+  Switches at the sources of the output legs let the source nodes drift while
+  disabled, and the dn step at enable dipped vbn by 110 mV for 40 ns (kick
+  10.9 mV). Drain switches without park switches left the drains at the rails
+  (kick 14 mV). Drain switches with park switches fix both. Large drain
+  switches (w = 40, l = 0.5) raised the pulsed static phase error to 49 ps at
+  ff_cold, so they are w = 10 and w = 2 at minimum length (33.8 ps).
+
+Calibration read during start-up
+  The oscillator runs that pick the preset codes averaged the ring's first
+  cycles after start-up, which read 764 MHz where the ring settles at
+  811 MHz. The measurement now starts after 16 periods (20 ns at least).
+
+Restart with other solver options
+  The lock bench's settle run bypassed still devices and its fine run did
+  not. Bypass moves the free-running frequency by about 0.04 %, so the fine
+  run started with a frequency step, and at ss_hot the phase moved by 60 ps
+  over its ten cycles, which read as 40 ps of deterministic jitter. Both runs
+  now use the same options.

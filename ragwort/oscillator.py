@@ -121,7 +121,7 @@ def code_waveform(pin_bit, codes, vdd):
     return "pwl(" + " ".join(f"{t:.6g} {v:.4g}" for t, v in points) + ")"
 
 
-def sweep_deck(header, band, codes, vdd, behavioural=()):
+def sweep_deck(header, band, codes, vdd, behavioural=(), f_top=1.5e9):
     """One band through the DAC's codes, each held for STEP.
 
     The first code is held LEAD longer, because the ring starts slowly from
@@ -162,7 +162,7 @@ def sweep_deck(header, band, codes, vdd, behavioural=()):
         ".ic v(outp)=0",
         ".options method=trap klu bypass=1",
         ".control",
-        f"tran {1 / 1.5e9 / 50:.4g} {stop:.4g}",
+        f"tran {1 / f_top / 50:.4g} {stop:.4g}",
         "wrdata sweep.txt v(clk) v(vctl) i(vosc)",
         ".endc",
         ".end",
@@ -170,10 +170,13 @@ def sweep_deck(header, band, codes, vdd, behavioural=()):
     return "\n".join(lines) + "\n"
 
 
-def sweep_band(folder, header, band, vdd, codes=tuple(range(CODES)), behavioural=()):
-    """Frequency at each code of one band; 0 where the ring gives under two edges."""
+def sweep_band(folder, header, band, vdd, codes=tuple(range(CODES)), behavioural=(), f_top=1.5e9):
+    """Frequency at each code of one band; 0 where the ring gives under two edges.
+
+    f_top, the band's highest frequency, sets the time step.
+    """
     name = f"sweep_b{band}"
-    text = sweep_deck(header, band, codes, vdd, behavioural).replace("sweep.txt", f"{name}.txt")
+    text = sweep_deck(header, band, codes, vdd, behavioural, f_top).replace("sweep.txt", f"{name}.txt")
     _, cpu = spice.run(text, folder, name)
     data = spice.read_wrdata(folder / f"{name}.txt", ["clk", "vctl", "iosc"])
     t = data["time"]
