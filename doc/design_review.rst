@@ -26,8 +26,9 @@ First review
      - serious
      - The schematic carries junction areas and 5 fF on every ring node, and
        the ring is sized for 1.2 GHz at ss_hot at band 7, code 31.
-     - ``vco`` bench, ``f_max_mhz`` at ss_hot (schematic). The extracted
-       figure waits for the drawn block.
+     - ``vco`` bench, ``f_max_mhz`` at ss_hot: 1531 MHz on the schematic in
+       the sign-off run of commit 173dd66. The extracted figure waits for the
+       drawn block.
    * - R2
      - A calibration trial or a full UP pulse drives the ring past a divider
        rated at 1 GHz, which then drops edges and reads slow.
@@ -35,7 +36,9 @@ First review
      - D2S and divider count exactly N up to 1.1 times the ring's highest
        frequency at each corner. The logic's check for a count that falls as
        the code rises is not built yet.
-     - ``vco`` bench, ``divider_counts_ok`` at every corner.
+     - ``vco`` bench, ``divider_counts_ok`` at every corner: exact at N = 8,
+       12 and 16 up to 1.1 times the top frequency (2093 MHz at tt) in the
+       sign-off run of commit 173dd66.
    * - R3
      - With C fixed and R_F switched, and with C2 and the sampling lag, the
        bandwidth rose above 3.125 MHz in the upper bands.
@@ -72,7 +75,8 @@ First review
      - The PFD has ``rst``, held with the divider and released on the next
        falling edge of ref.
      - ``lock`` bench closes through that sequence and prints
-       ``first_correction_sign``.
+       ``first_correction_sign``: right at every corner and in every
+       mismatch sample of the sign-off run of commit 173dd66.
    * - R8
      - At 1.89 V the DAC's code 0 sat above the window where range_low was
        judged, and a target below band 0, code 0 could not be told apart.
@@ -88,7 +92,8 @@ First review
      - One res_high_po segment serves both branches (pump cell ten segments
        under one nfet, ring cell one segment under a ten-times nfet) with a
        1:5 pfet mirror, and parallel cells are written with m.
-     - ``lock`` bench prints ``cpu_s``.
+     - ``lock`` bench prints ``cpu_s``: 1271 to 1418 s a run in the sign-off
+       run of commit 173dd66, with about 700 MOSFETs in the deck.
    * - R10
      - Filter-resistor noise at 400 MHz at ff_cold at the bottom of band 0
        is about 7 ps alone.
@@ -101,7 +106,8 @@ First review
      - serious
      - A long-channel 1:5 mirror, and a power budget rebuilt from the
        converter's currents.
-     - ``lock`` bench prints the power of each block at tt.
+     - ``lock`` bench prints the power of each block. 4.72 mW in all at tt
+       in the sign-off run of commit 173dd66.
 
 Second review
 -------------

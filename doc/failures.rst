@@ -160,3 +160,11 @@ Restart with other solver options
   run started with a frequency step, and at ss_hot the phase moved by 60 ps
   over its ten cycles, which read as 40 ps of deterministic jitter. Both runs
   now use the same options.
+
+Numerical wander from device bypass
+  With bypass in both lock runs, the loop's phase error moved by 10 to 30 ps
+  from cycle to cycle in lock and the deterministic jitter read 35 ps at tt.
+  A fine run without bypass from the same state moved smoothly. Bypass saves
+  nothing in the fine run and more than half of the settle run, so it stays
+  until the settle run is fast enough without it, and the deterministic
+  jitter row stays open.

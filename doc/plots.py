@@ -26,7 +26,7 @@ def tuning(folder, out):
     ax.axhspan(400, 800, color="0.9", zorder=0)
     ax.set_xlabel("DAC code")
     ax.set_ylabel("frequency (MHz)")
-    ax.set_title(f"oscillator tuning at {data['corner']} (schematic, vco bench)")
+    ax.set_title(f"oscillator tuning at {data['corner']}, schematic (make tuning)")
     ax.legend(fontsize=7, ncol=2)
     ax.grid(alpha=0.3)
     fig.tight_layout()

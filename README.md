@@ -12,9 +12,31 @@ ref ─► PFD ─up/dn─► pump ──vctl──┬── filter (n legs of R
 
 ## Results
 
-Every figure below is from a schematic simulation (kit devices with junction areas and estimated wire loads), not from the model or an extracted layout, and names the run that made it. The command benches print the figures; `signoff run signoff/pll.toml` judges them against the specification at tt, ss_hot and ff_cold.
+The command benches print the figures, and the sign-off tool judges them against the specification at tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, resistors and capacitors high) and ff_cold (ff, 1.89 V, -40 C, low). No figure yet comes from the model or from an extracted layout.
 
-RESULTS_TABLE
+Figures from `signoff run signoff/pll.toml` on commit 173dd66 (schematic, kit devices with junction areas and estimated wire loads):
+
+| figure | limit | tt | ss_hot | ff_cold | bench |
+|---|---|---|---|---|---|
+| lowest frequency, band 0 at code 0 | 400 MHz or less | 139.7 MHz | 158.6 MHz | 156.9 MHz | vco |
+| highest frequency, band 7 at code 31 | 800 MHz or more | 1746 MHz | 1531 MHz | 2102 MHz | vco |
+| least overlap of adjacent bands | 10 % or more | 350 % | 251 % | 383 % | vco |
+| divider counts N = 8, 12 and 16 at 1.1 times the top frequency | exact | exact (2093 MHz) | exact | exact | vco |
+| loop locks at N = 16 from preset with about 2 ns of error | locks | yes, in 0.23 us | yes, in 0.07 us | yes, in 0.09 us | lock |
+| static phase error | 150 ps or less | 66.3 ps | 85.6 ps | 43.4 ps | lock |
+| static phase error, four mismatch samples at tt | 150 ps or less | 74.7 to 110.6 ps | | | lock |
+| deterministic jitter, peak-to-peak TIE (not met) | 20 ps or less | 35.4 ps | 55.0 ps | 19.2 ps | lock |
+| power in lock at 800 MHz | 14 mW or less | 4.72 mW | 4.14 mW | 4.91 mW | lock |
+| sign of the first correction after close | shrinks the error | yes | yes | yes | lock |
+| CPU time of the lock bench on one core | under 30 min | 1389 s | 1271 s | 1407 s | lock |
+
+The deterministic jitter figure is dominated by the numerical wander that ngspice's device bypass adds to the loop phase. Both lock runs use bypass to keep a corner under 30 CPU minutes, and the row stays in `signoff/pending` until the bench is fast enough to run without it. A frequency read at one point can differ by a few percent between runs whose time steps differ, because the oscillator runs are at 50 steps a cycle of the expected frequency.
+
+The rows of the loop model (bandwidth, peaking, random jitter, relock, cold lock), the model's agreement with the transistors, the reference spur, the control logic and its flow wait for parts that are not built yet.
+
+![tuning curves at tt](doc/tuning_tt.png)
+
+The tuning curves come from `make tuning` at tt (every other code, schematic), run while the pump's netlist was being changed. The pump is disabled in that bench and does not feed the ring, and the curves agree with the sign-off run's tt figures at codes 0 and 31 within 1.6 %.
 
 Figures not met, and every part of the specification not built yet, are listed in `signoff/pending` with the reason. CI prints that list.
 
