@@ -46,8 +46,9 @@ First review
      - R_F, C and C2 are switched as n = 4 + band legs, so every loop time
        constant is the same in every band. f_c = 1.6 MHz, zero at f_c / 5,
        ripple pole at 8 f_c.
-     - Filter bench (``benches/filter``). The model's bandwidth rows are not
-       built yet.
+     - Filter impedance bench (``benches/filter/impedance.sp``): R_F of 9.0,
+       4.51 and 3.29 kohm and C of 55, 111 and 152 pF at bands 0, 4 and 7 at
+       tt (schematic). The model's bandwidth rows are not built yet.
    * - R4
      - osc_en low and div_rst high through calibration leave every count at
        zero, so every cold start ends in cal_fail.

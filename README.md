@@ -34,9 +34,32 @@ The deterministic jitter figure is dominated by the numerical wander that ngspic
 
 The rows of the loop model (bandwidth, peaking, random jitter, relock, cold lock), the model's agreement with the transistors, the reference spur, the control logic and its flow wait for parts that are not built yet.
 
+![lock at tt](doc/lock_tt.png)
+
+The lock transient is the tt lock bench of the sign-off run on commit ec3f1a7, whose circuits and benches are those of commit 173dd66: It shows vctl over the settle run, and the phase error at the PFD's inputs for every reference edge after the PFD's release, settle and fine runs together.
+
 ![tuning curves at tt](doc/tuning_tt.png)
 
 The tuning curves come from `make tuning` at tt (every other code, schematic), run while the pump's netlist was being changed. The pump is disabled in that bench and does not feed the ring, and the curves agree with the sign-off run's tt figures at codes 0 and 31 within 1.6 %.
+
+### Blocks
+
+Each block has its own decks under `benches/<block>/`. The figures below come from runs of those decks on the committed netlists (schematic). The sign-off tool does not run these decks.
+
+| block | figure | aim | tt | ss_hot | ff_cold | deck |
+|---|---|---|---|---|---|---|
+| pfd | reset delay | 200 to 300 ps | 250.8 ps | 277.8 ps | 222.7 ps | `pfd/phase.sp` |
+| pfd | pulse width at which `late` rises | 0.8 to 1.2 ns | 0.97 ns | 1.09 ns | 0.91 ns | `pfd/late.sp` |
+| pump | \|I_up - I_dn\| / I_pump over the window, 15 to 80 uA | 5 % or less | 2.59 % | 2.83 % | 3.52 % | `pump/mismatch.sp` |
+| pump | leakage into vctl with en low at 125 C | 10 nA or less | 0.29 nA | 0.29 nA | not run | `pump/leakage.sp` |
+| pump | vctl kick when the pump is enabled | | 0.61 mV | 0.48 mV | 0.79 mV | `pump/enable.sp` |
+| filter | vint settling from 8 LSB to 1/4 LSB at band 7 | 320 ns or less | 196 ns | 273 ns | 135 ns | `filter/preset.sp` |
+| dac | Thevenin resistance at code 16 | 0.5 kohm or less | 283 ohm | 354 ohm | 228 ohm | `dac/transfer.sp` |
+| d2s | duty cycle, 400 MHz to 1.2 GHz | 50 +- 5 % | 48.6 to 49.4 % | 48.3 to 48.9 % | 48.9 to 49.1 % | `vco/tune.sp` |
+| divider | highest input frequency counted exactly | 1.1 times the ring's top | 2.5 GHz | 1.9 GHz | 3.1 GHz | `divider/count.sp` |
+| clkbuf | 10-90 % rise and fall into the tile load | 100 ps or less | 73 and 63 ps | 89 and 88 ps | 61 and 48 ps | `clkbuf/clkbuf.sp` |
+
+The leakage row at ss_hot and the one marked tt were both run at 125 C, the tt one with typical models. The clock buffer takes 0.75 mW at tt against a design target of 0.6 mW, and the DAC takes 3.3 mW when on against the 1.6 mW hold-standby target of the plan.
 
 Figures not met, and every part of the specification not built yet, are listed in `signoff/pending` with the reason. CI prints that list.
 
