@@ -55,21 +55,19 @@ def control_waveforms(release_offset):
     }
 
 
-def pwl(changes, vdd, invert=True, shift=0.0):
+def pwl(changes, vdd, shift=0.0):
     """PWL source text for a pin's driver input; the kit inverter flips it back."""
     points = []
-    level = None
     for when, value in changes:
-        v = vdd * (1 - value if invert else value)
+        v = vdd * (1 - value)
         when -= shift
-        if level is None:
+        if not points:
             points.append((0.0, v))
         elif when > 0:
             points.append((when, points[-1][1]))
             points.append((when + EDGE, v))
         else:
             points[-1] = (0.0, v)
-        level = v
     return "pwl(" + " ".join(f"{t:.6g} {v:.4g}" for t, v in points) + ")"
 
 
