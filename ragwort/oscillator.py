@@ -81,11 +81,13 @@ def run_point(folder, header, band, code=None, vctl=None, vdd=1.8, behavioural=(
     above its guess is run again at the measured frequency, so every result
     has at least 40 steps a cycle.
     """
+    cpu = 0.0
     for _ in range(2):
         text, start, stop = deck(header, band, code, vctl, vdd, f_guess=f_guess,
                                  behavioural=behavioural)
         name = f"osc_b{band}_" + (f"c{code}" if vctl is None else f"v{vctl:.3f}")
-        _, cpu = spice.run(text.replace("osc.txt", f"{name}.txt"), folder, name)
+        _, used = spice.run(text.replace("osc.txt", f"{name}.txt"), folder, name)
+        cpu += used
         data = spice.read_wrdata(folder / f"{name}.txt", ["clk", "vring", "idd"])
         t = data["time"]
         rises = measure.crossings(t, data["clk"], vdd / 2, True, 0.1 * vdd)
@@ -101,6 +103,7 @@ def run_point(folder, header, band, code=None, vctl=None, vdd=1.8, behavioural=(
     duty = measure.duty_cycle(settled, falls[(falls > window[0]) & (falls < window[1])])
     power = -measure.mean_power(t, vdd + 0 * t, data["idd"], *window)
     return {"f_hz": freq, "duty": duty, "power_w": power, "cpu_s": cpu}
+
 
 STEP = 30e-9
 SETTLE = 10e-9
