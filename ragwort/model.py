@@ -1,0 +1,468 @@
+"""Sampled loop model of the PLL, one step a reference cycle.
+
+Every parameter comes from the block benches at one corner (benches/model.py
+writes them). The frequency response is the exact sampled form of the charge
+pump loop: each comparison delivers a charge I_pump * e to the filter, the
+oscillator integrates the filter's response, and the divider samples that
+phase at the next reference edge. The time-domain Loop steps the same blocks
+through one reference cycle at a time for the logic's testbench.
+"""
+
+import json
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+CODES = 32
+BANDS = 8
+LEGS = 11
+BASE_LEGS = 4
+
+
+class ModelError(ValueError):
+    """Parameters or a request that the model can't serve."""
+
+
+@dataclass
+class Band:
+    vctl_v: np.ndarray
+    f_hz: np.ndarray
+    i_pump_a: np.ndarray
+    r_f_ohm: float
+    c_f: float
+    c2_f: float
+
+
+@dataclass
+class Params:
+    corner: str
+    vdd_v: float
+    temp_c: float
+    f_ref_hz: float
+    dac_v: np.ndarray
+    dac_r_ohm: float
+    bands: list
+    pump_mismatch: float
+    leakage_a: float
+    t_reset_s: float
+    divider_delay_s: float
+    late_threshold_s: float
+    # the dac's hold path; until it is measured, the resistance that holds
+    # 1/8 LSB against 10 nA, which is what the hold path must meet
+    hold_r_ohm: float = 0.0
+    generator: str = ""
+    extra: dict = field(default_factory=dict)
+
+    @classmethod
+    def from_dict(cls, d):
+        try:
+            bands = []
+            for b in d["bands"]:
+                band = Band(np.asarray(b["vctl_v"], float), np.asarray(b["f_hz"], float),
+                            np.asarray(b["i_pump_a"], float), float(b["r_f_ohm"]),
+                            float(b["c_f"]), float(b["c2_f"]))
+                if not (band.vctl_v.size >= 2 and band.vctl_v.shape == band.f_hz.shape
+                        == band.i_pump_a.shape):
+                    raise ModelError("a band needs equal vctl, f and i_pump arrays of two or more")
+                if np.any(np.diff(band.vctl_v) <= 0):
+                    raise ModelError("vctl points must rise")
+                if min(band.r_f_ohm, band.c_f, band.c2_f) <= 0:
+                    raise ModelError("filter values must be positive")
+                bands.append(band)
+            dac_v = np.asarray(d["dac_v"], float)
+            params = cls(corner=str(d["corner"]), vdd_v=float(d["vdd_v"]),
+                         temp_c=float(d["temp_c"]), f_ref_hz=float(d["f_ref_hz"]), dac_v=dac_v,
+                         dac_r_ohm=float(d["dac_r_ohm"]), bands=bands,
+                         pump_mismatch=float(d["pump_mismatch"]), leakage_a=float(d["leakage_a"]),
+                         t_reset_s=float(d["t_reset_s"]),
+                         divider_delay_s=float(d["divider_delay_s"]),
+                         late_threshold_s=float(d["late_threshold_s"]),
+                         hold_r_ohm=float(d.get("hold_r_ohm", 0.0)),
+                         generator=str(d.get("generator", "")), extra=dict(d.get("extra", {})))
+        except KeyError as missing:
+            raise ModelError(f"parameter {missing} missing") from None
+        if len(params.bands) != BANDS or params.dac_v.size != CODES:
+            raise ModelError(f"need {BANDS} bands and {CODES} dac levels")
+        if np.any(np.diff(params.dac_v) <= 0):
+            raise ModelError("dac levels must rise with the code")
+        values = [params.vdd_v, params.f_ref_hz, params.dac_r_ohm, params.t_reset_s,
+                  params.late_threshold_s]
+        if not all(np.isfinite(v) and v > 0 for v in values):
+            raise ModelError("vdd, f_ref, dac resistance, reset delay and late threshold must be positive")
+        if params.hold_r_ohm <= 0:
+            params.hold_r_ohm = params.lsb_v / 8 / 10e-9
+        return params
+
+    @classmethod
+    def load(cls, path):
+        return cls.from_dict(json.loads(Path(path).read_text()))
+
+    def to_dict(self):
+        return {
+            "generator": self.generator,
+            "corner": self.corner, "vdd_v": self.vdd_v, "temp_c": self.temp_c,
+            "f_ref_hz": self.f_ref_hz, "dac_v": list(map(float, self.dac_v)),
+            "dac_r_ohm": self.dac_r_ohm,
+            "bands": [{"vctl_v": list(map(float, b.vctl_v)), "f_hz": list(map(float, b.f_hz)),
+                       "i_pump_a": list(map(float, b.i_pump_a)), "r_f_ohm": b.r_f_ohm,
+                       "c_f": b.c_f, "c2_f": b.c2_f} for b in self.bands],
+            "pump_mismatch": self.pump_mismatch, "leakage_a": self.leakage_a,
+            "t_reset_s": self.t_reset_s, "divider_delay_s": self.divider_delay_s,
+            "late_threshold_s": self.late_threshold_s, "hold_r_ohm": self.hold_r_ohm,
+            "extra": self.extra,
+        }
+
+    def save(self, path, generator=None):
+        if generator is not None:
+            self.generator = generator
+        Path(path).write_text(json.dumps(self.to_dict(), indent=1) + "\n")
+
+    @property
+    def t_ref_s(self):
+        return 1.0 / self.f_ref_hz
+
+    @property
+    def lsb_v(self):
+        return float((self.dac_v[-1] - self.dac_v[0]) / (CODES - 1))
+
+    @property
+    def window_v(self):
+        return float(self.dac_v[0]), float(self.dac_v[-1])
+
+
+# blocks
+
+def vco_frequency(params, band, vctl_v):
+    b = params.bands[band]
+    return np.interp(vctl_v, b.vctl_v, b.f_hz)
+
+
+def vco_gain_hz_per_v(params, band, vctl_v):
+    b = params.bands[band]
+    slopes = np.diff(b.f_hz) / np.diff(b.vctl_v)
+    k = np.clip(np.searchsorted(b.vctl_v, vctl_v) - 1, 0, slopes.size - 1)
+    return slopes[k]
+
+
+def pump_current(params, band, vctl_v):
+    b = params.bands[band]
+    return np.interp(vctl_v, b.vctl_v, b.i_pump_a)
+
+
+def lock_vctl(params, band, f_hz):
+    """Control voltage that gives f_hz in band, or None outside the dac's window."""
+    low, high = params.window_v
+    grid = np.linspace(low, high, 400)
+    f = vco_frequency(params, band, grid)
+    if not (f[0] <= f_hz <= f[-1]) or np.any(np.diff(f) <= 0):
+        return None
+    return float(np.interp(f_hz, f, grid))
+
+
+def pump_charge(phase_error_s, i_pump_a, mismatch, t_reset_s):
+    return i_pump_a * (phase_error_s + mismatch * t_reset_s)
+
+
+# calibration, as the logic searches
+
+def calibration_band(params, n, f_ref_hz=None):
+    target = n * (f_ref_hz or params.f_ref_hz)
+
+    def f(band):
+        return vco_frequency(params, band, params.dac_v[16])
+
+    band = 0
+    for bit in (4, 2, 1):
+        if f(band + bit) <= target:
+            band += bit
+    if band < BANDS - 1 and abs(f(band + 1) - target) < abs(f(band) - target):
+        band += 1
+    return band
+
+
+def calibration_code(params, band, n, f_ref_hz=None):
+    target = n * (f_ref_hz or params.f_ref_hz)
+
+    def f(code):
+        return vco_frequency(params, band, params.dac_v[code])
+
+    code = 0
+    for bit in (16, 8, 4, 2, 1):
+        if f(code + bit) <= target:
+            code += bit
+    if code < CODES - 1 and abs(f(code + 1) - target) < abs(f(code) - target):
+        code += 1
+    return code
+
+
+def reachable_bands(params, n):
+    """Bands whose window holds n times the reference."""
+    return [band for band in range(BANDS)
+            if lock_vctl(params, band, n * params.f_ref_hz) is not None]
+
+
+# frequency response
+
+def loop_constants(params, band, n, vctl_v=None):
+    if vctl_v is None:
+        vctl_v = lock_vctl(params, band, n * params.f_ref_hz)
+        if vctl_v is None:
+            raise ModelError(f"band {band} can't reach N = {n}")
+    b = params.bands[band]
+    return {"vctl_v": vctl_v, "i_pump_a": float(pump_current(params, band, vctl_v)),
+            "k_hz_per_v": float(vco_gain_hz_per_v(params, band, vctl_v)),
+            "r_f_ohm": b.r_f_ohm, "c_f": b.c_f, "c2_f": b.c2_f}
+
+
+def open_loop(params, band, n, f_hz, vctl_v=None):
+    """Loop gain of the sampled loop at f_hz.
+
+    A comparison's charge q moves the divided phase, in reference periods,
+    by q K f(t) / N at the next edges, with f(t) the filter's integrated
+    impulse response [t + (tz - tp)(1 - exp(-t / tp))] / (C + C2). Sampling f
+    at the reference period gives the z-domain gain exactly; the divider's
+    delay adds its own lag.
+    """
+    c = loop_constants(params, band, n, vctl_v)
+    t = params.t_ref_s
+    c_total = c["c_f"] + c["c2_f"]
+    tz = c["r_f_ohm"] * c["c_f"]
+    tp = c["r_f_ohm"] * c["c_f"] * c["c2_f"] / c_total
+    z = np.exp(2j * np.pi * np.asarray(f_hz, float) * t)
+    pole = np.exp(-t / tp)
+    sampled = (t * z / (z - 1) ** 2 + (tz - tp) * z / (z - 1) - (tz - tp) * z / (z - pole)) / c_total
+    delay = np.exp(-2j * np.pi * np.asarray(f_hz, float) * params.divider_delay_s)
+    return t * c["i_pump_a"] * c["k_hz_per_v"] / n * sampled * delay
+
+
+def closed_loop(params, band, n, f_hz, vctl_v=None):
+    gain = open_loop(params, band, n, f_hz, vctl_v)
+    return gain / (1 + gain)
+
+
+def vco_noise_transfer(params, band, n, f_hz, vctl_v=None):
+    return 1 / (1 + open_loop(params, band, n, f_hz, vctl_v))
+
+
+def bandwidth_peaking(params, band, n, vctl_v=None):
+    """Closed-loop -3 dB frequency and peaking in dB."""
+    f = np.logspace(4, np.log10(params.f_ref_hz / 2), 2000)
+    h = np.abs(closed_loop(params, band, n, f, vctl_v))
+    db = 20 * np.log10(h)
+    below = np.nonzero(db < -3.0103)[0]
+    if below.size == 0 or below[0] == 0:
+        raise ModelError(f"no -3 dB point for band {band}, N = {n}")
+    k = below[0]
+    f3 = np.exp(np.interp(-3.0103, [db[k], db[k - 1]], [np.log(f[k]), np.log(f[k - 1])]))
+    return float(f3), float(max(db.max(), 0.0))
+
+
+# time domain
+
+@dataclass
+class Cycle:
+    fb_edges_s: list
+    late_pulses_s: list
+    phase_error_s: float
+    vctl_v: float
+    vint_v: float
+    f_vco_hz: float
+
+
+CONTROLS = ("band", "code", "n", "osc_en", "cp_en", "preset", "dac_en", "dac_hold",
+            "div_rst", "pfd_rst")
+
+
+class Loop:
+    """The analog loop around the logic, stepped one reference cycle at a time.
+
+    Inside a cycle the pump current is constant between events (reference and
+    feedback edges, the PFD's reset), so the filter is solved exactly on each
+    piece and the oscillator's phase is integrated over it.
+    """
+
+    PIECES = 25
+
+    def __init__(self, params, seed=0):
+        self.params = params
+        self.rng = np.random.default_rng(seed)
+        self.fb_jitter_s = 0.0
+        self.divider_max_hz = None
+        self.ref_phase_s = 0.0
+        self.ref_period_s = params.t_ref_s
+        self.vint_offset_v = 0.0
+        self.leakage_a = params.leakage_a
+        low, high = params.window_v
+        self.vctl = self.vint = 0.5 * (low + high)
+        self.time = 0.0
+        self.phase_applied = 0.0
+        self.vco_cycles = 0.0
+        self.divider_left = None
+        self.pending_fb = []
+        self.last_fb = -np.inf
+        self.up_since = None
+        self.dn_since = None
+        self.reset_at = None
+        self.late_high_from = None
+        self.slips = 0
+
+    def slip(self):
+        self.slips += 1
+
+    # filter pieces
+
+    def _filter(self, band, current, dt, preset_r, preset_v, leak):
+        b = self.params.bands[band]
+        c, c2, r = b.c_f, b.c2_f, b.r_f_ohm
+        if preset_r is not None:
+            # preset drives both nodes toward the dac through one resistance;
+            # the off legs hang on the dac too, so it sees every leg's capacitance
+            load = (c + c2) * LEGS / (BASE_LEGS + band)
+            settle = 1 - np.exp(-dt / (preset_r * load))
+            self.vctl += (preset_v - self.vctl) * settle
+            self.vint += (preset_v - self.vint) * settle
+            self.vctl += leak * dt / load
+            self.vint += leak * dt / load
+            return
+        total = c + c2
+        charge = c2 * self.vctl + c * self.vint + current * dt
+        tau = r * c * c2 / total
+        diff_end = current * tau / c2
+        diff = diff_end + (self.vctl - self.vint - diff_end) * np.exp(-dt / tau)
+        self.vctl = (charge + c * diff) / total
+        self.vint = (charge - c2 * diff) / total
+
+    def _preset(self, controls):
+        if not controls["preset"]:
+            return None, None
+        level = self.params.dac_v[controls["code"]]
+        if controls["dac_en"]:
+            return self.params.dac_r_ohm, level
+        if controls["dac_hold"]:
+            return self.params.hold_r_ohm, level
+        return None, None
+
+    def _current(self, controls):
+        if not controls["cp_en"]:
+            return 0.0
+        i_pump = float(pump_current(self.params, controls["band"], self.vctl))
+        m = self.params.pump_mismatch
+        up = self.up_since is not None
+        dn = self.dn_since is not None
+        return i_pump * ((1 + m / 2) * up - (1 - m / 2) * dn)
+
+    def _frequency(self, controls):
+        if not controls["osc_en"]:
+            return 0.0
+        return float(vco_frequency(self.params, controls["band"], self.vctl))
+
+    def _seen(self, f):
+        limit = self.divider_max_hz
+        return f if limit is None or f <= limit else limit * limit / f
+
+    # pfd events
+
+    def _pfd_edge(self, which, t):
+        if which == "ref":
+            if self.up_since is None:
+                self.up_since = t
+        elif self.dn_since is None:
+            self.dn_since = t
+        if self.up_since is not None and self.dn_since is not None and self.reset_at is None:
+            self.reset_at = t + self.params.t_reset_s
+
+    def _pfd_reset(self, late, t0):
+        first = min(self.up_since, self.dn_since)
+        if self.reset_at - first > self.params.late_threshold_s:
+            start = max(first + self.params.late_threshold_s, t0)
+            late.append((start - t0, self.reset_at - t0))
+        self.up_since = self.dn_since = self.reset_at = None
+
+    def cycle(self, controls):
+        missing = [k for k in CONTROLS if k not in controls]
+        if missing:
+            raise ModelError(f"controls missing: {', '.join(missing)}")
+        controls = {k: int(controls[k]) for k in CONTROLS}
+        if not 0 <= controls["band"] < BANDS or not 0 <= controls["code"] < CODES:
+            raise ModelError("band or code out of range")
+        p = self.params
+        t0 = self.time
+        period = self.ref_period_s
+        end = t0 + period
+        if self.vint_offset_v:
+            self.vint += self.vint_offset_v
+            self.vctl += self.vint_offset_v
+            self.vint_offset_v = 0.0
+
+        pfd_on = not controls["pfd_rst"]
+        if not pfd_on:
+            self.up_since = self.dn_since = self.reset_at = None
+        if controls["div_rst"] or not controls["osc_en"]:
+            self.divider_left = None
+            self.pending_fb = []
+        elif self.divider_left is None:
+            self.divider_left = float(controls["n"])
+
+        fb_edges, late = [], []
+        previous_fb = self.last_fb
+        if pfd_on:
+            self._pfd_edge("ref", t0)
+        preset_r, preset_v = self._preset(controls)
+        leak = self.leakage_a if not controls["cp_en"] else 0.0
+        step = period / self.PIECES
+        t = t0
+        while t < end - 1e-18:
+            stop = min(end, t0 + step * (np.floor((t - t0) / step + 1e-9) + 1))
+            if self.reset_at is not None:
+                stop = min(stop, max(self.reset_at, t))
+            if self.pending_fb:
+                stop = min(stop, max(self.pending_fb[0], t))
+            current = self._current(controls) + (leak if preset_r is None else 0.0)
+            f_start = self._seen(self._frequency(controls))
+            saved = (self.vctl, self.vint)
+            self._filter(controls["band"], current, stop - t, preset_r, preset_v, leak)
+            f_end = self._seen(self._frequency(controls))
+            cycles = 0.5 * (f_start + f_end) * (stop - t)
+            if self.divider_left is not None and cycles >= self.divider_left > 0:
+                # cut the piece at the divider's edge
+                share = self.divider_left / cycles
+                cross = t + share * (stop - t)
+                self.vctl, self.vint = saved
+                self._filter(controls["band"], current, cross - t, preset_r, preset_v, leak)
+                self.divider_left = float(controls["n"]) * (1 + self.slips)
+                self.slips = 0
+                jitter = self.rng.uniform(-1, 1) * self.fb_jitter_s if self.fb_jitter_s else 0.0
+                self.pending_fb.append(cross + p.divider_delay_s + jitter)
+                self.pending_fb.sort()
+                t = cross
+                continue
+            if self.divider_left is not None:
+                self.divider_left -= cycles
+            t = stop
+            while self.pending_fb and self.pending_fb[0] <= t + 1e-18:
+                edge = self.pending_fb.pop(0)
+                if edge < end:
+                    fb_edges.append(edge - t0)
+                if pfd_on:
+                    self._pfd_edge("fb", edge)
+                self.last_fb = edge
+            if self.reset_at is not None and self.reset_at <= t + 1e-18:
+                self._pfd_reset(late, t0)
+        # late still high at the cycle's end
+        if self.up_since is not None or self.dn_since is not None:
+            first = min(x for x in (self.up_since, self.dn_since) if x is not None)
+            if end - first > p.late_threshold_s:
+                late.append((max(first + p.late_threshold_s, t0) - t0, period))
+
+        error = np.nan
+        if pfd_on and self.divider_left is not None:
+            near = [e for e in [previous_fb] + [t0 + x for x in fb_edges]
+                    if abs(e - t0) < period / 2]
+            if near:
+                error = min(near, key=lambda e: abs(e - t0)) - t0
+        f_now = self._frequency(controls)
+        self.time = end + (self.ref_phase_s - self.phase_applied)
+        self.phase_applied = self.ref_phase_s
+        return Cycle(fb_edges_s=sorted(fb_edges), late_pulses_s=late, phase_error_s=float(error),
+                     vctl_v=float(self.vctl), vint_v=float(self.vint), f_vco_hz=f_now)
