@@ -372,14 +372,20 @@ class Loop:
         if self.up_since is not None and self.dn_since is not None and self.reset_at is None:
             self.reset_at = t + self.params.t_reset_s
 
-    def _pfd_reset(self, late, t0):
+    def _pfd_reset(self, late):
         first = min(self.up_since, self.dn_since)
         if self.reset_at - first > self.params.late_threshold_s:
-            start = max(first + self.params.late_threshold_s, t0)
-            late.append((start - t0, self.reset_at - t0))
+            start = max(first + self.params.late_threshold_s, 0.0)
+            late.append((start, self.reset_at))
         self.up_since = self.dn_since = self.reset_at = None
 
     def cycle(self, controls):
+        """One reference cycle from this reference edge to the next.
+
+        Times inside are local to this cycle's reference edge, and what
+        carries over (pending feedback edges, PFD state) is shifted by the
+        cycle's length at its end, so precision does not fall as time grows.
+        """
         missing = [k for k in CONTROLS if k not in controls]
         if missing:
             raise ModelError(f"controls missing: {', '.join(missing)}")
@@ -387,9 +393,11 @@ class Loop:
         if not 0 <= controls["band"] < BANDS or not 0 <= controls["code"] < CODES:
             raise ModelError("band or code out of range")
         p = self.params
-        t0 = self.time
-        period = self.ref_period_s
-        end = t0 + period
+        # a phase step moves the next reference edge, so this cycle is longer by it
+        period = self.ref_period_s + (self.ref_phase_s - self.phase_applied)
+        self.phase_applied = self.ref_phase_s
+        if period <= 0:
+            raise ModelError("a phase step of a whole period or more")
         if self.vint_offset_v:
             self.vint += self.vint_offset_v
             self.vctl += self.vint_offset_v
@@ -407,13 +415,14 @@ class Loop:
         fb_edges, late = [], []
         previous_fb = self.last_fb
         if pfd_on:
-            self._pfd_edge("ref", t0)
+            self._pfd_edge("ref", 0.0)
         preset_r, preset_v = self._preset(controls)
         leak = self.leakage_a if not controls["cp_en"] else 0.0
-        step = period / self.PIECES
-        t = t0
-        while t < end - 1e-18:
-            stop = min(end, t0 + step * (np.floor((t - t0) / step + 1e-9) + 1))
+        grid = period * np.arange(1, self.PIECES + 1) / self.PIECES
+        piece = 0
+        t = 0.0
+        while piece < self.PIECES:
+            stop = grid[piece]
             if self.reset_at is not None:
                 stop = min(stop, max(self.reset_at, t))
             if self.pending_fb:
@@ -426,8 +435,7 @@ class Loop:
             cycles = 0.5 * (f_start + f_end) * (stop - t)
             if self.divider_left is not None and cycles >= self.divider_left > 0:
                 # cut the piece at the divider's edge
-                share = self.divider_left / cycles
-                cross = t + share * (stop - t)
+                cross = t + self.divider_left / cycles * (stop - t)
                 self.vctl, self.vint = saved
                 self._filter(controls["band"], current, cross - t, preset_r, preset_v, leak)
                 self.divider_left = float(controls["n"]) * (1 + self.slips)
@@ -440,29 +448,35 @@ class Loop:
             if self.divider_left is not None:
                 self.divider_left -= cycles
             t = stop
-            while self.pending_fb and self.pending_fb[0] <= t + 1e-18:
+            if t >= grid[piece]:
+                piece += 1
+            while self.pending_fb and self.pending_fb[0] <= t:
                 edge = self.pending_fb.pop(0)
-                if edge < end:
-                    fb_edges.append(edge - t0)
+                fb_edges.append(edge)
                 if pfd_on:
                     self._pfd_edge("fb", edge)
                 self.last_fb = edge
-            if self.reset_at is not None and self.reset_at <= t + 1e-18:
-                self._pfd_reset(late, t0)
+            if self.reset_at is not None and self.reset_at <= t:
+                self._pfd_reset(late)
         # late still high at the cycle's end
         if self.up_since is not None or self.dn_since is not None:
             first = min(x for x in (self.up_since, self.dn_since) if x is not None)
-            if end - first > p.late_threshold_s:
-                late.append((max(first + p.late_threshold_s, t0) - t0, period))
+            if period - first > p.late_threshold_s:
+                late.append((max(first + p.late_threshold_s, 0.0), period))
 
         error = np.nan
         if pfd_on and self.divider_left is not None:
-            near = [e for e in [previous_fb] + [t0 + x for x in fb_edges]
-                    if abs(e - t0) < period / 2]
+            near = [e for e in [previous_fb] + fb_edges if abs(e) < period / 2]
             if near:
-                error = min(near, key=lambda e: abs(e - t0)) - t0
+                error = min(near, key=abs)
         f_now = self._frequency(controls)
-        self.time = end + (self.ref_phase_s - self.phase_applied)
-        self.phase_applied = self.ref_phase_s
+
+        # carry over to the next reference edge
+        self.time += period
+        self.pending_fb = [e - period for e in self.pending_fb]
+        self.last_fb -= period
+        for name in ("up_since", "dn_since", "reset_at"):
+            if getattr(self, name) is not None:
+                setattr(self, name, getattr(self, name) - period)
         return Cycle(fb_edges_s=sorted(fb_edges), late_pulses_s=late, phase_error_s=float(error),
                      vctl_v=float(self.vctl), vint_v=float(self.vint), f_vco_hz=f_now)

@@ -1,0 +1,772 @@
+"""Cases of the control logic, with its loops closed around the loop model."""
+
+import json
+import os
+from pathlib import Path
+
+import cocotb
+import numpy as np
+from cocotb.triggers import Event, FallingEdge, RisingEdge, Timer
+from cocotb.utils import get_sim_time
+
+from ragwort.model import (CONTROLS, Loop, Params, calibration_band, calibration_code,
+                           lock_vctl)
+
+T_REF_PS = 20_000
+T_REF_S = 20e-9
+DIV_PULSE_PS = 1_000
+
+ADDR_CTRL = 0x00
+ADDR_DIV = 0x04
+ADDR_STATUS = 0x08
+ADDR_CAL = 0x0C
+ADDR_IRQ_EN = 0x10
+
+CTRL_ENABLE, CTRL_STANDBY, CTRL_DEEP, CTRL_RECAL = 1, 2, 4, 8
+CAL_FAIL, LOSS_OF_LOCK, CLOSE_TIMEOUT, DROPPED_EDGES = 1, 2, 4, 8
+ALL_FLAGS = 0xF
+
+STATES = ["Reset", "CalBand", "CalCode", "Close", "Locked", "Refresh", "Standby"]
+RESET, CAL_BAND, CAL_CODE, CLOSE, LOCKED, REFRESH, STANDBY = range(7)
+
+COLD_LOCK_LIMIT_US = 20.0
+RELOCK_LIMIT_US = 2.0
+LOCK_PHASE_S = 1e-9
+
+
+def params_path():
+    path = os.environ.get("LOGIC_PARAMS")
+    if not path:
+        raise RuntimeError("LOGIC_PARAMS is not set")
+    return Path(path)
+
+
+def record(name, **figures):
+    """Write a case's figures where the runner collects them."""
+    folder = Path(os.environ["LOGIC_RESULTS"])
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.json").write_text(json.dumps(figures) + "\n")
+
+
+def scaled(params, factor):
+    """The same parameters with every band's frequency times factor."""
+    copy = Params.from_dict(params.to_dict())
+    for band in copy.bands:
+        band.f_hz = band.f_hz * factor
+    return copy
+
+
+FIELDS = [("band", 3), ("code", 5), ("n", 5), ("osc_en", 1), ("cp_en", 1), ("preset", 1),
+          ("dac_en", 1), ("dac_hold", 1), ("div_rst", 1), ("pfd_rst", 1), ("lock", 1), ("irq", 1),
+          ("state", 3), ("released", 1), ("deep", 1), ("failed", 1), ("stale", 1), ("flags", 4),
+          ("done", 1), ("count", 10)]
+DIV_SLOTS, LATE_SLOTS = 8, 2
+SLOT_BITS = 16
+
+
+def decode(word):
+    entry = {}
+    for name, width in FIELDS:
+        entry[name] = word & ((1 << width) - 1)
+        word >>= width
+    return entry
+
+
+class Waiter:
+    def __init__(self, predicate, deadline):
+        self.predicate = predicate
+        self.deadline = deadline
+        self.event = Event()
+        self.result = False
+
+
+class Bench:
+    """The logic in Icarus and the loop model, stepped together a reference cycle at a time.
+
+    One coroutine runs 1 ps after every ref edge: it reads the logic's outputs,
+    steps the model through the cycle with them, and hands the testbench the
+    delays of that cycle's divider edges and late pulses.
+    """
+
+    def __init__(self, dut, params, seed=1):
+        self.dut = dut
+        self.params = params
+        self.loop = Loop(params, seed=seed)
+        self.cycle = 0
+        self.history = []
+        self.counts = []
+        self.enable_errors = []
+        self.waiters = []
+        self.on_cycle = []
+        self.paused = False
+        self.late_open = False
+        self.stamp = 0
+        self.previous = None
+        self.last = None
+        self.release_ps = None
+
+    async def start(self):
+        dut = self.dut
+        for name in ("psel", "penable", "pwrite"):
+            getattr(dut, name).value = 0
+        dut.paddr.value = 0
+        dut.pwdata.value = 0
+        dut.schedule.value = 0
+        dut.rst_ni.value = 0
+        await RisingEdge(dut.ref_clk)
+        await RisingEdge(dut.ref_clk)
+        cocotb.start_soon(self._run())
+        await FallingEdge(dut.ref_clk)
+        dut.rst_ni.value = 1
+        self.release_ps = get_sim_time("ps")
+
+    def _check_enables(self, entry):
+        """The enables of the state table, decoded from the state of the cycle before."""
+        previous = self.previous
+        state = entry["state"]
+        if previous is None:
+            return
+        before = previous["state"]
+        expect = {}
+        if before in (CAL_BAND, CAL_CODE, REFRESH):
+            expect = dict(osc_en=1, dac_en=1, preset=1, cp_en=0, pfd_rst=1, dac_hold=0)
+        elif before == RESET:
+            expect = dict(osc_en=0, preset=1, cp_en=0, pfd_rst=1, dac_hold=0)
+        elif before == LOCKED or (before == CLOSE and previous["released"]):
+            expect = dict(osc_en=1, dac_en=0, preset=0, cp_en=1, pfd_rst=0, dac_hold=0)
+        elif before == CLOSE:
+            expect = dict(osc_en=1, dac_en=1, preset=1, cp_en=0, pfd_rst=1, dac_hold=0)
+        elif before == STANDBY:
+            hold = 0 if previous["deep"] else 1
+            expect = dict(osc_en=0, cp_en=0, pfd_rst=1, dac_en=0, preset=hold, dac_hold=hold)
+        if state in (CAL_BAND, CAL_CODE, REFRESH, LOCKED):
+            expect["div_rst"] = 0
+        elif state in (RESET, STANDBY):
+            expect["div_rst"] = 1
+        if state == RESET and before == RESET:
+            expect.update(band=4, code=16)
+        wrong = {k: entry[k] for k, v in expect.items() if entry[k] != v}
+        if wrong:
+            self.enable_errors.append((self.cycle, STATES[before], STATES[state], wrong))
+
+    async def _run(self):
+        dut = self.dut
+        await RisingEdge(dut.ref_clk)
+        await Timer(1, unit="ps")
+        while True:
+            now = get_sim_time("ps")
+            entry = decode(int(dut.observed.value))
+            entry["cycle"] = self.cycle
+            entry["t_ps"] = now - 1
+            if entry["done"] and self.previous is not None:
+                self.counts.append((self.cycle - 1, self.previous["state"], entry["count"]))
+            self._check_enables(entry)
+
+            if not self.paused:
+                controls = {name: entry[name] for name in CONTROLS}
+                result = self.loop.cycle(controls)
+                entry.update(pe=result.phase_error_s, vint=result.vint_v, vctl=result.vctl_v,
+                             f=result.f_vco_hz)
+                dut.schedule.value = self._schedule(result)
+            self.history.append(entry)
+            self.previous = self.last = entry
+            for hook in list(self.on_cycle):
+                hook(entry)
+            for waiter in list(self.waiters):
+                if waiter.predicate(entry) or self.cycle >= waiter.deadline:
+                    waiter.result = bool(waiter.predicate(entry))
+                    self.waiters.remove(waiter)
+                    waiter.event.set()
+            self.cycle += 1
+            await Timer(T_REF_PS, unit="ps")
+
+    def _schedule(self, result):
+        """The cycle's events as delays from now, 1 ps after the ref edge."""
+        def delay(offset_s):
+            return max(1, int(round(offset_s * 1e12)) - 1)
+
+        rises = [delay(e) for e in result.fb_edges_s]
+        if len(rises) > DIV_SLOTS:
+            raise RuntimeError(f"{len(rises)} divider edges in one cycle")
+        falls = []
+        for k, rise in enumerate(rises):
+            gap = rises[k + 1] - rise if k + 1 < len(rises) else 2 * DIV_PULSE_PS
+            falls.append(rise + max(1, min(DIV_PULSE_PS, gap // 2)))
+
+        late_rises, late_falls = [], []
+        pulses = list(result.late_pulses_s)
+        if self.late_open:
+            # high across the ref edge: the pulse goes on, or ends at the edge
+            if pulses and pulses[0][0] * 1e12 < 1.5:
+                start, stop = pulses.pop(0)
+                self.late_open = False
+                if stop >= self.loop.ref_period_s - 1e-13:
+                    self.late_open = True
+                else:
+                    late_falls.append(delay(stop))
+            else:
+                late_falls.append(1)
+                self.late_open = False
+        for start, stop in pulses:
+            late_rises.append(delay(start))
+            if stop >= self.loop.ref_period_s - 1e-13:
+                self.late_open = True
+            else:
+                late_falls.append(max(delay(stop), delay(start) + 1))
+        if len(late_rises) > LATE_SLOTS or len(late_falls) > LATE_SLOTS:
+            raise RuntimeError("more late pulses in one cycle than the testbench takes")
+
+        slots = ((rises + [0] * DIV_SLOTS)[:DIV_SLOTS] + (falls + [0] * DIV_SLOTS)[:DIV_SLOTS]
+                 + (late_rises + [0] * LATE_SLOTS)[:LATE_SLOTS]
+                 + (late_falls + [0] * LATE_SLOTS)[:LATE_SLOTS])
+        word = 0
+        for k, value in enumerate(slots):
+            if not 0 <= value < 1 << SLOT_BITS:
+                raise RuntimeError(f"event delay {value} ps out of range")
+            word |= value << (SLOT_BITS * k)
+        self.stamp = (self.stamp + 1) & 0xFF
+        return word | (self.stamp << (SLOT_BITS * len(slots)))
+
+    # register port
+
+    async def apb(self, addr, data=None):
+        dut = self.dut
+        await RisingEdge(dut.ref_clk)
+        await Timer(2, unit="ns")
+        dut.psel.value = 1
+        dut.penable.value = 0
+        dut.pwrite.value = int(data is not None)
+        dut.paddr.value = addr
+        dut.pwdata.value = 0 if data is None else data
+        await RisingEdge(dut.ref_clk)
+        await Timer(2, unit="ns")
+        dut.penable.value = 1
+        await FallingEdge(dut.ref_clk)
+        error = int(dut.pslverr.value)
+        value = int(dut.prdata.value)
+        await RisingEdge(dut.ref_clk)
+        await Timer(2, unit="ns")
+        dut.psel.value = 0
+        dut.penable.value = 0
+        return value, error
+
+    async def write(self, addr, data):
+        _, error = await self.apb(addr, data)
+        return error
+
+    async def read(self, addr):
+        value, _ = await self.apb(addr)
+        return value
+
+    # waiting, on the cycles that the model steps
+
+    async def until(self, predicate, limit):
+        waiter = Waiter(predicate, self.cycle + limit)
+        self.waiters.append(waiter)
+        await waiter.event.wait()
+        return waiter.result
+
+    async def cycles(self, count):
+        await self.until(lambda entry: False, count)
+
+    @staticmethod
+    def locked(entry):
+        return entry["lock"] == 1
+
+    @staticmethod
+    def in_state(*states):
+        return lambda entry: entry["state"] in states
+
+    @staticmethod
+    def flagged(flag):
+        return lambda entry: entry["flags"] & flag
+
+    def now_us(self):
+        return get_sim_time("ps") * 1e-6
+
+    async def cold_start(self, n, irq_flags=ALL_FLAGS):
+        await self.start()
+        assert await self.write(ADDR_DIV, n) == 0
+        await self.write(ADDR_IRQ_EN, irq_flags)
+        await self.write(ADDR_CTRL, CTRL_ENABLE)
+
+    async def lock_from_cold(self, n, limit_us=COLD_LOCK_LIMIT_US):
+        await self.cold_start(n)
+        locked = await self.until(self.locked, int(limit_us * 1e3 / 20) + 50)
+        return locked, (self.last["t_ps"] - self.release_ps) * 1e-6
+
+    def lsb_v(self):
+        return self.params.lsb_v
+
+    async def status(self):
+        return await self.read(ADDR_STATUS)
+
+    async def cal(self):
+        value = await self.read(ADDR_CAL)
+        return value & 7, (value >> 8) & 31
+
+
+def assert_band(params, n, band):
+    """The band is the model's pick, or one that a count can't tell from it.
+
+    A count resolves one part in 64, so two bands whose code-16 counts sit
+    within two counts of the same distance from 64 are a tie for the logic.
+    """
+    expect = calibration_band(params, n)
+    target = n * params.f_ref_hz
+
+    def distance(b):
+        return abs(64 * float(np.interp(params.dac_v[16], params.bands[b].vctl_v,
+                                        params.bands[b].f_hz)) / target - 64)
+
+    assert lock_vctl(params, band, target) is not None, f"band {band} can't reach N = {n}"
+    assert band == expect or abs(distance(band) - distance(expect)) <= 2, \
+        f"band {band}, the model's search gives {expect}"
+
+
+def phase_errors(bench, first, last):
+    return [abs(h["pe"]) for h in bench.history[first:last]
+            if "pe" in h and np.isfinite(h["pe"])]
+
+
+# cold start (R4)
+
+async def cold_start_case(dut, n):
+    params = Params.load(params_path())
+    bench = Bench(dut, params)
+    locked, lock_us = await bench.lock_from_cold(n)
+    assert locked, f"no lock within {COLD_LOCK_LIMIT_US} us at N = {n}"
+    await bench.cycles(40)
+
+    assert not bench.enable_errors, f"enables wrong: {bench.enable_errors[:4]}"
+    cal_counts = [c for c in bench.counts if c[1] in (CAL_BAND, CAL_CODE)]
+    assert len(cal_counts) == 9, f"{len(cal_counts)} calibration counts, expected 9"
+    assert cal_counts[0][2] > 0, "first calibration count is zero"
+    status = await bench.status()
+    assert status & ALL_FLAGS == 0, f"flags raised: {status & ALL_FLAGS:#x}"
+
+    band, code = await bench.cal()
+    expect_band = calibration_band(params, n)
+    vint = bench.history[-1]["vint"]
+    code_error_lsb = (vint - params.dac_v[code]) / params.lsb_v
+    dut._log.info(f"N = {n}: band {band} code {code} (model search: band {expect_band}, code "
+                  f"{calibration_code(params, expect_band, n)}), locked vint {code_error_lsb:+.2f} LSB "
+                  f"from the stored code, lock {lock_us:.2f} us")
+    assert_band(params, n, band)
+    assert abs(code_error_lsb) <= 0.75, f"stored code {code_error_lsb:+.2f} LSB from the lock point"
+    assert bench.last["n"] == n
+    record(f"cold_start_n{n}", cold_lock_us=lock_us)
+
+
+@cocotb.test()
+async def cold_start_n8(dut):
+    await cold_start_case(dut, 8)
+
+
+@cocotb.test()
+async def cold_start_n12(dut):
+    await cold_start_case(dut, 12)
+
+
+@cocotb.test()
+async def cold_start_n16(dut):
+    await cold_start_case(dut, 16)
+
+
+# calibration ends (R8)
+
+async def target_case(dut, name, factor_of, fail_expected):
+    base = Params.load(params_path())
+    n = 8
+    params = scaled(base, factor_of(base, n * base.f_ref_hz))
+    bench = Bench(dut, params)
+    await bench.cold_start(n)
+    await bench.until(lambda entry: entry["lock"] or entry["failed"], 1000)
+    status = await bench.status()
+    flagged = bool(status & CAL_FAIL)
+    band, code = await bench.cal()
+    dut._log.info(f"{name}: band {band} code {code}, cal_fail {int(flagged)}, "
+                  f"state {STATES[(status >> 16) & 7]}")
+    record(name, flagged=int(flagged))
+    assert not bench.enable_errors, f"enables wrong: {bench.enable_errors[:4]}"
+    if fail_expected:
+        assert flagged, "target out of reach not flagged"
+        assert bench.last["irq"] == 1, "cal_fail raised no irq"
+        await bench.cycles(300)
+        assert bench.last["lock"] == 0
+        assert bench.last["state"] == CAL_CODE, "left CAL_CODE after cal_fail"
+    else:
+        assert not flagged, "reachable target flagged"
+        assert await bench.until(bench.locked, 300), "reachable target did not lock"
+        assert band == 0 and code in (0, 1), f"band {band} code {code}"
+
+
+def below_band0(params, target):
+    return 1.1 * target / float(np.interp(params.dac_v[0], params.bands[0].vctl_v, params.bands[0].f_hz))
+
+
+def between_codes(params, target):
+    f0, f1 = (float(np.interp(params.dac_v[c], params.bands[0].vctl_v, params.bands[0].f_hz))
+              for c in (0, 1))
+    return target / (0.6 * f0 + 0.4 * f1)
+
+
+def above_band7(params, target):
+    return 0.9 * target / float(np.interp(params.dac_v[-1], params.bands[7].vctl_v, params.bands[7].f_hz))
+
+
+@cocotb.test()
+async def target_below_band0_code0_fails(dut):
+    await target_case(dut, "target_below", below_band0, True)
+
+
+@cocotb.test()
+async def target_between_codes0_and_1_locks(dut):
+    await target_case(dut, "target_between", between_codes, False)
+
+
+@cocotb.test()
+async def target_above_band7_code31_fails(dut):
+    await target_case(dut, "target_above", above_band7, True)
+
+
+# phase-judged lock (R5, S1)
+
+@cocotb.test()
+async def close_five_percent_off_waits_for_phase(dut):
+    params = Params.load(params_path())
+    bench = Bench(dut, params)
+    await bench.cold_start(12)
+    assert await bench.until(bench.in_state(CLOSE), 1000), "calibration did not end"
+    # the oscillator runs 5 % fast from here on
+    for band in params.bands:
+        band.f_hz = band.f_hz * 1.05
+    release = bench.cycle
+    assert await bench.until(bench.locked, 400), "no lock after a 5 % closing error"
+    lock_cycle = bench.last["cycle"]
+    worst_before = max(phase_errors(bench, release, lock_cycle - 20), default=0.0)
+    at_lock = phase_errors(bench, lock_cycle - 18, lock_cycle)
+    dut._log.info(f"closing error up to {worst_before * 1e9:.2f} ns, at most "
+                  f"{max(at_lock) * 1e9:.3f} ns over the 18 cycles before lock")
+    assert worst_before > LOCK_PHASE_S, "the case never had a phase error over 1 ns"
+    assert max(at_lock) < LOCK_PHASE_S, "lock asserted with a phase error of 1 ns or more"
+
+
+async def locked_bench(dut, n, seed=1):
+    params = Params.load(params_path())
+    bench = Bench(dut, params, seed=seed)
+    locked, _ = await bench.lock_from_cold(n)
+    assert locked, f"no cold lock at N = {n}"
+    await bench.cycles(100)
+    return bench
+
+
+@cocotb.test()
+async def jitter_ten_thousand_cycles_no_loss(dut):
+    bench = await locked_bench(dut, 16)
+    bench.loop.fb_jitter_s = 100e-12
+    start = bench.cycle
+    await bench.cycles(10_000)
+    drops = sum(1 for h in bench.history[start:] if not h["lock"])
+    status = await bench.status()
+    dut._log.info(f"10000 cycles at +-100 ps: lock low in {drops} cycles, flags {status & 15:#x}")
+    assert drops == 0 and not status & LOSS_OF_LOCK, "false loss of lock"
+
+
+@cocotb.test()
+async def forced_cycle_slip_sets_loss(dut):
+    bench = await locked_bench(dut, 16)
+    bench.loop.slip()
+    lost = await bench.until(bench.flagged(LOSS_OF_LOCK), 200)
+    assert lost, "cycle slip not flagged"
+    await bench.cycles(2)
+    assert bench.last["irq"] == 1, "loss of lock raised no irq"
+    status = await bench.status()
+    assert status & LOSS_OF_LOCK
+    await bench.write(ADDR_STATUS, LOSS_OF_LOCK)
+    assert not (await bench.status()) & LOSS_OF_LOCK, "loss_of_lock not cleared by writing 1"
+    assert await bench.until(bench.locked, 400), "no relock after the slip"
+
+
+async def frequency_step_case(dut, factor):
+    bench = await locked_bench(dut, 12)
+    for band in bench.params.bands:
+        band.f_hz = band.f_hz * factor
+    step_cycle = bench.cycle
+    lost = await bench.until(bench.flagged(LOSS_OF_LOCK), 40)
+    assert lost, f"late pulses after a {(factor - 1) * 100:+.0f} % step were not seen"
+    lost_cycle = bench.last["cycle"]
+    assert await bench.until(bench.locked, 600), "no relock after the step"
+    relock = bench.last["cycle"]
+    late = phase_errors(bench, relock - 18, relock)
+    worst = max(phase_errors(bench, step_cycle, relock))
+    dut._log.info(f"step {(factor - 1) * 100:+.0f} %: lost after {lost_cycle - step_cycle} cycles, "
+                  f"worst {worst * 1e9:.2f} ns, relock with {max(late) * 1e9:.3f} ns")
+    assert max(late) < LOCK_PHASE_S, "relocked with a phase error of 1 ns or more"
+
+
+@cocotb.test()
+async def late_pulse_ref_leading_seen(dut):
+    # a slow oscillator leaves fb behind ref, so late rises 1 ns after the ref edge
+    await frequency_step_case(dut, 0.95)
+
+
+@cocotb.test()
+async def late_pulse_fb_leading_seen(dut):
+    await frequency_step_case(dut, 1.05)
+
+
+# standby, wake and refresh (S2, V1, V2, R6)
+
+async def standby(bench, deep):
+    mode = CTRL_STANDBY | (CTRL_DEEP if deep else 0)
+    await bench.write(ADDR_CTRL, CTRL_ENABLE | mode)
+    assert await bench.until(bench.in_state(STANDBY), 600), "standby not reached"
+
+
+async def wake(bench, start_v=None, limit_us=RELOCK_LIMIT_US, discharge=False):
+    """Leave standby and time the relock from the write that clears the standby bit.
+
+    With start_v, vint and vctl are moved to start_v in the cycle after the
+    divider's release, so the loop closes from that error whatever code the
+    logic stored.
+    """
+    if discharge:
+        bench.loop.vint_offset_v = -bench.loop.vint
+    armed = {"done": False}
+
+    def offset_at_release(entry):
+        if not armed["done"] and entry["state"] == CLOSE and entry["released"] and not entry["preset"]:
+            if start_v is not None:
+                bench.loop.vint_offset_v = start_v - bench.loop.vint
+            armed["done"] = True
+
+    bench.on_cycle.append(offset_at_release)
+    start_ps = get_sim_time("ps")
+    await bench.write(ADDR_CTRL, CTRL_ENABLE)
+    locked = await bench.until(bench.locked, int(3 * limit_us * 50))
+    bench.on_cycle.remove(offset_at_release)
+    return locked, (bench.last["t_ps"] - start_ps) * 1e-6
+
+
+async def relock_case(dut, n):
+    bench = await locked_bench(dut, n)
+    params = bench.params
+    band, code = await bench.cal()
+    lock_v = lock_vctl(params, band, n * params.f_ref_hz)
+    assert lock_v is not None, f"band {band} can't reach N = {n}"
+    dut._log.info(f"N = {n}: band {band}, code {code}, lock point "
+                  f"{(lock_v - params.dac_v[code]) / params.lsb_v:+.2f} LSB from the code")
+    times = []
+    for deep in (False, True):
+        for sign in (1, -1):
+            await standby(bench, deep)
+            await bench.cycles(5)
+            locked, us = await wake(bench, lock_v + sign * 0.5 * params.lsb_v, discharge=deep)
+            mode = "deep" if deep else "hold"
+            dut._log.info(f"N = {n}, {mode}, {sign * 0.5:+.1f} LSB: relock {us:.3f} us")
+            assert locked, f"no relock from {mode} standby"
+            times.append(us)
+            await bench.cycles(20)
+    assert not bench.enable_errors, f"enables wrong: {bench.enable_errors[:4]}"
+    record(f"relock_n{n}", relock_us=max(times))
+    assert max(times) <= RELOCK_LIMIT_US, f"relock {max(times):.3f} us"
+
+
+@cocotb.test()
+async def relock_n8(dut):
+    await relock_case(dut, 8)
+
+
+@cocotb.test()
+async def relock_n12(dut):
+    await relock_case(dut, 12)
+
+
+@cocotb.test()
+async def relock_n16(dut):
+    await relock_case(dut, 16)
+
+
+@cocotb.test()
+async def hold_standby_ten_ms_relocks(dut):
+    """Ten milliseconds of hold standby with the measured leakage.
+
+    The logic sits still in STANDBY, so Icarus runs a few cycles while the
+    model alone steps the ten milliseconds at 1 us a step with the standby
+    controls.
+    """
+    bench = await locked_bench(dut, 16)
+    await standby(bench, deep=False)
+    await bench.cycles(3)
+    bench.paused = True
+    await bench.cycles(1)
+    controls = {k: bench.history[-1][k] for k in CONTROLS}
+    assert controls["dac_hold"] == 1 and controls["preset"] == 1 and controls["osc_en"] == 0
+    _, code = await bench.cal()
+    loop = bench.loop
+    # The model's clock is set back after the ten milliseconds: with the
+    # ref period's pieces at 10 ms of absolute time its step loop stalls.
+    clock = loop.time
+    loop.ref_period_s = 1e-6
+    for _ in range(10_000):
+        loop.cycle(controls)
+    loop.ref_period_s = T_REF_S
+    loop.time = clock
+    held_lsb = (loop.vint - bench.params.dac_v[code]) / bench.lsb_v()
+    assert bench.last["state"] == STANDBY
+    bench.paused = False
+    locked, us = await wake(bench)
+    dut._log.info(f"10 ms hold standby at {loop.leakage_a * 1e9:.2f} nA: vint {held_lsb:+.3f} LSB from the code, "
+                  f"relock {us:.3f} us")
+    record("hold_standby_ten_ms_relocks", relock_us=us)
+    assert locked and us <= RELOCK_LIMIT_US, "no relock within 2 us after 10 ms of hold standby"
+
+
+@cocotb.test()
+async def refresh_stores_nearer_code(dut):
+    base = Params.load(params_path())
+    n = 8
+    bench = Bench(dut, base)
+    locked, _ = await bench.lock_from_cold(n)
+    assert locked
+    band, code = await bench.cal()
+    assert band == 0, f"N = {n} calibrates in band {band}, not band 0"
+
+    # the oscillator drifts until the loop sits 0.95 LSB above the stored code
+    curve = bench.params.bands[band]
+    target_v = base.dac_v[code] + 0.95 * base.lsb_v
+    factor = n * base.f_ref_hz / float(np.interp(target_v, curve.vctl_v, curve.f_hz))
+    curve.f_hz = curve.f_hz * factor
+    await bench.cycles(400)
+    offset_lsb = (bench.history[-1]["vint"] - base.dac_v[code]) / base.lsb_v
+    await standby(bench, deep=False)
+    _, stored = await bench.cal()
+    dut._log.info(f"vint {offset_lsb:.3f} LSB above code {code}: refresh stored {stored}")
+    assert abs(offset_lsb - 0.95) < 0.05, f"loop settled {offset_lsb:.3f} LSB above the code"
+    assert stored == code + 1, f"refresh stored {stored}, nearer code is {code + 1}"
+    assert not bench.last["stale"]
+    locked, us = await wake(bench)
+    dut._log.info(f"relock from the refreshed code {us:.3f} us")
+    assert locked and us <= RELOCK_LIMIT_US
+
+
+@cocotb.test()
+async def wake_after_new_n_recalibrates(dut):
+    bench = await locked_bench(dut, 8)
+    await standby(bench, deep=False)
+    assert await bench.write(ADDR_DIV, 16) == 0
+    await bench.cycles(5)
+    assert bench.last["n"] == 8, "N changed while in standby"
+    start = len(bench.history)
+    await bench.write(ADDR_CTRL, CTRL_ENABLE)
+    assert await bench.until(bench.locked, 1200), "no lock after waking with a new N"
+    states = [h["state"] for h in bench.history[start:]]
+    assert CAL_BAND in states, "woke without recalibrating"
+    assert bench.last["n"] == 16
+    band, code = await bench.cal()
+    assert_band(bench.params, 16, band)
+
+
+@cocotb.test()
+async def close_timeout_flags_and_recal_leaves(dut):
+    params = Params.load(params_path())
+    bench = Bench(dut, params)
+    await bench.cold_start(12)
+    assert await bench.until(bench.in_state(CLOSE), 1000)
+    # feedback scattered over +-6 ns keeps late up in most cycles
+    bench.loop.fb_jitter_s = 6e-9
+    flagged = await bench.until(bench.flagged(CLOSE_TIMEOUT), 300)
+    assert flagged, "CLOSE did not time out"
+    await bench.cycles(2)
+    assert bench.last["irq"] == 1, "time-out raised no irq"
+    await bench.cycles(100)
+    assert bench.last["state"] == CLOSE and not bench.last["lock"]
+    bench.loop.fb_jitter_s = 0.0
+    await bench.write(ADDR_CTRL, CTRL_ENABLE | CTRL_RECAL)
+    assert await bench.until(bench.in_state(CAL_BAND), 5), "recal did not leave CLOSE"
+    assert await bench.until(bench.locked, 1100), "no lock after recal"
+    assert (await bench.read(ADDR_CTRL)) & CTRL_RECAL == 0, "recal did not clear itself"
+
+
+# divider that drops edges (R2)
+
+@cocotb.test()
+async def dropped_edges_flagged(dut):
+    params = Params.load(params_path())
+    bench = Bench(dut, params)
+    n = 12
+    bench.loop.divider_max_hz = 0.8 * n * params.f_ref_hz
+    await bench.cold_start(n)
+    flagged = await bench.until(bench.flagged(DROPPED_EDGES), 900)
+    assert flagged, "a divider dropping edges was not flagged"
+    await bench.cycles(2)
+    assert bench.last["irq"] == 1
+
+
+# new N during calibration and close (V5)
+
+async def new_n_case(dut, first_n, state):
+    params = Params.load(params_path())
+    bench = Bench(dut, params)
+    await bench.cold_start(first_n)
+    assert await bench.until(bench.in_state(state), 1000)
+    if state == CAL_CODE:
+        await bench.cycles(100)
+    else:
+        await bench.until(lambda entry: entry["released"], 20)
+    restart = len(bench.history)
+    assert await bench.write(ADDR_DIV, 16) == 0
+    assert await bench.until(bench.in_state(CAL_BAND), 3), "DIV write did not restart calibration"
+    assert bench.last["n"] == 16
+    assert await bench.until(bench.locked, 1100), "no lock with the new N"
+    status = await bench.status()
+    assert not status & CAL_FAIL, "cal_fail after the restart"
+    band, _ = await bench.cal()
+    assert_band(params, 16, band)
+    counts = [c for c in bench.counts if c[0] >= restart]
+    assert len(counts) >= 9
+
+
+@cocotb.test()
+async def div_write_mid_calibration_restarts(dut):
+    await new_n_case(dut, 12, CAL_CODE)
+
+
+@cocotb.test()
+async def div_write_mid_close_restarts(dut):
+    await new_n_case(dut, 8, CLOSE)
+
+
+# registers
+
+@cocotb.test()
+async def register_writes(dut):
+    base = Params.load(params_path())
+    params = scaled(base, below_band0(base, 8 * base.f_ref_hz))
+    bench = Bench(dut, params)
+    await bench.start()
+    assert await bench.write(ADDR_DIV, 12) == 0
+    illegal = list(range(0, 8)) + list(range(17, 32)) + [32, 0x10C, 0x8000_000C, 0xFFFF_FFFF]
+    for value in illegal:
+        assert await bench.write(ADDR_DIV, value) == 1, f"DIV = {value:#x} not refused"
+        assert await bench.read(ADDR_DIV) == 12, f"DIV = {value:#x} changed N"
+    for value in range(8, 17):
+        assert await bench.write(ADDR_DIV, value) == 0, f"DIV = {value} refused"
+        assert await bench.read(ADDR_DIV) == value
+    assert await bench.write(ADDR_CAL, 0) == 1, "CAL write not refused"
+    assert (await bench.apb(0x14))[1] == 1, "unmapped address not refused"
+
+    await bench.write(ADDR_DIV, 8)
+    await bench.write(ADDR_IRQ_EN, CAL_FAIL)
+    assert await bench.read(ADDR_IRQ_EN) == CAL_FAIL
+    await bench.write(ADDR_CTRL, CTRL_ENABLE)
+    assert await bench.until(bench.flagged(CAL_FAIL), 900)
+    await bench.cycles(2)
+    assert bench.last["irq"] == 1
+    await bench.write(ADDR_STATUS, ALL_FLAGS & ~CAL_FAIL)
+    assert (await bench.status()) & CAL_FAIL, "cal_fail cleared by writing 1 to other bits"
+    await bench.write(ADDR_STATUS, CAL_FAIL)
+    assert not (await bench.status()) & CAL_FAIL, "cal_fail not cleared by writing 1"
+    await bench.cycles(2)
+    assert bench.last["irq"] == 0, "irq stayed high after the clear"
