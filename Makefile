@@ -2,12 +2,12 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all install test signoff lock vco tuning plots clean
+.PHONY: all install test signoff rtl logic lock vco tuning plots clean
 
 all: signoff
 
 install:
-	$(PYTHON) -m pip install -q numpy scipy matplotlib pytest
+	$(PYTHON) -m pip install -q numpy scipy matplotlib pytest cocotb
 
 test: install
 	$(PYTHON) -m pytest -q
@@ -15,6 +15,12 @@ test: install
 signoff: install
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "pending:"; cat signoff/pending
+
+rtl:
+	bash rtl/check.sh
+
+logic: install
+	$(PYTHON) benches/logic.py --folder build/logic/bench
 
 lock:
 	$(PYTHON) benches/lock.py --corner $(CORNER)
