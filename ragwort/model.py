@@ -304,7 +304,7 @@ class Loop:
         self.up_since = None
         self.dn_since = None
         self.reset_at = None
-        self.late_high_from = None
+        self.pfd_held = True
         self.slips = 0
 
     def slip(self):
@@ -404,6 +404,8 @@ class Loop:
             self.vint_offset_v = 0.0
 
         pfd_on = not controls["pfd_rst"]
+        released = pfd_on and self.pfd_held
+        self.pfd_held = not pfd_on
         if not pfd_on:
             self.up_since = self.dn_since = self.reset_at = None
         if controls["div_rst"] or not controls["osc_en"]:
@@ -414,6 +416,14 @@ class Loop:
 
         fb_edges, late = [], []
         previous_fb = self.last_fb
+        if released and -period / 2 < self.last_fb < 0:
+            # the logic releases the PFD on the falling edge before this
+            # reference edge, so a feedback edge in that half cycle sets dn,
+            # and its charge up to now goes onto C2 at once
+            self.dn_since = self.last_fb
+            if controls["cp_en"]:
+                i_dn = float(pump_current(p, controls["band"], self.vctl)) * (1 - p.pump_mismatch / 2)
+                self.vctl -= i_dn * (-self.last_fb) / p.bands[controls["band"]].c2_f
         if pfd_on:
             self._pfd_edge("ref", 0.0)
         preset_r, preset_v = self._preset(controls)

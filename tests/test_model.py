@@ -94,3 +94,23 @@ def test_bad_parameters_fail(tmp_path):
     assert model.Params.load(tmp_path / "q.json").generator == "test"
     with pytest.raises(model.ModelError):
         model.Loop(p).cycle({"band": 0})
+
+
+def test_pfd_release_sees_an_early_feedback_edge():
+    # ring 1 % fast: the first feedback edge comes just before the reference edge
+    p = model.Params.from_dict(params_dict())
+    loop = model.Loop(p)
+    vctl = 0.9 + 0.01 * 800e6 / 1.2e9
+    code = int(np.argmin(np.abs(np.asarray(p.dac_v) - vctl)))
+    loop.vint = loop.vctl = vctl
+    controls = dict(band=0, code=code, n=16, osc_en=1, cp_en=1, preset=0, dac_en=0, dac_hold=0,
+                    div_rst=1, pfd_rst=1)
+    loop.cycle(controls)
+    controls.update(div_rst=0)
+    loop.cycle(controls)
+    assert -2e-9 < loop.last_fb < 0
+    controls.update(pfd_rst=0)
+    first = loop.cycle(controls)
+    # a dn pulse of well under a nanosecond, not an up pulse of a whole period
+    assert first.vctl_v < vctl
+    assert vctl - first.vctl_v < 40e-6 * 2e-9 / 2.8e-12
