@@ -1,0 +1,867 @@
+#!/usr/bin/env python3
+"""Model bench: the blocks at one corner, the loop model's parameters, then its figures.
+
+Prints figures as `name = number` for the sign-off tool and exits non-zero
+when a simulation or a measurement fails. With --compare it goes on to the
+transistor loop in the band that N = 16 locks in.
+"""
+
+import argparse
+import json
+import os
+import shlex
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import numpy as np  # noqa: E402
+from scipy.interpolate import PchipInterpolator  # noqa: E402
+from scipy.optimize import least_squares  # noqa: E402
+
+from ragwort import measure, netlist, oscillator, spice  # noqa: E402
+from ragwort.corners import corners  # noqa: E402
+
+F_REF = 50e6
+BANDS = oscillator.BANDS
+CODES = oscillator.CODES
+R_STATIC = 1e3
+TARGET_BW = 2.5e6
+
+# control grid of the parameter file, as fractions of vdd; the dac's window is 0.29 to 0.74
+GRID_LOW = 0.28
+GRID_HIGH = 0.77
+GRID_STEP = 0.01
+# the converter's sweeps reach lower, where band 7 gives band 0's lowest current
+SWEEP_LOW = 0.15
+SWEEP_HIGH = 0.85
+
+# the converter's ring branch works into a source at a typical ring supply
+RING_LOAD = 2 / 3
+
+# ring sweeps: band 0 over the low ring currents, band 7 over the high ones, each
+# with vctl from a source stepped downward, so the ring starts at its fastest
+SWEEP_POINTS = 12
+SWEEP_SPLIT = 6
+SWEEP_LEAD = 20e-9
+# the ring mirror's gate settles with a time constant of about 4 ns at 0.9 mA of
+# ring current and grows as the current falls, so each step waits five of them
+SWEEP_SETTLE_A_S = 1.7e-11
+SWEEP_SETTLE_MIN = 10e-9
+SWEEP_MEASURE_MIN = 8e-9
+SWEEP_MEASURE_CYCLES = 4
+SWEEP_STEPS_PER_CYCLE = 50
+# first guess of the ring's hz per ampere, from the first loop's tuning at its low end
+SWEEP_GUESS_HZ_PER_A = 7e11
+# the exponent that scales a known point to a higher current, above the ring's alpha
+SWEEP_GUESS_ALPHA = 0.95
+
+FILTER_SWEEP = "ac dec 3 1k 25meg"
+# the legs' switches and the resistors' own capacitance bend the admittance by a few percent
+# near 25 mhz, which the model's two-branch filter leaves out
+FILTER_MISFIT = 0.1
+LEAKAGE_CODES = (0, 8, 16, 24, 31)
+
+# cycles of 8 ns rather than the reference's 20 ns save steps; every comparison is over within 2 ns
+PFD_PERIOD = 8e-9
+PFD_FIRST_EDGE = 4e-9
+# feedback minus reference for each cycle: the first settles the flops, the zero one gives the
+# reset delay, and the others straddle the pulse width at which late rises
+PFD_OFFSETS = (0.0, 0.0, 0.6e-9, 0.75e-9, 0.9e-9, -0.75e-9, -0.9e-9)
+
+DIVIDER_N = 16
+DIVIDER_IN_HZ = 800e6
+DIVIDER_OUTPUTS = 1
+
+
+# static pins
+
+def static_pin(pin, level, vdd):
+    return [f"v_{pin} src_{pin} 0 {vdd if level else 0}", f"r_{pin} src_{pin} {pin} {R_STATIC:g}"]
+
+
+def band_levels(band):
+    return {f"band{k}": b for k, b in enumerate(oscillator.bits(band, 3))}
+
+
+def alter_pins(levels, vdd):
+    return [f"alter v_{pin} dc={vdd if level else 0}" for pin, level in levels.items()]
+
+
+def control_grid(vdd, low=GRID_LOW, high=GRID_HIGH):
+    count = int(round((high - low) / GRID_STEP)) + 1
+    return vdd * np.linspace(low, high, count)
+
+
+# dac
+
+def dac_deck(header, cells, vdd):
+    lines = ["dac levels and thevenin resistance", f".include {header}", cells,
+             f"vdd vdd 0 {vdd}", "* code and enable through 1 kohm"]
+    for k in range(5):
+        lines += static_pin(f"code{k}", 0, vdd)
+    lines += static_pin("en", 1, vdd)
+    lines += ["iprobe out 0 dc 0", "xdac code0 code1 code2 code3 code4 en out vdd 0 dac",
+              ".control"]
+    for code in range(CODES):
+        lines += alter_pins({f"code{k}": b for k, b in enumerate(oscillator.bits(code, 5))}, vdd)
+        lines += ["op", f'echo "dac_code{code} = $&v(out)"']
+        if code == CODES // 2:
+            # thevenin resistance from a 100 ua step of load current
+            lines += ["alter iprobe dc=100u", "op", f'echo "dac_probe{code} = $&v(out)"',
+                      "alter iprobe dc=0"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def dac_levels(folder, header, cells, vdd):
+    log, cpu = spice.run(dac_deck(header, cells, vdd), folder, "dac")
+    names = [f"dac_code{c}" for c in range(CODES)] + [f"dac_probe{CODES // 2}"]
+    values = spice.figures(log, names)
+    levels = np.array([values[f"dac_code{c}"] for c in range(CODES)])
+    if np.any(np.diff(levels) <= 0):
+        raise measure.MeasureError("dac levels do not rise with the code")
+    r_ohm = (levels[CODES // 2] - values[f"dac_probe{CODES // 2}"]) / 100e-6
+    return levels, float(r_ohm), cpu
+
+
+# converter and pump over the control grid
+
+def converter_deck(header, cells, vdd, bands, sides):
+    """DC sweeps of vctl with the pump's up or dn switch held on.
+
+    The converter's pump branch feeds the pump's bias diode as in the loop
+    (through vipump, which reads it), and its ring branch works into a source
+    at a typical ring supply. The pump's output goes into the vctl source,
+    so i(vctl) is I_up with up on and -I_dn with dn on.
+    """
+    grid = control_grid(vdd, SWEEP_LOW, SWEEP_HIGH)
+    step = grid[1] - grid[0]
+    lines = ["converter and pump over the control window", f".include {header}", cells,
+             f"vdd vdd 0 {vdd}", "* static pins through 1 kohm"]
+    for pin, level in {**band_levels(0), "osc_en": 1, "cp_en": 1, "up": 0, "upb": 1, "dn": 0,
+                       "dnb": 1}.items():
+        lines += static_pin(pin, level, vdd)
+    lines += [
+        "* control voltage, ring load and pump branch",
+        f"vctl vctl 0 {grid[0]:.5g}",
+        f"vring vring 0 {RING_LOAD * vdd:.5g}",
+        "vipump ipump_pump ipump 0",
+        "* dut",
+        "xpump up upb dn dnb cp_en vctl ipump_pump vdd 0 pump",
+        "xconverter vctl band0 band1 band2 osc_en vring ipump vdd 0 converter",
+        "cwire vctl 0 5f",
+        ".control",
+    ]
+    on = {"up": {"up": 1, "upb": 0, "dn": 0, "dnb": 1}, "dn": {"up": 0, "upb": 1, "dn": 1, "dnb": 0}}
+    for band in bands:
+        lines += alter_pins(band_levels(band), vdd)
+        for side in sides:
+            lines += alter_pins(on[side], vdd)
+            lines += [f"dc vctl {grid[0]:.6g} {grid[-1] + step / 2:.6g} {step:.6g}",
+                      f"wrdata converter_{side}_b{band}.txt i(vctl) i(vring) i(vipump)"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_sweep(path):
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 6 or data.shape[0] < 8 or not np.all(np.isfinite(data)):
+        raise spice.SpiceError(f"{path}: not a sweep of three currents")
+    return {"vctl_v": data[:, 0], "i_out_a": data[:, 1], "i_ring_a": data[:, 3],
+            "i_branch_a": data[:, 5]}
+
+
+def converter_sweeps(folder, header, cells, vdd, bands=range(BANDS), sides=("up", "dn")):
+    """Per band: vctl, I_ring, the pump branch current, I_up and I_dn."""
+    _, cpu = spice.run(converter_deck(header, cells, vdd, bands, sides), folder, "converter")
+    result = {}
+    for band in bands:
+        entry = {}
+        for side in sides:
+            sweep = read_sweep(Path(folder) / f"converter_{side}_b{band}.txt")
+            entry["vctl_v"] = sweep["vctl_v"]
+            entry["i_ring_a"] = sweep["i_ring_a"]
+            entry["i_branch_a"] = sweep["i_branch_a"]
+            entry["i_up_a" if side == "up" else "i_dn_a"] = (1 if side == "up" else -1) * sweep["i_out_a"]
+        if np.any(np.diff(entry["i_ring_a"]) <= 0):
+            raise measure.MeasureError(f"I_ring does not rise with vctl in band {band}")
+        result[band] = entry
+    return result, cpu
+
+
+# ring: frequency against the converter's ring current
+
+def sweep_plan(sweeps, vdd):
+    """Ring currents of the two sweeps, spaced evenly in log I_ring, and their vctl.
+
+    They span the ring currents that every band needs over the control
+    grid, from band 0 at the grid's bottom to band 7 at its top. Band 0
+    takes the lower part, band 7 the upper, and both run the point where they
+    meet, which checks that the band changes only the current.
+    """
+    low = float(np.interp(GRID_LOW * vdd, sweeps[0]["vctl_v"], sweeps[0]["i_ring_a"]))
+    high = float(np.interp(GRID_HIGH * vdd, sweeps[BANDS - 1]["vctl_v"], sweeps[BANDS - 1]["i_ring_a"]))
+    currents = np.geomspace(0.97 * low, 1.02 * high, SWEEP_POINTS)
+    plans = []
+    for band, part in ((0, currents[:SWEEP_SPLIT + 1]), (BANDS - 1, currents[SWEEP_SPLIT:])):
+        s = sweeps[band]
+        if part[0] < s["i_ring_a"][0] or part[-1] > s["i_ring_a"][-1]:
+            raise measure.MeasureError(f"band {band}'s sweep does not span the ring currents it must run")
+        plans.append((band, np.interp(part, s["i_ring_a"], s["vctl_v"])[::-1], part[::-1]))
+    return plans
+
+
+def sweep_windows(guesses_hz, currents_a):
+    """Start, measure start and end of each step."""
+    t = SWEEP_LEAD
+    windows = []
+    for f, current in zip(guesses_hz, currents_a):
+        settle = max(SWEEP_SETTLE_MIN, SWEEP_SETTLE_A_S / current)
+        span = max(SWEEP_MEASURE_MIN, SWEEP_MEASURE_CYCLES / f)
+        windows.append((t, t + settle, t + settle + span))
+        t += settle + span
+    return windows
+
+
+def ring_deck(header, cells, vdd, band, vctl_points, windows, f_top_hz):
+    points = [(0.0, vctl_points[0])]
+    for k in range(1, len(vctl_points)):
+        start = windows[k][0]
+        points += [(start, vctl_points[k - 1]), (start + 1e-9, vctl_points[k])]
+    pwl = "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+    pins = {**band_levels(band), "osc_en": 1, "cp_en": 0, "up": 0, "upb": 1, "dn": 0, "dnb": 1}
+    lines = [f"ring frequency against its current, band {band} with vctl stepped", f".include {header}",
+             cells, netlist.driver_cells(), f"vdd vdd 0 {vdd}", f"vosc vdd_osc 0 {vdd}",
+             "* static pins through 1 kohm"]
+    for pin, level in pins.items():
+        lines += static_pin(pin, level, vdd)
+    lines += [
+        "* control voltage from a source",
+        f"vvctl vctl 0 {pwl}",
+        "* dut, the pump's bias diode loads the pump branch",
+        "xpump up upb dn dnb cp_en vctl ipump vdd 0 pump",
+        "xconverter vctl band0 band1 band2 osc_en vring ipump vdd_osc 0 converter",
+        "xring vring outp outn 0 ring",
+        "xd2s outp outn clk vdd 0 d2s",
+        "* divider input and wire",
+        "xload clk 0 0 vdd vdd clk_seen sky130_fd_sc_hd__inv_2",
+        "cwire clk 0 5f",
+        ".ic v(outp)=0",
+        ".options method=trap klu bypass=1",
+        ".control",
+        f"tran {1 / f_top_hz / SWEEP_STEPS_PER_CYCLE:.4g} {windows[-1][2]:.6g}",
+        f"wrdata ring_b{band}.txt v(clk) v(vring)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def step_frequencies(t, clk, vdd, windows):
+    """Frequency over each step's measuring window, and how far its two halves differ."""
+    rises = measure.crossings(t, clk, vdd / 2, True, 0.1 * vdd)
+    freqs, drift = [], []
+    for _, lo, hi in windows:
+        edges = rises[(rises >= lo) & (rises <= hi)]
+        if edges.size < 3:
+            freqs.append(0.0)
+            drift.append(0.0)
+            continue
+        freqs.append(measure.frequency(edges))
+        half = edges.size // 2
+        if half >= 2 and edges.size - half >= 2:
+            drift.append(measure.frequency(edges[half:]) / measure.frequency(edges[:half + 1]) - 1)
+        else:
+            drift.append(0.0)
+    return np.array(freqs), np.array(drift)
+
+
+def ring_run(folder, header, cells, vdd, band, vctl, guesses, currents):
+    """One stepped transient; rerun once with a finer step if the ring outran its guess."""
+    cpu = 0.0
+    for _ in range(2):
+        windows = sweep_windows(guesses, currents)
+        f_top = 1.1 * max(guesses)
+        _, used = spice.run(ring_deck(header, cells, vdd, band, vctl, windows, f_top), folder,
+                            f"ring_b{band}")
+        cpu += used
+        data = spice.read_wrdata(Path(folder) / f"ring_b{band}.txt", ["clk", "vring"])
+        freqs, drift = step_frequencies(data["time"], data["clk"], vdd, windows)
+        if freqs.max() <= 1.25 * f_top:
+            return freqs, drift, cpu
+        guesses = np.maximum(guesses, freqs)
+    raise measure.MeasureError(f"ring in band {band} ran above its time step's limit twice")
+
+
+def ring_curve(folder, header, cells, vdd, sweeps):
+    """Ring frequency against the converter's ring current, from band 0 and band 7."""
+    (low_band, low_vctl, low_i), (high_band, high_vctl, high_i) = sweep_plan(sweeps, vdd)
+    low_f, low_drift, cpu = ring_run(folder, header, cells, vdd, low_band, low_vctl,
+                                     SWEEP_GUESS_HZ_PER_A * low_i, low_i)
+    if low_f[0] <= 0:
+        raise measure.MeasureError(f"ring did not run at the top of band {low_band}'s sweep")
+    guesses = low_f[0] * (high_i / low_i[0]) ** SWEEP_GUESS_ALPHA
+    high_f, high_drift, used = ring_run(folder, header, cells, vdd, high_band, high_vctl, guesses,
+                                        high_i)
+    cpu += used
+    # both bands ran the current where they meet
+    if high_f[-1] <= 0:
+        raise measure.MeasureError("ring did not run where the two sweeps meet")
+    meeting = 100 * (low_f[0] / high_f[-1] - 1)
+    curve = {
+        "i_ring_a": np.r_[low_i[::-1], high_i[::-1][1:]],
+        "f_hz": np.r_[low_f[::-1], high_f[::-1][1:]],
+        "band": np.r_[np.full(low_i.size, low_band), np.full(high_i.size - 1, high_band)],
+        "vctl_v": np.r_[low_vctl[::-1], high_vctl[::-1][1:]],
+        "drift": np.r_[low_drift[::-1], high_drift[::-1][1:]],
+    }
+    return curve, meeting, cpu
+
+
+def frequency_of_current(curve):
+    """Monotone interpolation of f against I_ring on log scales, over the points that ran."""
+    i = np.asarray(curve["i_ring_a"], float)
+    f = np.asarray(curve["f_hz"], float)
+    ran = f > 0
+    if np.count_nonzero(ran) < 6:
+        raise measure.MeasureError("ring ran at fewer than six points of its sweep")
+    i, f = i[ran], f[ran]
+    if np.any(np.diff(i) <= 0) or np.any(np.diff(f) <= 0):
+        raise measure.MeasureError("ring frequency does not rise with its current")
+    spline = PchipInterpolator(np.log(i), np.log(f), extrapolate=False)
+    return (lambda current: np.exp(spline(np.log(current)))), (i[0], i[-1])
+
+
+def band_tuning(sweep, f_of_i, span, window, grid):
+    """vctl, f and I_ring of one band over the grid points whose current the ring sweep covers."""
+    i_ring = sweep["i_ring_a"]
+    vctl = sweep["vctl_v"]
+    keep = (i_ring >= span[0]) & (i_ring <= span[1])
+    keep &= (vctl >= grid[0] - 1e-9) & (vctl <= grid[1] + 1e-9)
+    vctl = vctl[keep]
+    if vctl.size < 8 or vctl[0] > window[0] + 1e-9 or vctl[-1] < window[1] - 1e-9:
+        raise measure.MeasureError("a band's tuning does not cover the dac's window")
+    return vctl, f_of_i(i_ring[keep]), keep
+
+
+# filter at vctl and leakage in standby
+
+def filter_deck(header, cells, vdd, bands, bias_v, leakage_levels):
+    """Admittance at vctl per band in lock, then leakage with the loop in hold standby.
+
+    In lock the pump's switches are off and the converter's gates load
+    vctl; the dac pin, on which the off legs hang, is held at the bias. In
+    standby the pump and converter are off and preset ties vctl and vint to
+    the dac pin, so the two sources supply all of the leakage.
+    """
+    lines = ["filter admittance at vctl and standby leakage", f".include {header}", cells,
+             f"vdd vdd 0 {vdd}", "* static pins through 1 kohm"]
+    for pin, level in {**band_levels(0), "osc_en": 1, "cp_en": 1, "up": 0, "upb": 1, "dn": 0,
+                       "dnb": 1, "preset": 0}.items():
+        lines += static_pin(pin, level, vdd)
+    lines += [
+        "* control voltage with the probe, dac pin",
+        f"vctl vctl 0 dc {bias_v:.5g} ac 1",
+        f"vdac dac 0 {bias_v:.5g}",
+        f"vring vring 0 {RING_LOAD * vdd:.5g}",
+        "* dut with the converter's gates and the pump on vctl",
+        "xfilter vctl vint dac band0 band1 band2 preset vdd 0 filter",
+        "xpump up upb dn dnb cp_en vctl ipump vdd 0 pump",
+        "xconverter vctl band0 band1 band2 osc_en vring ipump vdd 0 converter",
+        "cwire vctl 0 5f",
+        "cwire_int vint 0 5f",
+        ".control",
+    ]
+    for band in bands:
+        lines += alter_pins(band_levels(band), vdd)
+        lines += [FILTER_SWEEP, "let y = -i(vctl)", "let yr = real(y)", "let yi = imag(y)",
+                  f"wrdata filter_b{band}.txt yr yi"]
+    lines += alter_pins({"preset": 1, "osc_en": 0, "cp_en": 0}, vdd)
+    for band in bands:
+        lines += alter_pins(band_levels(band), vdd)
+        for k, level in enumerate(leakage_levels):
+            lines += [f"alter vctl dc={level:.6g}", f"alter vdac dc={level:.6g}", "op",
+                      "let leak = i(vctl) + i(vdac)",
+                      f'echo "leak_b{band}_{k} = $&leak"']
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def filter_elements(freqs_hz, admittance):
+    """R_F, C and C2 of the filter's two-branch form fitted to its admittance at vctl.
+
+    Y = jwC2 + jwC / (1 + jwR_F C). Returns the elements and the largest
+    relative misfit over the frequencies.
+    """
+    f = np.asarray(freqs_hz, float)
+    y = np.asarray(admittance, complex)
+    if f.ndim != 1 or f.shape != y.shape or f.size < 4 or not np.all(np.isfinite(y)):
+        raise measure.MeasureError("filter admittance needs four or more finite points")
+    w = 2 * np.pi * f
+    total = y.imag[0] / w[0]
+    if total <= 0:
+        raise measure.MeasureError("filter admittance is not capacitive at low frequency")
+    late = y[-1]
+    c2_guess = max(late.imag / w[-1], 0.01 * total)
+    r_guess = max(late.real / max(abs(late) ** 2, 1e-30) if late.real > 0 else 1e3, 1.0)
+    guess = np.log([r_guess, max(total - c2_guess, 0.5 * total), c2_guess])
+
+    def model(x):
+        r, c, c2 = np.exp(x)
+        return 1j * w * c2 + 1j * w * c / (1 + 1j * w * r * c)
+
+    def misfit(x):
+        e = (model(x) - y) / np.abs(y)
+        return np.r_[e.real, e.imag]
+
+    fit = least_squares(misfit, guess, xtol=1e-12, ftol=1e-12)
+    r, c, c2 = np.exp(fit.x)
+    worst = float(np.max(np.abs(model(fit.x) - y) / np.abs(y)))
+    return {"r_f_ohm": float(r), "c_f": float(c), "c2_f": float(c2), "misfit": worst}
+
+
+def filter_and_leakage(folder, header, cells, vdd, bands, bias_v, leakage_levels):
+    log, cpu = spice.run(filter_deck(header, cells, vdd, bands, bias_v, leakage_levels), folder,
+                         "filter")
+    elements = {}
+    leakage = {}
+    names = [f"leak_b{b}_{k}" for b in bands for k in range(len(leakage_levels))]
+    values = spice.figures(log, names)
+    for band in bands:
+        data = np.loadtxt(Path(folder) / f"filter_b{band}.txt", ndmin=2)
+        if data.shape[0] < 8 or data.shape[1] != 4:
+            raise spice.SpiceError(f"filter admittance of band {band} is incomplete")
+        y = data[:, 1] + 1j * data[:, 3]
+        elements[band] = filter_elements(data[:, 0], y)
+        if elements[band]["misfit"] > FILTER_MISFIT:
+            raise measure.MeasureError(f"filter of band {band} does not fit R_F, C and C2 "
+                                       f"(misfit {elements[band]['misfit']:.3f})")
+        leakage[band] = np.array([values[f"leak_b{band}_{k}"] for k in range(len(leakage_levels))])
+    return elements, leakage, cpu
+
+
+# pfd and divider
+
+def pfd_deck(header, vdd, cells):
+    """The PFD on its real-edged inputs, one reference cycle per feedback offset."""
+    ref_edges = [PFD_FIRST_EDGE + k * PFD_PERIOD for k in range(len(PFD_OFFSETS))]
+    fb_edges = [e + o for e, o in zip(ref_edges, PFD_OFFSETS)]
+
+    def falling(edges):
+        # the kit inverter turns each falling source edge into a rising input edge
+        points = [(0.0, vdd)]
+        for e in edges:
+            points += [(e, vdd), (e + 100e-12, 0.0), (e + PFD_PERIOD / 2, 0.0),
+                       (e + PFD_PERIOD / 2 + 100e-12, vdd)]
+        return "pwl(" + " ".join(f"{t:.6g} {v:.4g}" for t, v in points) + ")"
+
+    stop = ref_edges[-1] + PFD_PERIOD * 0.75
+    lines = [
+        "pfd reset delay and late threshold", f".include {header}", cells,
+        netlist.driver_cells(), f"vdd vdd 0 {vdd}",
+        "* reference and feedback, 100 ps edges through 50 ohm and a kit inverter",
+        f"vref_src ref_src 0 {falling(ref_edges)}", "rref ref_src ref_drv 50",
+        "xref_inv ref_drv 0 0 vdd vdd ref sky130_fd_sc_hd__inv_2",
+        f"vfb_src fb_src 0 {falling(fb_edges)}", "rfb fb_src fb_drv 50",
+        "xfb_inv fb_drv 0 0 vdd vdd fb sky130_fd_sc_hd__inv_2",
+        "* rst clears the flops for the first nanosecond",
+        f"vrst_src rst_src 0 pwl(0 0 1n 0 1.1n {vdd})", "rrst rst_src rst_drv 50",
+        "xrst_inv rst_drv 0 0 vdd vdd rst sky130_fd_sc_hd__inv_2",
+        "* dut loaded by the pump's switches",
+        "xpfd ref fb rst up upb dn dnb late vdd 0 pfd",
+        "xpump up upb dn dnb en vctl ipump vdd 0 pump",
+        *static_pin("en", 1, vdd), f"vctl vctl 0 {vdd / 2:.4g}", "ipump ipump 0 30u",
+        "cwire_up up 0 5f", "cwire_upb upb 0 5f", "cwire_dn dn 0 5f", "cwire_dnb dnb 0 5f",
+        "* lock logic input on late",
+        "xlate late 0 0 vdd vdd late_seen sky130_fd_sc_hd__inv_1", "cwire_late late 0 5f",
+        ".options method=trap",
+        ".control",
+        f"tran 10p {stop:.6g} 0 20p",
+        "wrdata pfd.txt v(ref) v(fb) v(up) v(dn) v(late)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", ref_edges
+
+
+def pulse_widths(t, v, vdd):
+    rise = measure.crossings(t, v, vdd / 2, True, 0.1 * vdd)
+    fall = measure.crossings(t, v, vdd / 2, False, 0.1 * vdd)
+    pulses = []
+    for r in rise:
+        later = fall[fall > r]
+        if later.size:
+            pulses.append((r, later[0]))
+    return pulses
+
+
+def pfd_timing(data, vdd, ref_edges, offsets):
+    """Reset delay from the cycles with no offset, late threshold from the others.
+
+    The reset delay is the time from the later of up and dn rising to the
+    first of them falling. The late threshold is the width of the longer
+    pulse at which late's peak crosses half the supply, interpolated between
+    the cycles that straddle it.
+    """
+    t = data["time"]
+    up = pulse_widths(t, data["up"], vdd)
+    dn = pulse_widths(t, data["dn"], vdd)
+    delays, widths, peaks = [], [], []
+    for k, (edge, offset) in enumerate(zip(ref_edges, offsets)):
+        if k == 0:
+            continue
+        lo, hi = edge - 2e-9, edge + 4e-9
+
+        def inside(pulses):
+            found = [p for p in pulses if lo <= p[0] <= hi]
+            if len(found) != 1:
+                raise measure.MeasureError(f"pfd cycle {k} gave {len(found)} pulses on an output")
+            return found[0]
+
+        u, d = inside(up), inside(dn)
+        if offset == 0:
+            delays.append(min(u[1], d[1]) - max(u[0], d[0]))
+            continue
+        long = u if offset > 0 else d
+        keep = (t >= long[0]) & (t <= long[1] + 1e-9)
+        widths.append(long[1] - long[0])
+        peaks.append(float(np.max(data["late"][keep])))
+    if not delays:
+        raise measure.MeasureError("pfd run gave no reset delay")
+    order = np.argsort(widths)
+    w = np.asarray(widths)[order]
+    p = np.asarray(peaks)[order]
+    above = np.nonzero(p >= vdd / 2)[0]
+    if above.size == 0 or above[0] == 0 or np.any(p[above[0]:] < vdd / 2):
+        raise measure.MeasureError("pfd's late does not rise at one pulse width within the cycles run")
+    k = above[0]
+    threshold = np.interp(vdd / 2, [p[k - 1], p[k]], [w[k - 1], w[k]])
+    return float(np.mean(delays)), float(threshold)
+
+
+def divider_deck(header, cells, vdd):
+    period = 1 / DIVIDER_IN_HZ
+    release = 2.05 * period
+    stop = release + (DIVIDER_OUTPUTS + 1.5) * DIVIDER_N * period
+    edge = 40e-12
+    pins = {f"n{k}": b for k, b in enumerate(oscillator.bits(DIVIDER_N, 5))}
+    lines = ["divider delay", f".include {header}", cells, netlist.driver_cells(), f"vdd vdd 0 {vdd}",
+             "* input clock through two kit inverters",
+             f"vclk clk0 0 pulse(0 {vdd} {period / 2:.6g} {edge:.3g} {edge:.3g} "
+             f"{period / 2 - edge:.6g} {period:.6g})",
+             "xi1 clk0 0 0 vdd vdd clk1 sky130_fd_sc_hd__inv_2",
+             "xi2 clk1 0 0 vdd vdd in sky130_fd_sc_hd__inv_2",
+             "* reset released after an input falling edge",
+             f"vrst rst0 0 pwl(0 {vdd} {release:.6g} {vdd} {release + edge:.6g} 0)",
+             "xr1 rst0 0 0 vdd vdd rst1 sky130_fd_sc_hd__inv_2",
+             "xr2 rst1 0 0 vdd vdd rst sky130_fd_sc_hd__inv_2"]
+    for pin, level in pins.items():
+        lines += static_pin(pin, level, vdd)
+    lines += ["xdivider in out n0 n1 n2 n3 n4 rst vdd 0 divider",
+              "* pfd input, logic and wire",
+              "xl1 out 0 0 vdd vdd out_seen sky130_fd_sc_hd__inv_2", "cl out 0 10f",
+              ".options method=trap",
+              ".control", f"tran {period / 50:.4g} {stop:.6g}", "wrdata divider.txt v(in) v(out)",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n", release
+
+
+def divider_delay(data, vdd, release):
+    """Delay from the input's rising edge to each output rising edge, and the count between."""
+    t = data["time"]
+    inputs = measure.crossings(t, data["in"], vdd / 2, True, 0.1 * vdd)
+    outputs = measure.crossings(t, data["out"], vdd / 2, True, 0.1 * vdd)
+    outputs = outputs[outputs > release]
+    if outputs.size < 2:
+        raise measure.MeasureError("divider gave fewer than two output edges")
+    delays = []
+    for out in outputs:
+        before = inputs[inputs < out]
+        if before.size == 0:
+            raise measure.MeasureError("divider output edge before any input edge")
+        delays.append(out - before[-1])
+    if max(delays) > 0.5 / DIVIDER_IN_HZ:
+        raise measure.MeasureError("divider delay is not well inside one input period")
+    counts = [int(np.count_nonzero((inputs > a) & (inputs <= b))) for a, b in zip(outputs[:-1], outputs[1:])]
+    if any(c != DIVIDER_N for c in counts):
+        raise measure.MeasureError(f"divider counted {counts}, not {DIVIDER_N}")
+    return float(np.mean(delays))
+
+
+def pfd_and_divider(folder, header, cells, vdd):
+    text, ref_edges = pfd_deck(header, vdd, cells)
+    _, cpu = spice.run(text, folder, "pfd")
+    data = spice.read_wrdata(Path(folder) / "pfd.txt", ["ref", "fb", "up", "dn", "late"])
+    t_reset, late = pfd_timing(data, vdd, ref_edges, PFD_OFFSETS)
+    text, release = divider_deck(header, cells, vdd)
+    _, used = spice.run(text, folder, "divider")
+    data = spice.read_wrdata(Path(folder) / "divider.txt", ["in", "out"])
+    return t_reset, late, divider_delay(data, vdd, release), cpu + used
+
+
+# loop figures
+
+def worst_bandwidth(values_hz):
+    """The bandwidth farthest from the target on a log scale."""
+    values = np.asarray(values_hz, float)
+    if values.size == 0 or not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise measure.MeasureError("bandwidths must be positive and finite")
+    return float(values[np.argmax(np.abs(np.log(values / TARGET_BW)))])
+
+
+def loop_figures(params, model, n_values=(8, 16)):
+    """Bandwidth and peaking over every band that calibration can choose for each N."""
+    result = {}
+    for n in n_values:
+        bands = model.reachable_bands(params, n)
+        if not bands:
+            raise measure.MeasureError(f"no band reaches N = {n}")
+        found = {band: model.bandwidth_peaking(params, band, n) for band in bands}
+        bw = [found[b][0] for b in bands]
+        chosen = model.calibration_band(params, n)
+        result[f"bw_n{n}_mhz"] = worst_bandwidth(bw) / 1e6
+        result[f"bw_n{n}_min_mhz"] = min(bw) / 1e6
+        result[f"bw_n{n}_max_mhz"] = max(bw) / 1e6
+        result[f"peaking_n{n}_db"] = max(found[b][1] for b in bands)
+        result[f"bands_n{n}"] = len(bands)
+        result[f"band_n{n}_cal"] = chosen
+        if chosen in found:
+            result[f"bw_n{n}_cal_mhz"] = found[chosen][0] / 1e6
+            result[f"peaking_n{n}_cal_db"] = found[chosen][1]
+        for band in bands:
+            result[f"bw_n{n}_b{band}_mhz"] = found[band][0] / 1e6
+            result[f"peaking_n{n}_b{band}_db"] = found[band][1]
+    return result
+
+
+# the whole measurement
+
+def measure_blocks(folder, header, cells, vdd, corner, temp_c):
+    """Every parameter of the loop model at this corner, and the CPU seconds spent."""
+    from ragwort import model
+
+    folder = Path(folder)
+    cpu = {}
+    dac_v, dac_r, cpu["dac"] = dac_levels(folder, header, cells, vdd)
+    window = (dac_v[0], dac_v[-1])
+    sweeps, cpu["converter"] = converter_sweeps(folder, header, cells, vdd)
+    curve, meeting_pct, cpu["ring"] = ring_curve(folder, header, cells, vdd, sweeps)
+    f_of_i, span = frequency_of_current(curve)
+
+    bands = []
+    extra = {"ring_sweep": {k: list(map(float, v)) for k, v in curve.items()}, "i_ring_a": []}
+    for band in range(BANDS):
+        s = sweeps[band]
+        vctl, f, keep = band_tuning(s, f_of_i, span, window, (GRID_LOW * vdd, GRID_HIGH * vdd))
+        i_pump = 0.5 * (s["i_up_a"][keep] + s["i_dn_a"][keep])
+        bands.append({"vctl_v": vctl, "f_hz": f, "i_pump_a": i_pump,
+                      "i_branch_a": s["i_branch_a"][keep], "i_ring_a": s["i_ring_a"][keep],
+                      "mismatch": (s["i_up_a"][keep] - s["i_dn_a"][keep]) / i_pump})
+
+    bias = float(dac_v[CODES // 2])
+    levels = [float(dac_v[c]) for c in LEAKAGE_CODES]
+    elements, leakage, cpu["filter"] = filter_and_leakage(folder, header, cells, vdd, range(BANDS),
+                                                          bias, levels)
+    t_reset, late, t_div, cpu["pfd_divider"] = pfd_and_divider(folder, header, cells, vdd)
+
+    d = {
+        "generator": "benches/model.py",
+        "corner": corner, "vdd_v": vdd, "temp_c": temp_c, "f_ref_hz": F_REF,
+        "dac_v": list(map(float, dac_v)), "dac_r_ohm": dac_r,
+        "bands": [],
+        "pump_mismatch": 0.0,
+        "leakage_a": float(max((v for b in leakage.values() for v in b), key=abs)),
+        "t_reset_s": t_reset, "divider_delay_s": t_div, "late_threshold_s": late,
+    }
+    for band, b in enumerate(bands):
+        e = elements[band]
+        d["bands"].append({"vctl_v": list(map(float, b["vctl_v"])), "f_hz": list(map(float, b["f_hz"])),
+                           "i_pump_a": list(map(float, b["i_pump_a"])), "r_f_ohm": e["r_f_ohm"],
+                           "c_f": e["c_f"], "c2_f": e["c2_f"]})
+        extra["i_ring_a"].append(list(map(float, b["i_ring_a"])))
+    params = model.Params.from_dict(d)
+
+    # mismatch at the lock point of N = 16 in the band calibration picks
+    lock_band = model.calibration_band(params, 16)
+    vctl16 = model.lock_vctl(params, lock_band, 16 * F_REF)
+    if vctl16 is None:
+        raise measure.MeasureError(f"band {lock_band} can't reach N = 16")
+    b = bands[lock_band]
+    d["pump_mismatch"] = float(np.interp(vctl16, b["vctl_v"], b["mismatch"]))
+    extra["filter_misfit"] = {str(k): v["misfit"] for k, v in elements.items()}
+    extra["leakage_by_band_a"] = {str(k): list(map(float, v)) for k, v in leakage.items()}
+    d["extra"] = extra
+    summary = {"meeting_pct": meeting_pct, "ring_drift_pct": 100 * float(np.max(np.abs(curve["drift"]))),
+               "bands": bands, "elements": elements, "leakage": leakage, "lock_band": lock_band,
+               "lock_vctl16": vctl16, "window": window, "f_span": span}
+    return d, summary, cpu
+
+
+def parameter_figures(params_dict, summary, model):
+    params = model.Params.from_dict(params_dict)
+    result = {}
+    low, high = summary["window"]
+    result["dac_code0_v"] = low
+    result["dac_code31_v"] = high
+    result["dac_r_ohm"] = params.dac_r_ohm
+    result["ring_bands_agree_pct"] = summary["meeting_pct"]
+    result["ring_settle_drift_max_pct"] = summary["ring_drift_pct"]
+    result["filter_misfit_max_pct"] = 100 * max(e["misfit"] for e in summary["elements"].values())
+    for band in range(BANDS):
+        b = summary["bands"][band]
+        f_low = float(model.vco_frequency(params, band, low))
+        f_high = float(model.vco_frequency(params, band, high))
+        result[f"f_b{band}_c0_mhz"] = f_low / 1e6
+        result[f"f_b{band}_c31_mhz"] = f_high / 1e6
+        result[f"i_pump_b{band}_c0_ua"] = float(np.interp(low, b["vctl_v"], b["i_pump_a"])) * 1e6
+        result[f"i_pump_b{band}_c31_ua"] = float(np.interp(high, b["vctl_v"], b["i_pump_a"])) * 1e6
+        e = summary["elements"][band]
+        result[f"r_f_b{band}_kohm"] = e["r_f_ohm"] / 1e3
+        result[f"c_b{band}_pf"] = e["c_f"] * 1e12
+        result[f"c2_b{band}_pf"] = e["c2_f"] * 1e12
+    for n in (8, 16):
+        band = model.calibration_band(params, n)
+        vctl = model.lock_vctl(params, band, n * F_REF)
+        if vctl is None:
+            continue
+        b = summary["bands"][band]
+        i_ring = float(np.interp(vctl, b["vctl_v"], b["i_ring_a"]))
+        k = float(model.vco_gain_hz_per_v(params, band, vctl))
+        di = np.gradient(np.log(b["i_ring_a"]), b["vctl_v"])
+        result[f"lock_n{n}_band"] = band
+        result[f"lock_n{n}_vctl_v"] = vctl
+        result[f"lock_n{n}_i_ring_ma"] = i_ring * 1e3
+        result[f"lock_n{n}_i_pump_ua"] = float(model.pump_current(params, band, vctl)) * 1e6
+        result[f"lock_n{n}_k_vco_mhz_per_v"] = k / 1e6
+        # alpha = d ln f / d ln I_ring at the lock point
+        result[f"lock_n{n}_alpha"] = k / (n * F_REF) / float(np.interp(vctl, b["vctl_v"], di))
+        result[f"lock_n{n}_mismatch_pct"] = 100 * float(np.interp(vctl, b["vctl_v"], b["mismatch"]))
+    worst = max((abs(m) for b in summary["bands"] for v, m in zip(b["vctl_v"], b["mismatch"])
+                 if low <= v <= high), default=float("nan"))
+    result["mismatch_window_max_pct"] = 100 * worst
+    result["pump_mismatch_pct"] = 100 * params.pump_mismatch
+    result["leakage_na"] = params.leakage_a * 1e9
+    result["t_reset_ps"] = params.t_reset_s * 1e12
+    result["late_threshold_ps"] = params.late_threshold_s * 1e12
+    result["divider_delay_ps"] = params.divider_delay_s * 1e12
+    return result
+
+
+def oscillator_check(folder, header, cells_behavioural, vdd, params, model, points):
+    """Direct oscillator runs at (band, code) points against the parameter file's f(vctl)."""
+    result = {}
+    cpu = 0.0
+    worst = 0.0
+    for band, code in points:
+        vctl = float(params.dac_v[code])
+        predicted = float(model.vco_frequency(params, band, vctl))
+        point = oscillator.run_point(folder, header, band, vctl=vctl, vdd=vdd, f_guess=predicted)
+        cpu += point["cpu_s"]
+        error = 100 * (predicted / point["f_hz"] - 1)
+        result[f"check_b{band}_c{code}_mhz"] = point["f_hz"] / 1e6
+        result[f"check_b{band}_c{code}_error_pct"] = error
+        worst = max(worst, abs(error))
+    result["check_error_max_pct"] = worst
+    return result, cpu
+
+
+def print_figures(result):
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--compare", action="store_true",
+                        help="the transistor loop's steps against the model, in the band N = 16 locks in")
+    parser.add_argument("--write-params", metavar="PATH",
+                        help="write the parameter file to PATH as well (the committed logic parameters)")
+    parser.add_argument("--check", action="store_true",
+                        help="direct oscillator runs against the derived f(vctl)")
+    parser.add_argument("--blocks-only", action="store_true",
+                        help="the blocks and the loop's bandwidth, without random jitter and the logic")
+    args = parser.parse_args()
+
+    from ragwort import model
+
+    corner = corners()[args.corner]
+    folder = Path(args.folder or netlist.ROOT / f"build/model/{args.corner}").resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = float(os.environ.get("SIGNOFF_VDD", corner["vdd"]))
+    header = spice.corner_header(args.corner)
+    cells = netlist.cells_text()
+
+    d, summary, cpu = measure_blocks(folder, header, cells, vdd, args.corner, corner["temp"])
+    command = " ".join(["python3 benches/model.py", *map(shlex.quote, sys.argv[1:])])
+    d["generator"] = f"generated by benches/model.py ({command}); do not edit"
+    params = model.Params.from_dict(d)
+    params_path = folder / "params.json"
+    # the file holds what was measured; the model fills in what it defaults
+    text = json.dumps(d, indent=1) + "\n"
+    params_path.write_text(text)
+    if args.write_params:
+        Path(args.write_params).write_text(text)
+
+    result = parameter_figures(d, summary, model)
+    cpu_total = sum(cpu.values())
+    for name, used in cpu.items():
+        result[f"cpu_{name}_s"] = used
+
+    if args.check:
+        checks, used = oscillator_check(folder / "check", header, cells, vdd, params, model,
+                                        [(3, 16), (0, 31)])
+        result.update(checks)
+        result["cpu_check_s"] = used
+        cpu_total += used
+
+    if args.compare:
+        from ragwort import compare
+
+        band = model.calibration_band(params, 16)
+        code = model.calibration_code(params, band, 16)
+        steps = compare.run(params, band, code, header, vdd, folder / "compare")
+        result["compare_band"] = band
+        result["compare_code"] = code
+        for name, value in steps.items():
+            if isinstance(value, (int, float)) and name != "cpu_s":
+                result[name] = value
+        cpu_total += float(steps["cpu_s"])
+        result["cpu_compare_s"] = float(steps["cpu_s"])
+    else:
+        result.update(loop_figures(params, model))
+    if not (args.compare or args.blocks_only):
+        from ragwort import logic, noise
+
+        jitter = noise.random_jitter(header, cells, vdd, folder / "noise", params, n_values=(8, 16))
+        for name, value in jitter.items():
+            if name.startswith("rj_") or name.startswith("alpha_"):
+                result[name] = value
+        result["cpu_noise_s"] = float(jitter["cpu_s"])
+        cpu_total += float(jitter["cpu_s"])
+        lock = logic.run(params_path, folder / "logic", cases=logic.COLD_START + logic.RELOCK)
+        if lock["failures"]:
+            print(f"logic cases failed: {', '.join(lock['misses'])}", file=sys.stderr)
+        result["cold_lock_us"] = lock["cold_lock_us"]
+        result["relock_us"] = lock["relock_us"]
+        result["logic_failures"] = lock["failures"]
+        result["cpu_logic_s"] = float(lock["cpu_s"])
+        cpu_total += float(lock["cpu_s"])
+        # a case that never locked records no time; its figure is printed as nan, which no
+        # limit accepts, and the other rows are still judged
+        bad = [k for k in ("cold_lock_us", "relock_us") if not np.isfinite(result[k])]
+        if bad:
+            print(f"the logic's cases recorded no {', '.join(bad)}", file=sys.stderr)
+
+    result["cpu_s"] = cpu_total
+    print_figures(result)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SpiceError, measure.MeasureError, ValueError, KeyError) as err:
+        print(f"model bench failed: {err}", file=sys.stderr)
+        sys.exit(1)
