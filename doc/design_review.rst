@@ -34,11 +34,13 @@ First review
        rated at 1 GHz, which then drops edges and reads slow.
      - serious
      - D2S and divider count exactly N up to 1.1 times the ring's highest
-       frequency at each corner. The logic's check for a count that falls as
-       the code rises is not built yet.
+       frequency at each corner. The logic flags a count that falls as the
+       code rises.
      - ``vco`` bench, ``divider_counts_ok`` at every corner: exact at N = 8,
        12 and 16 up to 1.1 times the top frequency (2093 MHz at tt) in the
-       sign-off run of commit 173dd66.
+       sign-off run of commit 173dd66. The logic bench's case
+       ``dropped_edges_flagged`` runs a model divider that drops edges above a
+       frequency and checks the flag.
    * - R3
      - With C fixed and R_F switched, and with C2 and the sampling lag, the
        bandwidth rose above 3.125 MHz in the upper bands.
@@ -48,27 +50,35 @@ First review
        ripple pole at 8 f_c.
      - Filter impedance bench (``benches/filter/impedance.sp``): R_F of 9.0,
        4.51 and 3.29 kohm and C of 55, 111 and 152 pF at bands 0, 4 and 7 at
-       tt (schematic). The model's bandwidth rows are not built yet.
+       tt (schematic). The ``model`` bench prints bandwidth and peaking for
+       every band that calibration can pick at N = 8 and 16, with C2 measured
+       on vctl with the converter's gates.
    * - R4
      - osc_en low and div_rst high through calibration leave every count at
        zero, so every cold start ends in cal_fail.
      - serious
      - Calibration states run the oscillator and divider with the pump off.
-     - Not built yet (logic).
+     - Logic bench, cases ``cold_start_n8``, ``cold_start_n12`` and
+       ``cold_start_n16``: the enables of every state are checked each cycle
+       and the first count is non-zero.
    * - R5
      - Lock judged on matching counts cannot see phase, and a count sampled
        on the aligned edge reads one off at random.
      - serious
      - Lock is judged on phase through the PFD's ``late`` output, and the
        count is captured on the falling edge of ref.
-     - PFD bench shows ``late``. The lock logic is not built yet.
+     - Logic bench: ``close_five_percent_off_waits_for_phase``,
+       ``jitter_ten_thousand_cycles_no_loss`` and
+       ``forced_cycle_slip_sets_loss``.
    * - R6
      - Relock in band 0 took 2.16 us, and 2.7 us from deep standby.
      - serious
      - Band-invariant zero, nearer-code final count, hold standby keeps the
        DAC on, 24-cycle preset from deep standby with a DAC of 0.5 kohm or
        less.
-     - DAC bench (Thevenin resistance). The relock row waits for the model.
+     - ``model`` bench, ``relock_us``: worst of N = 8, 12 and 16, hold and
+       deep standby and a start error of half an LSB either way, from the
+       logic's own sequence in cocotb.
    * - R7
      - With no PFD reset, a stale UP from the held divider pushes a fast ring
        faster until it slips a cycle.
@@ -84,8 +94,10 @@ First review
      - moderate
      - The window is the DAC's reach, and the range rows are measured at
        codes 0 and 31.
-     - ``vco`` bench prints every band's frequency at codes 0 and 31. The
-       calibration targets wait for the logic.
+     - ``vco`` bench prints every band's frequency at codes 0 and 31. Logic
+       bench: ``target_below_band0_code0_fails``,
+       ``target_between_codes0_and_1_locks`` and
+       ``target_above_band7_code31_fails`` (figure ``out_of_band_flagged``).
    * - R9
      - One cell per unit of B gave about 1,200 devices in the loop and a lock
        run of about 22 CPU minutes.
@@ -101,7 +113,9 @@ First review
      - moderate
      - n = 4 + band, so calibration keeps the degeneration voltage near
        mid-window.
-     - Not built yet (model random jitter).
+     - ``model`` bench prints ``rj_rms_ps`` at N = 8 and 16 with each
+       source's share, the filter resistor's among them. It is an estimate
+       from ``.noise`` and the ring's impulse sensitivity.
    * - R11
      - A 1:1 mirror into the ring doubled the converter's current.
      - serious
@@ -114,9 +128,7 @@ Second review
 -------------
 
 The three cases below were found by reading the plan. Each was worked
-through again by hand against the plan and holds for it. The parts that they
-concern are not built yet, so each rule is written into the description of
-that part and each case stands in ``signoff/pending``.
+through again by hand against the plan and holds for it.
 
 .. list-table::
    :header-rows: 1
@@ -137,8 +149,10 @@ that part and each case stands in ``signoff/pending``.
        synchronises it and clears it once per reference cycle. The PFD's
        ``late`` must be free of glitches when both pulses are short. The
        logic bench must drive ``late`` as a pulse of its real width.
-     - Not built yet (logic). The PFD bench measures the width at which
-       ``late`` rises.
+     - Logic bench: ``late_pulse_ref_leading_seen`` and
+       ``late_pulse_fb_leading_seen`` drive ``late`` as a pulse of its real
+       width and timing from the model. The logic fault (``late`` read on the
+       reference edge) fails them.
    * - S2
      - Calibrated at N = 8, then N = 16 written in standby: the wake presets
        the old band, the ring must double its frequency, which needs vctl
@@ -147,13 +161,132 @@ that part and each case stands in ``signoff/pending``.
      - serious
      - A wake after N has changed since calibration goes to CAL_BAND. CLOSE
        gets a time-out that sets a flag and irq, and recal leaves it.
-     - Not built yet (logic).
+     - Logic bench: ``wake_after_new_n_recalibrates`` and
+       ``close_timeout_flags_and_recal_leaves``.
    * - S3
      - Calibrated at 1.89 V near code 16, then standby after the supply fell
        to 1.71 V: the DAC follows vdd, so the preset is 94 mV low, a 14 %
        frequency error, and relock takes about 2.1 us from hold.
      - serious
-     - A comparator between vctl and the DAC refreshes the stored code
-       before the loop opens for standby, and a relock case with supply and
-       temperature changed since calibration is added.
-     - Not built yet (logic, model).
+     - REFRESH counts before every standby and stores the nearer code
+       (V1 below replaced the comparator).
+     - Logic bench ``refresh_stores_nearer_code`` shows the count on a moved
+       oscillator curve. The case with the blocks measured at a drifted
+       supply and temperature is not built, and stands in
+       ``signoff/pending``.
+
+Review of the first transistor loop
+-----------------------------------
+
+The first loop on transistors was read as a whole: every block's netlist, the
+lock and oscillator benches, the lock transient, the tuning curves, the
+pending list and a sign-off run on a clean clone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - Deterministic jitter of 35.4 ps at tt and 55.0 ps at ss_hot judged the
+       simulator, not the loop. Device bypass made the locked phase wander by
+       tens of picoseconds, and the restart from printed node voltages moved
+       the phase error from 23 to 85 ps over the fine window.
+     - serious
+     - The window that gives deterministic jitter and static phase error runs
+       with no device bypassed and no restart, and the bench prints the
+       window's drift beside the jitter.
+     - ``lock`` bench at every corner and in the four mismatch samples, with
+       ``window_drift_ps``. LOCK_WINDOW_CHECK
+   * - D2
+     - A ring that does not start was no figure. With the ring mirror at 1:1
+       the oscillator bench stopped as a failed run, and a bench that printed
+       0 MHz would pass range_low.
+     - serious
+     - The oscillator bench starts the ring from both latch states at band 0,
+       code 0 and band 7, code 31, prints ``start_failures`` and takes the
+       range figures from oscillating points only.
+     - Row ``ring_start`` at every corner. The first circuit fault (mirror at
+       1:1) is planted against it.
+   * - D3
+     - The sign-off took 62 minutes on 8 cores for two benches, before the
+       model, compare, spur, supply, logic and flow benches.
+     - serious
+     - Every bench has a CPU budget, the oscillator bench sweeps each band's
+       codes in one transient, and the lock bench cuts its repeated
+       calibration points.
+     - Every bench prints ``cpu_s``. CI prints each run's figure, the total
+       and the sign-off's wall time.
+   * - D4
+     - Hold standby kept the DAC's string on at 3.3 mW, 70 % of the locked
+       loop's power.
+     - moderate
+     - The DAC gets a weak hold path for standby, and the string serves only
+       the preset.
+     - Not built yet (the DAC's hold input). The model holds vint through a
+       resistance that meets the hold path's requirement, and says so.
+   * - D5
+     - The converter's vctl nfets have their body at their source, which
+       needs isolated p-wells in deep n-well, and the schematic has neither.
+     - moderate
+     - The drawn block puts them in deep n-well, and the extraction carries
+       the wells back into the loop.
+     - Not built yet (the drawn block).
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - A 5-step SAR against a comparator truncates, so REFRESH stored the
+       lower code 1.15 to 1.25 LSB off and overwrote calibration's nearer
+       code at every standby.
+     - serious
+     - REFRESH counts as CAL_CODE does, one LSB a count toward the target,
+       and stores the nearer of the last two codes.
+     - Logic bench ``refresh_stores_nearer_code``: vint 0.95 LSB above a
+       code in band 0 stores the next code, then relocks.
+   * - V2
+     - With preset off in standby the hold path held only the off legs, and
+       vint drifted 2.6 LSB a millisecond at 10 nA.
+     - serious
+     - Preset stays on through hold standby.
+     - Logic bench ``hold_standby_ten_ms_relocks`` with the leakage measured
+       by the model bench at tt. At ss_hot, where the model bench measures
+       the largest leakage, the case is not run yet.
+   * - V3
+     - The budgets were not counted: the model bench needed 64 oscillator
+       points and the compare bench repeated them.
+     - serious
+     - f(vctl) in every band comes from the converter's I_ring(vctl) and the
+       ring's f(I_ring). Compare measures only the band it locks in and runs
+       both steps in one transistor run.
+     - ``model`` bench prints ``ring_bands_agree_pct`` (bands 0 and 7 at the
+       same current) and ``cpu_s``.
+   * - V4
+     - The lock bench and a transistor supply run did not fit their budgets.
+     - serious
+     - Lock at 30 CPU-minutes a run. Supply-induced jitter is a model figure
+       from the blocks' supply sensitivities.
+     - CI's printed total. The supply bench is not built yet.
+   * - V5
+     - A DIV write took effect in any state, so a second write during
+       calibration drove the SAR to code 31 and cal_fail.
+     - serious
+     - The divider and counts use a copy of N taken on entry to CAL_BAND,
+       and an accepted DIV write in CAL_BAND, CAL_CODE, CLOSE or REFRESH
+       restarts calibration.
+     - Logic bench ``div_write_mid_calibration_restarts`` and
+       ``div_write_mid_close_restarts``.

@@ -168,3 +168,83 @@ Numerical wander from device bypass
   nothing in the fine run and more than half of the settle run, so it stays
   until the settle run is fast enough without it, and the deterministic
   jitter row stays open.
+
+Spur bench
+----------
+
+Offset read from vctl alone
+  The first spur runs solved for the offset of zero net pump charge from the
+  drift of vctl. The filter's inner settling (about 30 ns between vctl and
+  vint) read as drift, and the offset came out about 12 ps wrong, which left
+  a ripple at f_ref far above the one in lock. The charge is now taken from
+  vint and vctl together.
+
+Mismatch redrawn between runs
+  Without a seed, ngspice draws new mismatch in every run, so the two offset
+  runs and the final run saw different pumps. Every deck of the bench now
+  sets the seed of its sample.
+
+Control logic
+-------------
+
+Flop with both asynchronous controls
+  The catch flop of ``late`` was first written with an asynchronous set from
+  ``late`` and an asynchronous reset, which the SystemVerilog front end of
+  the synthesis refuses. ``late`` or reset now loads the flop at once, and
+  each reference edge clears it while the first synchroniser stage takes its
+  old value.
+
+Loop model
+----------
+
+Phase step lost
+  A reference phase step moved the reference edges but not the span that the
+  oscillator ran through, so only one comparison saw the error. The cycle
+  that a step lengthens now runs the oscillator over the added time.
+
+Stall at long times
+  The model kept absolute time inside a cycle, and after about 10 ms of
+  simulated time its piece boundaries fell back onto the present time and
+  the cycle never ended. Times inside a cycle are now counted from that
+  cycle's reference edge.
+
+PFD release a half cycle late
+  The model applied ``pfd_rst`` from the reference edge, but the logic
+  releases the PFD on the falling edge before it. When the first feedback
+  edge came just before that reference edge, the model's PFD missed it, the
+  reference set up for a whole period, and vctl took a kick that cost
+  about 0.9 us of relock at every corner (2.12 us at ss_hot). The model now
+  lets a PFD just released see a feedback edge in the half cycle before its
+  first reference edge.
+
+Random jitter
+-------------
+
+Converter over its share
+  The noise estimate puts the converter's share at 6 to 7.6 ps at N = 8,
+  against 2 ps in the budget, so random jitter is 8 to 9.7 ps against the
+  6 ps target and within the 12 ps limit. A breakdown at tt puts most of it
+  on the channel noise of the 1:5 mirror's diode, which the mirror raises 25
+  times in power, then on the output device and the ring cell's resistor. A
+  mirror with a lower g_m / I (longer channel or source degeneration) is the
+  lever. Not changed yet.
+
+Crossings
+---------
+
+Each block's shortest bench was run once at the four crossings that the
+specification's ranges allow (schematic). The misses are listed in
+``signoff/pending`` and not mended yet.
+
+PFD reset delay and late threshold
+  The reset delay is 356.5 ps with ss devices at -40 C and 1.71 V, and
+  191.5 ps with ff devices at 125 C and 1.71 V, against 200 to 300 ps. At the
+  cold crossing ``late`` rises only at 1.27 ns of pulse width.
+
+Pump mismatch at the cold crossing
+  With ss devices at -40 C and 1.71 V the pump's currents differ by 9.1 % at
+  80 uA. The oscillator there needs at most about 75 uA of pump current.
+
+Divider at the hot crossing with low passives
+  With ss devices, low res and cap, 125 C and 1.71 V the divider counts
+  exactly up to 1.9 GHz against 2.03 GHz, 1.1 times the ring's top there.
