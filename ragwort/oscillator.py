@@ -109,13 +109,87 @@ STEP = 30e-9
 SETTLE = 10e-9
 LEAD = 80e-9
 
+START_MIN = 5e-9
+START_CYCLES = 3
+WINDOW_CYCLES = 5
+# after a code step the dac's output and the ring supply took about 20 ns to bring the ring's
+# period within 1 % of its final value in every band (schematic, vco bench at tt)
+CODE_SETTLE = 20e-9
+STEADY_EDGES = 4
+STEADY_SPREAD = 0.05
+STEADY_DRIFT = 0.01
+STEADY_GAP = 1.5
+LATCH_STATES = ("outp_low", "outp_high")
 
-def code_waveform(pin_bit, codes, vdd):
-    """Driver input for one code bit stepping through codes; the kit inverter flips it."""
+
+def steady_frequency(rises, falls, lo, hi):
+    """Frequency of a steady oscillation in the window [lo, hi], or None, with the reason.
+
+    Steady means at least STEADY_EDGES rising edges, exactly one fall in each
+    period, every period within STEADY_SPREAD of the window's mean, the mean
+    periods of the window's two halves within STEADY_DRIFT of each other, and
+    no stretch longer than STEADY_GAP periods without an edge at either end
+    of the window. A ring that starts late, dies or is still settling inside
+    the window is not steady.
+    """
+    rises = np.asarray(rises, dtype=float)
+    falls = np.asarray(falls, dtype=float)
+    if not (np.isfinite(lo) and np.isfinite(hi)) or hi <= lo:
+        raise measure.MeasureError("oscillation window must have a finite start before its end")
+    for edges in (rises, falls):
+        if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+            raise measure.MeasureError("edges must be finite and rise strictly")
+    inside = rises[(rises >= lo) & (rises <= hi)]
+    if inside.size < STEADY_EDGES:
+        return None, f"{inside.size} rising edges in the window"
+    periods = np.diff(inside)
+    mean = float(np.mean(periods))
+    spread = float(np.max(np.abs(periods / mean - 1)))
+    if spread > STEADY_SPREAD:
+        return None, f"periods spread {100 * spread:.1f} % about their mean"
+    half = periods.size // 2
+    drift = float(np.mean(periods[-half:]) / np.mean(periods[:half]) - 1)
+    if abs(drift) > STEADY_DRIFT:
+        return None, f"period drifts {100 * drift:+.1f} % across the window"
+    lead, tail = inside[0] - lo, hi - inside[-1]
+    if max(lead, tail) > STEADY_GAP * mean:
+        return None, f"no edge for {max(lead, tail) / mean:.1f} periods at an end of the window"
+    for a, b in zip(inside[:-1], inside[1:]):
+        if np.count_nonzero((falls > a) & (falls < b)) != 1:
+            return None, "a period without exactly one fall"
+    return 1.0 / mean, "steady"
+
+
+def hold_schedule(periods, start_cycles=START_CYCLES):
+    """Start, window start and window end for codes held one after another.
+
+    The first code starts from a latch state and gets start_cycles periods,
+    at least START_MIN. Each later code gets CODE_SETTLE after its step, for
+    the dac's output and the ring supply to settle. Each window holds
+    WINDOW_CYCLES expected periods.
+    """
+    schedule = []
+    t = 0.0
+    for k, period in enumerate(periods):
+        lead = max(START_MIN, start_cycles * period) if k == 0 else CODE_SETTLE
+        lo = t + lead
+        hi = lo + WINDOW_CYCLES * period
+        schedule.append((t, lo, hi))
+        t = hi
+    return schedule
+
+
+def code_waveform(pin_bit, codes, vdd, starts=None):
+    """Driver input for one code bit stepping through codes; the kit inverter flips it.
+
+    starts are the times at which each code begins; by default the first code
+    is held LEAD + STEP and each later one STEP.
+    """
+    if starts is None:
+        starts = [0.0] + [LEAD + k * STEP for k in range(1, len(codes))]
     points = []
-    for k, code in enumerate(codes):
+    for k, (code, t) in enumerate(zip(codes, starts)):
         level = vdd * (1 - ((code >> pin_bit) & 1))
-        t = LEAD + k * STEP
         if k == 0:
             points.append((0.0, level))
         elif level != points[-1][1]:
@@ -124,53 +198,81 @@ def code_waveform(pin_bit, codes, vdd):
     return "pwl(" + " ".join(f"{t:.6g} {v:.4g}" for t, v in points) + ")"
 
 
+def path_deck(header, band, vdd, stop, f_top, codes=(0,), starts=(0.0,), vctl=None, latch="outp_low",
+              behavioural=(), divider=True):
+    """Converter, ring and D2S at one band, vctl from the DAC stepping through codes or from a source.
+
+    The D2S drives the clock buffer with its kit load and, with divider, the
+    divider. Without it the deck costs about half as much a step. The
+    divider sits behind the D2S's two gain stages, and in schematic runs at
+    tt leaving it out moved band 7, code 31 by 0.02 %. The ring starts from
+    one latch state, outp_low or outp_high.
+    """
+    if latch not in LATCH_STATES:
+        raise ValueError(f"unknown latch state {latch}")
+    pins = {f"band{k}": b for k, b in enumerate(bits(band, 3))}
+    pins.update({"osc_en": 1, "cp_en": 0, "up": 0, "dn": 0, "upb": 1, "dnb": 1})
+    if divider:
+        pins["div_rst"] = 0
+        pins.update({f"n{k}": b for k, b in enumerate(bits(16, 5))})
+    lines = [
+        "oscillator path, one band",
+        f".include {header}",
+        netlist.cells_text(behavioural),
+        netlist.driver_cells(["sky130_fd_sc_hd__clkbuf_16"]),
+        "vdd vdd 0 {vdd}",
+        "vosc vdd_osc 0 {vdd}",
+    ]
+    if vctl is None:
+        pins["dac_en"] = 1
+        lines += ["* control pins through kit drivers", *static_pins(pins, vdd), "* code steps through kit drivers"]
+        for k in range(5):
+            lines.append(f"v_code{k} src_code{k} 0 {code_waveform(k, codes, vdd, starts)}")
+            lines.append(netlist.driven(f"code{k}", f"src_code{k}"))
+        lines += ["* dut", "xdac code0 code1 code2 code3 code4 dac_en vctl vdd 0 dac"]
+    else:
+        lines += [
+            "* control pins through kit drivers",
+            *static_pins(pins, vdd),
+            "* control voltage through about a kilohm, of the order of the dac's source",
+            f"vvctl src_vctl 0 {vctl:.4g}",
+            "xrvctl src_vctl vctl 0 sky130_fd_pr__res_high_po w=0.69 l=2",
+            "* dut",
+        ]
+    lines += [
+        "xpump up upb dn dnb cp_en vctl ipump vdd 0 pump",
+        "xconverter vctl band0 band1 band2 osc_en vring ipump vdd_osc 0 converter",
+        "xring vring outp outn 0 ring",
+        "xd2s outp outn clk vdd 0 d2s",
+        "* next stages",
+    ]
+    if divider:
+        lines.append("xdivider clk div_clk n0 n1 n2 n3 n4 div_rst vdd 0 divider")
+    lines += [
+        "xclkbuf clk clk_out vdd 0 clkbuf",
+        "xload clk_out 0 0 vdd vdd tile_clk sky130_fd_sc_hd__clkbuf_16",
+        "cwire clk_out 0 150f",
+        "* latch state to start from",
+        ".ic v(outp)=0" if latch == "outp_low" else ".ic v(outn)=0",
+        ".options method=trap klu bypass=1",
+        ".control",
+        f"tran {1 / f_top / 50:.4g} {stop:.4g}",
+        "wrdata path.txt v(clk) v(vctl) i(vosc)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
 def sweep_deck(header, band, codes, vdd, behavioural=(), f_top=1.5e9):
     """One band through the DAC's codes, each held for STEP.
 
     The first code is held LEAD longer, because the ring starts slowly from
     its latch state at the bottom of a band.
     """
-    stop = LEAD + len(codes) * STEP
-    pins = {f"band{k}": b for k, b in enumerate(bits(band, 3))}
-    pins.update({"osc_en": 1, "cp_en": 0, "up": 0, "dn": 0, "upb": 1, "dnb": 1, "div_rst": 0,
-                 "dac_en": 1})
-    pins.update({f"n{k}": b for k, b in enumerate(bits(16, 5))})
-    lines = [
-        "oscillator path, one band through the codes",
-        f".include {header}",
-        netlist.cells_text(behavioural),
-        netlist.driver_cells(["sky130_fd_sc_hd__clkbuf_16"]),
-        "vdd vdd 0 {vdd}",
-        "vosc vdd_osc 0 {vdd}",
-        "* control pins through kit drivers",
-        *static_pins(pins, vdd),
-        "* code steps through kit drivers",
-    ]
-    for k in range(5):
-        lines.append(f"v_code{k} src_code{k} 0 {code_waveform(k, codes, vdd)}")
-        lines.append(netlist.driven(f"code{k}", f"src_code{k}"))
-    lines += [
-        "* dut",
-        "xdac code0 code1 code2 code3 code4 dac_en vctl vdd 0 dac",
-        "xpump up upb dn dnb cp_en vctl ipump vdd 0 pump",
-        "xconverter vctl band0 band1 band2 osc_en vring ipump vdd_osc 0 converter",
-        "xring vring outp outn 0 ring",
-        "xd2s outp outn clk vdd 0 d2s",
-        "* next stages",
-        "xdivider clk div_clk n0 n1 n2 n3 n4 div_rst vdd 0 divider",
-        "xclkbuf clk clk_out vdd 0 clkbuf",
-        "xload clk_out 0 0 vdd vdd tile_clk sky130_fd_sc_hd__clkbuf_16",
-        "cwire clk_out 0 150f",
-        "* one latch state to start from",
-        ".ic v(outp)=0",
-        ".options method=trap klu bypass=1",
-        ".control",
-        f"tran {1 / f_top / 50:.4g} {stop:.4g}",
-        "wrdata sweep.txt v(clk) v(vctl) i(vosc)",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+    starts = [0.0] + [LEAD + k * STEP for k in range(1, len(codes))]
+    return path_deck(header, band, vdd, LEAD + len(codes) * STEP, f_top, codes, starts,
+                     behavioural=behavioural).replace("path.txt", "sweep.txt")
 
 
 def sweep_band(folder, header, band, vdd, codes=tuple(range(CODES)), behavioural=(), f_top=1.5e9):
@@ -191,5 +293,39 @@ def sweep_band(folder, header, band, vdd, codes=tuple(range(CODES)), behavioural
         keep = (t >= lo) & (t <= hi)
         freq = measure.frequency(edges) if edges.size >= 2 else 0.0
         result.append({"code": code, "f_hz": freq, "vctl": float(np.mean(data["vctl"][keep])),
+                       "i_converter": -float(np.mean(data["iosc"][keep]))})
+    return result, cpu
+
+
+def hold_points(folder, name, header, band, vdd, periods, f_top, codes=(0,), vctl=None, latch="outp_low",
+                behavioural=(), start_cycles=START_CYCLES):
+    """The oscillator path through codes held one after another in one transient, without the divider.
+
+    periods are the expected ones, which set each hold with start_cycles
+    for the first; f_top sets the time step. Each point gives its steady frequency, or 0 with the reason it has
+    none, the mean spacing of the rising edges over its whole hold, which
+    shows a ring that runs too slowly for its window, and the vctl and
+    converter current of its window.
+    """
+    schedule = hold_schedule(periods, start_cycles)
+    text = path_deck(header, band, vdd, schedule[-1][2], f_top, codes, [s[0] for s in schedule], vctl,
+                     latch, behavioural, divider=False)
+    _, cpu = spice.run(text.replace("path.txt", f"{name}.txt"), folder, name)
+    data = spice.read_wrdata(folder / f"{name}.txt", ["clk", "vctl", "iosc"])
+    t = data["time"]
+    rises = measure.crossings(t, data["clk"], vdd / 2, True, 0.1 * vdd)
+    falls = measure.crossings(t, data["clk"], vdd / 2, False, 0.1 * vdd)
+    result = []
+    for code, (begin, lo, hi) in zip(codes, schedule):
+        freq, why = steady_frequency(rises, falls, lo, hi)
+        keep = (t >= lo) & (t <= hi)
+        if np.count_nonzero(keep) < 2:
+            raise measure.MeasureError(f"{name}: window {lo:.3g} to {hi:.3g} s holds under two points")
+        held = rises[(rises >= begin) & (rises <= hi)]
+        result.append({"code": code, "steady": freq is not None, "f_hz": freq or 0.0, "why": why,
+                       "edges": int(np.count_nonzero((rises >= lo) & (rises <= hi))),
+                       "spacing_s": float(np.mean(np.diff(held))) if held.size > 1 else 0.0,
+                       "first_rise_s": float(rises[0]) if rises.size else -1.0,
+                       "vctl": float(np.mean(data["vctl"][keep])),
                        "i_converter": -float(np.mean(data["iosc"][keep]))})
     return result, cpu
