@@ -169,6 +169,32 @@ Numerical wander from device bypass
   until the settle run is fast enough without it, and the deterministic
   jitter row stays open.
 
+Oscillator bench
+----------------
+
+Slow settling after a code step
+  At the bottom of a band the ring mirror's gate pole is slow: a code step
+  settles to 1 % in about 20 ns at tt and about 50 ns at ss_hot in band 0,
+  and with a 20 ns settle the low bands at ss_hot read up to 6.5 % low. The
+  bench checks each point's drift across its window, and a point that is
+  not steady after its step is measured alone from its own operating point.
+
+Bad operating point with the divider in the deck
+  The oscillator decks that carried the divider found an operating point
+  with vctl at 0.85 V instead of 1.27 V and 53 mA in the converter, and were
+  still recovering when they measured: band 0, code 31 read 674 MHz at
+  ss_hot against 709 MHz from a clean start, which put the least band
+  overlap at 251 % instead of 270 %. The oscillator decks no longer carry
+  the divider (the buffer and its kit load stay), and the divider is checked
+  in its own deck.
+
+Latch state forced by .ic
+  Holding one ring node low or high at the start sometimes puts the ring
+  into a fight with the held node, about 60 mA in the converter at t = 0,
+  and it takes 25 to 55 ns to recover. Band 0, code 0 and band 7, code 31
+  get 12 periods to start, which covers it in every kept run. A stimulus that
+  does not clamp a ring node would remove the hazard. Not changed yet.
+
 Spur bench
 ----------
 
