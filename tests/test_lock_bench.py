@@ -7,7 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import lock  # noqa: E402
-from ragwort import measure  # noqa: E402
+from ragwort import loopdeck, measure  # noqa: E402
 
 VDD = 1.8
 
@@ -27,6 +27,14 @@ def comparison(ref_at, fb_at, reset=250e-12):
         "up": pulse(t, ref_at, later - ref_at),
         "dn": pulse(t, fb_at, later - fb_at),
     }
+
+
+def clock(t, rises, width, edge=40e-12):
+    """Square wave whose rising edges cross vdd/2 at the given times."""
+    v = np.zeros_like(t)
+    for at in rises:
+        v += pulse(t, at - edge / 2, width, edge)
+    return v
 
 
 def test_first_correction_right_when_reference_leads():
@@ -54,6 +62,105 @@ def test_first_correction_needs_a_feedback_edge():
         lock.first_correction_sign(data, VDD, 20e-9)
 
 
+def test_window_drift_of_a_ramp():
+    errors = np.arange(11) * 2e-12
+    assert lock.window_drift(errors) == pytest.approx(16e-12)
+    assert lock.window_drift(errors[::-1]) == pytest.approx(-16e-12)
+
+
+def test_window_drift_of_a_flat_window_with_ripple():
+    errors = 60e-12 + np.where(np.arange(10) % 2, 3e-12, -3e-12)
+    assert lock.window_drift(errors[:9]) == pytest.approx(0, abs=1e-15)
+    assert lock.window_drift(errors) == pytest.approx(2e-12)
+
+
+def test_window_drift_needs_six_paired_errors():
+    with pytest.raises(measure.MeasureError):
+        lock.window_drift(np.zeros(5))
+    with pytest.raises(measure.MeasureError):
+        lock.window_drift(np.r_[np.zeros(8), np.nan])
+
+
+def window_data(errors, tie_pp, lead=lock.LEAD_CYCLES):
+    """A closed-loop run: reference every T_REF, feedback lagging by errors, and a clock
+    at N times the reference whose edge in each cycle's middle is late by tie_pp."""
+    first = 30e-9
+    count = len(errors)
+    t = np.arange(0, first + count * lock.T_REF + 2e-9, 5e-12)
+    ref = first + np.arange(count) * lock.T_REF
+    fb = ref + np.asarray(errors)
+    k = np.arange(count * lock.N)
+    clk = first + k * lock.T_VCO + np.where(k % lock.N == lock.N // 2, tie_pp, 0.0)
+    data = {"time": t, "ref": clock(t, ref, 8e-9), "fb": clock(t, fb, 8e-9),
+            "clk": clock(t, clk, lock.T_VCO / 2), "vctl": np.full_like(t, 0.9),
+            "vdd_ring": np.full_like(t, -1e-3)}
+    return data, first - lock.T_REF / 2
+
+
+def test_window_figures_read_the_last_ten_cycles():
+    lead = lock.LEAD_CYCLES
+    errors = np.r_[np.full(lead, 400e-12), 50e-12 + np.arange(11) * 1e-12, 0]
+    data, pfd_free = window_data(errors, 12e-12)
+    result, trace = lock.window_figures(data, VDD, pfd_free, ["vdd_ring"])
+    assert result["spe_ps"] == pytest.approx(55, abs=0.2)
+    assert result["window_drift_ps"] == pytest.approx(8, abs=0.2)
+    assert result["dj_pp_ps"] == pytest.approx(12, abs=1.5)
+    assert result["held"] == 1
+    assert result["power_ring_mw"] == pytest.approx(1.8, rel=1e-6)
+    assert result["power_mw"] == pytest.approx(1.8, rel=1e-6)
+    assert result["f_out_mhz"] == pytest.approx(800, rel=1e-3)
+
+
+def test_window_figures_sign_of_a_leading_feedback():
+    errors = np.r_[np.zeros(lock.LEAD_CYCLES), -70e-12 - np.arange(11) * 1e-12, 0]
+    data, pfd_free = window_data(errors, 0.0)
+    result, _ = lock.window_figures(data, VDD, pfd_free, ["vdd_ring"])
+    assert result["spe_ps"] == pytest.approx(75, abs=0.2)
+    assert result["spe_signed_ps"] == pytest.approx(-75, abs=0.2)
+    assert result["window_drift_ps"] == pytest.approx(-8, abs=0.2)
+
+
+def test_window_figures_fail_on_a_short_run():
+    errors = np.r_[np.zeros(lock.LEAD_CYCLES), np.full(6, 50e-12)]
+    data, pfd_free = window_data(errors, 0.0)
+    with pytest.raises(measure.MeasureError):
+        lock.window_figures(data, VDD, pfd_free, ["vdd_ring"])
+
+
+def test_lost_lock_in_the_window_is_not_held():
+    errors = np.r_[np.zeros(lock.LEAD_CYCLES), np.full(11, 50e-12), 0]
+    errors[lock.LEAD_CYCLES + 5] = 1.5e-9
+    data, pfd_free = window_data(errors, 0.0)
+    result, _ = lock.window_figures(data, VDD, pfd_free, ["vdd_ring"])
+    assert result["held"] == 0
+
+
+def test_band_search_picks_the_nearer_band():
+    curve = {b: 500e6 + 100e6 * b for b in range(8)}
+    assert lock.search_band(lambda b: curve[b], 790e6) == 3
+    assert lock.search_band(lambda b: curve[b], 760e6) == 3
+    assert lock.search_band(lambda b: curve[b], 740e6) == 2
+    assert lock.search_band(lambda b: curve[b], 2e9) == 7
+    assert lock.search_band(lambda b: curve[b], 100e6) == 0
+
+
+def test_code_search_picks_the_nearer_code():
+    levels = 0.5 + 0.025 * np.arange(32)
+    assert lock.search_code(levels, 0.5 + 0.025 * 10.4) == 10
+    assert lock.search_code(levels, 0.5 + 0.025 * 10.6) == 11
+    assert lock.search_code(levels, 0.1) == 0
+    assert lock.search_code(levels, 2.0) == 31
+
+
+def test_secant_finds_the_target_on_a_line():
+    first = {"vctl": 0.90, "f_hz": 760e6}
+    second = {"vctl": 0.95, "f_hz": 840e6}
+    assert lock.secant(first, second, 800e6) == pytest.approx(0.925)
+    assert lock.secant(second, first, 800e6) == pytest.approx(0.925)
+    with pytest.raises(measure.MeasureError):
+        lock.secant(first, dict(first), 800e6)
+
+
 def test_control_sequence_follows_close_state():
     waves = lock.control_waveforms(lock.RELEASE_OFFSET)
     ref_edge = lock.REF_DELAY + lock.RELEASE_CYCLE * lock.T_REF
@@ -66,6 +173,33 @@ def test_control_sequence_follows_close_state():
 
 
 def test_pwl_inverts_for_the_kit_driver():
-    text = lock.pwl([(0, 1), (5e-9, 0)], VDD)
+    text = loopdeck.pwl([(0, 1), (5e-9, 0)], VDD)
     assert text.startswith("pwl(0 0 5e-09 0 5.1e-09 1.8")
 
+
+def test_loop_deck_drives_control_pins_through_kit_drivers(tmp_path):
+    header = tmp_path / "corner.spice"
+    header.write_text("* corner\n")
+    waves = lock.window_waveforms(16e-9)
+    lines, rails = loopdeck.loop_deck(header, 4, 15, 16, VDD,
+                                      loopdeck.pulse_reference(VDD, 1e-9, lock.T_REF), waves,
+                                      initial={"xpll.vctl": 0.91})
+    text = "\n".join(lines)
+    for pin in loopdeck.CONTROL_PINS:
+        assert f"xdrv_{pin} src_{pin}" in text
+    assert "v_cp_en src_cp_en 0 pwl(0 0)" in text and "v_preset src_preset 0 pwl(0 1.8)" in text
+    assert "v_div_rst src_div_rst 0 pwl(0 0 3e-09 0 3.1e-09 1.8)" in text
+    assert "v_pfd_rst src_pfd_rst 0 pwl(0 0 1.6e-08 0 1.61e-08 1.8)" in text
+    assert "r_band2 src_band2 band2 1000" in text
+    assert "v_band2 src_band2 0 1.8" in text and "v_code0 src_code0 0 1.8" in text
+    assert "v_n4 src_n4 0 1.8" in text and "v_n0 src_n0 0 0" in text
+    assert ".ic v(xpll.vctl)=0.91" in text
+    assert "bypass=0" in lines[-1]
+    assert "vdd_pump" in rails
+
+
+def test_loop_deck_needs_every_control_pin(tmp_path):
+    waves = loopdeck.locked_levels()
+    del waves["pfd_rst"]
+    with pytest.raises(ValueError):
+        loopdeck.loop_deck(tmp_path / "corner.spice", 4, 15, 16, VDD, [], waves)
