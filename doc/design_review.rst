@@ -201,7 +201,11 @@ pending list and a sign-off run on a clean clone.
        with no device bypassed and no restart, and the bench prints the
        window's drift beside the jitter.
      - ``lock`` bench at every corner and in the four mismatch samples, with
-       ``window_drift_ps``. LOCK_WINDOW_CHECK
+       ``window_drift_ps``. The window runs at 200 steps a VCO cycle with no
+       device bypassed, from the loop closed at its measured lock point.
+       Once, outside CI, the same window at 400 steps a cycle at tt moved
+       ``dj_pp_ps`` by 0.10 ps (12.90 to 13.00 ps) and ``spe_ps`` by 0.09 ps
+       (``python3 benches/lock.py --corner tt --fine-steps 400``).
    * - D2
      - A ring that does not start was no figure. With the ring mirror at 1:1
        the oscillator bench stopped as a failed run, and a bench that printed

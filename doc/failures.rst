@@ -169,6 +169,69 @@ Numerical wander from device bypass
   until the settle run is fast enough without it, and the deterministic
   jitter row stays open.
 
+Lock bench
+----------
+
+No room for one run
+  Without bypass the whole loop costs about 5 ms a Newton iteration, 16 ms a
+  time step at 200 steps a VCO cycle and about 54 CPU-s a reference cycle.
+  From the preset code the loop keeps a slow tail of 0.4 to 0.5 us and needs
+  about 100 cycles to come within 5 ps, over 2000 CPU-s at 50 steps. Steps
+  densified in the window alone do not help either: the ring runs 0.034 %
+  faster at 50 steps than at 200 (806.70 against 806.43 MHz at tt, band 3,
+  vctl 0.98 V), the same size as the bypass shift that spoiled the first
+  loop's window. The bench therefore uses the specification's two runs: an
+  acquire run from the preset code with about 2 ns of error (50 steps a
+  cycle, bypass on), which gives lock, the lock time and the sign of the
+  first correction, and a window run that starts closed at the measured lock
+  voltage with its first compared edges aligned, at 200 steps and no bypass,
+  which gives the static phase error, the deterministic jitter, the window's
+  drift and the power.
+
+Breakpoints cut the integration order
+  A PWL or XSPICE breakpoint grid that was to densify the steps cuts the
+  integration order to 1 at every point, and a PWL also cuts the next step
+  to a tenth. ``stop when`` with ``resume`` does change the step limit in the
+  middle of a run in ngspice 45 (tried on an RC deck), but the frequency step
+  above ruled it out.
+
+Lock voltage from points too close together
+  The first ff_cold window run took the oscillator's slope from a 50-step
+  band point only 1.8 mV from its 200-step point. The slope came out about a
+  third of the real one, the lock voltage about 3 mV off, and the window read
+  295 ps of static phase error and 48 ps of jitter. The lock voltage now
+  comes from two 200-step points at least 2 mV apart, each read over a whole
+  divider cycle.
+
+Start transient in the window
+  The window starts with the phase error at 0 ps and rises to the static
+  phase error, about 0.6 of the rest left a cycle. Over the last four to six
+  cycles the periodic time interval error is 5.4 to 8.2 ps, mostly the
+  alternation of ring periods from the divider's first stage, and the
+  10-cycle figure reads 12 to 16 ps with the drift of the start in it.
+
+Compare bench
+-------------
+
+Model read over a short window
+  With the model's response cut to the transistor run's window, the model's
+  tail (still about 30 ps at cycle 50) shifted its final level and tt read
+  16 % and 6 %, a false pass. The model now runs 300-cycle windows of its
+  own.
+
+Charge per comparison not I_pump times the offset
+  The model and the transistor loop agree over the first cycles after each
+  step, but the transistor loop's tail decays about twice as fast, and no
+  one set of linear loop parameters fits both steps. The PFD, pump and
+  filter at the tt lock point (band 3, code 17) deliver a charge per
+  comparison of 1.35 times I_pump times the offset between -61 and +61 ps,
+  1.13 times between +61 and +204 ps and 1.01 to 1.05 times beyond 500 ps,
+  with its zero near +33 ps, where the model takes 1.0 and a zero at -2 ps
+  from the pump's DC mismatch. The model's small-signal pump gain near lock
+  is therefore low by 10 to 35 %, and so are its loop bandwidths. The model
+  must take the measured charge per comparison. Not changed yet, and the
+  compare rows stay open.
+
 Oscillator bench
 ----------------
 

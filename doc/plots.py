@@ -39,7 +39,7 @@ def lock(folder, out):
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
     top.plot(t * 1e6, waves["settle_vctl"], lw=0.8)
     top.set_ylabel("vctl (V)")
-    top.set_title("lock at tt, N = 16 (schematic, lock bench, settle and fine runs)")
+    top.set_title("lock at tt, N = 16 (schematic, lock bench: acquire run, then window run)")
     errors = np.load(folder / "lock_errors.npz")
     bottom.plot(errors["time"] * 1e6, errors["error"] * 1e9, ".", ms=3)
     bottom.axhspan(-1, 1, color="0.9", zorder=0)
@@ -55,9 +55,12 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--vco", default=ROOT / "build/tuning/tt", type=Path)
     parser.add_argument("--lock", default=ROOT / "build/lock/tt", type=Path)
+    parser.add_argument("--only", choices=("tuning", "lock"), help="draw one plot")
     args = parser.parse_args()
-    tuning(args.vco, ROOT / "doc/tuning_tt.png")
-    lock(args.lock, ROOT / "doc/lock_tt.png")
+    if args.only != "lock":
+        tuning(args.vco, ROOT / "doc/tuning_tt.png")
+    if args.only != "tuning":
+        lock(args.lock, ROOT / "doc/lock_tt.png")
 
 
 if __name__ == "__main__":
