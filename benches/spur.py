@@ -50,7 +50,10 @@ def seeded_header(folder, header):
     seed is the sample's.
     """
     folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "header.spice"
+    # the sign-off tool writes its own header.spice in the same folder
+    path = folder / "seeded_header.spice"
+    if path.resolve() == Path(header).resolve():
+        raise ValueError(f"{path} would include itself")
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
     path.write_text(f".include {Path(header).resolve()}\n.options seed={seed}\n")
     return path

@@ -171,3 +171,18 @@ def test_zero_drift_offset_either_order():
 def test_zero_drift_offset_rejects_garbled(offsets, drifts):
     with pytest.raises(MeasureError):
         spur.zero_drift_offset(offsets, drifts)
+
+
+def test_seeded_header_leaves_the_tools_header(tmp_path, monkeypatch):
+    import sys
+    from pathlib import Path
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+    import spur as bench
+    header = tmp_path / "header.spice"
+    header.write_text("* corner\n")
+    monkeypatch.setenv("SIGNOFF_SEED", "7")
+    seeded = bench.seeded_header(tmp_path, header)
+    assert header.read_text() == "* corner\n"
+    assert seeded.read_text() == f".include {header.resolve()}\n.options seed=7\n"
+    with pytest.raises(ValueError):
+        bench.seeded_header(tmp_path, tmp_path / "seeded_header.spice")
