@@ -210,6 +210,17 @@ Start transient in the window
   alternation of ring periods from the divider's first stage, and the
   10-cycle figure reads 12 to 16 ps with the drift of the start in it.
 
+Window not settled in two mismatch samples
+  In the sign-off run's four tt mismatch samples the window's drift read 1.3,
+  10.2, 23.5 and 34.1 ps, and the deterministic jitter beside it 7.2 to
+  31.0 ps, so those windows started off their lock point. The likely cause,
+  not yet shown: the lock voltage comes from calibration decks that do not
+  hold the same devices as the loop deck, and in a small test ngspice's
+  mismatch draws changed with the order of the devices, so a sample's
+  calibration can see other draws than its loop. The
+  deterministic jitter row is judged at the three corners, where the drift
+  is 6.9 to 10.8 ps. Not changed yet.
+
 Compare bench
 -------------
 
@@ -267,6 +278,13 @@ Offset read from vctl alone
   vint) read as drift, and the offset came out about 12 ps wrong, which left
   a ripple at f_ref far above the one in lock. The charge is now taken from
   vint and vctl together.
+
+Header written over the sign-off tool's
+  The bench wrote its seeded header as ``header.spice`` in its run folder,
+  which is where the sign-off tool puts the corner's header, so the header
+  included itself and ngspice crashed on its first deck at every corner of
+  the first sign-off run. The seeded header now has a name of its own, and
+  the bench refuses a header that would include itself.
 
 Mismatch redrawn between runs
   Without a seed, ngspice draws new mismatch in every run, so the two offset

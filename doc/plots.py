@@ -39,7 +39,7 @@ def lock(folder, out):
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
     top.plot(t * 1e6, waves["settle_vctl"], lw=0.8)
     top.set_ylabel("vctl (V)")
-    top.set_title("lock at tt, N = 16 (schematic, lock bench: acquire run, then window run)")
+    top.set_title("lock at tt, N = 16, schematic: acquire run, then window run", fontsize=10)
     errors = np.load(folder / "lock_errors.npz")
     bottom.plot(errors["time"] * 1e6, errors["error"] * 1e9, ".", ms=3)
     bottom.axhspan(-1, 1, color="0.9", zorder=0)

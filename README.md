@@ -1,6 +1,6 @@
 # ragwort-clock
 
-ragwort-clock is the clock IP of each tile of a many-core accelerator on SKY130. It is a self-biased integer-N ring PLL that multiplies a 50 MHz reference by N = 8 to 16 (400 to 800 MHz) from one 1.8 V supply, and relocks from standby in microseconds. A source-degenerated V-I converter with no bias branch feeds the ring and sets the charge-pump current in a fixed ratio B = 50, so the loop bandwidth stays near a twentieth of the reference at every N and band. The analog blocks are hand-written SPICE on the kit's devices.
+ragwort-clock is the clock IP of each tile of a many-core accelerator on SKY130. It is a self-biased integer-N ring PLL that multiplies a 50 MHz reference by N = 8 to 16 (400 to 800 MHz) from one 1.8 V supply, and relocks from standby in microseconds. A source-degenerated V-I converter with no bias branch feeds the ring and sets the charge-pump current in a fixed ratio B = 50, so the loop bandwidth stays near a twentieth of the reference at every N and band. The analog blocks are hand-written SPICE on the kit's devices, the control logic is synthesisable SystemVerilog clocked by the reference, and a sampled loop model in Python carries the figures that need long runs.
 
 ```
 ref ─► PFD ─up/dn─► pump ──vctl──┬── filter (n legs of R_F, C, C2) ◄── DAC (preset, start-up)
@@ -8,39 +8,114 @@ ref ─► PFD ─up/dn─► pump ──vctl──┬── filter (n legs of R
         │               i_pump   ▼
         │                 └── converter ─ i_ring ─► ring ─► D2S ─┬─► clock buffer ─► clk_out
         └──────────── divider (÷N) ◄──────────────────────────────┘
+                         └─ div_clk ─► logic (sequencer, calibration, lock, registers)
 ```
 
 ## Results
 
-The command benches print the figures, and the sign-off tool judges them against the specification at tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, resistors and capacitors high) and ff_cold (ff, 1.89 V, -40 C, low). No figure yet comes from the model or from an extracted layout.
+The command benches print the figures, and the sign-off tool judges them against the specification at tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, resistors and capacitors high) and ff_cold (ff, 1.89 V, -40 C, low). Every figure below comes from the sign-off run of commit 516caa7 on a clean clone (`signoff run signoff/pll.toml` under `.ci/run`). A figure marked schematic is a transistor simulation of the committed netlists with junction areas and estimated wire loads. A figure marked model comes from the sampled loop model with parameters that the same bench measured on the schematic at that corner. No figure yet comes from an extracted layout.
 
-Figures from `signoff run signoff/pll.toml` on commit 173dd66 (schematic, kit devices with junction areas and estimated wire loads):
-
-| figure | limit | tt | ss_hot | ff_cold | bench |
+| row | limit | tt | ss_hot | ff_cold | bench, source |
 |---|---|---|---|---|---|
-| lowest frequency, band 0 at code 0 | 400 MHz or less | 139.7 MHz | 158.6 MHz | 156.9 MHz | vco |
-| highest frequency, band 7 at code 31 | 800 MHz or more | 1746 MHz | 1531 MHz | 2102 MHz | vco |
-| least overlap of adjacent bands | 10 % or more | 350 % | 251 % | 383 % | vco |
-| divider counts N = 8, 12 and 16 at 1.1 times the top frequency | exact | exact (2093 MHz) | exact | exact | vco |
-| loop locks at N = 16 from preset with about 2 ns of error | locks | yes, in 0.23 us | yes, in 0.07 us | yes, in 0.09 us | lock |
-| static phase error | 150 ps or less | 66.3 ps | 85.6 ps | 43.4 ps | lock |
-| static phase error, four mismatch samples at tt | 150 ps or less | 74.7 to 110.6 ps | | | lock |
-| deterministic jitter, peak-to-peak TIE (not met) | 20 ps or less | 35.4 ps | 55.0 ps | 19.2 ps | lock |
-| power in lock at 800 MHz | 14 mW or less | 4.72 mW | 4.14 mW | 4.91 mW | lock |
-| sign of the first correction after close | shrinks the error | yes | yes | yes | lock |
-| CPU time of the lock bench on one core | under 30 min | 1389 s | 1271 s | 1407 s | lock |
+| lowest frequency, band 0 at code 0 | 400 MHz or less | 139.6 MHz | 158.2 MHz | 157.0 MHz | vco, schematic |
+| highest frequency, band 7 at code 31 | 800 MHz or more | 1745 MHz | 1531 MHz | 2103 MHz | vco, schematic |
+| ring start-ups that fail (both latch states, band 0 code 0 and band 7 code 31, and every sweep point) | 0 | 0 | 0 | 0 | vco, schematic |
+| least overlap of adjacent bands | 10 % or more | 348 % | 270 % | 395 % | vco, schematic |
+| reference spur at 800 MHz | -35 dBc or lower | -78.3 dBc | -79.0 dBc | -79.5 dBc | spur, schematic |
+| reference spur, eight mismatch samples at tt | -35 dBc or lower | -82.0 to -72.7 dBc | | | spur, schematic |
+| lock at N = 16 from preset with about 2 ns of error | locks | yes | yes | yes | lock (acquire run), schematic |
+| deterministic jitter, peak-to-peak TIE at 800 MHz | 20 ps or less | 13.3 ps | 15.8 ps | 12.4 ps | lock (window run), schematic |
+| static phase error | 150 ps or less | 39.7 ps | 37.0 ps | 40.3 ps | lock (window run), schematic |
+| static phase error, four mismatch samples at tt | 150 ps or less | 0.5 to 94.4 ps | | | lock (window run), schematic |
+| power in lock at 800 MHz | 14 mW or less | 4.72 mW | | | lock (window run), schematic |
+| random jitter, 10 kHz to 25 MHz, worst of N = 8 and 16 (estimate) | 12 ps rms or less | 8.18 ps | 9.73 ps | 8.05 ps | model, model |
+| bandwidth at N = 8, worst over the bands calibration can pick | 1.875 to 3.125 MHz | 2.24 MHz | 2.85 MHz | 2.21 MHz | model, model |
+| bandwidth at N = 16, worst over the bands calibration can pick | 1.875 to 3.125 MHz | 2.81 MHz | 2.72 MHz | 2.70 MHz | model, model |
+| peaking at N = 8 | 2 dB or less | 1.15 dB | 0.92 dB | 1.50 dB | model, model |
+| peaking at N = 16 | 2 dB or less | 1.07 dB | 0.90 dB | 1.43 dB | model, model |
+| relock from hold and deep standby, worst of N = 8, 12, 16 | 2 us or less | 1.64 us | 1.64 us | 1.60 us | model, model and RTL |
+| relock, stretch | 1 us or less (missed) | 1.64 us | 1.64 us | 1.60 us | model, model and RTL |
+| cold lock with calibration, worst of N = 8, 12, 16 | 20 us or less | 15.7 us | 15.6 us | 15.5 us | model, model and RTL |
+| model against transistors, phase step (open) | 20 % or less | 61.5 % | 150.2 % | 37.8 % | compare, model against schematic |
+| model against transistors, frequency step (open) | 20 % or less | 28.7 % | 36.5 % | 25.9 % | compare, model against schematic |
+| logic cases run | 8 or more | 22 | | | logic, RTL around the model |
+| logic case failures | 0 | 0 | | | logic, RTL around the model |
+| a target outside every band ends in cal_fail | flagged | yes | | | logic, RTL around the model |
+| unknown outputs after reset | 0 | 0 | | | logic, Icarus |
 
-The deterministic jitter figure is dominated by the numerical wander that ngspice's device bypass adds to the loop phase. Both lock runs use bypass to keep a corner under 30 CPU minutes, and the row stays in `signoff/pending` until the bench is fast enough to run without it. A frequency read at one point can differ by a few percent between runs whose time steps differ, because the oscillator runs are at 50 steps a cycle of the expected frequency.
+The lock bench uses the specification's two runs, because one run from preset that also gives a 10-cycle window at 200 steps a cycle without device bypass takes several times its CPU budget. The acquire run closes the loop from the preset code with about 2 ns of error (50 steps a cycle, bypass on) and gives lock. The window run starts closed at the lock voltage that calibration measured, at 200 steps a cycle with no device bypassed and no restart, and gives the static phase error, the deterministic jitter, the window's drift (7 to 11 ps at the three corners) and the power. Once, outside CI, the same window at 400 steps a cycle at tt moved the deterministic jitter by 0.10 ps. In the four mismatch samples the window's drift reached 23 and 34 ps in two of them, and their deterministic jitter 21.6 and 31.0 ps, which no row judges (see `doc/failures.rst`).
 
-The rows of the loop model (bandwidth, peaking, random jitter, relock, cold lock), the model's agreement with the transistors, the reference spur, the control logic and its flow wait for parts that are not built yet.
+The faults of the sign-off run each fail their row: the ring mirror at 1:1 (range_high), the filter's base capacitor written with one leg's plates (peaking_n8), and `late` read on the reference edge (logic_failures). In the sign-off run the benches took 624 to 693 CPU-s a run (vco), 62 to 85 (spur), 1532 to 1766 (lock), 186 to 273 (model), 2278 to 2417 (compare) and 43 (logic), and the whole sign-off took 5270 s (88 minutes) on 8 cores, of which the faults took 1079 s.
+
+A row marked open is listed in `signoff/pending` with its reason. Random jitter is an estimate from `.noise` and the ring's impulse sensitivity, not a simulated jitter. The rows of the logic's stock flow and of the supply ripple wait for parts that are not built yet, and so does the drawn oscillator.
 
 ![lock at tt](doc/lock_tt.png)
 
-The lock transient is the tt lock bench of the sign-off run on commit ec3f1a7, whose circuits and benches are those of commit 173dd66: It shows vctl over the settle run, and the phase error at the PFD's inputs for every reference edge after the PFD's release, settle and fine runs together.
+The lock transient is the tt lock bench of the sign-off run of commit 516caa7, drawn by `doc/plots.py --only lock`. It shows vctl over the acquire run, and the phase error at the PFD's inputs for every reference edge of the acquire run and then of the window run, which starts closed at the measured lock voltage.
 
 ![tuning curves at tt](doc/tuning_tt.png)
 
-The tuning curves come from `make tuning` at tt (every other code, schematic), run while the pump's netlist was being changed. The pump is disabled in that bench and does not feed the ring, and the curves agree with the sign-off run's tt figures at codes 0 and 31 within 1.6 %.
+The tuning curves come from `make tuning` at tt (every other code, schematic) on the first transistor loop's oscillator bench, whose oscillator netlists are the ones committed now. They agree with this sign-off run's tt figures at codes 0 and 31 within 1.7 %.
+
+### Loop model
+
+The model (`ragwort/model.py`) is sampled once per reference cycle. Each comparison delivers the charge I_pump · (e + m · t_reset) to a filter of R_F, C and C2, the oscillator integrates the filter's response through f(vctl), and the divider samples that phase at the next reference edge. Its frequency response is the exact z-domain form of that loop with the divider's delay, and its time-domain loop steps the same blocks between the edges of a cycle for the logic's testbench. The model bench measures every parameter at its corner: the DAC's levels and Thevenin resistance, the converter's I_ring(vctl) and I_pump(vctl) in every band with the ring's f(I_ring) from two transients, the filter's R_F, C and C2 from its impedance on vctl with the converter's gates, the pump's mismatch and leakage, and the PFD's reset delay, late threshold and divider delay.
+
+The parameters that the model bench measured in the sign-off run (schematic):
+
+| parameter | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band 0, codes 0 to 31 | 139.7 to 761.1 MHz | 158.4 to 708.5 MHz | 156.8 to 938.5 MHz |
+| band 7, codes 0 to 31 | 334.1 to 1745.7 MHz | 387.2 to 1536.7 MHz | 371.6 to 2101.3 MHz |
+| I_pump, band 0 at code 0 to band 7 at code 31 | 4.0 to 74.6 uA | 4.3 to 61.4 uA | 4.3 to 92.5 uA |
+| R_F, band 0 and band 7 | 9.04 and 3.30 kohm | 10.79 and 3.97 kohm | 7.55 and 2.75 kohm |
+| C, band 0 and band 7 | 55.3 and 152.3 pF | 62.6 and 170.8 pF | 48.9 and 134.7 pF |
+| C2 with the converter's gates, band 0 and band 7 | 2.35 and 3.61 pF | 2.79 and 3.95 pF | 2.12 and 3.33 pF |
+| N = 8 lock: band, K_vco, I_pump | 0, 779 MHz/V, 13.5 uA | 0, 745 MHz/V, 12.2 uA | 0, 953 MHz/V, 12.7 uA |
+| N = 16 lock: band, K_vco, I_pump | 3, 1275 MHz/V, 29.3 uA | 4, 1284 MHz/V, 26.4 uA | 2, 1283 MHz/V, 28.5 uA |
+| pump mismatch at the N = 16 lock point, worst over the window | -0.38 %, 1.65 % | -0.16 %, 1.70 % | -0.92 %, 1.94 % |
+| leakage into vint in hold standby | 0.07 nA | -4.19 nA | 0.07 nA |
+| PFD reset delay, late threshold, divider delay | 244, 938, 190 ps | 267, 1117, 255 ps | 218, 904, 145 ps |
+| DAC Thevenin resistance at code 16 | 283 ohm | 354 ohm | 228 ohm |
+
+Bands 0 and 7 give the ring the same frequency at the same current within 0.21 %, which is what lets f(vctl) in every band come from I_ring(vctl) and one f(I_ring). The filter's fit to R_F, C and C2 is within 4.4 % up to 25 MHz. The DAC's hold path is not built yet, so the model holds vint in hold standby through the resistance that keeps 1/8 LSB against 10 nA, which is what the hold path must meet.
+
+The compare bench found that the charge that the PFD and pump deliver in one comparison is not I_pump times the offset near lock. At the tt lock point it is 1.35 times that between -61 and +61 ps and 1.13 times between +61 and +204 ps, and its zero is near +33 ps. The model takes 1.0, so its small-signal loop gain near lock, and with it the bandwidth figures above, may be low by 10 to 35 %. The model's agreement rows stay open until the model takes the measured charge per comparison.
+
+
+![closed loop at tt](doc/closed_loop_tt.png)
+
+The closed-loop plot is drawn by `doc/closed_loop.py` from the committed tt parameter file `benches/logic/params_tt.json`, which the model bench's own code writes (`python3 benches/model.py --corner tt --blocks-only --write-params benches/logic/params_tt.json`).
+
+![phase noise by source at tt](doc/phase_noise_tt.png)
+
+The phase noise by source is drawn by `doc/phase_noise.py` from the noise estimate of the model bench's tt run (`python3 benches/model.py --corner tt`, run outside the sign-off tool on the same circuits). It is an estimate from `.noise` at the ring's bias points weighted by its impulse sensitivity, plus the converter's, pump's and filter resistor's noise, shaped by the loop model. The converter's share (6 to 7.6 ps at N = 8) is three times its 2 ps target, mostly the channel noise of the 1:5 ring mirror's diode.
+
+### Control logic
+
+`ragwort_ctrl` (`rtl/`) sequences the loop from reset through calibration to lock, and through REFRESH and standby back to lock. Calibration is a SAR over three band steps at code 16 and five code steps, each a count of divider edges over 64 reference cycles after 16 cycles of settling, then a final count that picks the nearer code. A target below band 0, code 0 or above band 7, code 31 ends in `cal_fail`. Lock is 16 reference cycles in a row with the PFD's `late` not seen, caught by an asynchronously loaded flip-flop that each reference edge clears. Loss of lock is a count off by 2 or more over 64 cycles, or `late` in 4 cycles in a row. A DIV write during calibration, CLOSE or REFRESH restarts calibration with the new N, and a wake after N changed recalibrates. The logic synthesises in yosys (`rtl/check.sh`, `read_slang` and `synth`) with no latch and no warning.
+
+| address | register | field | bits | access |
+|---|---|---|---|---|
+| 0x00 | CTRL | enable | 0 | read/write, reset 0 |
+| | | standby | 1 | read/write |
+| | | deep | 2 | read/write |
+| | | recal | 3 | write 1, clears itself |
+| 0x04 | DIV | n | 4:0 | read/write, reset 16. A value outside 8 to 16 is refused with PSLVERR and the old value stays |
+| 0x08 | STATUS | cal_fail | 0 | sticky, write 1 to clear |
+| | | loss_of_lock | 1 | sticky, write 1 to clear |
+| | | close_timeout | 2 | sticky, write 1 to clear |
+| | | dropped_edges | 3 | sticky, write 1 to clear |
+| | | lock | 8 | read only |
+| | | stale (the next wake recalibrates) | 12 | read only |
+| | | state | 18:16 | read only: 0 RESET, 1 CAL_BAND, 2 CAL_CODE, 3 CLOSE, 4 LOCKED, 5 REFRESH, 6 STANDBY |
+| 0x0C | CAL | band | 2:0 | read only |
+| | | code | 12:8 | read only |
+| 0x10 | IRQ_EN | one enable for each sticky flag | 3:0 | read/write, reset 0 |
+
+Any other address answers with PSLVERR. `irq` is the registered OR of the enabled sticky flags.
+
+The logic bench (`benches/logic.py`) runs the RTL in Icarus under cocotb and closes its loops around the model with the tt parameter file. Its 22 self-checking cases cover cold start at N = 8, 12 and 16, targets below, between and above the bands' reach, closing 5 % off, 10,000 locked cycles with ±100 ps on the feedback, a forced cycle slip, `late` pulses from either side, hold and deep standby, 10 ms of hold standby with the measured leakage, REFRESH, a wake after N changed, the CLOSE time-out, a divider that drops edges, DIV writes during calibration and CLOSE, and register writes. A reset test fails on any unknown output.
 
 ### Blocks
 
@@ -61,7 +136,27 @@ Each block has its own decks under `benches/<block>/`. The figures below come fr
 
 The leakage row at ss_hot and the one marked tt were both run at 125 C, the tt one with typical models. The clock buffer takes 0.75 mW at tt against a design target of 0.6 mW, and the DAC takes 3.3 mW when on against the 1.6 mW hold-standby target of the plan.
 
-Figures not met, and every part of the specification not built yet, are listed in `signoff/pending` with the reason. CI prints that list.
+
+### Crossings
+
+Each block's shortest deck was run once outside CI at the crossings that the specification's ranges allow (schematic). Misses are listed in `signoff/pending`.
+
+| block | figure | aim | ss, -40 C, 1.71 V | ff, 125 C, 1.71 V | ss, 125 C, 1.71 V, res and cap low | ff, -40 C, 1.89 V, res and cap high | deck |
+|---|---|---|---|---|---|---|---|
+| pfd | reset delay | 200 to 300 ps | 356.5 ps (missed) | 191.5 ps (missed) | 277.8 ps | 222.7 ps | `pfd/phase.sp` |
+| pfd | pulse width at which `late` rises | 0.8 to 1.2 ns | 1.27 ns (missed) | 0.82 ns | 1.08 ns | 0.91 ns | `pfd/late.sp` |
+| pump | \|I_up - I_dn\| / I_pump at 15, 30 and 80 uA | 5 % or less | 9.1 % at 80 uA (missed) | 3.4 % | 2.8 % | 3.5 % | `pump/mismatch.sp` |
+| pump | leakage into vctl with en low | 10 nA or less | not run (aim at 125 C) | 0.29 nA | 0.29 nA | not run (aim at 125 C) | `pump/leakage.sp` |
+| filter | vint settling from 8 LSB to 1/4 LSB at band 7 | 320 ns or less | 250 ns | 198 ns | 183 ns | 211 ns | `filter/preset.sp` |
+| dac | Thevenin resistance at code 16 | 0.5 kohm or less | 330 ohm | 296 ohm | 286 ohm | 294 ohm | `dac/transfer.sp` |
+| divider | highest input frequency counted exactly (N = 8, 12, 15, 16, 100 MHz steps) | 1.1 times the ring's top | 1.8 GHz (aim 1.51) | 2.7 GHz (aim 2.30) | 1.9 GHz (aim 2.03, missed) | 3.1 GHz (aim 2.14) | `divider/count.sp` |
+| clkbuf | 10-90 % rise and fall into the tile load | 100 ps or less | 91 and 68 ps | 72 and 68 ps | 89 and 88 ps | 61 and 48 ps | `clkbuf/clkbuf.sp` |
+| vco | band 0, code 0 | 400 MHz or less | 45.2 MHz | 239.7 MHz | 181.7 MHz | 129.7 MHz | `vco/tune.sp` |
+| vco | band 7, code 31 | 800 MHz or more | 1310 MHz | 1887 MHz | 1767 MHz | 1700 MHz | `vco/tune.sp` |
+| vco | ring starts from four initial states at band 0, code 0 and band 7, code 31 | every state | yes | yes | yes | yes | `vco/startup.sp` |
+
+The oscillator points of these decks take vctl from a source at the DAC's ideal level. At both cold crossings the band 0 point was read over a longer window (1 us instead of 200 ns) in a copy of `vco/tune.sp`, and at the cold ss crossing its start-up too (600 ns, a copy of `vco/startup.sp`), because the ring runs at 45 and 130 MHz there. The divider's N = 15 was added to the deck's moduli because it is the first to use the first cell's divide-by-3, and it was the first to fail at every crossing. The pump's leakage aim is at 125 C and was not run at the cold crossings. The fs and sf processes were not run.
+
 
 ## Tools
 
@@ -70,25 +165,31 @@ Figures not met, and every part of the specification not built yet, are listed i
 | `signoff` | the project's sign-off command. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure stands in `signoff/pending`. |
 | ngspice 45 | every simulation, one thread a run |
 | SKY130 (`$PDK_ROOT/sky130A`) | device models and the standard cells that drive and load the benches |
-| Python 3.11 with numpy, scipy, matplotlib, pytest | benches, measurements and tests |
+| Icarus Verilog 13, cocotb | the logic bench |
+| yosys with `read_slang` | the logic's synthesis check |
+| Python 3.11 with numpy, scipy, matplotlib, pytest | benches, model, measurements and tests |
 
 ## Use
 
 ```
 make signoff    # every configuration in signoff/, then the pending list
-make test       # the measurement and netlist tests
+make test       # the measurement, model, logic and netlist tests, the logic's synthesis check among them
 ```
 
-Both install the Python packages they need. `make lock CORNER=tt` and `make vco CORNER=tt` run one bench outside the sign-off tool, with their waveforms in `build/`, and `make plots` draws the tuning curves and the lock transient from those runs.
+Both install the Python packages they need. `make lock CORNER=tt`, `make vco CORNER=tt` and `make logic` run one bench outside the sign-off tool, with their outputs in `build/`, and `make plots` draws the tuning curves and the lock transient from those runs.
 
 ## Layout
 
 | path | contents |
 |---|---|
 | `spice/` | one block a file, and `pll.spice`, which only instantiates them. `spice/gen/` holds the generators of the netlists that are written by script |
-| `benches/lock.py`, `benches/vco.py` | command benches of the sign-off configuration |
+| `rtl/` | the control logic and its synthesis check |
+| `benches/*.py` | command benches of the sign-off configuration: lock, vco, spur, model (also compare) and logic |
+| `benches/logic/` | the cocotb cases, the testbenches and the tt parameter file |
 | `benches/<block>/` | each block's own decks |
 | `benches/behav/` | behavioural stand-ins with the blocks' ports, for debugging the loop a block at a time |
-| `ragwort/` | measurements, netlist assembly and ngspice runs |
+| `ragwort/` | loop model, measurements, noise estimate, netlist assembly and ngspice runs |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review, design failures, plots and their generator |
+| `tests/` | tests of the measurements, the model and the benches, and the planted faults in `tests/faults/` |
+| `tools/` | the CPU summary that CI prints |
+| `doc/` | design review, design failures, plots and their generators |
