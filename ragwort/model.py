@@ -160,10 +160,6 @@ def lock_vctl(params, band, f_hz):
     return float(np.interp(f_hz, f, grid))
 
 
-def pump_charge(phase_error_s, i_pump_a, mismatch, t_reset_s):
-    return i_pump_a * (phase_error_s + mismatch * t_reset_s)
-
-
 # calibration, as the logic searches
 
 def calibration_band(params, n, f_ref_hz=None):

@@ -605,14 +605,10 @@ async def hold_standby_ten_ms_relocks(dut):
     assert controls["dac_hold"] == 1 and controls["preset"] == 1 and controls["osc_en"] == 0
     _, code = await bench.cal()
     loop = bench.loop
-    # The model's clock is set back after the ten milliseconds: with the
-    # ref period's pieces at 10 ms of absolute time its step loop stalls.
-    clock = loop.time
     loop.ref_period_s = 1e-6
     for _ in range(10_000):
         loop.cycle(controls)
     loop.ref_period_s = T_REF_S
-    loop.time = clock
     held_lsb = (loop.vint - bench.params.dac_v[code]) / bench.lsb_v()
     assert bench.last["state"] == STANDBY
     bench.paused = False
