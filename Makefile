@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all install test signoff rtl logic lock vco tuning plots clean
+.PHONY: all install test signoff layout layout-plot rtl logic lock vco tuning plots clean
 
 all: signoff
 
@@ -12,9 +12,14 @@ install:
 test: install
 	$(PYTHON) -m pytest -q
 
-signoff: install
+signoff: install layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "pending:"; cat signoff/pending
+
+layout:
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/vco.tcl < /dev/null > magic.log 2>&1 || true
+	@test -s build/layout/vco.gds || { tail -20 build/layout/magic.log; echo "layout: no build/layout/vco.gds"; exit 1; }
 
 rtl:
 	bash rtl/check.sh
@@ -33,6 +38,9 @@ tuning:
 
 plots:
 	$(PYTHON) doc/plots.py
+
+layout-plot: layout
+	klayout -zz -r doc/layout.py
 
 clean:
 	rm -rf build

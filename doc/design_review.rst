@@ -27,8 +27,10 @@ First review
      - The schematic carries junction areas and 5 fF on every ring node, and
        the ring is sized for 1.2 GHz at ss_hot at band 7, code 31.
      - ``vco`` bench, ``f_max_mhz`` at ss_hot: 1531 MHz on the schematic in
-       the sign-off run of commit 173dd66. The extracted figure waits for the
-       drawn block.
+       the sign-off run of commit 173dd66. ``tune`` bench of
+       ``signoff/vco.toml`` on the extracted block alone: 1448 MHz at ss_hot,
+       0.93 of the drawn block's schematic (1560 MHz). The loop does not yet
+       simulate the extraction.
    * - R2
      - A calibration trial or a full UP pulse drives the ring past a divider
        rated at 1 GHz, which then drops edges and reads slow.
@@ -106,7 +108,10 @@ First review
        under one nfet, ring cell one segment under a ten-times nfet) with a
        1:5 pfet mirror, and parallel cells are written with m.
      - ``lock`` bench prints ``cpu_s``: 1271 to 1418 s a run in the sign-off
-       run of commit 173dd66, with about 700 MOSFETs in the deck.
+       run of commit 173dd66, with about 700 MOSFETs in the deck. The drawn
+       block's LVS matches 202 devices (parallel ones merged), and its
+       extraction holds 315 devices, 121 of them the converter's resistor
+       segments. B across the window on the extraction is not measured yet.
    * - R10
      - Filter-resistor noise at 400 MHz at ff_cold at the bottom of band 0
        is about 7 ps alone.
@@ -239,7 +244,10 @@ pending list and a sign-off run on a clean clone.
      - moderate
      - The drawn block puts them in deep n-well, and the extraction carries
        the wells back into the loop.
-     - Not built yet (the drawn block).
+     - ``signoff/vco.toml``: LVS matches every vctl nfet with its body at its
+       own source, in 22 isolated p-wells of one deep n-well, and the layout
+       fault that drops the deep n-well fails LVS. The extraction is not yet
+       in the loop, so B and kappa on it are not measured.
 
 Review of the revised plan
 --------------------------

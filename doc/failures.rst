@@ -44,6 +44,50 @@ Start-up window too short
   window held too few cycles. The window was widened and the ring starts in
   every case.
 
+Drawn block
+-----------
+
+These were met while ``layout/vco.tcl`` was written, in Magic's full rules,
+the kit's KLayout deck and the LVS of each sub-cell on its own.
+
+Tap ring over generated rings
+  Magic refused ("this layer can't abut or partially overlap between
+  subcells") where the ring's outer tap ring lay over the bottom sides of the
+  nfets' generated guard rings. The outer ring moved 0.6 um down, joined to the
+  device rings by li strips.
+
+Via pads beside gate straps
+  In the ring, the via1 pads on the outer source columns came within 0.085 um
+  of the wires that join the bottom gate contacts (met1.2). The generator
+  alternates gate contacts top and bottom below l = 0.26 um, so the side wires
+  were shortened to clear the pads.
+
+Moving drawn shapes without their devices
+  ``select area; move`` of a finished cell moved the painted wiring but left
+  the generated device cells where they were, and DRC failed everywhere. Every
+  shape is now drawn at its final place.
+
+Unused gate pads too small
+  The gate pad that the generator draws on the unused side of a single-finger
+  device is 0.067 um2, under met1's 0.083 um2 (met1.6). Each such pad is
+  widened in met1.
+
+Nwell strip over a generated p-well
+  Between the converter's isolated p-wells, an nwell strip overlapped by
+  5 nm the p-well that the nfet generator draws 0.265 um beyond its guard
+  ring, which Magic refuses. The strip starts clear of it.
+
+No resistor layer in the GDS
+  A GDS written after Magic's DRC style was switched to ``drc(full)`` had no
+  RPM layer, so the converter's resistors extracted as res_generic_po and LVS
+  failed. The GDS is written before any DRC style change.
+
+Mirror too far from its well tap
+  With the whole 1:5 mirror in one row of 26 fingers under one guard ring,
+  the middle fingers sat about 16 um from the n-tap (LU.3, 15 um). The row is
+  two halves of 14 fingers, each with its own ring, and an nwell bridge joins
+  the two wells (nwell.2a).
+
 Pump
 ----
 

@@ -1,4 +1,9 @@
-"""CPU seconds that each bench printed in a sign-off run, with the total."""
+"""CPU seconds that each bench printed in a sign-off run, with the total.
+
+A command bench prints cpu_s in its command.log. A deck bench runs in one
+ngspice process, whose own total analysis time (`rusage time`) in run.log
+stands for its CPU time.
+"""
 
 import re
 import sys
@@ -8,6 +13,7 @@ from pathlib import Path
 def main(top):
     top = Path(top)
     logs = sorted(top.glob("*/spec/*/*/command.log"))
+    logs += sorted(log for log in top.glob("*/spec/*/*/run.log") if not (log.parent / "command.log").exists())
     if not logs:
         print(f"no bench logs under {top}")
         return 1
@@ -15,7 +21,11 @@ def main(top):
     per_bench = {}
     for log in logs:
         config, bench, run = log.parts[-5], log.parts[-3], log.parts[-2]
-        found = re.findall(r"^cpu_s = ([-+0-9.eE]+)\s*$", log.read_text(errors="replace"), re.M)
+        text = log.read_text(errors="replace")
+        if log.name == "command.log":
+            found = re.findall(r"^cpu_s = ([-+0-9.eE]+)\s*$", text, re.M)
+        else:
+            found = re.findall(r"^Total analysis time \(seconds\) = ([-+0-9.eE]+)\s*$", text, re.M)
         if not found:
             print(f"{config} {bench} {run}: no cpu_s printed")
             continue

@@ -13,7 +13,7 @@ ref ─► PFD ─up/dn─► pump ──vctl──┬── filter (n legs of R
 
 ## Results
 
-The command benches print the figures, and the sign-off tool judges them against the specification at tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, resistors and capacitors high) and ff_cold (ff, 1.89 V, -40 C, low). Every figure below comes from the sign-off run of commit 516caa7 on a clean clone (`signoff run signoff/pll.toml` under `.ci/run`). A figure marked schematic is a transistor simulation of the committed netlists with junction areas and estimated wire loads. A figure marked model comes from the sampled loop model with parameters that the same bench measured on the schematic at that corner. No figure yet comes from an extracted layout.
+The command benches print the figures, and the sign-off tool judges them against the specification at tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, resistors and capacitors high) and ff_cold (ff, 1.89 V, -40 C, low). Every figure below comes from the sign-off run of commit 516caa7 on a clean clone (`signoff run signoff/pll.toml` under `.ci/run`). A figure marked schematic is a transistor simulation of the committed netlists with junction areas and estimated wire loads. A figure marked model comes from the sampled loop model with parameters that the same bench measured on the schematic at that corner. The loop's figures do not yet come from an extracted layout. The drawn oscillator block is signed off on its own in `signoff/vco.toml` (see Drawn block below).
 
 | row | limit | tt | ss_hot | ff_cold | bench, source |
 |---|---|---|---|---|---|
@@ -47,7 +47,7 @@ The lock bench uses the specification's two runs, because one run from preset th
 
 The faults of the sign-off run each fail their row: the ring mirror at 1:1 (range_high), the filter's base capacitor written with one leg's plates (peaking_n8), and `late` read on the reference edge (logic_failures). In the sign-off run the benches took 624 to 693 CPU-s a run (vco), 62 to 85 (spur), 1532 to 1766 (lock), 186 to 273 (model), 2278 to 2417 (compare) and 43 (logic), and the whole sign-off took 5270 s (88 minutes) on 8 cores, of which the faults took 1079 s.
 
-A row marked open is listed in `signoff/pending` with its reason. Random jitter is an estimate from `.noise` and the ring's impulse sensitivity, not a simulated jitter. The rows of the logic's stock flow and of the supply ripple wait for parts that are not built yet, and so does the drawn oscillator.
+A row marked open is listed in `signoff/pending` with its reason. Random jitter is an estimate from `.noise` and the ring's impulse sensitivity, not a simulated jitter. The rows of the logic's stock flow and of the supply ripple wait for parts that are not built yet, and so does the extracted block's place in the loop.
 
 ![lock at tt](doc/lock_tt.png)
 
@@ -158,12 +158,42 @@ Each block's shortest deck was run once outside CI at the crossings that the spe
 The oscillator points of these decks take vctl from a source at the DAC's ideal level. At both cold crossings the band 0 point was read over a longer window (1 us instead of 200 ns) in a copy of `vco/tune.sp`, and at the cold ss crossing its start-up too (600 ns, a copy of `vco/startup.sp`), because the ring runs at 45 and 130 MHz there. The divider's N = 15 was added to the deck's moduli because it is the first to use the first cell's divide-by-3, and it was the first to fail at every crossing. The pump's leakage aim is at 125 C and was not run at the cold crossings. The fs and sf processes were not run.
 
 
+### Drawn block
+
+The converter, the ring's supply mirror with the band enables, and the ring are drawn as the cell `vco` by `layout/vco.tcl`, one Magic script that places the kit's generated devices and wires them. `make layout` writes `build/layout/vco.gds`, which is never committed. Its schematic is `spice/vco.spice`, the loop's converter and ring with each band unit written out once, so that the layout's eleven identical units match it, and with no wire estimates.
+
+| part | contents |
+|---|---|
+| converter, 165 x 95 um | eleven band units in a row. In each unit the pump nfet (one finger) and the ring nfet (five fingers) sit in their own isolated p-wells, body at source, inside one deep n-well under the whole row. Below them the unit's eleven res_high_po segments stand side by side as P P P P P R P P P P P, the ring segment among the pump's ten, and the two cell switches |
+| mirror and enables, 42 x 63 um | the 1:5 mirror as one row of 24 fingers of 50 um in two ringed halves, the dmir pairs at positions 3 and 8 of 12 so that both devices share the row's centroid, with a dummy at each end of each half; the off switch and the three band AND gates |
+| ring, 21 x 33 um | four half stages side by side, mirror-symmetric about the centre, pfets in an nwell at vring above the nfets, the four ring nodes on equal-length tracks between them |
+
+The block is 30,638 um2 inside one substrate tap ring, and every device keeps its generator's guard ring. `signoff run signoff/vco.toml` passes: DRC in the kit's KLayout deck and in Magic's full rules, LVS with 202 devices and 10 ports matched, 2.8 pF of extracted wiring, and the row below on the extracted block at each corner. Its layout fault, the deep n-well left out (`tests/faults/vco_deep_nwell_dropped.patch`), fails LVS.
+
+The `tune` deck drives the block alone at band 7 with vctl at the DAC's code-31 level (0.74 vdd), and at band 0 at code 0 (0.29 vdd), each with the D2S (schematic) as its load. The extraction factor is the extracted frequency over that of `spice/vco.spice` in the same deck (`signoff sim signoff/vco.toml tune --schematic`).
+
+| figure | limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| band 7, code 31, extracted | 800 MHz or more | 1637 MHz | 1448 MHz | 2032 MHz |
+| band 7, code 31, schematic | | 1773 MHz | 1560 MHz | 2136 MHz |
+| band 0, code 0, extracted | | 132.8 MHz | 148.1 MHz | 155.2 MHz |
+| band 0, code 0, schematic | | 142.3 MHz | 160.5 MHz | 160.9 MHz |
+| extraction factor at band 7, code 31 | | 0.923 | 0.928 | 0.951 |
+| extraction factor at band 0, code 0 | | 0.933 | 0.923 | 0.965 |
+
+The extracted figures come from `signoff run signoff/vco.toml` on the commit that added the layout, and the schematic ones from the same deck run alone. The ring keeps 0.92 to 0.97 of its schematic frequency, well above the 0.45 to 0.8 that the plan allowed for, because its own wiring (31 to 33 fF to ground on each ring node in the ring cell's own extraction) is small beside the gates of its wide devices. The tune deck takes about 190 CPU-s a corner.
+
+![layout of the vco block](doc/layout_vco.png)
+
+The picture is drawn from `build/layout/vco.gds` by `doc/layout.py` (`make layout-plot`). The loop still simulates the converter and ring schematics with wire estimates. Putting the extraction into it is open in `signoff/pending`, with the CPU cost that a first try measured.
+
 ## Tools
 
 | tool | use |
 |---|---|
 | `signoff` | the project's sign-off command. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure stands in `signoff/pending`. |
 | ngspice 45 | every simulation, one thread a run |
+| Magic 8.3, netgen, KLayout | the drawn block's layout, its checks inside the sign-off tool, and its picture |
 | SKY130 (`$PDK_ROOT/sky130A`) | device models and the standard cells that drive and load the benches |
 | Icarus Verilog 13, cocotb | the logic bench |
 | yosys with `read_slang` | the logic's synthesis check |
@@ -174,6 +204,7 @@ The oscillator points of these decks take vctl from a source at the DAC's ideal 
 ```
 make signoff    # every configuration in signoff/, then the pending list
 make test       # the measurement, model, logic and netlist tests, the logic's synthesis check among them
+make layout     # build/layout/vco.gds from layout/vco.tcl, which the sign-off needs
 ```
 
 Both install the Python packages they need. `make lock CORNER=tt`, `make vco CORNER=tt` and `make logic` run one bench outside the sign-off tool, with their outputs in `build/`, and `make plots` draws the tuning curves and the lock transient from those runs.
@@ -183,13 +214,15 @@ Both install the Python packages they need. `make lock CORNER=tt`, `make vco COR
 | path | contents |
 |---|---|
 | `spice/` | one block a file, and `pll.spice`, which only instantiates them. `spice/gen/` holds the generators of the netlists that are written by script |
+| `layout/` | the drawn block's Magic script |
 | `rtl/` | the control logic and its synthesis check |
 | `benches/*.py` | command benches of the sign-off configuration: lock, vco, spur, model (also compare) and logic |
+| `benches/tune.sp` | the drawn block's deck in `signoff/vco.toml` |
 | `benches/logic/` | the cocotb cases, the testbenches and the tt parameter file |
 | `benches/<block>/` | each block's own decks |
 | `benches/behav/` | behavioural stand-ins with the blocks' ports, for debugging the loop a block at a time |
 | `ragwort/` | loop model, measurements, noise estimate, netlist assembly and ngspice runs |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (`pll.toml` of kind models, `vco.toml` of kind analog), the locked limits and the pending list |
 | `tests/` | tests of the measurements, the model and the benches, and the planted faults in `tests/faults/` |
 | `tools/` | the CPU summary that CI prints |
 | `doc/` | design review, design failures, plots and their generators |
