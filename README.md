@@ -45,7 +45,7 @@ The command benches print the figures, and the sign-off tool judges them against
 
 The lock bench uses the specification's two runs, because one run from preset that also gives a 10-cycle window at 200 steps a cycle without device bypass takes several times its CPU budget. The acquire run closes the loop from the preset code with about 2 ns of error (50 steps a cycle, bypass on) and gives lock. The window run starts closed at the lock voltage that calibration measured, at 200 steps a cycle with no device bypassed and no restart, and gives the static phase error, the deterministic jitter, the window's drift (7 to 11 ps at the three corners) and the power. Once, outside CI, the same window at 400 steps a cycle at tt moved the deterministic jitter by 0.10 ps. In the four mismatch samples the window's drift reached 23 and 34 ps in two of them, and their deterministic jitter 21.6 and 31.0 ps, which no row judges (see `doc/failures.rst`).
 
-The faults of the sign-off run each fail their row: the ring mirror at 1:1 (range_high), the filter's base capacitor written with one leg's plates (peaking_n8), and `late` read on the reference edge (logic_failures). In the sign-off run the benches took 624 to 693 CPU-s a run (vco), 62 to 85 (spur), 1532 to 1766 (lock), 186 to 273 (model), 2278 to 2417 (compare) and 43 (logic), and the whole sign-off took 5270 s (88 minutes) on 8 cores, of which the faults took 1079 s.
+The faults of the sign-off run each fail their row: the ring mirror at 1:1 (range_high), the filter's base capacitor written with one leg's plates (peaking_n8), and `late` read on the reference edge (logic_failures). In that run the benches took 624 to 693 CPU-s a run (vco), 62 to 85 (spur), 1532 to 1766 (lock), 186 to 273 (model), 2278 to 2417 (compare) and 43 (logic), and the whole sign-off took 5270 s (88 minutes) on 8 cores, of which the faults took 1079 s. The CI run of commit cad672d on a clean clone, with the same loop benches and the drawn block's configuration added, gave the same figures, but most loop benches took more CPU time than in that run: 703 to 789 CPU-s a run (vco), 76 to 102 (spur), 1624 to 1844 (lock), 200 to 249 (model), 2604 to 2763 (compare), 46 (logic), and 237 to 275 for the drawn block's tune deck. That sign-off took 6326 s (105 minutes), of which the loop's faults took 1281 s. The lock bench at ff_cold, the compare bench at ss_hot and the whole sign-off were then over their budgets in the architecture's Verification table (30 and 45 CPU-minutes, 100 minutes), as `signoff/pending` lists.
 
 A row marked open is listed in `signoff/pending` with its reason. Random jitter is an estimate from `.noise` and the ring's impulse sensitivity, not a simulated jitter. The rows of the logic's stock flow and of the supply ripple wait for parts that are not built yet, and so does the extracted block's place in the loop.
 
@@ -181,7 +181,7 @@ The `tune` deck drives the block alone at band 7 with vctl at the DAC's code-31 
 | extraction factor at band 7, code 31 | | 0.923 | 0.928 | 0.951 |
 | extraction factor at band 0, code 0 | | 0.933 | 0.923 | 0.965 |
 
-The extracted figures come from `signoff run signoff/vco.toml` on the commit that added the layout, and the schematic ones from the same deck run alone. The ring keeps 0.92 to 0.97 of its schematic frequency, well above the 0.45 to 0.8 that the plan allowed for, because its own wiring (31 to 33 fF to ground on each ring node in the ring cell's own extraction) is small beside the gates of its wide devices. The tune deck takes about 190 CPU-s a corner.
+The extracted figures come from the CI run of commit cad672d on a clean clone (`signoff run signoff/vco.toml`), and the schematic ones from the same deck run alone. The ring keeps 0.92 to 0.97 of its schematic frequency, well above the 0.45 to 0.8 that the plan allowed for, because its own wiring (31 to 33 fF to ground on each ring node in the ring cell's own extraction) is small beside the gates of its wide devices. The tune deck took 237 to 275 s of ngspice analysis time a corner in that run.
 
 ![layout of the vco block](doc/layout_vco.png)
 
