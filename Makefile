@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all install test signoff layout layout-plot rtl logic lock vco tuning plots clean
+.PHONY: all install test signoff layout extraction layout-plot rtl logic lock vco tuning plots clean
 
 all: signoff
 
@@ -12,7 +12,7 @@ install:
 test: install
 	$(PYTHON) -m pytest -q
 
-signoff: install layout
+signoff: install extraction
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "pending:"; cat signoff/pending
 
@@ -20,6 +20,11 @@ layout:
 	rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/vco.tcl < /dev/null > magic.log 2>&1 || true
 	@test -s build/layout/vco.gds || { tail -20 build/layout/magic.log; echo "layout: no build/layout/vco.gds"; exit 1; }
+
+# Magic's extraction of the drawn block through the sign-off tool, then its fingers merged
+extraction: layout
+	signoff extract signoff/vco.toml vco
+	$(PYTHON) tools/merge_fingers.py build/extracted/vco.spice build/layout/vco.merged.spice
 
 rtl:
 	bash rtl/check.sh

@@ -38,6 +38,11 @@ SWEEP_HIGH = 0.85
 
 # the converter's ring branch works into a source at a typical ring supply
 RING_LOAD = 2 / 3
+# kappa is read across the pump cell's string of the unit that band bit 0 switches (unit 4),
+# whose nets keep their names in the extraction; bands with bit 0 set have it on
+KAPPA_TOP = "xconv_xu4_sp"
+KAPPA_BOTTOM = "xconv_xu4_bp"
+KAPPA_BAND = 1
 
 # ring sweeps: band 0 over the low ring currents, band 7 over the high ones, each
 # with vctl from a source stepped downward, so the ring starts at its fastest
@@ -131,14 +136,15 @@ def converter_deck(header, cells, vdd, bands, sides):
     """DC sweeps of vctl with the pump's up or dn switch held on.
 
     The converter's pump branch feeds the pump's bias diode as in the loop
-    (through vipump, which reads it), and its ring branch works into a source
-    at a typical ring supply. The pump's output goes into the vctl source,
-    so i(vctl) is I_up with up on and -I_dn with dn on.
+    (through vipump, which reads it), and the block's mirror output works
+    into a source at a typical ring supply, with the ring parked. The pump's
+    output goes into the vctl source, so i(vctl) is I_up with up on and
+    -I_dn with dn on.
     """
     grid = control_grid(vdd, SWEEP_LOW, SWEEP_HIGH)
     step = grid[1] - grid[0]
     lines = ["converter and pump over the control window", f".include {header}", cells,
-             f"vdd vdd 0 {vdd}", "* static pins through 1 kohm"]
+             netlist.vco_open(cells), f"vdd vdd 0 {vdd}", "* static pins through 1 kohm"]
     for pin, level in {**band_levels(0), "osc_en": 1, "cp_en": 1, "up": 0, "upb": 1, "dn": 0,
                        "dnb": 1}.items():
         lines += static_pin(pin, level, vdd)
@@ -149,7 +155,7 @@ def converter_deck(header, cells, vdd, bands, sides):
         "vipump ipump_pump ipump 0",
         "* dut",
         "xpump up upb dn dnb cp_en vctl ipump_pump vdd 0 pump",
-        "xconverter vctl band0 band1 band2 osc_en vring ipump vdd 0 converter",
+        "xconverter vctl band0 band1 band2 osc_en ipump 0 0 vdd 0 vring 0 vco_open",
         "cwire vctl 0 5f",
         ".control",
     ]
@@ -159,17 +165,18 @@ def converter_deck(header, cells, vdd, bands, sides):
         for side in sides:
             lines += alter_pins(on[side], vdd)
             lines += [f"dc vctl {grid[0]:.6g} {grid[-1] + step / 2:.6g} {step:.6g}",
-                      f"wrdata converter_{side}_b{band}.txt i(vctl) i(vring) i(vipump)"]
+                      f"wrdata converter_{side}_b{band}.txt i(vctl) i(vring) i(vipump) "
+                      f"v(xconverter.{KAPPA_TOP}) v(xconverter.{KAPPA_BOTTOM})"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def read_sweep(path):
     data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] != 6 or data.shape[0] < 8 or not np.all(np.isfinite(data)):
-        raise spice.SpiceError(f"{path}: not a sweep of three currents")
+    if data.shape[1] != 10 or data.shape[0] < 8 or not np.all(np.isfinite(data)):
+        raise spice.SpiceError(f"{path}: not a sweep of three currents and two voltages")
     return {"vctl_v": data[:, 0], "i_out_a": data[:, 1], "i_ring_a": data[:, 3],
-            "i_branch_a": data[:, 5]}
+            "i_branch_a": data[:, 5], "v_rs_v": data[:, 7] - data[:, 9]}
 
 
 def converter_sweeps(folder, header, cells, vdd, bands=range(BANDS), sides=("up", "dn")):
@@ -183,6 +190,7 @@ def converter_sweeps(folder, header, cells, vdd, bands=range(BANDS), sides=("up"
             entry["vctl_v"] = sweep["vctl_v"]
             entry["i_ring_a"] = sweep["i_ring_a"]
             entry["i_branch_a"] = sweep["i_branch_a"]
+            entry["v_rs_v"] = sweep["v_rs_v"]
             entry["i_up_a" if side == "up" else "i_dn_a"] = (1 if side == "up" else -1) * sweep["i_out_a"]
         if np.any(np.diff(entry["i_ring_a"]) <= 0):
             raise measure.MeasureError(f"I_ring does not rise with vctl in band {band}")
@@ -241,8 +249,7 @@ def ring_deck(header, cells, vdd, band, vctl_points, windows, f_top_hz):
         f"vvctl vctl 0 {pwl}",
         "* dut, the pump's bias diode loads the pump branch",
         "xpump up upb dn dnb cp_en vctl ipump vdd 0 pump",
-        "xconverter vctl band0 band1 band2 osc_en vring ipump vdd_osc 0 converter",
-        "xring vring outp outn 0 ring",
+        "xvco vctl band0 band1 band2 osc_en ipump outp outn vdd_osc 0 vco",
         "xd2s outp outn clk vdd 0 d2s",
         "* divider input and wire",
         "xload clk 0 0 vdd vdd clk_seen sky130_fd_sc_hd__inv_2",
@@ -251,7 +258,7 @@ def ring_deck(header, cells, vdd, band, vctl_points, windows, f_top_hz):
         ".options method=trap klu bypass=1",
         ".control",
         f"tran {1 / f_top_hz / SWEEP_STEPS_PER_CYCLE:.4g} {windows[-1][2]:.6g}",
-        f"wrdata ring_b{band}.txt v(clk) v(vring)",
+        f"wrdata ring_b{band}.txt v(clk) v(xvco.vring)",
         ".endc",
         ".end",
     ]
@@ -356,7 +363,7 @@ def filter_deck(header, cells, vdd, bands, bias_v, leakage_levels):
     the dac pin, so the two sources supply all of the leakage.
     """
     lines = ["filter admittance at vctl and standby leakage", f".include {header}", cells,
-             f"vdd vdd 0 {vdd}", "* static pins through 1 kohm"]
+             netlist.vco_open(cells), f"vdd vdd 0 {vdd}", "* static pins through 1 kohm"]
     for pin, level in {**band_levels(0), "osc_en": 1, "cp_en": 1, "up": 0, "upb": 1, "dn": 0,
                        "dnb": 1, "preset": 0}.items():
         lines += static_pin(pin, level, vdd)
@@ -368,7 +375,7 @@ def filter_deck(header, cells, vdd, bands, bias_v, leakage_levels):
         "* dut with the converter's gates and the pump on vctl",
         "xfilter vctl vint dac band0 band1 band2 preset vdd 0 filter",
         "xpump up upb dn dnb cp_en vctl ipump vdd 0 pump",
-        "xconverter vctl band0 band1 band2 osc_en vring ipump vdd 0 converter",
+        "xconverter vctl band0 band1 band2 osc_en ipump 0 0 vdd 0 vring 0 vco_open",
         "cwire vctl 0 5f",
         "cwire_int vint 0 5f",
         ".control",
@@ -657,6 +664,7 @@ def measure_blocks(folder, header, cells, vdd, corner, temp_c):
         i_pump = 0.5 * (s["i_up_a"][keep] + s["i_dn_a"][keep])
         bands.append({"vctl_v": vctl, "f_hz": f, "i_pump_a": i_pump,
                       "i_branch_a": s["i_branch_a"][keep], "i_ring_a": s["i_ring_a"][keep],
+                      "v_rs_v": s["v_rs_v"][keep],
                       "mismatch": (s["i_up_a"][keep] - s["i_dn_a"][keep]) / i_pump})
 
     bias = float(dac_v[CODES // 2])
@@ -708,6 +716,13 @@ def parameter_figures(params_dict, summary, model):
     result["ring_bands_agree_pct"] = summary["meeting_pct"]
     result["ring_settle_drift_max_pct"] = summary["ring_drift_pct"]
     result["filter_misfit_max_pct"] = 100 * max(e["misfit"] for e in summary["elements"].values())
+    # B = I_ring / I_pump over the window in every band, and kappa = dV(R_S)/dvctl at mid-window
+    ratios = [b["i_ring_a"] / b["i_branch_a"] for b in summary["bands"]]
+    result["b_window_min"] = float(min(r.min() for r in ratios))
+    result["b_window_max"] = float(max(r.max() for r in ratios))
+    b = summary["bands"][KAPPA_BAND]
+    mid = float(params.dac_v[CODES // 2])
+    result["kappa_mid"] = float(np.interp(mid, b["vctl_v"], np.gradient(b["v_rs_v"], b["vctl_v"])))
     for band in range(BANDS):
         b = summary["bands"][band]
         f_low = float(model.vco_frequency(params, band, low))

@@ -79,8 +79,9 @@ def oscillator_point(folder, header, band, vctl, vdd, f_guess=F_LOCK):
 def converter_deck(header, vdd, vring):
     """The converter in every band at once, vctl swept about the window centre.
 
-    Each ring branch feeds a source at the ring's supply voltage, which reads
-    i_ring. The pump branch shares only the gate, so its drain goes to vdd.
+    Each block's mirror output feeds a source at the ring's supply voltage,
+    which reads i_ring, and its ring is parked with its supply and outputs at ground. The
+    pump branch shares only the gate, so its drain goes to vdd.
     The sweep is coarse because at ff_cold every point needs gmin stepping.
     """
     centre = oscillator.dac_voltage(16, vdd)
@@ -89,6 +90,7 @@ def converter_deck(header, vdd, vring):
         "converter ring current in every band",
         f".include {header}",
         netlist.cells_text(),
+        netlist.vco_open(netlist.cells_text()),
         netlist.driver_cells(),
         "vdd vdd 0 {vdd}",
         f"vctl vctl 0 {low:.4f}",
@@ -97,7 +99,7 @@ def converter_deck(header, vdd, vring):
     ]
     for band in range(oscillator.BANDS):
         levels = " ".join("hi" if b else "lo" for b in oscillator.bits(band, 3))
-        lines += [f"xconverter{band} vctl {levels} hi vring{band} vdd vdd 0 converter",
+        lines += [f"xconverter{band} vctl {levels} hi vdd 0 0 vdd 0 vring{band} 0 vco_open",
                   f"vring{band} vring{band} 0 {vring:.4f}"]
     lines += [
         ".options klu",
@@ -172,8 +174,8 @@ def spur_deck(header, band, code, vdd, v_lock, offset, cycles):
     """PFD, pump, filter, DAC and converter as in lock, vint and vctl started at v_lock.
 
     ref and fb come from sources through 50 ohm and kit buffers, fb later by
-    offset. The ring is left out: the converter's gates load vctl, and its
-    ring branch feeds only the mirror.
+    offset. The ring is parked with its supply and outputs at ground: the converter's
+    gates load vctl, and its mirror output feeds only a node of its own.
     """
     pins = {f"band{k}": b for k, b in enumerate(oscillator.bits(band, 3))}
     pins.update({f"code{k}": b for k, b in enumerate(oscillator.bits(code, 5))})
@@ -184,6 +186,7 @@ def spur_deck(header, band, code, vdd, v_lock, offset, cycles):
         "pfd, pump and filter in lock",
         f".include {header}",
         netlist.cells_text(),
+        netlist.vco_open(netlist.cells_text()),
         netlist.driver_cells(["sky130_fd_sc_hd__clkbuf_1"]),
         "vdd vdd 0 {vdd}",
         "* reference and feedback through 50 ohm and kit buffers, 100 ps edges",
@@ -203,8 +206,8 @@ def spur_deck(header, band, code, vdd, v_lock, offset, cycles):
         "xpump up upb dn dnb cp_en vctl ipump vdd 0 pump",
         "xfilter vctl vint dac_out band0 band1 band2 preset vdd 0 filter",
         "xdac code0 code1 code2 code3 code4 dac_en dac_out vdd 0 dac",
-        "xconverter vctl band0 band1 band2 osc_en vring ipump vdd 0 converter",
-        "xwires up upb dn dnb vctl vint dac_out ipump vring 0 0 0 fb 0 wires",
+        "xconverter vctl band0 band1 band2 osc_en ipump 0 0 vdd 0 vmir 0 vco_open",
+        "xwires up upb dn dnb vctl vint dac_out ipump 0 0 0 fb 0 wires",
         "* logic inputs and the reference's wire, so both inputs carry the same load",
         "xlogic_ref ref 0 0 vdd vdd ref_seen sky130_fd_sc_hd__inv_1",
         "xlogic_div fb 0 0 vdd vdd fb_seen sky130_fd_sc_hd__inv_1",

@@ -88,6 +88,24 @@ Mirror too far from its well tap
   two halves of 14 fingers, each with its own ring, and an nwell bridge joins
   the two wells (nwell.2a).
 
+Extraction twice as slow as the schematic
+  Magic writes every finger of a drawn transistor as a device of its own, so
+  the extraction holds 194 transistors where the schematic holds 81 (with m),
+  and the ``tune`` deck at tt took 160.6 CPU-s on it against 81.8 on the
+  same netlist with the fingers merged (one paired run, outside CI). Fingers
+  that share gate, body and both channel nets are merged into one device
+  with m, the drain and source areas and perimeters kept as their sum
+  (``tools/merge_fingers.py``, ``make extraction``); the loop simulates that
+  netlist. The ``tune`` deck gave the same f_max and f_min on both to seven
+  digits at tt and ss_hot (1637.247 and 132.7836 MHz at tt).
+
+Mirror fault refused by the extraction
+  The first layout patch of the 1:1 mirror fault tied eight output finger
+  pairs' drains to vdd and set the schematic's output device to m = 20.
+  ``signoff extract`` then refused the layout: fingers with their gate on
+  dmir and their channel shorted are not dropped as dummies. The fault's
+  schematic now lists them as a tied-off device, and LVS matches.
+
 Pump
 ----
 

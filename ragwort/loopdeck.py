@@ -13,7 +13,7 @@ Nodes at the top of the deck: `ref_src` (the caller's reference source, which
 reaches the loop's `ref` pin through 50 ohm and a kit clkbuf_1), `ref`,
 `div_clk`, `clk_out`, `late` and the pins. Nodes inside the loop are
 `xpll.<net>` (xpll.vctl, xpll.vint, xpll.up, xpll.dn, xpll.outp). Each block's
-supply current is `i(v<rail>)` for every rail returned (vdd_pump, vdd_converter
+supply current is `i(v<rail>)` for every rail returned (vdd_pump, vdd_vco
 and so on), with its sign from ngspice, so a block's power is minus vdd times
 that current.
 

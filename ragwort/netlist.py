@@ -83,3 +83,128 @@ def driver_cells(extra=()):
 def driven(pin, source_node):
     """A kit inverter that drives pin from source_node, so each control edge is real."""
     return f"xdrv_{pin} {source_node} 0 0 vdd vdd {pin} {DRIVER}"
+
+
+# the drawn oscillator block, whole or in the parts that some benches hold apart
+
+RING_NETS = {"vring": "vring", "outp": "outp", "outn": "outn", "xring_ap": "ap", "xring_an": "an"}
+
+
+def _texts(cells_text):
+    texts = [cells_text]
+    for m in re.finditer(r"^\.include\s+(\S+)", cells_text, re.M | re.I):
+        path = Path(m.group(1).strip("\"'"))
+        if path.exists():
+            texts.append(path.read_text())
+    return texts
+
+
+def _definitions(cells_text):
+    found = {}
+    for text in _texts(cells_text):
+        for m in re.finditer(r"^\.subckt\s+(\S+)\s+([^\n]*)\n(.*?)^\.ends\b", text.replace("\n+", " "),
+                             re.M | re.S | re.I):
+            found.setdefault(m.group(1).lower(), (m.group(2).split(), m.group(3).splitlines()))
+    return found
+
+
+def _element(line):
+    words = line.split(";")[0].split()
+    if not words or words[0].startswith("*"):
+        return None
+    kind = words[0][0].lower()
+    if kind == "x":
+        end = next((k for k, w in enumerate(words) if "=" in w), len(words))
+        return words[0], words[1:end - 1], words[end - 1:]
+    if kind in "cr":
+        return words[0], words[1:3], words[3:]
+    raise ValueError(f"element kind {kind!r} is not handled: {line.strip()}")
+
+
+def flatten(cells_text, name):
+    """Ports and elements of a subcircuit with every subcircuit of the cells expanded.
+
+    Kit devices stay as they are. Inner nets and elements are named as
+    Magic names them in an extraction (x1/n becomes x1_n), so a schematic
+    and an extracted netlist of one cell give the same net names. Each
+    element is (name, nets, rest), rest being the model and parameters or
+    the value.
+    """
+    definitions = _definitions(cells_text)
+    if name.lower() not in definitions:
+        raise ValueError(f"subcircuit {name} not found in the cells")
+
+    def expand(body, mapping, prefix):
+        out = []
+        for line in body:
+            element = _element(line)
+            if element is None:
+                continue
+            label, nets, rest = element
+            nets = [mapping.get(n, n if n == "0" else prefix + n) for n in nets]
+            inner = definitions.get(rest[0].lower()) if label[0] in "xX" else None
+            if inner is not None:
+                sub_ports, sub_body = inner
+                if len(sub_ports) != len(nets):
+                    raise ValueError(f"{prefix}{label}: {len(nets)} nets for {len(sub_ports)} ports")
+                out += expand(sub_body, dict(zip(sub_ports, nets)), f"{prefix}{label}_")
+            else:
+                out.append((prefix + label, nets, rest))
+        return out
+
+    ports, body = definitions[name.lower()]
+    return ports, expand(body, {p: p for p in ports}, "")
+
+
+def _is_fet(element):
+    return element[0][0] in "xX" and "fet" in element[2][0]
+
+
+def vco_open(cells_text):
+    """The drawn block with its ring supply opened into two ports.
+
+    The mirror's output devices drive the port vmir, and the ring's supply is
+    the port vring, so a bench can hold the converter's output at a source
+    and read its current, or park the ring. Otherwise every device and
+    capacitance is the block's own.
+    """
+    ports, elements = flatten(cells_text, "vco")
+    lines = [f".subckt vco_open {' '.join(ports)} vmir vring"]
+    mirror = 0
+    for label, nets, rest in elements:
+        if _is_fet((label, nets, rest)) and nets[1] == "dmir" and "vring" in (nets[0], nets[2]):
+            nets = ["vmir" if n == "vring" else n for n in nets]
+            mirror += 1
+        lines.append(" ".join([label, *nets, *rest]))
+    if not mirror:
+        raise ValueError("no mirror output device drives vring in the block")
+    return "\n".join(lines + [".ends vco_open"]) + "\n"
+
+
+def ring_probe(cells_text):
+    """The block's ring alone, with its inner stage nodes as ports, and its transistors.
+
+    Elements whose nets are all ring nets or vss make the ring; a
+    capacitance from a ring net to any other net goes to vss. Returns the
+    subcircuit text, its port order and, for every transistor, its name,
+    model and the ring nets of its drain and source (None for vss).
+    """
+    _, elements = flatten(cells_text, "vco")
+    ports = ["vring", "outp", "outn", "vss", "an", "ap"]
+    lines, devices = [f".subckt ring_probe {' '.join(ports)}"], []
+    for label, nets, rest in elements:
+        ring = [n in RING_NETS for n in nets]
+        if all(r or n == "vss" for r, n in zip(ring, nets)) and any(ring):
+            nets = [RING_NETS.get(n, n) for n in nets]
+            if _is_fet((label, nets, rest)):
+                devices.append({"path": label.lower(), "model": rest[0].lower(),
+                                "drain": None if nets[0] == "vss" else nets[0],
+                                "source": None if nets[2] == "vss" else nets[2]})
+        elif label[0] in "cC" and any(ring):
+            nets = [RING_NETS.get(n, "vss") for n in nets]
+        else:
+            continue
+        lines.append(" ".join([label, *nets, *rest]))
+    if not devices:
+        raise ValueError("no ring devices in the block")
+    return "\n".join(lines + [".ends ring_probe"]) + "\n", ports, devices

@@ -12,12 +12,11 @@ and the jitter is the phase noise integrated over the offset band.
 """
 
 import json
-import re
 from pathlib import Path
 
 import numpy as np
 
-from ragwort import measure, oscillator, spice
+from ragwort import measure, netlist, oscillator, spice
 from ragwort.measure import MeasureError
 
 BAND_HZ = (10e3, 25e6)
@@ -213,58 +212,6 @@ def worst_n(jitter_by_n):
 
 # netlist pieces
 
-def subckt_text(cells_text, name):
-    """The named subcircuit from the cell text or the files it includes."""
-    texts = [cells_text]
-    for m in re.finditer(r"^\.include\s+(\S+)", cells_text, re.M | re.I):
-        path = Path(m.group(1).strip("\"'"))
-        if path.exists():
-            texts.append(path.read_text())
-    for text in texts:
-        m = re.search(rf"^\.subckt {re.escape(name)}\s.*?^\.ends\b[^\n]*", text, re.M | re.S | re.I)
-        if m:
-            return m.group(0).replace("\n+", " ")
-    raise spice.SpiceError(f"subcircuit {name} not found in the cells")
-
-
-def _instances(block):
-    lines = block.splitlines()
-    ports = lines[0].split()[2:]
-    found = []
-    for line in lines[1:]:
-        words = line.split(";")[0].split()
-        if words and words[0][0].lower() == "x":
-            nets = [w for w in words[1:] if "=" not in w]
-            found.append((words[0].lower(), nets[:-1], nets[-1].lower()))
-    return ports, found
-
-
-def ring_probe(cells_text):
-    """A copy of the ring whose inner stage nodes are ports, and its devices.
-
-    Returns the subcircuit text, its port order and, for every transistor,
-    its path inside the ring, model, and the ring nets of its drain and
-    source (None for vss).
-    """
-    ring = subckt_text(cells_text, "ring")
-    ports, stages = _instances(ring)
-    inner = sorted({n for _, nets, _ in stages for n in nets} - set(ports))
-    lines = ring.splitlines()
-    probe = "\n".join([f".subckt ring_probe {' '.join(ports + inner)}"] + lines[1:-1] + [".ends ring_probe"])
-    devices = []
-    for stage, nets, cell in stages:
-        stage_ports, parts = _instances(subckt_text(cells_text, cell))
-        mapping = dict(zip(stage_ports, nets))
-        for name, terminals, model in parts:
-            if "fet" not in model:
-                continue
-            drain, source = (mapping.get(terminals[0], terminals[0]), mapping.get(terminals[2], terminals[2]))
-            devices.append({"path": f"{stage}.{name}", "model": model,
-                            "drain": None if drain == "vss" else drain,
-                            "source": None if source == "vss" else source})
-    return probe + "\n", ports + inner, devices
-
-
 def _pins(points, vdd):
     """Static control pins, each from a source through 1 kohm."""
     values = {"osc_en": 1, "cp_en": 0, "up": 0, "dn": 0, "upb": 1, "dnb": 1, "preset": 0,
@@ -287,11 +234,12 @@ def _kick_pwl(times, charge):
 
 
 def oscillator_deck(header, cells_text, probe, vdd, points, stop_s, step_s, kicks=None):
-    """Converter, ring and D2S at each lock point, vctl from a source.
+    """The drawn block's converter and ring, and the D2S, at each lock point, vctl from a source.
 
-    The converter's pump branch does not feed the ring, so its drain goes to
-    vdd rather than to a pump, and the D2S drives its own design load; both
-    keep the run short.
+    The block's own ring is parked, and its mirror output feeds a copy of
+    the ring with inner ports through a sense source. The converter's pump
+    branch does not feed the ring, so its drain goes to vdd rather than to a
+    pump, and the D2S drives its own design load; both keep the run short.
     """
     lines = ["ring and converter at the lock points", f".include {header}", cells_text, probe,
              "vdd vdd 0 {vdd}", "* control pins", *_pins(points, vdd)]
@@ -299,10 +247,9 @@ def oscillator_deck(header, cells_text, probe, vdd, points, stop_s, step_s, kick
         lines += [
             f"* lock point {o}",
             f"vvctl{o} vctl{o} 0 {point['vctl_v']:.6f}",
-            f"xconverter{o} vctl{o} band0_{o} band1_{o} band2_{o} osc_en vconv{o} vdd vdd 0 converter",
+            f"xconverter{o} vctl{o} band0_{o} band1_{o} band2_{o} osc_en vdd 0 0 vdd 0 vconv{o} 0 vco_open",
             f"vsense{o} vconv{o} vring{o} 0",
             f"xring{o} vring{o} outp{o} outn{o} 0 an{o} ap{o} ring_probe",
-            f"cw_vring{o} vring{o} 0 5f",
             f"cw_outp{o} outp{o} 0 5f",
             f"cw_outn{o} outn{o} 0 5f",
             f"xd2s{o} outp{o} outn{o} clk{o} vdd 0 d2s",
@@ -347,14 +294,14 @@ def noise_deck(header, cells_text, probe, vdd, points, snapshots):
         lines += [
             f"* converter {o}, output current into the ring",
             f"vvctl_c{o} vctl_c{o} 0 {vctl:.6f}",
-            f"xconverter_c{o} vctl_c{o} band0_{o} band1_{o} band2_{o} osc_en vring_c{o} vdd vdd 0 converter",
+            f"xconverter_c{o} vctl_c{o} band0_{o} band1_{o} band2_{o} osc_en vdd 0 0 vdd 0 vring_c{o} 0 vco_open",
             f"vh_ring_c{o} vring_c{o} 0 {vring:.6f}",
             f"bconverter{o} out_converter{o} 0 v = i(vh_ring_c{o})",
             f"* pump {o} with up and dn both on, as in the reset pulse",
             f"vvctl_p{o} vctl_p{o} 0 {vctl:.6f}",
             f"vbias_p{o} bias_p{o} 0 {vctl:.6f}",
             f"xpump_p{o} up_on upb_on dn_on dnb_on cp_on vctl_p{o} ipump_p{o} vdd 0 pump",
-            f"xconverter_p{o} bias_p{o} band0_{o} band1_{o} band2_{o} osc_en vring_p{o} ipump_p{o} vdd 0 converter",
+            f"xconverter_p{o} bias_p{o} band0_{o} band1_{o} band2_{o} osc_en ipump_p{o} 0 0 vdd 0 vring_p{o} 0 vco_open",
             f"vh_ring_p{o} vring_p{o} 0 {vring:.6f}",
             f"bpump{o} out_pump{o} 0 v = i(vvctl_p{o})",
             f"* filter {o}, legs of the band on",
@@ -624,7 +571,8 @@ def random_jitter(header, cells_text, vdd, folder, params, n_values=(8, 16)):
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    probe, _, devices = ring_probe(cells_text)
+    probe, _, devices = netlist.ring_probe(cells_text)
+    probe += netlist.vco_open(cells_text)
     points = _lock_points(params, n_values)
     cpu = {"operating": 0.0, "kicks": 0.0, "noise": 0.0}
     for o, point in enumerate(points):

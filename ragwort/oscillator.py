@@ -1,4 +1,4 @@
-"""The oscillator path on its own: DAC, converter, ring and D2S with their loads."""
+"""The oscillator path on its own: DAC, the drawn block (converter and ring) and D2S with their loads."""
 
 import numpy as np
 
@@ -54,8 +54,7 @@ def deck(header, band, code=None, vctl=None, vdd=1.8, cycles=24, f_guess=800e6, 
         "* dut",
         drive,
         "xpump up upb dn dnb cp_en vctl ipump vdd 0 pump",
-        "xconverter vctl band0 band1 band2 osc_en vring ipump vdd 0 converter",
-        "xring vring outp outn 0 ring",
+        "xvco vctl band0 band1 band2 osc_en ipump outp outn vdd 0 vco",
         "xd2s outp outn clk vdd 0 d2s",
         "* next stages",
         "xdivider clk div_clk n0 n1 n2 n3 n4 div_rst vdd 0 divider",
@@ -67,7 +66,7 @@ def deck(header, band, code=None, vctl=None, vdd=1.8, cycles=24, f_guess=800e6, 
         ".options method=trap klu bypass=1",
         ".control",
         f"tran {period / 50:.4g} {stop:.4g}",
-        "wrdata osc.txt v(clk) v(vring) i(vdd)",
+        "wrdata osc.txt v(clk) v(xvco.vring) i(vdd)",
         ".endc",
         ".end",
     ]
@@ -241,8 +240,7 @@ def path_deck(header, band, vdd, stop, f_top, codes=(0,), starts=(0.0,), vctl=No
         ]
     lines += [
         "xpump up upb dn dnb cp_en vctl ipump vdd 0 pump",
-        "xconverter vctl band0 band1 band2 osc_en vring ipump vdd_osc 0 converter",
-        "xring vring outp outn 0 ring",
+        "xvco vctl band0 band1 band2 osc_en ipump outp outn vdd_osc 0 vco",
         "xd2s outp outn clk vdd 0 d2s",
         "* next stages",
     ]

@@ -4,10 +4,9 @@ xpfd ref div_clk pfd_rst up upb dn dnb late vdd vss pfd
 xpump up upb dn dnb cp_en vctl ipump vdd vss pump
 xfilter vctl vint dac_out band0 band1 band2 preset vdd vss filter
 xdac code0 code1 code2 code3 code4 dac_en dac_out vdd vss dac
-xconverter vctl band0 band1 band2 osc_en vring ipump vdd vss converter
-xring vring outp outn vss ring
+xvco vctl band0 band1 band2 osc_en ipump outp outn vdd vss vco
 xd2s outp outn clk_int vdd vss d2s
 xclkbuf clk_int clk_out vdd vss clkbuf
 xdivider clk_int div_clk n0 n1 n2 n3 n4 div_rst vdd vss divider
-xwires up upb dn dnb vctl vint dac_out ipump vring outp outn clk_int div_clk vss wires
+xwires up upb dn dnb vctl vint dac_out ipump outp outn clk_int div_clk vss wires
 .ends pll

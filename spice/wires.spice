@@ -1,4 +1,4 @@
-.subckt wires up upb dn dnb vctl vint dac_out ipump vring outp outn clk_int div_clk vss
+.subckt wires up upb dn dnb vctl vint dac_out ipump outp outn clk_int div_clk vss
 * wire estimates between blocks, until layout replaces them
 cup up vss 5f
 cupb upb vss 5f
@@ -8,7 +8,6 @@ cvctl vctl vss 5f
 cvint vint vss 5f
 cdac dac_out vss 5f
 cipump ipump vss 5f
-cvring vring vss 5f
 coutp outp vss 5f
 coutn outn vss 5f
 cclk clk_int vss 5f

@@ -166,21 +166,3 @@ def test_cubic_crossing_beats_the_chord_on_a_coarse_sine():
     refined = noise.refine_crossings(t, v, chord)
     assert np.max(np.abs(refined - exact)) < 1e-16
     assert np.max(np.abs(chord - exact)) > 100 * np.max(np.abs(refined - exact))
-
-
-def test_ring_probe_maps_each_device_to_ring_nets():
-    cells = f".include {noise.spice.ROOT / 'spice/ring.spice'}\n"
-    text, ports, devices = noise.ring_probe(cells)
-    assert ports == ["vring", "outp", "outn", "vss", "an", "ap"]
-    assert text.startswith(".subckt ring_probe vring outp outn vss an ap")
-    by_path = {d["path"]: d for d in devices}
-    assert len(devices) == 16
-    # stage a drives an and ap from outn and outp, stage b drives outp and outn
-    assert (by_path["xa.xmn1"]["drain"], by_path["xa.xmn1"]["source"]) == ("an", None)
-    assert (by_path["xb.xmp1"]["drain"], by_path["xb.xmp1"]["source"]) == ("outn", "vring")
-    assert (by_path["xb.xmp2"]["drain"], by_path["xb.xmp2"]["source"]) == ("outp", "vring")
-
-
-def test_ring_probe_without_a_ring_raises():
-    with pytest.raises(noise.spice.SpiceError):
-        noise.ring_probe("* no cells here\n")

@@ -2,7 +2,7 @@ converter transfer, gate capacitance on vctl and residual currents with en low
 * run from a folder holding corner.spice and point.spice (band, vctl_set), as for the tuning deck
 .include corner.spice
 .include point.spice
-.include ../../spice/converter.spice
+.include ../../spice/vco.spice
 
 * supplies
 vsup vdd 0 {vdd}
@@ -19,7 +19,9 @@ xmpump ipump_m ipump_m vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=
 vipump ipump_m ipump 0
 vring vring 0 1.2
 
-xconv vctl band0 band1 band2 en vring ipump vdd 0 converter
+* the drawn block's converter and mirror, without its ring
+xconv vctl ipump dmir en on0 on1 on2 vdd 0 vco_conv
+xbias dmir vring en band0 band1 band2 on0 on1 on2 vdd 0 vco_bias
 
 .csparam vddv={vdd}
 .csparam vctl_point={vctl_set}
@@ -50,13 +52,13 @@ foreach code 0 16 31
   echo "c_vctl_pf_code$code = $&c_pf"
   alter vctl dc=$vlo_s
   op
-  let rs = v(xconv.xbase.sp)-v(xconv.xbase.bp)
+  let rs = v(xconv.xu0.sp)-v(xconv.xu0.bp)
   set rs_lo = "$&rs"
   let ip = i(vipump)
   set ip_lo = "$&ip"
   alter vctl dc=$vhi_s
   op
-  let rs_hi = v(xconv.xbase.sp)-v(xconv.xbase.bp)
+  let rs_hi = v(xconv.xu0.sp)-v(xconv.xu0.bp)
   let ip_hi = i(vipump)
   let kappa = (rs_hi-$rs_lo)/0.01
   let gm_rs = kappa/(1-kappa)

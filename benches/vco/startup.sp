@@ -2,8 +2,7 @@ vco start-up from both latch states and from all nodes equal
 * run from a folder holding corner.spice and point.spice (band, vctl_set), as for the tuning deck
 .include corner.spice
 .include point.spice
-.include ../../spice/converter.spice
-.include ../../spice/ring.spice
+.include ../../spice/vco.spice
 .include ../../spice/d2s.spice
 
 * supplies
@@ -20,11 +19,10 @@ rb0 b0_src band0 50
 rb1 b1_src band1 50
 rb2 b2_src band2 50
 
-* four oscillators, each with its own converter, pump stand-in and d2s load
+* four oscillators, each a drawn block with its own pump stand-in and d2s load
 .subckt startup_osc vctl band0 band1 band2 en outp outn clk vdd vss
 xmpump ipump ipump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xconv vctl band0 band1 band2 en vring ipump vdd vss converter
-xring vring outp outn vss ring
+xvco vctl band0 band1 band2 en ipump outp outn vdd vss vco
 xd2s outp outn clk vdd vss d2s
 cwp outp vss 5f
 cwn outn vss 5f
@@ -36,10 +34,10 @@ xs3 vctl band0 band1 band2 en p3 n3 clk3 vdd 0 startup_osc
 xs4 vctl band0 band1 band2 en p4 n4 clk4 vdd 0 startup_osc
 
 * initial states: stage a and stage b latched alike, latched opposite, all nodes equal, all nodes low
-.ic v(p1)=1.2 v(n1)=0 v(xs1.xring.ap)=1.2 v(xs1.xring.an)=0
-.ic v(p2)=0 v(n2)=1.2 v(xs2.xring.ap)=1.2 v(xs2.xring.an)=0
-.ic v(p3)=0.6 v(n3)=0.6 v(xs3.xring.ap)=0.6 v(xs3.xring.an)=0.6
-.ic v(p4)=0 v(n4)=0 v(xs4.xring.ap)=0 v(xs4.xring.an)=0
+.ic v(p1)=1.2 v(n1)=0 v(xs1.xvco.xring.ap)=1.2 v(xs1.xvco.xring.an)=0
+.ic v(p2)=0 v(n2)=1.2 v(xs2.xvco.xring.ap)=1.2 v(xs2.xvco.xring.an)=0
+.ic v(p3)=0.6 v(n3)=0.6 v(xs3.xvco.xring.ap)=0.6 v(xs3.xvco.xring.an)=0.6
+.ic v(p4)=0 v(n4)=0 v(xs4.xvco.xring.ap)=0 v(xs4.xvco.xring.an)=0
 .csparam vddh={vdd/2}
 .options method=trap
 .tran 10p 200n

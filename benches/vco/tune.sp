@@ -1,11 +1,10 @@
-vco tuning point: converter, ring and d2s at one band and vctl
+vco tuning point: the drawn block's converter, ring and d2s at one band and vctl
 * run from a folder holding corner.spice (corner header) and point.spice, e.g.
 * .param band=4
 * .param vctl_set={vdd*(0.29+0.45*16/31)}
 .include corner.spice
 .include point.spice
-.include ../../spice/converter.spice
-.include ../../spice/ring.spice
+.include ../../spice/vco.spice
 .include ../../spice/d2s.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
@@ -31,9 +30,11 @@ xmpump ipump_m ipump_m vddp vddp sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 a
 vipump ipump_m ipump 0
 
 * device under test
-xconv vctl band0 band1 band2 en vring_c ipump vddc 0 converter
+* the drawn block's parts, its ring supply opened to read the ring current
+xconv vctl ipump dmir en on0 on1 on2 vddc 0 vco_conv
+xbias dmir vring_c en band0 band1 band2 on0 on1 on2 vddc 0 vco_bias
 viring vring_c vring 0
-xring vring outp outn 0 ring
+xring vring outp outn 0 vco_ring
 xd2s outp outn clk vddd 0 d2s
 
 * load: divider and clock buffer inputs, wire

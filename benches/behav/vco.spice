@@ -1,3 +1,10 @@
+.subckt converter vctl band0 band1 band2 en vring ipump vdd vss
+* i_pump = n (vctl - 0.48) / 120k, ring current 50 times that
+bcells cells vss v = 4 + (v(band0) + 2*v(band1) + 4*v(band2)) / {vdd}
+rcells cells vss 1meg
+bpump ipump vss i = v(cells) * max(v(vctl) - 0.48, 0) / 120k * v(en) / {vdd}
+bring vdd vring i = 50 * v(cells) * max(v(vctl) - 0.48, 0) / 120k * v(en) / {vdd}
+.ends converter
 .subckt ring vring outp outn vss
 * vring sits at 500 ohm times the ring current
 rload vring vss 500
@@ -9,3 +16,8 @@ ainv clock clockb inverter
 .model inverter d_inverter(rise_delay=1p fall_delay=1p)
 aout [clock clockb] [outp outn] behav_dac
 .ends ring
+.subckt vco vctl band0 band1 band2 en ipump outp outn vdd vss
+* the drawn block's ports around the converter and ring stand-ins
+xconverter vctl band0 band1 band2 en vring ipump vdd vss converter
+xring vring outp outn vss ring
+.ends vco

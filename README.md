@@ -204,7 +204,7 @@ The picture is drawn from `build/layout/vco.gds` by `doc/layout.py` (`make layou
 ```
 make signoff    # every configuration in signoff/, then the pending list
 make test       # the measurement, model, logic and netlist tests, the logic's synthesis check among them
-make layout     # build/layout/vco.gds from layout/vco.tcl, which the sign-off needs
+make extraction # build/layout/vco.gds from layout/vco.tcl, and the extraction that the loop simulates; the sign-off needs both
 ```
 
 Both install the Python packages they need. `make lock CORNER=tt`, `make vco CORNER=tt` and `make logic` run one bench outside the sign-off tool, with their outputs in `build/`, and `make plots` draws the tuning curves and the lock transient from those runs.
@@ -224,5 +224,5 @@ Both install the Python packages they need. `make lock CORNER=tt`, `make vco COR
 | `ragwort/` | loop model, measurements, noise estimate, netlist assembly and ngspice runs |
 | `signoff/` | the sign-off configurations (`pll.toml` of kind models, `vco.toml` of kind analog), the locked limits and the pending list |
 | `tests/` | tests of the measurements, the model and the benches, and the planted faults in `tests/faults/` |
-| `tools/` | the CPU summary that CI prints |
+| `tools/` | the CPU summary that CI prints, and the merge of the drawn block's extracted fingers |
 | `doc/` | design review, design failures, plots and their generators |
