@@ -26,11 +26,12 @@ First review
      - serious
      - The schematic carries junction areas and 5 fF on every ring node, and
        the ring is sized for 1.2 GHz at ss_hot at band 7, code 31.
-     - ``vco`` bench, ``f_max_mhz`` at ss_hot: 1531 MHz on the schematic in
-       the sign-off run of commit 173dd66. ``tune`` bench of
-       ``signoff/vco.toml`` on the extracted block alone: 1448 MHz at ss_hot,
-       0.93 of the drawn block's schematic (1560 MHz). The loop does not yet
-       simulate the extraction.
+     - ``tune`` bench of ``signoff/vco.toml`` on the extracted block alone:
+       1448 MHz at ss_hot, 0.93 of the drawn block's schematic (1560 MHz).
+       ``vco`` bench of ``signoff/pll.toml``, which simulates the extracted
+       block in the oscillator path, ``f_max_mhz`` at ss_hot: 1442 MHz in
+       the sign-off run of commit abfc159 (1531 MHz on the schematic in the
+       run of commit 173dd66).
    * - R2
      - A calibration trial or a full UP pulse drives the ring past a divider
        rated at 1 GHz, which then drops edges and reads slow.
@@ -111,7 +112,12 @@ First review
        run of commit 173dd66, with about 700 MOSFETs in the deck. The drawn
        block's LVS matches 202 devices (parallel ones merged), and its
        extraction holds 315 devices, 121 of them the converter's resistor
-       segments. B across the window on the extraction is not measured yet.
+       segments; the loop simulates it with each transistor's fingers merged
+       (81 transistors). ``model`` bench on the extracted block in the
+       sign-off run of commit abfc159: B (I_ring over I_pump) 48.6 to 51.6
+       over the window, bands and corners, ``b_window_min`` and
+       ``b_window_max``. The lock bench took 1639 to 1877 CPU-s a run there,
+       over its 30-minute budget at ff_cold and in one mismatch sample.
    * - R10
      - Filter-resistor noise at 400 MHz at ff_cold at the bottom of band 0
        is about 7 ps alone.
@@ -246,8 +252,12 @@ pending list and a sign-off run on a clean clone.
        the wells back into the loop.
      - ``signoff/vco.toml``: LVS matches every vctl nfet with its body at its
        own source, in 22 isolated p-wells of one deep n-well, and the layout
-       fault that drops the deep n-well fails LVS. The extraction is not yet
-       in the loop, so B and kappa on it are not measured.
+       fault that drops the deep n-well fails LVS. ``signoff/pll.toml``
+       simulates the extraction in every loop bench. ``model`` bench in the
+       sign-off run of commit abfc159: kappa at mid-window 0.896, 0.876 and
+       0.909 at tt, ss_hot and ff_cold. The converter sweeps run alone
+       outside CI gave the same kappa on the extraction and on
+       ``spice/vco.spice`` to seven digits.
 
 Review of the revised plan
 --------------------------

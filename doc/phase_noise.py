@@ -35,7 +35,7 @@ def plot(data, run, out):
         ax.grid(alpha=0.3, which="both")
         ax.legend(fontsize=7, loc="lower left")
     axes[0][0].set_ylabel("L(f) (dBc/Hz)")
-    fig.suptitle(f"estimated phase noise in lock at {data['corner']}, schematic ({run})\n"
+    fig.suptitle(f"estimated phase noise in lock at {data['corner']}, {run}\n"
                  "an estimate from .noise and the ring's impulse sensitivity, not a measurement", fontsize=8)
     fig.tight_layout()
     fig.savefig(out)
@@ -44,7 +44,7 @@ def plot(data, run, out):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--run", default=ROOT / "build/noise/tt", type=Path, help="folder with phase_noise.json")
-    parser.add_argument("--label", required=True, help="the run named in the title")
+    parser.add_argument("--label", required=True, help="the circuits and the run, named in the title")
     args = parser.parse_args()
     data = json.loads((args.run / "phase_noise.json").read_text())
     plot(data, args.label, ROOT / "doc/phase_noise_tt.png")

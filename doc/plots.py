@@ -17,7 +17,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def tuning(folder, out):
+def tuning(folder, out, circuits):
     data = json.loads((folder / "tuning.json").read_text())
     fig, ax = plt.subplots(figsize=(6, 4), dpi=100)
     for band, points in sorted(data["bands"].items(), key=lambda kv: int(kv[0])):
@@ -26,20 +26,20 @@ def tuning(folder, out):
     ax.axhspan(400, 800, color="0.9", zorder=0)
     ax.set_xlabel("DAC code")
     ax.set_ylabel("frequency (MHz)")
-    ax.set_title(f"oscillator tuning at {data['corner']}, schematic (make tuning)")
+    ax.set_title(f"oscillator tuning at {data['corner']}, {circuits} (make tuning)")
     ax.legend(fontsize=7, ncol=2)
     ax.grid(alpha=0.3)
     fig.tight_layout()
     fig.savefig(out)
 
 
-def lock(folder, out):
+def lock(folder, out, circuits):
     waves = np.load(folder / "lock_waves.npz")
     t = waves["settle_time"]
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
     top.plot(t * 1e6, waves["settle_vctl"], lw=0.8)
     top.set_ylabel("vctl (V)")
-    top.set_title("lock at tt, N = 16, schematic: acquire run, then window run", fontsize=10)
+    top.set_title(f"lock at tt, N = 16, {circuits}: acquire run, then window run", fontsize=9)
     errors = np.load(folder / "lock_errors.npz")
     bottom.plot(errors["time"] * 1e6, errors["error"] * 1e9, ".", ms=3)
     bottom.axhspan(-1, 1, color="0.9", zorder=0)
@@ -56,11 +56,13 @@ def main():
     parser.add_argument("--vco", default=ROOT / "build/tuning/tt", type=Path)
     parser.add_argument("--lock", default=ROOT / "build/lock/tt", type=Path)
     parser.add_argument("--only", choices=("tuning", "lock"), help="draw one plot")
+    parser.add_argument("--circuits", default="schematic",
+                        help="what the runs simulated, named in the titles (make runs the schematics)")
     args = parser.parse_args()
     if args.only != "lock":
-        tuning(args.vco, ROOT / "doc/tuning_tt.png")
+        tuning(args.vco, ROOT / "doc/tuning_tt.png", args.circuits)
     if args.only != "tuning":
-        lock(args.lock, ROOT / "doc/lock_tt.png")
+        lock(args.lock, ROOT / "doc/lock_tt.png", args.circuits)
 
 
 if __name__ == "__main__":

@@ -13,31 +13,31 @@ ref ─► PFD ─up/dn─► pump ──vctl──┬── filter (n legs of R
 
 ## Results
 
-The command benches print the figures, and the sign-off tool judges them against the specification at tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, resistors and capacitors high) and ff_cold (ff, 1.89 V, -40 C, low). Every figure below comes from the sign-off run of commit 516caa7 on a clean clone (`signoff run signoff/pll.toml` under `.ci/run`). A figure marked schematic is a transistor simulation of the committed netlists with junction areas and estimated wire loads. A figure marked model comes from the sampled loop model with parameters that the same bench measured on the schematic at that corner. The loop's figures do not yet come from an extracted layout. The drawn oscillator block is signed off on its own in `signoff/vco.toml` (see Drawn block below).
+The command benches print the figures, and the sign-off tool judges them against the specification at tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, resistors and capacitors high) and ff_cold (ff, 1.89 V, -40 C, low). Every figure below comes from the sign-off run of commit abfc159 on a clean clone (`signoff run signoff/pll.toml` under `.ci/run`, with an empty HOME). A figure marked extracted is a transistor simulation in which the drawn oscillator block (converter, mirror and ring) is its layout's extraction and the other blocks are their committed netlists with junction areas and estimated wire loads. A figure marked model of the extracted loop comes from the sampled loop model with parameters that the same bench measured on those circuits at that corner. The drawn block is also signed off on its own in `signoff/vco.toml` (see Drawn block below).
 
 | row | limit | tt | ss_hot | ff_cold | bench, source |
 |---|---|---|---|---|---|
-| lowest frequency, band 0 at code 0 | 400 MHz or less | 139.6 MHz | 158.2 MHz | 157.0 MHz | vco, schematic |
-| highest frequency, band 7 at code 31 | 800 MHz or more | 1745 MHz | 1531 MHz | 2103 MHz | vco, schematic |
-| ring start-ups that fail (both latch states, band 0 code 0 and band 7 code 31, and every sweep point) | 0 | 0 | 0 | 0 | vco, schematic |
-| least overlap of adjacent bands | 10 % or more | 348 % | 270 % | 395 % | vco, schematic |
-| reference spur at 800 MHz | -35 dBc or lower | -78.3 dBc | -79.0 dBc | -79.5 dBc | spur, schematic |
-| reference spur, eight mismatch samples at tt | -35 dBc or lower | -82.0 to -72.7 dBc | | | spur, schematic |
-| lock at N = 16 from preset with about 2 ns of error | locks | yes | yes | yes | lock (acquire run), schematic |
-| deterministic jitter, peak-to-peak TIE at 800 MHz | 20 ps or less | 13.3 ps | 15.8 ps | 12.4 ps | lock (window run), schematic |
-| static phase error | 150 ps or less | 39.7 ps | 37.0 ps | 40.3 ps | lock (window run), schematic |
-| static phase error, four mismatch samples at tt | 150 ps or less | 0.5 to 94.4 ps | | | lock (window run), schematic |
-| power in lock at 800 MHz | 14 mW or less | 4.72 mW | | | lock (window run), schematic |
-| random jitter, 10 kHz to 25 MHz, worst of N = 8 and 16 (estimate) | 12 ps rms or less | 8.18 ps | 9.73 ps | 8.05 ps | model, model |
-| bandwidth at N = 8, worst over the bands calibration can pick | 1.875 to 3.125 MHz | 2.24 MHz | 2.85 MHz | 2.21 MHz | model, model |
-| bandwidth at N = 16, worst over the bands calibration can pick | 1.875 to 3.125 MHz | 2.81 MHz | 2.72 MHz | 2.70 MHz | model, model |
-| peaking at N = 8 | 2 dB or less | 1.15 dB | 0.92 dB | 1.50 dB | model, model |
-| peaking at N = 16 | 2 dB or less | 1.07 dB | 0.90 dB | 1.43 dB | model, model |
-| relock from hold and deep standby, worst of N = 8, 12, 16 | 2 us or less | 1.64 us | 1.64 us | 1.60 us | model, model and RTL |
-| relock, stretch | 1 us or less (missed) | 1.64 us | 1.64 us | 1.60 us | model, model and RTL |
-| cold lock with calibration, worst of N = 8, 12, 16 | 20 us or less | 15.7 us | 15.6 us | 15.5 us | model, model and RTL |
-| model against transistors, phase step (open) | 20 % or less | 61.5 % | 150.2 % | 37.8 % | compare, model against schematic |
-| model against transistors, frequency step (open) | 20 % or less | 28.7 % | 36.5 % | 25.9 % | compare, model against schematic |
+| lowest frequency, band 0 at code 0 | 400 MHz or less | 132.6 MHz | 148.9 MHz | 154.1 MHz | vco, extracted |
+| highest frequency, band 7 at code 31 | 800 MHz or more | 1635 MHz | 1442 MHz | 2029 MHz | vco, extracted |
+| ring start-ups that fail (both latch states, band 0 code 0 and band 7 code 31, and every sweep point) | 0 | 0 | 0 | 0 | vco, extracted |
+| least overlap of adjacent bands | 10 % or more | 344 % | 267 % | 394 % | vco, extracted |
+| reference spur at 800 MHz | -35 dBc or lower | -79.5 dBc | -80.7 dBc | -80.3 dBc | spur, extracted |
+| reference spur, eight mismatch samples at tt | -35 dBc or lower | -92.9 to -74.8 dBc | | | spur, extracted |
+| lock at N = 16 from preset with about 2 ns of error | locks | yes | yes | yes | lock (acquire run), extracted |
+| deterministic jitter, peak-to-peak TIE at 800 MHz | 20 ps or less | 13.4 ps | 15.2 ps | 12.4 ps | lock (window run), extracted |
+| static phase error | 150 ps or less | 39.2 ps | 35.8 ps | 39.5 ps | lock (window run), extracted |
+| static phase error, four mismatch samples at tt | 150 ps or less | 3.4 to 92.8 ps | | | lock (window run), extracted |
+| power in lock at 800 MHz | 14 mW or less | 4.95 mW | | | lock (window run), extracted |
+| random jitter, 10 kHz to 25 MHz, worst of N = 8 and 16 (estimate) | 12 ps rms or less | 8.04 ps | 9.30 ps | 8.08 ps | model, model of the extracted loop |
+| bandwidth at N = 8, worst over the bands calibration can pick | 1.875 to 3.125 MHz | 2.24 MHz | 2.83 MHz | 2.22 MHz | model, model of the extracted loop |
+| bandwidth at N = 16, worst over the bands calibration can pick | 1.875 to 3.125 MHz | 2.78 MHz | 2.68 MHz | 2.71 MHz | model, model of the extracted loop |
+| peaking at N = 8 | 2 dB or less | 1.17 dB | 0.93 dB | 1.50 dB | model, model of the extracted loop |
+| peaking at N = 16 | 2 dB or less | 1.10 dB | 0.92 dB | 1.46 dB | model, model of the extracted loop |
+| relock from hold and deep standby, worst of N = 8, 12, 16 | 2 us or less | 1.62 us | 1.62 us | 1.60 us | model, model of the extracted loop and RTL |
+| relock, stretch | 1 us or less (missed) | 1.62 us | 1.62 us | 1.60 us | model, model of the extracted loop and RTL |
+| cold lock with calibration, worst of N = 8, 12, 16 | 20 us or less | 15.2 us | 15.4 us | 15.7 us | model, model of the extracted loop and RTL |
+| model against transistors, phase step (open) | 20 % or less | 64.1 % | 170.4 % | 32.3 % | compare, model against extracted loop |
+| model against transistors, frequency step (open) | 20 % or less | 29.8 % | 36.2 % | 21.5 % | compare, model against extracted loop |
 | logic cases run | 8 or more | 22 | | | logic, RTL around the model |
 | logic case failures | 0 | 0 | | | logic, RTL around the model |
 | a target outside every band ends in cal_fail | flagged | yes | | | logic, RTL around the model |
@@ -45,40 +45,40 @@ The command benches print the figures, and the sign-off tool judges them against
 
 The lock bench uses the specification's two runs, because one run from preset that also gives a 10-cycle window at 200 steps a cycle without device bypass takes several times its CPU budget. The acquire run closes the loop from the preset code with about 2 ns of error (50 steps a cycle, bypass on) and gives lock. The window run starts closed at the lock voltage that calibration measured, at 200 steps a cycle with no device bypassed and no restart, and gives the static phase error, the deterministic jitter, the window's drift (7 to 11 ps at the three corners) and the power. Once, outside CI, the same window at 400 steps a cycle at tt moved the deterministic jitter by 0.10 ps. In the four mismatch samples the window's drift reached 23 and 34 ps in two of them, and their deterministic jitter 21.6 and 31.0 ps, which no row judges (see `doc/failures.rst`).
 
-The faults of the sign-off run each fail their row: the ring mirror at 1:1 (range_high), the filter's base capacitor written with one leg's plates (peaking_n8), and `late` read on the reference edge (logic_failures). In that run the benches took 624 to 693 CPU-s a run (vco), 62 to 85 (spur), 1532 to 1766 (lock), 186 to 273 (model), 2278 to 2417 (compare) and 43 (logic), and the whole sign-off took 5270 s (88 minutes) on 8 cores, of which the faults took 1079 s. The CI run of commit cad672d on a clean clone, with the same loop benches and the drawn block's configuration added, gave the same figures, but most loop benches took more CPU time than in that run: 703 to 789 CPU-s a run (vco), 76 to 102 (spur), 1624 to 1844 (lock), 200 to 249 (model), 2604 to 2763 (compare), 46 (logic), and 237 to 275 for the drawn block's tune deck. That sign-off took 6326 s (105 minutes), of which the loop's faults took 1281 s. The lock bench at ff_cold, the compare bench at ss_hot and the whole sign-off were then over their budgets in the architecture's Verification table (30 and 45 CPU-minutes, 100 minutes), as `signoff/pending` lists.
+The faults of the sign-off run each fail their row: the ring mirror at 1:1, drawn in the layout with the schematic to match so that LVS still passes (range_high), the filter's base capacitor written with one leg's plates (peaking_n8), and `late` read on the reference edge (logic_failures); together they took 1219 s. In that run the benches took 632 to 737 CPU-s a run (vco), 83 to 113 (spur), 1639 to 1877 (lock), 350 to 517 (model), 2636 to 2665 (compare) and 46 (logic), and 169 to 200 for the drawn block's tune deck in `signoff/vco.toml`; 25,225 CPU-s in all. The whole sign-off took 6112 s (102 minutes) on 8 cores, over the architecture's 100-minute ceiling, and the lock bench went over its 30 CPU-minutes at ff_cold (1877) and in one mismatch sample (1833), as `signoff/pending` lists. Before the block was drawn, in the sign-off run of commit 516caa7 with the schematic converter and ring, the same benches took 1532 to 1766 CPU-s a run (lock) and 2278 to 2417 (compare), and the whole sign-off 5270 s.
 
-A row marked open is listed in `signoff/pending` with its reason. Random jitter is an estimate from `.noise` and the ring's impulse sensitivity, not a simulated jitter. The rows of the logic's stock flow and of the supply ripple wait for parts that are not built yet, and so does the extracted block's place in the loop.
+A row marked open is listed in `signoff/pending` with its reason. Random jitter is an estimate from `.noise` and the ring's impulse sensitivity, not a simulated jitter. The rows of the logic's stock flow and of the supply ripple wait for parts that are not built yet.
 
 ![lock at tt](doc/lock_tt.png)
 
-The lock transient is the tt lock bench of the sign-off run of commit 516caa7, drawn by `doc/plots.py --only lock`. It shows vctl over the acquire run, and the phase error at the PFD's inputs for every reference edge of the acquire run and then of the window run, which starts closed at the measured lock voltage.
+The lock transient is the tt lock bench of the sign-off run of commit abfc159 (extracted block), drawn by `doc/plots.py --only lock --circuits ...` from that run's `lock_waves.npz` and `lock_errors.npz`. It shows vctl over the acquire run, and the phase error at the PFD's inputs for every reference edge of the acquire run and then of the window run, which starts closed at the measured lock voltage.
 
 ![tuning curves at tt](doc/tuning_tt.png)
 
-The tuning curves come from `make tuning` at tt (every other code, schematic) on the first transistor loop's oscillator bench, whose oscillator netlists are the ones committed now. They agree with this sign-off run's tt figures at codes 0 and 31 within 1.7 %.
+The tuning curves come from `make tuning` at tt (every other code, schematic) on the first transistor loop's oscillator bench, before the block was drawn. They agree with the tt figures of the sign-off run of commit 516caa7 (schematic) at codes 0 and 31 within 1.7 %. The extracted block of this run is 5.0 % slower at band 0, code 0 and 6.3 % slower at band 7, code 31 than that run; the curves have not been drawn again on the extraction.
 
 ### Loop model
 
 The model (`ragwort/model.py`) is sampled once per reference cycle. Each comparison delivers the charge I_pump · (e + m · t_reset) to a filter of R_F, C and C2, the oscillator integrates the filter's response through f(vctl), and the divider samples that phase at the next reference edge. Its frequency response is the exact z-domain form of that loop with the divider's delay, and its time-domain loop steps the same blocks between the edges of a cycle for the logic's testbench. The model bench measures every parameter at its corner: the DAC's levels and Thevenin resistance, the converter's I_ring(vctl) and I_pump(vctl) in every band with the ring's f(I_ring) from two transients, the filter's R_F, C and C2 from its impedance on vctl with the converter's gates, the pump's mismatch and leakage, and the PFD's reset delay, late threshold and divider delay.
 
-The parameters that the model bench measured in the sign-off run (schematic):
+The parameters that the model bench measured in the sign-off run of commit abfc159 (extracted oscillator block, other blocks schematic):
 
 | parameter | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| band 0, codes 0 to 31 | 139.7 to 761.1 MHz | 158.4 to 708.5 MHz | 156.8 to 938.5 MHz |
-| band 7, codes 0 to 31 | 334.1 to 1745.7 MHz | 387.2 to 1536.7 MHz | 371.6 to 2101.3 MHz |
+| band 0, codes 0 to 31 | 132.8 to 716.6 MHz | 148.8 to 662.0 MHz | 154.1 to 924.9 MHz |
+| band 7, codes 0 to 31 | 316.6 to 1634.2 MHz | 361.3 to 1447.2 MHz | 366.4 to 2025.3 MHz |
 | I_pump, band 0 at code 0 to band 7 at code 31 | 4.0 to 74.6 uA | 4.3 to 61.4 uA | 4.3 to 92.5 uA |
-| R_F, band 0 and band 7 | 9.04 and 3.30 kohm | 10.79 and 3.97 kohm | 7.55 and 2.75 kohm |
-| C, band 0 and band 7 | 55.3 and 152.3 pF | 62.6 and 170.8 pF | 48.9 and 134.7 pF |
-| C2 with the converter's gates, band 0 and band 7 | 2.35 and 3.61 pF | 2.79 and 3.95 pF | 2.12 and 3.33 pF |
-| N = 8 lock: band, K_vco, I_pump | 0, 779 MHz/V, 13.5 uA | 0, 745 MHz/V, 12.2 uA | 0, 953 MHz/V, 12.7 uA |
-| N = 16 lock: band, K_vco, I_pump | 3, 1275 MHz/V, 29.3 uA | 4, 1284 MHz/V, 26.4 uA | 2, 1283 MHz/V, 28.5 uA |
-| pump mismatch at the N = 16 lock point, worst over the window | -0.38 %, 1.65 % | -0.16 %, 1.70 % | -0.92 %, 1.94 % |
+| R_F, band 0 and band 7 | 9.04 and 3.30 kohm | 10.82 and 3.97 kohm | 7.54 and 2.75 kohm |
+| C, band 0 and band 7 | 55.3 and 152.3 pF | 62.4 and 170.8 pF | 48.9 and 134.7 pF |
+| C2 with the converter's gates, band 0 and band 7 | 2.58 and 3.79 pF | 2.86 and 4.13 pF | 2.38 and 3.51 pF |
+| N = 8 lock: band, K_vco, I_pump | 0, 728 MHz/V, 14.3 uA | 0, 685 MHz/V, 13.1 uA | 0, 941 MHz/V, 12.9 uA |
+| N = 16 lock: band, K_vco, I_pump | 4, 1331 MHz/V, 31.4 uA | 4, 1173 MHz/V, 28.5 uA | 2, 1257 MHz/V, 28.9 uA |
+| pump mismatch at the N = 16 lock point, worst over the window | -0.24 %, 1.65 % | -0.17 %, 1.70 % | -0.93 %, 1.94 % |
 | leakage into vint in hold standby | 0.07 nA | -4.19 nA | 0.07 nA |
 | PFD reset delay, late threshold, divider delay | 244, 938, 190 ps | 267, 1117, 255 ps | 218, 904, 145 ps |
 | DAC Thevenin resistance at code 16 | 283 ohm | 354 ohm | 228 ohm |
 
-Bands 0 and 7 give the ring the same frequency at the same current within 0.21 %, which is what lets f(vctl) in every band come from I_ring(vctl) and one f(I_ring). The filter's fit to R_F, C and C2 is within 4.4 % up to 25 MHz. The DAC's hold path is not built yet, so the model holds vint in hold standby through the resistance that keeps 1/8 LSB against 10 nA, which is what the hold path must meet.
+Bands 0 and 7 give the ring the same frequency at the same current within 0.03 %, which is what lets f(vctl) in every band come from I_ring(vctl) and one f(I_ring). The filter's fit to R_F, C and C2 is within 3.8 % up to 25 MHz. The DAC's hold path is not built yet, so the model holds vint in hold standby through the resistance that keeps 1/8 LSB against 10 nA, which is what the hold path must meet.
 
 The compare bench found that the charge that the PFD and pump deliver in one comparison is not I_pump times the offset near lock. At the tt lock point it is 1.35 times that between -61 and +61 ps and 1.13 times between +61 and +204 ps, and its zero is near +33 ps. The model takes 1.0, so its small-signal loop gain near lock, and with it the bandwidth figures above, may be low by 10 to 35 %. The model's agreement rows stay open until the model takes the measured charge per comparison.
 
@@ -89,7 +89,7 @@ The closed-loop plot is drawn by `doc/closed_loop.py` from the committed tt para
 
 ![phase noise by source at tt](doc/phase_noise_tt.png)
 
-The phase noise by source is drawn by `doc/phase_noise.py` from the noise estimate of the model bench's tt run (`python3 benches/model.py --corner tt`, run outside the sign-off tool on the same circuits). It is an estimate from `.noise` at the ring's bias points weighted by its impulse sensitivity, plus the converter's, pump's and filter resistor's noise, shaped by the loop model. The converter's share (6 to 7.6 ps at N = 8) is three times its 2 ps target, mostly the channel noise of the 1:5 ring mirror's diode.
+The phase noise by source is drawn by `doc/phase_noise.py` from the noise estimate (`phase_noise.json`) of the model bench's tt run in the sign-off run of commit abfc159, on the extracted block. It is an estimate from `.noise` at the ring's bias points weighted by its impulse sensitivity, plus the converter's, pump's and filter resistor's noise, shaped by the loop model. The converter's share (6.0 to 7.2 ps at N = 8 over the corners) is three times its 2 ps target, mostly the channel noise of the 1:5 ring mirror's diode.
 
 ### Control logic
 
@@ -181,11 +181,25 @@ The `tune` deck drives the block alone at band 7 with vctl at the DAC's code-31 
 | extraction factor at band 7, code 31 | | 0.923 | 0.928 | 0.951 |
 | extraction factor at band 0, code 0 | | 0.933 | 0.923 | 0.965 |
 
-The extracted figures come from the CI run of commit cad672d on a clean clone (`signoff run signoff/vco.toml`), and the schematic ones from the same deck run alone. The ring keeps 0.92 to 0.97 of its schematic frequency, well above the 0.45 to 0.8 that the plan allowed for, because its own wiring (31 to 33 fF to ground on each ring node in the ring cell's own extraction) is small beside the gates of its wide devices. The tune deck took 237 to 275 s of ngspice analysis time a corner in that run.
+The extracted figures come from the CI run of commit cad672d on a clean clone (`signoff run signoff/vco.toml`), and the schematic ones from the same deck run alone. The ring keeps 0.92 to 0.97 of its schematic frequency, well above the 0.45 to 0.8 that the plan allowed for, because its own wiring (31 to 33 fF to ground on each ring node in the ring cell's own extraction) is small beside the gates of its wide devices. The tune deck took 237 to 275 s of ngspice analysis time a corner in that run. The CI run of commit abfc159 gave the same band 7 figures to the MHz (1637, 1448 and 2032 MHz) in 169 to 200 s a corner.
 
 ![layout of the vco block](doc/layout_vco.png)
 
-The picture is drawn from `build/layout/vco.gds` by `doc/layout.py` (`make layout-plot`). The loop still simulates the converter and ring schematics with wire estimates. Putting the extraction into it is open in `signoff/pending`, with the CPU cost that a first try measured.
+The picture is drawn from `build/layout/vco.gds` by `doc/layout.py` (`make layout-plot`).
+
+#### The extraction in the loop
+
+`signoff/pll.toml` lists `vco` with its layout, so every loop bench simulates the drawn block as extracted, with the other blocks' schematics. `make extraction` takes Magic's extraction through `signoff extract` and merges each transistor's parallel fingers into one device with m (`tools/merge_fingers.py`). Magic writes each finger as a device, 194 transistors against the schematic's 81; merged, the `tune` deck at tt took 81.8 CPU-s against 160.6 on Magic's netlist and gave the same f_max and f_min to seven digits at tt and ss_hot (one paired run, outside CI). Benches that hold the ring's supply apart (the converter sweeps of the model bench, the noise estimate and the spur bench) use a copy of the block whose mirror output and ring supply are separate ports, and the noise estimate takes the ring's own devices and wiring from the same netlist.
+
+B (I_ring over I_pump) over the DAC's window in every band, and kappa (the change of the voltage across a pump cell's string per volt of vctl) at mid-window, from the model bench's converter sweeps run alone outside CI on the merged extraction and on `spice/vco.spice`:
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| B over the window, extracted | 48.76 to 51.00 | 48.87 to 51.45 | 48.82 to 50.95 |
+| B over the window, schematic | 48.72 to 50.90 | 48.77 to 51.26 | 48.79 to 50.92 |
+| kappa at mid-window, extracted and schematic | 0.896 | 0.876 | 0.909 |
+
+The extraction carries capacitance only, so in DC it differs from the schematic only where the drawn devices differ: kappa is the same to seven digits, because each pump nfet is drawn as the schematic writes it, and B moves by up to 0.4 %, because the mirror and ring nfets are drawn as fewer, wider fingers (50 and 32 um) than the schematic's (10 and 16 um with m), which the models bin apart. The model bench prints both figures at every corner (`b_window_min`, `b_window_max`, `kappa_mid`).
 
 ## Tools
 
