@@ -1,23 +1,30 @@
 #!/usr/bin/env python3
-"""Lock bench: the whole transistor loop at N = 16, from preset codes with a phase error, and in lock.
+"""Lock bench: the loop at N = 16 closed from its preset code, and the whole transistor loop in lock.
 
-Two runs of the loop serve, because one run from preset that settles and then
-gives the 10-cycle window at 200 steps a cycle without device bypass takes
-several times the bench's CPU budget. The acquire run closes the loop from the
-preset code with about 2 ns of error and gives locked, lock_time_us,
-initial_error_ns and first_correction_sign. The window run starts closed at
-the lock point that the calibration measured, runs at 200 steps a VCO cycle
-with no device bypassed from its start, and gives spe_ps, dj_pp_ps,
-window_drift_ps and the powers from its last 10 reference cycles. It starts
-with the first compared edges aligned, and its first LEAD_CYCLES cycles let
-the loop move to its static phase error; window_drift_ps shows what is left.
+The settling runs close the loop from the preset code with about 2 ns of
+phase error, once with each sign. Their PFD, pump, filter, DAC and converter
+are transistors, and the ring and dividers are one behavioural phase
+integrator fitted to this bench's own open-loop points, so they step at the
+reference's rate. Each halts every ten cycles from its fortieth and stops
+at the first halt after its settle point, or at its cycle limit, and the
+settle point, the settled phase error and its remainder are read from the
+record (ragwort.settle). The window run is the whole transistor loop started with
+its first comparison at the settled error and vctl at the lock voltage: one
+lead cycle, then ten reference cycles at 200 steps a VCO cycle with no
+device bypassed. It gives the edge counts, spe_ps, dj_pp_ps,
+window_drift_ps and the powers. A mismatch sample (SIGNOFF_SEED set) runs
+the calibration and the settling runs alone.
 
 Prints figures as `name = number` for the sign-off tool and exits non-zero
-when a simulation or a measurement fails.
+when a simulation or a measurement fails, or when a mismatch sample does
+not settle.
 """
 
 import argparse
 import os
+import re
+import resource
+import subprocess
 import sys
 from pathlib import Path
 
@@ -25,7 +32,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np  # noqa: E402
 
-from ragwort import loopdeck, measure, netlist, oscillator, spice  # noqa: E402
+from ragwort import loopdeck, measure, netlist, oscillator, settle, spice  # noqa: E402
 from ragwort.corners import corners  # noqa: E402
 
 F_REF = 50e6
@@ -35,19 +42,28 @@ F_TARGET = N * F_REF
 T_VCO = T_REF / N
 REF_DELAY = 5e-9
 RELEASE_CYCLE = 2
-# released 2.6 ns after a reference edge for about 2 ns of error at the first
-# comparison, because the divider's count starts on the next ring edge
 RELEASE_OFFSET = 2.6e-9
-ACQUIRE_CYCLES = 28
-LEAD_CYCLES = 4
+START_ERROR = 2e-9
+# the slow pole's time constant is 18 to 27 cycles over the corners, and a 2 ns start
+# leaves under 10 ps after 5.3 of them; at ss_hot the runs settled at 131 and 141
+# cycles, so the limit is 8 time constants of the slowest
+SETTLE_CYCLES = 200
+# the settling run stops at the first check after its settle point: the first check
+# comes once the fit's 30 cycles have passed the fast transient, then one every 10
+FIRST_CHECK = 40
+CHECK_EVERY = 10
+# steps no longer than a 25th of a reference cycle between comparisons
+SETTLE_STEPS = 25
+LEAD_CYCLES = 1
 WINDOW_CYCLES = 10
 DRIFT_CYCLES = 3
 COARSE_STEPS = 50
 FINE_STEPS = 200
 LOCK_WINDOW = 1e-9
-LOCK_COUNT = 16
 # the open-loop points and the window run release the divider here
 DIVIDER_FREE = 3e-9
+PFD_FREE_IDLE = 2e-9
+LAG_STOP = 7e-9
 POINT_STOP = 28e-9
 BAND_STOP = 20e-9
 # guess of the oscillator's gain, which only places the lock points
@@ -57,13 +73,19 @@ GAIN_GUESS = 1.5e9
 LOCK_POINT_SPAN = 2e-3
 PROBES = ["v(ref)", "v(div_clk)", "v(clk_out)", "v(xpll.up)", "v(xpll.dn)", "v(xpll.vctl)"]
 COLUMNS = ["ref", "fb", "clk", "up", "dn", "vctl"]
+SETTLE_PROBES = ["v(ref)", "v(div_clk)", "v(up)", "v(dn)", "v(vctl)", "v(vint)", "v(xphase.phi)"]
+SETTLE_COLUMNS = ["ref", "fb", "up", "dn", "vctl", "vint", "phase"]
 NO_BYPASS = ".options method=trap klu bypass=0"
+# a charge tolerance below the PFD's gate charges lets the step control resolve each
+# comparison; at the default the settled error wanders by 5 to 10 ps from cycle to cycle
+SETTLE_OPTIONS = ".options method=trap klu bypass=0 chgtol=1e-16"
 # runs that give no jitter or static phase error may bypass still devices
 BYPASS = ".options method=trap klu bypass=1"
+SIGNS = {"plus": 1, "minus": -1}
 
 
-def control_waveforms(release_offset):
-    """Pin levels of the acquire run, in the order of the CLOSE state."""
+def control_waveforms(release_offset=RELEASE_OFFSET):
+    """Pin levels of a settling run, in the order of the CLOSE state."""
     return loopdeck.close_sequence(REF_DELAY + RELEASE_CYCLE * T_REF, release_offset, T_REF)
 
 
@@ -91,11 +113,11 @@ def lock_voltage(initial):
     return {"xpll.vctl": initial, "xpll.vint": initial, "xpll.outp": 0}
 
 
-def run_deck(folder, name, lines, steps, stop, probes, columns):
+def run_deck(folder, name, lines, step, stop, probes, columns):
     deck = lines + [
         ".control",
         "save " + " ".join(probes),
-        f"tran {T_VCO / steps:.4g} {stop:.6g}",
+        f"tran {step:.4g} {stop:.6g}",
         f"wrdata {name}.txt " + " ".join(probes),
         ".endc", ".end",
     ]
@@ -132,7 +154,7 @@ def band_point(folder, header, band, vdd, behavioural):
     lines, _ = loopdeck.loop_deck(header, band, 16, N, vdd,
                                   loopdeck.pulse_reference(vdd, REF_DELAY, T_REF), band_waveforms(),
                                   options=BYPASS, behavioural=behavioural)
-    data, cpu = run_deck(folder, f"band{band}", lines, COARSE_STEPS, BAND_STOP,
+    data, cpu = run_deck(folder, f"band{band}", lines, T_VCO / COARSE_STEPS, BAND_STOP,
                          ["v(clk_out)"], ["clk"])
     edges = rising(data, "clk", vdd)
     edges = edges[edges > BAND_STOP / 2]
@@ -141,12 +163,25 @@ def band_point(folder, header, band, vdd, behavioural):
     return measure.frequency(edges), cpu
 
 
+def rise_time(t, v, vdd, after):
+    """10-90 % time of the first rising edge after a given time."""
+    low = measure.crossings(t, v, 0.1 * vdd, True, 0.05 * vdd)
+    high = measure.crossings(t, v, 0.9 * vdd, True, 0.05 * vdd)
+    low = low[low > after]
+    if low.size == 0:
+        raise measure.MeasureError("no rising edge to time")
+    high = high[high > low[0]]
+    if high.size == 0 or high[0] - low[0] > T_VCO:
+        raise measure.MeasureError("rising edge does not reach 90 %")
+    return float(high[0] - low[0])
+
+
 def open_point(folder, header, band, code, vctl, vdd, behavioural, name, steps=FINE_STEPS):
-    """Ring frequency and divider edges with the loop open at vctl, at the window run's steps."""
+    """Ring frequency, divider edge and its rise time with the loop open at vctl."""
     lines, _ = loopdeck.loop_deck(header, band, code, N, vdd,
                                   loopdeck.pulse_reference(vdd, REF_DELAY, T_REF), open_waveforms(),
                                   initial=lock_voltage(vctl), options=NO_BYPASS, behavioural=behavioural)
-    data, cpu = run_deck(folder, name, lines, steps, POINT_STOP,
+    data, cpu = run_deck(folder, name, lines, T_VCO / steps, POINT_STOP,
                          ["v(ref)", "v(div_clk)", "v(clk_out)", "v(xpll.vctl)"],
                          ["ref", "fb", "clk", "vctl"])
     clk = rising(data, "clk", vdd)
@@ -158,7 +193,41 @@ def open_point(folder, header, band, code, vctl, vdd, behavioural, name, steps=F
         raise measure.MeasureError(f"open-loop point at {vctl:.4f} V gave too few edges")
     # one whole divider cycle, as the loop averages its periods over one
     return {"vctl": vctl, "f_hz": measure.frequency(clk[-N - 1:]), "fb": fb[0],
+            "fb_rise": rise_time(data["time"], data["fb"], vdd, DIVIDER_FREE),
             "ref_lag": ref[0] - REF_DELAY, "cpu_s": cpu}
+
+
+def reference_lag(folder, header, vdd, behavioural):
+    """Delay from the reference source's edge to the PFD's ref input, the PFD idle.
+
+    The kit buffer's delay depends on the PFD's state: into a PFD held in
+    reset, as in the open-loop points, it is 8 ps shorter at tt than into an
+    idle one, as at every comparison in lock. The pump, off, loads the PFD.
+    """
+    lines = ["reference into an idle pfd", f".include {header}", netlist.cells_text(behavioural),
+             netlist.driver_cells(["sky130_fd_sc_hd__clkbuf_1"]), "vdd vdd 0 {vdd}",
+             "* reference through 50 ohm and a kit buffer",
+             *loopdeck.pulse_reference(vdd, REF_DELAY, T_REF),
+             "rref ref_src ref_pad 50",
+             "xrefbuf ref_pad 0 0 vdd vdd ref sky130_fd_sc_hd__clkbuf_1",
+             "* feedback low, pfd released before the edge, pump off",
+             "vfb fb 0 0",
+             f"vctl vctl 0 {vdd / 2:.4g}",
+             "ripump ipump 0 100k",
+             *loopdeck.static_pin("cp_en", 0, vdd),
+             f"v_pfd_rst src_pfd_rst 0 {loopdeck.pwl([(0, 1), (PFD_FREE_IDLE, 0)], vdd)}",
+             netlist.driven("pfd_rst", "src_pfd_rst"),
+             "xpfd ref fb pfd_rst up upb dn dnb late vdd 0 pfd",
+             "xpump up upb dn dnb cp_en vctl ipump vdd 0 pump",
+             "xwires up upb dn dnb vctl 0 0 ipump 0 0 0 fb 0 wires",
+             "xlogic_late late 0 0 vdd vdd late_seen sky130_fd_sc_hd__inv_1",
+             NO_BYPASS]
+    data, cpu = run_deck(folder, "reference_lag", lines, T_VCO / FINE_STEPS, LAG_STOP, ["v(ref)"],
+                         ["ref"])
+    ref = rising(data, "ref", vdd)
+    if ref.size != 1:
+        raise measure.MeasureError(f"reference lag run gave {ref.size} edges, not 1")
+    return float(ref[0] - REF_DELAY), cpu
 
 
 def search_band(frequency, target=F_TARGET):
@@ -190,12 +259,25 @@ def secant(first, second, target=F_TARGET):
     return first["vctl"] + (target - first["f_hz"]) * (second["vctl"] - first["vctl"]) / df
 
 
+def slew_factor(rise_s, f_divided):
+    """Slew factor a of the phase integrator's output for a 10-90 % rise time.
+
+    Near a crossing the output is tanh(2 pi a f t), which spans 10 to 90 % in
+    2 atanh(0.8) / (2 pi a f).
+    """
+    if rise_s <= 0 or f_divided <= 0:
+        raise measure.MeasureError("rise time and frequency must be positive")
+    return 2 * np.arctanh(0.8) / (2 * np.pi * f_divided * rise_s)
+
+
 def calibrate(folder, header, vdd, behavioural, steps=FINE_STEPS):
-    """Band, code, the preset's frequency and the lock point.
+    """Band, code, the preset's frequency, the lock point and the tuning line there.
 
     The band comes from the SAR at code 16 with the loop open. The lock
-    voltage comes from two open-loop points near 800 MHz at the window run's
-    steps a cycle, and the code is the SAR's pick on that tuning line.
+    voltage comes from two open-loop points near 800 MHz, and the code is the
+    SAR's pick on that tuning line. The line is straight within 0.1 MHz over
+    one LSB either side at tt (four points at 200 steps a cycle), so it also
+    serves the settling runs' phase integrator.
     """
     folder = Path(folder)
     levels, cpu = dac_levels(folder, header, vdd, behavioural)
@@ -215,36 +297,134 @@ def calibrate(folder, header, vdd, behavioural, steps=FINE_STEPS):
     second = open_point(folder, header, band, 16, guess + step, vdd, behavioural, "lock_point_b",
                         steps)
     cpu += first["cpu_s"] + second["cpu_s"]
+    lag, used = reference_lag(folder, header, vdd, behavioural)
+    cpu += used
     v_lock = secant(first, second)
     code = search_code(levels, v_lock)
     slope = (second["f_hz"] - first["f_hz"]) / (second["vctl"] - first["vctl"])
     share = (v_lock - first["vctl"]) / (second["vctl"] - first["vctl"])
     return {"band": band, "code": code, "v_lock": v_lock, "v_preset": levels[code],
             "f_preset_hz": first["f_hz"] + (levels[code] - first["vctl"]) * slope,
+            "f_hz": first["f_hz"], "vctl": first["vctl"], "gain_hz_v": slope,
             "fb": first["fb"] + share * (second["fb"] - first["fb"]),
-            "ref_lag": first["ref_lag"], "cpu_s": cpu}
+            "fb_rise": 0.5 * (first["fb_rise"] + second["fb_rise"]),
+            "ref_lag": lag, "ref_lag_held": first["ref_lag"], "cpu_s": cpu}
 
 
-def acquire(folder, header, point, vdd, behavioural, release_offset):
-    """The loop closed from the preset code with a phase error."""
-    pfd_free = REF_DELAY + RELEASE_CYCLE * T_REF + T_REF / 2
-    stop = pfd_free + ACQUIRE_CYCLES * T_REF + 2e-9
-    lines, _ = loopdeck.loop_deck(header, point["band"], point["code"], N, vdd,
-                                  loopdeck.pulse_reference(vdd, REF_DELAY, T_REF),
-                                  control_waveforms(release_offset), options=BYPASS,
-                                  behavioural=behavioural)
-    data, cpu = run_deck(folder, "acquire", lines, COARSE_STEPS, stop, PROBES, COLUMNS)
+def settle_run(folder, header, point, vdd, behavioural, start_error, name):
+    """The loop closed from the preset code, its first comparison start_error late.
+
+    The integrator holds its phase while div_rst is high and starts as the
+    divider is released, at the preset's frequency, so its start phase places
+    the first compared feedback edge.
+    """
+    waves = control_waveforms()
+    divider_free = waves["div_rst"][-1][0] + loopdeck.EDGE / 2
+    pfd_free = waves["pfd_rst"][-1][0]
+    first_ref = REF_DELAY + (RELEASE_CYCLE + 1) * T_REF + point["ref_lag"]
+    f_divided = point["f_preset_hz"] / N
+    params = {"f0": point["f_hz"], "v0": point["vctl"], "k1": point["gain_hz_v"], "k2": 0, "n": N,
+              "slew": slew_factor(point["fb_rise"], F_REF)}
+    start_phase = -(first_ref + start_error - divider_free) * f_divided
+    lines = loopdeck.phase_loop_deck(header, point["band"], point["code"], vdd,
+                                     loopdeck.pulse_reference(vdd, REF_DELAY, T_REF), waves, params,
+                                     start_phase, options=SETTLE_OPTIONS, behavioural=behavioural)
+    checks = [pfd_free + (cycles + 0.25) * T_REF
+              for cycles in range(FIRST_CHECK, SETTLE_CYCLES, CHECK_EVERY)]
+    checks.append(pfd_free + (SETTLE_CYCLES + 0.25) * T_REF)
+
+    def settled(data):
+        ref = rising(data, "ref", vdd)
+        ref = ref[ref < data["time"][-1] - T_REF / 4]
+        return settle.settling(ref, rising(data, "fb", vdd), T_REF, pfd_free)["settled"]
+
+    data, cpu = run_in_stretches(folder, name, lines, T_REF / SETTLE_STEPS, checks, SETTLE_PROBES,
+                                 SETTLE_COLUMNS, settled)
     return data, cpu, pfd_free
 
 
-def window_run(folder, header, point, vdd, behavioural, steps=FINE_STEPS):
+def run_in_stretches(folder, name, lines, step, checks, probes, columns, done):
+    """A transient to checks[-1] that halts at each check time and ends once done(data).
+
+    ngspice runs in pipe mode, so the bench reads the record at each halt
+    and either resumes the run or quits. Returns the data to the last halt
+    and the CPU seconds that ngspice used.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spice.SPICEINIT)
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join(lines + [".end"]) + "\n")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    proc = subprocess.Popen(["ngspice", "-p", deck.name], cwd=folder, stdin=subprocess.PIPE,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    log = []
+
+    def send(commands, mark):
+        proc.stdin.write("\n".join(commands + [f"echo {mark}"]) + "\n")
+        proc.stdin.flush()
+        for line in proc.stdout:
+            if line.strip() == mark:
+                return
+            log.append(line)
+        raise spice.SpiceError(f"ngspice ended before {mark} on {deck}")
+
+    output = f"{name}.txt"
+    record = ["wrdata " + output + " " + " ".join(probes)]
+    try:
+        send(["save " + " ".join(probes), f"stop when time > {checks[0]:.6g}",
+              f"tran {step:.4g} {checks[-1]:.6g}"] + record, "halt_0")
+        for k, when in enumerate(checks[1:], 1):
+            data = spice.read_wrdata(folder / output, columns)
+            if done(data):
+                break
+            send(["delete all", f"stop when time > {when:.6g}", "resume"] + record, f"halt_{k}")
+        else:
+            data = spice.read_wrdata(folder / output, columns)
+        proc.stdin.write("quit\n")
+        proc.stdin.close()
+        log += proc.stdout.readlines()
+        proc.wait()
+    finally:
+        if proc.poll() is None:
+            proc.kill()
+            proc.wait()
+        (folder / f"{name}.log").write_text("".join(log))
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    if proc.returncode != 0:
+        raise spice.SpiceError(f"ngspice exited {proc.returncode} on {deck}")
+    bad = [line for line in log if re.search(r"\berror\b|timestep too small", line, re.I)
+           and "no error" not in line.lower()]
+    if bad:
+        raise spice.SpiceError(f"{deck}: {bad[0].strip()}")
+    return data, cpu
+
+
+def settle_figures(data, vdd, pfd_free):
+    ref = rising(data, "ref", vdd)
+    fb = rising(data, "fb", vdd)
+    found = settle.settling(ref, fb, T_REF, pfd_free)
+    if not np.isfinite(found["constant"]):
+        raise measure.MeasureError("a settling run ended without a feedback edge in its last cycles")
+    sign, start = first_correction_sign(data, vdd, pfd_free)
+    return {"settled": int(found["settled"]), "constant": found["constant"],
+            "remainder": found["remainder"], "tau_cycles": found["tau_cycles"],
+            "residual": found["residual"],
+            "lock_time": found["time"] if found["settled"] else None,
+            "start_error": start, "sign": sign, "errors": found["errors"],
+            "ref": ref[ref > pfd_free]}
+
+
+def window_run(folder, header, point, vdd, behavioural, start_error, steps=FINE_STEPS):
     """The loop closed at its lock point, at 200 steps a cycle and no bypass from the start.
 
-    The reference is placed so that its first compared edge meets the
-    divider's first edge, as the open-loop points at the lock voltage put it.
+    The reference is placed so that its first compared edge comes start_error
+    before the divider's first edge, which the open-loop points at the lock
+    voltage give.
     """
     fb_first = point["fb"]
-    delay = (fb_first - point["ref_lag"]) % T_REF
+    delay = (fb_first - start_error - point["ref_lag"]) % T_REF
     pfd_free = fb_first - T_REF / 2 + 0.3e-9
     if pfd_free <= DIVIDER_FREE:
         pfd_free += T_REF
@@ -255,13 +435,17 @@ def window_run(folder, header, point, vdd, behavioural, steps=FINE_STEPS):
                                       initial=lock_voltage(point["v_lock"]), options=NO_BYPASS,
                                       behavioural=behavioural)
     currents = [f"i(v{rail})" for rail in rails]
-    data, cpu = run_deck(folder, "window", lines, steps, stop, PROBES + currents,
+    data, cpu = run_deck(folder, "window", lines, T_VCO / steps, stop, PROBES + currents,
                          COLUMNS + rails)
     return data, cpu, pfd_free, rails
 
 
 def first_correction_sign(data, vdd, after):
-    """+1 when the first pump action after the PFD's release shrinks the phase error."""
+    """+1 when the first pump action after the PFD's release shrinks the phase error.
+
+    The action is read from the areas of the up and dn pulses of the first
+    comparison: the pulse of the leading input must be the larger.
+    """
     t = data["time"]
     ref = measure.crossings(t, data["ref"], vdd / 2, True, 0.1 * vdd)
     fb = measure.crossings(t, data["fb"], vdd / 2, True, 0.1 * vdd)
@@ -288,20 +472,20 @@ def window_drift(errors, count=DRIFT_CYCLES):
     return float(np.mean(e[-count:]) - np.mean(e[:count]))
 
 
-def acquire_figures(data, vdd, pfd_free):
-    ref = rising(data, "ref", vdd)
-    fb = rising(data, "fb", vdd)
-    ref = ref[ref > pfd_free]
-    errors = measure.phase_errors(ref, fb, T_REF)
-    settled_at = measure.lock_point(errors, LOCK_WINDOW, LOCK_COUNT)
-    sign, initial_error = first_correction_sign(data, vdd, pfd_free)
-    result = {
-        "acquired": int(settled_at is not None),
-        "lock_time_us": (ref[settled_at] - pfd_free) * 1e6 if settled_at is not None else -1,
-        "initial_error_ns": initial_error * 1e9,
-        "first_correction_sign": sign,
-    }
-    return result, {"time": ref, "error": errors}
+def edges_per_cycle(ref_edges, clk_edges, period):
+    """Clock edges in each reference cycle between consecutive reference edges.
+
+    Each cycle's bounds move by the same offset, half a clock period from the
+    clock's mean phase, so that no edge sits on a bound.
+    """
+    ref = np.asarray(ref_edges, dtype=float)
+    clk = np.asarray(clk_edges, dtype=float)
+    if ref.size < 2 or clk.size == 0:
+        raise measure.MeasureError("edge counts need two reference edges and a clock")
+    phase = 2 * np.pi * (clk - ref[0]) / period
+    offset = (np.angle(np.mean(np.exp(1j * phase))) / (2 * np.pi) + 0.5) % 1 * period
+    bounds = ref + offset
+    return np.array([np.count_nonzero((clk >= a) & (clk < b)) for a, b in zip(bounds[:-1], bounds[1:])])
 
 
 def window_figures(data, vdd, pfd_free, rails):
@@ -317,15 +501,22 @@ def window_figures(data, vdd, pfd_free, rails):
                                    f"not {WINDOW_CYCLES + 1}")
     window_errors = errors[inside]
     window = (ref[inside][0], ref[inside][-1])
-    clk = rising(data, "clk", vdd)
-    clk = clk[(clk >= window[0]) & (clk <= window[1])]
+    every = rising(data, "clk", vdd)
+    counts = edges_per_cycle(ref[inside], every, T_VCO)
+    clk = every[(every >= window[0]) & (every <= window[1])]
+    drift = window_drift(window_errors)
+    sign, first = first_correction_sign(data, vdd, pfd_free)
     result = {
         "held": int(bool(np.all(np.abs(errors) <= LOCK_WINDOW))),
+        "window_edges_min": int(counts.min()),
+        "window_edges_max": int(counts.max()),
+        "first_correction_sign": sign,
+        "window_start_error_ps": first * 1e12,
         "spe_ps": abs(measure.static_phase_error(window_errors)) * 1e12,
         "spe_signed_ps": measure.static_phase_error(window_errors) * 1e12,
         "dj_pp_ps": measure.tie_peak_to_peak(clk) * 1e12,
-        "window_drift_ps": window_drift(window_errors) * 1e12,
-        "window_start_error_ps": errors[0] * 1e12,
+        "window_drift_ps": abs(drift) * 1e12,
+        "window_drift_signed_ps": drift * 1e12,
         "f_out_mhz": measure.frequency(clk) / 1e6,
         "vctl_v": float(np.mean(data["vctl"][(t >= window[0]) & (t <= window[1])])),
     }
@@ -338,42 +529,94 @@ def window_figures(data, vdd, pfd_free, rails):
     return result, {"time": ref, "error": errors}
 
 
+def settle_summary(runs):
+    """Figures of the two settling runs: each sign's own and the worse of the two."""
+    result = {"settled": int(all(run["settled"] for run in runs.values()))}
+    for name, run in runs.items():
+        result[f"settled_spe_{name}_ps"] = run["constant"] * 1e12
+        result[f"settle_remainder_{name}_ps"] = run["remainder"] * 1e12
+        result[f"settle_tau_{name}_cycles"] = run["tau_cycles"]
+        result[f"settle_start_{name}_ns"] = run["start_error"] * 1e9
+        result[f"lock_time_{name}_us"] = run["lock_time"] * 1e6 if run["settled"] else -1
+    result["settled_spe_ps"] = abs(settle.worst([r["constant"] for r in runs.values()])) * 1e12
+    result["settle_remainder_ps"] = abs(settle.worst([r["remainder"] for r in runs.values()])) * 1e12
+    if result["settled"]:
+        result["lock_time_us"] = max(r["lock_time"] for r in runs.values()) * 1e6
+    else:
+        result["lock_time_us"] = -1
+    result["settle_correction_sign"] = min(run["sign"] for run in runs.values())
+    return result
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--behavioural", default="", help="blocks to stand in, comma separated")
-    parser.add_argument("--release-offset", type=float, default=RELEASE_OFFSET)
     parser.add_argument("--fine-steps", type=int, default=FINE_STEPS,
                         help="steps a VCO cycle of the lock point and the window run")
+    parser.add_argument("--aligned", action="store_true",
+                        help="start the window run with its first compared edges aligned")
     args = parser.parse_args()
     folder = Path(args.folder or netlist.ROOT / f"build/lock/{args.corner}").resolve()
     behavioural = tuple(b for b in args.behavioural.split(",") if b)
     vdd = float(os.environ.get("SIGNOFF_VDD", corners()[args.corner]["vdd"]))
     header = spice.corner_header(args.corner)
+    sample = bool(os.environ.get("SIGNOFF_SEED"))
 
-    point = calibrate(folder / "calibration", header, vdd, behavioural, args.fine_steps)
-    acquired, cpu_acquire, acquire_free = acquire(folder, header, point, vdd, behavioural,
-                                                  args.release_offset)
-    held, cpu_window, window_free, rails = window_run(folder, header, point, vdd, behavioural,
-                                                      args.fine_steps)
-    result, acquire_trace = acquire_figures(acquired, vdd, acquire_free)
-    in_lock, window_trace = window_figures(held, vdd, window_free, rails)
-    result.update(in_lock)
-    result["locked"] = int(result["acquired"] and result["held"])
+    # calibration, coarser in a mismatch sample
+    steps = COARSE_STEPS if sample else args.fine_steps
+    point = calibrate(folder / "calibration", header, vdd, behavioural, steps)
+
+    # settling from either side
+    runs, waves, cpu_settle = {}, {}, 0.0
+    for name, sign in SIGNS.items():
+        data, cpu, free = settle_run(folder, header, point, vdd, behavioural, sign * START_ERROR,
+                                     f"settle_{name}")
+        runs[name] = settle_figures(data, vdd, free)
+        waves[name] = data
+        cpu_settle += cpu
+    result = settle_summary(runs)
     result.update({"band": point["band"], "code": point["code"],
                    "f_preset_mhz": point["f_preset_hz"] / 1e6, "v_lock_v": point["v_lock"],
-                   "v_preset_v": point["v_preset"], "cpu_calibration_s": point["cpu_s"],
-                   "cpu_acquire_s": cpu_acquire, "cpu_window_s": cpu_window,
-                   "cpu_s": point["cpu_s"] + cpu_acquire + cpu_window})
-    # the plot puts the window run after the acquire run on one time axis
-    np.savez(folder / "lock_errors.npz",
-             time=np.r_[acquire_trace["time"], window_trace["time"] + acquired["time"][-1]],
-             error=np.r_[acquire_trace["error"], window_trace["error"]])
-    np.savez_compressed(folder / "lock_waves.npz", **{f"settle_{k}": v for k, v in acquired.items()},
-                        **{f"fine_{k}": v for k, v in held.items()})
+                   "v_preset_v": point["v_preset"], "gain_mhz_v": point["gain_hz_v"] / 1e6,
+                   "divider_rise_ps": point["fb_rise"] * 1e12,
+                   "reference_lag_ps": point["ref_lag"] * 1e12,
+                   "reference_lag_held_ps": point["ref_lag_held"] * 1e12})
+    cpu = {"cpu_calibration_s": point["cpu_s"], "cpu_settle_s": cpu_settle}
+    traces = {f"{name}_time": run["ref"] for name, run in runs.items()}
+    traces.update({f"{name}_error": run["errors"] for name, run in runs.items()})
+    stored = {f"settle_{k}": v for k, v in waves["plus"].items()}
+    stored.update({f"settle_minus_{k}": v for k, v in waves["minus"].items()})
+
+    # the whole transistor loop in lock, at a corner
+    if not sample:
+        # mean of the two signs, whose leftover tails lie on either side
+        constant = 0.0 if args.aligned else float(np.mean([r["constant"] for r in runs.values()]))
+        held, cpu["cpu_window_s"], free, rails = window_run(folder, header, point, vdd, behavioural,
+                                                            constant, args.fine_steps)
+        in_lock, window_trace = window_figures(held, vdd, free, rails)
+        result.update(in_lock)
+        result["locked"] = int(result["settled"] and result["held"]
+                               and in_lock["window_edges_min"] == N == in_lock["window_edges_max"]
+                               and in_lock["first_correction_sign"] == 1
+                               and result["settle_correction_sign"] == 1)
+        traces.update({"window_time": window_trace["time"], "window_error": window_trace["error"]})
+        stored.update({f"fine_{k}": v for k, v in held.items()})
+    result.update(cpu)
+    result["cpu_s"] = sum(cpu.values())
+
+    # the plot puts the window run after the settling run from +2 ns on one time axis
+    time, error = traces["plus_time"], traces["plus_error"]
+    if "window_time" in traces:
+        time = np.r_[time, traces["window_time"] + waves["plus"]["time"][-1]]
+        error = np.r_[error, traces["window_error"]]
+    np.savez(folder / "lock_errors.npz", time=time, error=error, **traces)
+    np.savez_compressed(folder / "lock_waves.npz", **stored)
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
+    if sample and not result["settled"]:
+        raise measure.MeasureError("the sample's loop did not settle, so it has no settled phase error")
 
 
 if __name__ == "__main__":

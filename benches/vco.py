@@ -102,9 +102,11 @@ def held(folder, name, header, band, vdd, guess, behavioural, codes=CODES, vctl=
     its top ran faster than FAST_RERUN times the guess, so under 40 steps a
     cycle, or when a point's edges came slower than 1 / SLOW_RERUN of its
     guess, so that its window held too few of them. A point after a code step
-    that still gives no steady oscillation, most often because the ring
-    supply was still settling at the bottom of a band, is then measured alone
-    from outp low at its own operating point, and that run judges it.
+    whose window holds no edge has stopped, and counts as a start failure as
+    it stands. One that still runs without a steady oscillation, most often
+    because the ring supply was still settling at the bottom of a band, is
+    then measured alone from outp low at its own operating point, and that
+    run judges it.
     """
     cpu = 0.0
     for attempt in range(2):
@@ -118,9 +120,11 @@ def held(folder, name, header, band, vdd, guess, behavioural, codes=CODES, vctl=
         guess = [p["f_hz"] if p["steady"] else (1 / p["spacing_s"] if k in slow else g)
                  for k, (p, g) in enumerate(zip(points, guess))]
 
-    # points after a step, alone
+    # points after a step: a stopped ring stays a failure, a settling one runs alone
     for k, point in enumerate(points[1:], start=1):
-        if not point["steady"]:
+        if not point["steady"] and point["edges"] == 0:
+            points[k] = {**point, "why": f"stopped after the code step, {point['why']}"}
+        elif not point["steady"]:
             f_guess = 1 / point["spacing_s"] if point["spacing_s"] else guess[k]
             (alone,), used = held(folder, f"{name}_c{point['code']}", header, band, vdd, [f_guess],
                                   behavioural, (point["code"],), vctl)

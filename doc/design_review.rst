@@ -312,3 +312,208 @@ Review of the revised plan
        restarts calibration.
      - Logic bench ``div_write_mid_calibration_restarts`` and
        ``div_write_mid_close_restarts``.
+
+Review of the extracted loop
+----------------------------
+
+The loop with the drawn block extracted was read in five parts side by side:
+the analog netlists, the logic and its bench, the model and the compare bench,
+the layout and its extraction, and the command benches with their
+measurements. Small decks and Python runs checked the claims, and a whole
+sign-off ran on a clean clone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - E1
+     - The PFD and pump deliver 1.26 to 1.35 times I_pump times the offset
+       within 60 ps of lock, with the zero of charge at +28 to +33 ps,
+       because the start-lag nfets are slow and the pump's up switches load
+       up and upb more than dn and dnb. With that gain the model's bandwidth
+       rises to 2.9 to 3.9 MHz.
+     - serious
+     - Lag stage at normal strength, the pulse width set in the shared reset
+       path alone, equal gate loads on up, upb, dn and dnb, and the model
+       on the measured charge per comparison.
+     - Not built yet. The bandwidth and peaking rows still pass on a pump
+       gain of 1.0, and the compare rows stay in ``signoff/pending``.
+   * - E2
+     - The compare bench cut the transistor record short but read the model
+       over 300 cycles a step, and put the frequency step's baseline on the
+       phase step's decaying tail, so the model read against itself differed
+       by 15 to 71 %. The model also lacks the ring mirror's pole.
+     - serious
+     - Both records are cut at the same cycles after each step and read by
+       one function, with the same final level and the same baseline.
+     - ``tests/test_steps.py``: a slow tail reads the same figures from both
+       records. Compare rows at every corner, at N = 8. The mirror's pole is
+       not built yet.
+   * - E3
+     - Hold standby has no hold path. The DAC's park pulls vint by 40 to
+       430 nA through the preset switches, so vint sits up to 16 LSB off
+       after 1 ms.
+     - serious
+     - The DAC's hold, with nothing else pulling out while hold is high, and
+       relock judged on the hold bench's drift.
+     - Not built yet. The relock figure still rests on a hold through an
+       assumed resistance, as the README says.
+   * - E4
+     - The lock bench could not tell a settled loop from a slewing one: a
+       run 645 ps off and still moving read acquired. The window started on
+       aligned edges, so its jitter carried its own settling, and its drift
+       and first correction were judged by nothing.
+     - serious
+     - The specification's two runs: a settling run on behavioural
+       oscillator and dividers fitted to the bench's own open-loop points,
+       from each sign of error, then the transistor window started at the
+       settled error. ``locked`` needs both settled, the window held, 16
+       edges in every cycle and the right first correction.
+     - ``lock`` rows at every corner and in the four samples.
+       ``tests/test_settle.py``: a slow tail, a turning point at 855 ps and a
+       missing feedback edge read not settled, a settled record gives its
+       constant, garbled records fail.
+   * - E5
+     - The clean-clone sign-off runs took 106 and 122 minutes, past CI's
+       120-minute limit on the slower machine.
+     - serious
+     - E4's two runs, compare at N = 8 on equal records, the ring-mirror
+       fault aimed at the drawn block's tune deck, and the longest benches
+       listed first.
+     - CI prints each run's ``cpu_s`` and the sign-off's wall time.
+   * - E6
+     - The DAC is a third of every loop deck and sits still in all of them.
+     - moderate
+     - A 32:1 switch tree straight from the code bits with a shorter string.
+     - Not built yet.
+   * - E7
+     - Devices written with m but no mult draw one finger's mismatch for all
+       fingers, so the samples' spread is too wide.
+     - moderate
+     - mult = m wherever m > 1, in ``spice/`` and in the finger merge.
+     - Not built yet.
+   * - E8
+     - The late catch loads a value asynchronously, which the stock flow's
+       mapping to sky130hd cannot map.
+     - serious
+     - Asynchronous set from late while out of reset, synchronous clear on
+       each reference edge.
+     - Not built yet. The flow rows stand in ``signoff/pending``.
+   * - E9
+     - Standby is ignored after cal_fail and after a CLOSE time-out, lock
+       rises for one cycle on the way to standby, recal in standby runs the
+       ring, and the bench never exercises the count-based loss of lock, irq
+       with its enable clear, or the registers after reset.
+     - moderate
+     - STANDBY reachable from both, CLOSE to REFRESH without lock, recal in
+       standby marks the code stale, and cases for each.
+     - Not built yet.
+   * - E10
+     - The ring's supply passes through single via cuts at three to seven
+       times their current rating.
+     - serious
+     - Via arrays and straps sized for band 7, code 31 at ff_cold.
+     - Not built yet.
+   * - E11
+     - The pump and ring nfets are drawn with different fingers, and the
+       extraction carries no stress terms, so B moves unseen.
+     - moderate
+     - The ring nfet drawn as ten copies of the pump's finger.
+     - Not built yet.
+   * - E12
+     - The pins sit inside the outline, there is no boundary, and the band
+       straps stand at the antenna limit.
+     - moderate
+     - Pins at the cell's edge on met4, a boundary, stepped straps and a LEF
+       abstract.
+     - Not built yet.
+   * - E13
+     - At ss, 125 C, 1.71 V with res and cap low the divider counts to only
+       3 % above the ring's top, and ``divider_counts_ok`` was judged by
+       nothing.
+     - moderate
+     - A faster first cell, and a goal on ``divider_counts_ok``.
+     - The goal on ``divider_counts_ok`` holds it at 1 in every sign-off run
+       of ``signoff/pll.toml``. The faster first cell is not built yet, and
+       the crossing stands in ``signoff/pending``.
+   * - E14
+     - The logic bench's parameters and the closed-loop plot come from the
+       schematic, and a ring point with no edges after a code step was
+       measured again alone, where it could count as started.
+     - low
+     - Parameters regenerated with every block change, and a point with no
+       edges after a step counts as a start failure.
+     - ``tests/test_vco_bench.py``: a stopped record after a code step counts
+       as a start failure and runs nothing alone. The parameters are not
+       regenerated yet.
+   * - E15
+     - The 1:5 ring mirror's diode noise is 6 to 7 ps of the 8.0 to 9.3 ps of
+       random jitter.
+     - moderate
+     - A source-degenerated mirror, or longer channels at a lower g_m/I.
+     - Not built yet.
+   * - E16
+     - The relock stretch row is held back by the half-LSB error at wake and
+       by 24 preset cycles from deep standby.
+     - low
+     - A finer preset at wake and a shorter deep preset, once the binding
+       rows stand.
+     - Not built yet. ``relock_fast`` is printed as a stretch row.
+
+Review of the plan revised after the extracted loop
+---------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - W1
+     - A rule that stops when the last 8 errors lie within 30 ps of their
+       mean stops on the loop's slow tail, 119 to 245 ps from the final
+       value, or on a turning point, and the window then carries that
+       error.
+     - serious
+     - The settling run fits its last 30 errors to a constant plus one
+       exponential at the slow time constant and stops when the fitted
+       remainder is under 10 ps. The window starts at that constant, and a
+       goal holds ``window_drift_ps`` at 5 ps or less.
+     - ``lock`` bench at every corner and the goal on ``window_drift``.
+       ``tests/test_settle.py`` for the slow tail and the turning point.
+   * - W2
+     - The DAC's own off-state current, 0.5 uA at tt and 3.3 uA at ff at
+       125 C, was left out of the hold budget.
+     - serious
+     - In hold the string's bottom switch stays closed and its top opens,
+       out opens through standard-Vt nfets, and a refresh closes the output
+       only once the string is on.
+     - Not built yet.
+   * - W3
+     - The lock and compare budgets could not be met, and the sign-off came
+       to 71 to 81 minutes.
+     - serious
+     - The mismatch samples run calibration and the settling runs only,
+       compare runs at N = 8, and the longest runs start first.
+     - CI prints each run's ``cpu_s`` and the wall time.
+   * - W4
+     - A zero of charge within 15 ps cannot hold when the pump is within its
+       own 5 % mismatch.
+     - moderate
+     - The aim is the pump's own offset plus 10 ps of skew.
+     - Not built yet (the PFD-and-pump charge deck).
+   * - W5
+     - During REFRESH the clock runs open at the stored code, up to 10 % off
+       after a wide drift, while lock stood high.
+     - moderate
+     - lock falls on entry to REFRESH, and the datasheet says the clock may
+       run several LSB off until standby.
+     - Not built yet (the logic case and the datasheet).

@@ -7,18 +7,30 @@ import numpy as np
 
 from ragwort import loopdeck, measure, model, spice, steps
 
-N = 16
-STEPS_PER_CYCLE = 50
+N = 8
+# 100 steps a ring cycle at N = 8, a 25 ps step: at 50 the records wandered 3.7 ps rms
+# from cycle to cycle at tt, the phase step settled 31 % slower and the tail at ss_hot
+# broke into plateaus, so the figures judged the time step and not the loop
+STEPS_PER_CYCLE = 100
 PHASE_STEP_S = 1e-9
 FREQUENCY_STEP = 5e-3
 PHASE_BAND = 0.05
 FREQUENCY_BAND = 0.2
 MARGIN = 1.15
 MODEL_SETTLE_CYCLES = 400
+# the model's own long record, from which the windows are sized
 MODEL_CYCLES = 300
 DIVIDER_FREE_S = 10e-9
 PRERUN_AFTER_FB_S = 1.5e-9
 FIRST_REFERENCE_S = 5e-9
+
+
+class UnreadSteps(measure.MeasureError):
+    """Step records that could not be read, after cpu_s of simulation."""
+
+    def __init__(self, message, cpu_s):
+        super().__init__(message)
+        self.cpu_s = cpu_s
 
 
 def locked_controls(band, code):
@@ -54,14 +66,19 @@ def model_run(params, band, code, vctl_v, jump_s, phase_cycles, frequency_cycles
     return np.asarray(times), np.asarray(errors), float(np.mean(tail))
 
 
-def step_figures(times_s, errors_s, phase_cycles, t_ref):
-    """Phase step figures from the first sample, frequency step figures from sample phase_cycles."""
+def step_figures(times_s, errors_s, phase_cycles, frequency_cycles, t_ref):
+    """Both steps' figures and the phase step's tail, as every record is cut and read."""
     t_new = t_ref / (1 + FREQUENCY_STEP)
-    phase = steps.phase_step(times_s, errors_s, times_s[0], times_s[phase_cycles],
-                             -PHASE_STEP_S, PHASE_BAND)
-    frequency = steps.frequency_step(times_s, errors_s, times_s[phase_cycles],
-                                     times_s[-1] + t_new / 2, t_ref - t_new, FREQUENCY_BAND)
-    return phase, frequency
+    return steps.read_steps(times_s, errors_s, phase_cycles, frequency_cycles, -PHASE_STEP_S,
+                            t_ref - t_new, PHASE_BAND, FREQUENCY_BAND)
+
+
+def read_record(name, record, phase_cycles, frequency_cycles, t_ref):
+    try:
+        return step_figures(*record, phase_cycles, frequency_cycles, t_ref)
+    except measure.MeasureError as err:
+        raise measure.MeasureError(f"{name} record over {phase_cycles} and {frequency_cycles} "
+                                   f"cycles: {err}") from None
 
 
 def window_cycles(settling_s, t_ref):
@@ -217,39 +234,56 @@ def run(params, band, code, header, vdd, folder):
     # windows from the model's own settling
     times, errors, error_model = model_run(params, band, code, vctl_model, -PHASE_STEP_S,
                                            MODEL_CYCLES, MODEL_CYCLES)
-    phase, frequency = step_figures(times, errors, MODEL_CYCLES, t_ref)
+    phase, frequency, _ = step_figures(times, errors, MODEL_CYCLES, MODEL_CYCLES, t_ref)
     phase_cycles = window_cycles(phase.settling_s, t_ref)
     frequency_cycles = window_cycles(frequency.settling_s, t_ref)
 
     start = start_point(folder, header, params, band, code, vdd, vctl_model)
     ref, measured, cpu = transistor_run(folder, header, params, band, code, vdd, start,
                                         error_model, phase_cycles, frequency_cycles)
-    result = agreement(params, band, code, vctl_model, ref, measured, phase_cycles, folder)
+    try:
+        result = agreement(params, band, code, vctl_model, ref, measured, phase_cycles,
+                           frequency_cycles, folder)
+    except measure.MeasureError as err:
+        raise UnreadSteps(str(err), start["cpu_s"] + cpu) from None
     result.update({
         "static_error_ps_model": error_model * 1e12,
         "vctl_model_v": vctl_model,
         "vctl_start_v": start["vctl_v"],
         "f_at_model_vctl_mhz": start["f_model_hz"] / 1e6,
+        "phase_cycles": phase_cycles,
+        "frequency_cycles": frequency_cycles,
         "step_cycles": phase_cycles + frequency_cycles,
         "cpu_s": start["cpu_s"] + cpu,
     })
     return result
 
 
-def agreement(params, band, code, vctl_model, ref, measured, phase_cycles, folder):
-    """Step figures of the transistor loop's phase errors and of the model on the same steps.
+def agreement(params, band, code, vctl_model, ref, measured, phase_cycles, frequency_cycles,
+              folder):
+    """The model on the steps that the transistor loop saw, read as the transistor record is.
 
-    The model starts from the jump that the transistor loop saw. Its windows
-    stay long, because a window cut short moves the final level that the
-    figures are read from.
+    The model starts from the jump that the transistor loop made, measured
+    from the level its phase step settles to.
     """
     t_ref = params.t_ref_s
-    circuit_phase, circuit_frequency = step_figures(ref, measured, phase_cycles, t_ref)
-    static = np.mean(measured[phase_cycles - steps.TAIL:phase_cycles])
-    jump = measured[0] - static
-    times, errors, _ = model_run(params, band, code, vctl_model, jump, MODEL_CYCLES, MODEL_CYCLES)
-    model_phase, model_frequency = step_figures(times, errors, MODEL_CYCLES, t_ref)
+    _, _, tail = read_record("transistor", (ref, measured), phase_cycles, frequency_cycles, t_ref)
+    jump = measured[0] - tail.level_s
+    times, errors, _ = model_run(params, band, code, vctl_model, jump, phase_cycles,
+                                 frequency_cycles)
     np.savez_compressed(Path(folder) / "model_steps.npz", time=times, errors=errors)
+    result = agreement_figures((times, errors), (ref, measured), phase_cycles, frequency_cycles,
+                               t_ref)
+    result["phase_jump_ps"] = jump * 1e12
+    return result
+
+
+def agreement_figures(model_record, circuit_record, phase_cycles, frequency_cycles, t_ref):
+    """Step figures of two records of phase error, cut and read the same way, and their errors."""
+    model_phase, model_frequency, model_tail = read_record("model", model_record, phase_cycles,
+                                                           frequency_cycles, t_ref)
+    circuit_phase, circuit_frequency, tail = read_record("transistor", circuit_record,
+                                                         phase_cycles, frequency_cycles, t_ref)
     return {
         "phase_step_error_pct": steps.relative_error_pct(model_phase, circuit_phase),
         "frequency_step_error_pct": steps.relative_error_pct(model_frequency, circuit_frequency),
@@ -261,6 +295,7 @@ def agreement(params, band, code, vctl_model, ref, measured, phase_cycles, folde
         "frequency_peak_ps_transistor": circuit_frequency.peak_s * 1e12,
         "frequency_settling_ns_model": model_frequency.settling_s * 1e9,
         "frequency_settling_ns_transistor": circuit_frequency.settling_s * 1e9,
-        "phase_jump_ps": jump * 1e12,
-        "static_error_ps_transistor": static * 1e12,
+        "static_error_ps_transistor": tail.level_s * 1e12,
+        "tail_ns_model": model_tail.time_constant_s * 1e9,
+        "tail_ns_transistor": tail.time_constant_s * 1e9,
     }

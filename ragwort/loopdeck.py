@@ -145,3 +145,74 @@ def loop_deck(header, band, code, n, vdd, reference_lines, control_waves, initia
         lines.append(".ic v(xpll.outp)=0")
     lines.append(options)
     return lines, rails
+
+
+# the loop with its ring and dividers as one behavioural phase integrator
+
+PHASE_VCO = netlist.BEHAVIOURAL / "phase_vco.spice"
+
+
+def phase_loop_deck(header, band, code, vdd, reference_lines, control_waves, oscillator_params,
+                    start_phase, options=OPTIONS, behavioural=()):
+    """Deck lines of the loop with the ring and dividers as one phase integrator.
+
+    The PFD, pump, filter, DAC and the drawn block's converter are the
+    blocks themselves, wired as the pll top level wires them; the ring is
+    parked, so the converter's gates load vctl and its pump branch feeds the
+    pump's ipump input. The phase integrator (phase_vco) takes its
+    parameters from oscillator_params and drives div_clk, held by div_rst.
+    Its phase starts at start_phase (cycles), and its first rising edge
+    comes at the next whole cycle. Nodes are named as in pll.spice at the
+    top of the deck (vctl, vint, up, dn), with the phase in cycles at
+    xphase.phi. Pins and reference are driven as in loop_deck.
+    """
+    missing = set(CONTROL_PINS) - set(control_waves)
+    if missing:
+        raise ValueError(f"no waveform for {', '.join(sorted(missing))}")
+    cells = netlist.cells_text(behavioural)
+    if "vco" in behavioural:
+        converter = ["xvco vctl band0 band1 band2 osc_en vmir ipump vdd 0 converter",
+                     "rmir vmir 0 500"]
+    else:
+        cells += netlist.vco_open(cells)
+        converter = ["xvco vctl band0 band1 band2 osc_en ipump 0 0 vdd 0 vmir 0 vco_open"]
+    pins = {f"band{k}": b for k, b in enumerate(oscillator.bits(band, 3))}
+    pins.update({f"code{k}": b for k, b in enumerate(oscillator.bits(code, 5))})
+    params = " ".join(f"{name}={value:.9g}" for name, value in oscillator_params.items())
+    lines = [
+        "loop with a behavioural phase integrator for the ring and dividers",
+        f".include {header}",
+        cells,
+        f".include {PHASE_VCO}",
+        netlist.driver_cells(["sky130_fd_sc_hd__clkbuf_1"]),
+        "vdd vdd 0 {vdd}",
+        "* reference through 50 ohm and a kit buffer",
+        *reference_lines,
+        "rref ref_src ref_pad 50",
+        "xrefbuf ref_pad 0 0 vdd vdd ref sky130_fd_sc_hd__clkbuf_1",
+        "* static pins",
+    ]
+    for pin, level in pins.items():
+        lines += static_pin(pin, level, vdd)
+    lines.append("* control sequence through kit drivers")
+    for pin in CONTROL_PINS:
+        lines.append(f"v_{pin} src_{pin} 0 {pwl(control_waves[pin], vdd)}")
+        lines.append(netlist.driven(pin, f"src_{pin}"))
+    lines += [
+        "* blocks as the pll top level wires them",
+        "xpfd ref div_clk pfd_rst up upb dn dnb late vdd 0 pfd",
+        "xpump up upb dn dnb cp_en vctl ipump vdd 0 pump",
+        "xfilter vctl vint dac_out band0 band1 band2 preset vdd 0 filter",
+        "xdac code0 code1 code2 code3 code4 dac_en dac_out vdd 0 dac",
+        "* converter with the ring parked and the mirror into a node of its own",
+        *converter,
+        "* ring and dividers",
+        f"xphase vctl div_rst div_clk vdd 0 phase_vco {params}",
+        "xwires up upb dn dnb vctl vint dac_out ipump 0 0 0 div_clk 0 wires",
+        "* loads: logic inputs",
+        "xlogic_div div_clk 0 0 vdd vdd div_seen sky130_fd_sc_hd__inv_1",
+        "xlogic_late late 0 0 vdd vdd late_seen sky130_fd_sc_hd__inv_1",
+        f".ic v(xphase.phi)={start_phase:.9g}",
+        options,
+    ]
+    return lines

@@ -81,19 +81,21 @@ def test_window_drift_needs_six_paired_errors():
         lock.window_drift(np.r_[np.zeros(8), np.nan])
 
 
-def window_data(errors, tie_pp, lead=lock.LEAD_CYCLES):
-    """A closed-loop run: reference every T_REF, feedback lagging by errors, and a clock
-    at N times the reference whose edge in each cycle's middle is late by tie_pp."""
+def window_data(errors, tie_pp, lead=lock.LEAD_CYCLES, clock_shift=0.0, reset=250e-12):
+    """A closed-loop run: reference every T_REF, feedback lagging by errors, PFD pulses, and a
+    clock at N times the reference whose edge in each cycle's middle is late by tie_pp."""
     first = 30e-9
     count = len(errors)
     t = np.arange(0, first + count * lock.T_REF + 2e-9, 5e-12)
     ref = first + np.arange(count) * lock.T_REF
     fb = ref + np.asarray(errors)
     k = np.arange(count * lock.N)
-    clk = first + k * lock.T_VCO + np.where(k % lock.N == lock.N // 2, tie_pp, 0.0)
+    clk = first + clock_shift + k * lock.T_VCO + np.where(k % lock.N == lock.N // 2, tie_pp, 0.0)
+    up = sum(pulse(t, r, max(r, f) + reset - r) for r, f in zip(ref, fb))
+    dn = sum(pulse(t, f, max(r, f) + reset - f) for r, f in zip(ref, fb))
     data = {"time": t, "ref": clock(t, ref, 8e-9), "fb": clock(t, fb, 8e-9),
             "clk": clock(t, clk, lock.T_VCO / 2), "vctl": np.full_like(t, 0.9),
-            "vdd_ring": np.full_like(t, -1e-3)}
+            "up": up, "dn": dn, "vdd_ring": np.full_like(t, -1e-3)}
     return data, first - lock.T_REF / 2
 
 
@@ -104,35 +106,114 @@ def test_window_figures_read_the_last_ten_cycles():
     result, trace = lock.window_figures(data, VDD, pfd_free, ["vdd_ring"])
     assert result["spe_ps"] == pytest.approx(55, abs=0.2)
     assert result["window_drift_ps"] == pytest.approx(8, abs=0.2)
+    assert result["window_drift_signed_ps"] == pytest.approx(8, abs=0.2)
     assert result["dj_pp_ps"] == pytest.approx(12, abs=1.5)
     assert result["held"] == 1
+    assert result["window_edges_min"] == result["window_edges_max"] == 16
+    assert result["first_correction_sign"] == 1
+    assert result["window_start_error_ps"] == pytest.approx(400, abs=1)
     assert result["power_ring_mw"] == pytest.approx(1.8, rel=1e-6)
     assert result["power_mw"] == pytest.approx(1.8, rel=1e-6)
     assert result["f_out_mhz"] == pytest.approx(800, rel=1e-3)
 
 
 def test_window_figures_sign_of_a_leading_feedback():
-    errors = np.r_[np.zeros(lock.LEAD_CYCLES), -70e-12 - np.arange(11) * 1e-12, 0]
+    errors = np.r_[np.full(lock.LEAD_CYCLES, -60e-12), -70e-12 - np.arange(11) * 1e-12, 0]
     data, pfd_free = window_data(errors, 0.0)
     result, _ = lock.window_figures(data, VDD, pfd_free, ["vdd_ring"])
     assert result["spe_ps"] == pytest.approx(75, abs=0.2)
     assert result["spe_signed_ps"] == pytest.approx(-75, abs=0.2)
-    assert result["window_drift_ps"] == pytest.approx(-8, abs=0.2)
+    assert result["window_drift_ps"] == pytest.approx(8, abs=0.2)
+    assert result["window_drift_signed_ps"] == pytest.approx(-8, abs=0.2)
+    assert result["first_correction_sign"] == 1
+
+
+def test_window_figures_wrong_correction():
+    errors = np.r_[np.full(lock.LEAD_CYCLES, 300e-12), np.full(11, 50e-12), 0]
+    data, pfd_free = window_data(errors, 0.0)
+    data["up"], data["dn"] = data["dn"], data["up"]
+    result, _ = lock.window_figures(data, VDD, pfd_free, ["vdd_ring"])
+    assert result["first_correction_sign"] == -1
 
 
 def test_window_figures_fail_on_a_short_run():
-    errors = np.r_[np.zeros(lock.LEAD_CYCLES), np.full(6, 50e-12)]
+    errors = np.r_[np.full(lock.LEAD_CYCLES, 50e-12), np.full(6, 50e-12)]
     data, pfd_free = window_data(errors, 0.0)
     with pytest.raises(measure.MeasureError):
         lock.window_figures(data, VDD, pfd_free, ["vdd_ring"])
 
 
 def test_lost_lock_in_the_window_is_not_held():
-    errors = np.r_[np.zeros(lock.LEAD_CYCLES), np.full(11, 50e-12), 0]
+    errors = np.r_[np.full(lock.LEAD_CYCLES, 50e-12), np.full(11, 50e-12), 0]
     errors[lock.LEAD_CYCLES + 5] = 1.5e-9
     data, pfd_free = window_data(errors, 0.0)
     result, _ = lock.window_figures(data, VDD, pfd_free, ["vdd_ring"])
     assert result["held"] == 0
+
+
+@pytest.mark.parametrize("shift", [0.0, 1e-12, -1e-12, lock.T_VCO / 2, 0.3e-9])
+def test_edge_counts_hold_sixteen_wherever_the_clock_sits(shift):
+    ref = 30e-9 + np.arange(11) * lock.T_REF
+    clk = 30e-9 + shift + np.arange(-16, 11 * 16) * lock.T_VCO
+    clk = clk + 0.5e-12 * (-1.0) ** np.arange(clk.size)
+    counts = lock.edges_per_cycle(ref, clk, lock.T_VCO)
+    assert counts.size == 10 and np.all(counts == 16)
+
+
+def test_edge_counts_see_a_dropped_and_an_extra_edge():
+    ref = 30e-9 + np.arange(11) * lock.T_REF
+    clk = 30.4e-9 + np.arange(-16, 11 * 16) * lock.T_VCO
+    counts = lock.edges_per_cycle(ref, np.delete(clk, 16 * 4 + 7), lock.T_VCO)
+    assert counts.min() == 15 and counts.max() == 16
+    counts = lock.edges_per_cycle(ref, np.sort(np.r_[clk, clk[16 * 6 + 3] + 0.3e-9]), lock.T_VCO)
+    assert counts.max() == 17
+
+
+def test_edge_counts_of_a_slow_clock():
+    ref = 30e-9 + np.arange(11) * lock.T_REF
+    clk = 30e-9 + np.arange(0, 200) * lock.T_VCO * 16 / 15
+    counts = lock.edges_per_cycle(ref, clk, lock.T_VCO)
+    assert counts.max() == 15
+
+
+def test_slew_factor_gives_the_rise_time():
+    a = lock.slew_factor(45e-12, lock.F_REF)
+    t = np.linspace(-1e-9, 1e-9, 200001)
+    v = 0.5 * (1 + np.tanh(a * np.sin(2 * np.pi * lock.F_REF * t)))
+    rise = t[np.argmax(v >= 0.9)] - t[np.argmax(v >= 0.1)]
+    assert rise == pytest.approx(45e-12, rel=0.01)
+    with pytest.raises(measure.MeasureError):
+        lock.slew_factor(0.0, lock.F_REF)
+
+
+def settle_run_result(constant, remainder, lock_time, settled=True, sign=1):
+    return {"settled": settled, "constant": constant, "remainder": remainder, "tau_cycles": 18.0,
+            "residual": 0.5e-12, "lock_time": lock_time if settled else None,
+            "start_error": 2e-9, "sign": sign}
+
+
+def test_settle_summary_takes_the_worse_sign_in_either_order():
+    plus = settle_run_result(42e-12, 4e-12, 1.6e-6)
+    minus = settle_run_result(-47e-12, -8e-12, 1.9e-6)
+    for runs in ({"plus": plus, "minus": minus}, {"minus": minus, "plus": plus}):
+        result = lock.settle_summary(runs)
+        assert result["settled"] == 1
+        assert result["settled_spe_ps"] == pytest.approx(47)
+        assert result["settle_remainder_ps"] == pytest.approx(8)
+        assert result["lock_time_us"] == pytest.approx(1.9)
+        assert result["settled_spe_plus_ps"] == pytest.approx(42)
+        assert result["settled_spe_minus_ps"] == pytest.approx(-47)
+        assert result["settle_correction_sign"] == 1
+
+
+def test_settle_summary_of_one_run_not_settled():
+    runs = {"plus": settle_run_result(42e-12, 4e-12, 1.6e-6),
+            "minus": settle_run_result(-30e-12, 60e-12, None, settled=False, sign=-1)}
+    result = lock.settle_summary(runs)
+    assert result["settled"] == 0
+    assert result["lock_time_us"] == -1 and result["lock_time_minus_us"] == -1
+    assert result["settle_remainder_ps"] == pytest.approx(60)
+    assert result["settle_correction_sign"] == -1
 
 
 def test_band_search_picks_the_nearer_band():
@@ -162,7 +243,7 @@ def test_secant_finds_the_target_on_a_line():
 
 
 def test_control_sequence_follows_close_state():
-    waves = lock.control_waveforms(lock.RELEASE_OFFSET)
+    waves = lock.control_waveforms()
     ref_edge = lock.REF_DELAY + lock.RELEASE_CYCLE * lock.T_REF
     divider = waves["div_rst"][-1][0]
     pfd = waves["pfd_rst"][-1][0]
@@ -203,3 +284,40 @@ def test_loop_deck_needs_every_control_pin(tmp_path):
     del waves["pfd_rst"]
     with pytest.raises(ValueError):
         loopdeck.loop_deck(tmp_path / "corner.spice", 4, 15, 16, VDD, [], waves)
+
+
+def test_phase_loop_deck_wires_the_blocks_as_the_loop(tmp_path):
+    header = tmp_path / "corner.spice"
+    header.write_text("* corner\n")
+    params = {"f0": 794e6, "v0": 0.965, "k1": 1.27e9, "k2": 0, "n": 16, "slew": 150}
+    lines = loopdeck.phase_loop_deck(header, 3, 17, VDD,
+                                     loopdeck.pulse_reference(VDD, 5e-9, lock.T_REF),
+                                     lock.control_waveforms(), params, -0.9)
+    text = "\n".join(lines)
+    for pin in loopdeck.CONTROL_PINS:
+        assert f"xdrv_{pin} src_{pin}" in text
+    assert "xpfd ref div_clk pfd_rst up upb dn dnb late vdd 0 pfd" in text
+    assert "xpump up upb dn dnb cp_en vctl ipump vdd 0 pump" in text
+    assert "xfilter vctl vint dac_out band0 band1 band2 preset vdd 0 filter" in text
+    assert "xdac code0 code1 code2 code3 code4 dac_en dac_out vdd 0 dac" in text
+    assert "xvco vctl band0 band1 band2 osc_en ipump 0 0 vdd 0 vmir 0 vco_open" in text
+    assert ".subckt vco_open" in text
+    assert "xphase vctl div_rst div_clk vdd 0 phase_vco f0=794000000 v0=0.965" in text
+    assert "xrefbuf ref_pad 0 0 vdd vdd ref sky130_fd_sc_hd__clkbuf_1" in text
+    assert ".ic v(xphase.phi)=-0.9" in text
+    assert "pll_probe" not in text and "xdivider" not in text
+    assert "bypass=0" in lines[-1]
+
+
+def test_phase_loop_deck_with_the_behavioural_converter(tmp_path):
+    header = tmp_path / "corner.spice"
+    header.write_text("* corner\n")
+    params = {"f0": 794e6, "v0": 0.965, "k1": 1.27e9, "k2": 0, "n": 16, "slew": 150}
+    lines = loopdeck.phase_loop_deck(header, 3, 17, VDD,
+                                     loopdeck.pulse_reference(VDD, 5e-9, lock.T_REF),
+                                     lock.control_waveforms(), params, -0.9,
+                                     behavioural=("vco", "pfd"))
+    text = "\n".join(lines)
+    assert "xvco vctl band0 band1 band2 osc_en vmir ipump vdd 0 converter" in text
+    assert "vco_open" not in text
+    assert "behav/pfd.spice" in text

@@ -216,7 +216,9 @@ def fake_runs(monkeypatch, answers):
 
 
 def run_of(*points):
-    return [{"code": code, "steady": f > 0, "f_hz": f, "spacing_s": s, "why": "steady" if f > 0 else "none"}
+    """Points of one held run from (frequency, edge spacing); a ring with a spacing has edges."""
+    return [{"code": code, "steady": f > 0, "f_hz": f, "spacing_s": s, "edges": 5 if f > 0 or s > 0 else 0,
+             "why": "steady" if f > 0 else "none"}
             for code, (f, s) in zip((0, 16, 31) if len(points) > 1 else (31,), points)]
 
 
@@ -249,11 +251,41 @@ def test_held_runs_again_with_longer_hold_for_a_slow_ring(monkeypatch):
 
 def test_held_keeps_a_dead_ring_dead_after_one_rerun(monkeypatch):
     calls = fake_runs(monkeypatch, [run_of((0, 20e-9), (0, 0), (0, 0)),
-                                    run_of((0, 40e-9), (0, 0), (0, 0)),
-                                    run_of((0, 0)), run_of((0, 0))])
+                                    run_of((0, 40e-9), (0, 0), (0, 0))])
     points, _ = vco.held(None, "b0", None, 0, VDD, [150e6, 460e6, 760e6], ())
-    assert len(calls) == 4
+    assert len(calls) == 2
     assert not any(p["steady"] for p in points)
+
+
+def test_held_counts_a_ring_stopped_after_a_step_without_running_it_alone(monkeypatch):
+    calls = fake_runs(monkeypatch, [run_of((150e6, 0), (0, 0), (760e6, 0)), run_of((460e6, 0))])
+    points, cpu = vco.held(None, "b0", None, 0, VDD, [150e6, 460e6, 760e6], ())
+    assert len(calls) == 1 and cpu == 10.0
+    assert [p["steady"] for p in points] == [True, False, True]
+    assert points[1]["why"].startswith("stopped after the code step")
+
+
+def test_held_reads_a_stopped_record_as_a_start_failure(monkeypatch):
+    periods = [1 / 150e6, 1 / 460e6, 1 / 760e6]
+    schedule = oscillator.hold_schedule(periods)
+    # steady at code 0, dead from the step to code 16 on
+    t, v = clock([periods[0]] * 40, stop=schedule[-1][2] + 1e-9)
+    v[t >= schedule[1][0]] = 0.0
+    record = {"time": t, "clk": v, "vctl": np.full_like(t, 0.9), "iosc": np.full_like(t, -1e-3)}
+    runs = []
+
+    def run(text, folder, name):
+        runs.append(name)
+        return "", 5.0
+
+    monkeypatch.setattr(oscillator.spice, "run", run)
+    monkeypatch.setattr(oscillator.spice, "read_wrdata", lambda path, names: record)
+    monkeypatch.setattr(oscillator, "path_deck", lambda *args, **kwargs: "deck path.txt\n")
+    points, cpu = vco.held(Path("run"), "b0", None, 0, VDD, [150e6, 460e6, 760e6], ())
+    assert runs == ["b0"] and cpu == 5.0
+    assert points[0]["steady"] and points[0]["f_hz"] == pytest.approx(150e6, rel=1e-3)
+    assert [p["steady"] for p in points[1:]] == [False, False]
+    assert all(p["edges"] == 0 and p["why"].startswith("stopped") for p in points[1:])
 
 
 def test_held_measures_a_point_still_settling_alone(monkeypatch):
