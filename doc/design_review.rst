@@ -352,8 +352,11 @@ sign-off ran on a clean clone.
      - Both records are cut at the same cycles after each step and read by
        one function, with the same final level and the same baseline.
      - ``tests/test_steps.py``: a slow tail reads the same figures from both
-       records. Compare rows at every corner, at N = 8. The mirror's pole is
-       not built yet.
+       records, and the old reading is shown to differ on it. Compare rows at
+       every corner at N = 8, sign-off run of commit 7daebbe: the frequency
+       step agrees within 13.0 to 18.3 %, the phase step misses at 29.5 and
+       75.8 % (19.5 % at ff_cold) and stays in ``signoff/pending``. The
+       mirror's pole is not built yet.
    * - E3
      - Hold standby has no hold path. The DAC's park pulls vint by 40 to
        430 nA through the preset switches, so vint sits up to 16 LSB off
@@ -374,10 +377,12 @@ sign-off ran on a clean clone.
        from each sign of error, then the transistor window started at the
        settled error. ``locked`` needs both settled, the window held, 16
        edges in every cycle and the right first correction.
-     - ``lock`` rows at every corner and in the four samples.
-       ``tests/test_settle.py``: a slow tail, a turning point at 855 ps and a
-       missing feedback edge read not settled, a settled record gives its
-       constant, garbled records fail.
+     - ``lock`` rows at every corner and in the four samples: locked at all
+       three corners, settled phase error 18.0 to 65.8 ps in the samples
+       (sign-off run of commit 7daebbe). ``tests/test_settle.py``: a slow
+       tail, a turning point at 855 ps and a missing feedback edge read not
+       settled, a settled record gives its constant within 2 ps, garbled
+       records fail.
    * - E5
      - The clean-clone sign-off runs took 106 and 122 minutes, past CI's
        120-minute limit on the slower machine.
@@ -385,7 +390,11 @@ sign-off ran on a clean clone.
      - E4's two runs, compare at N = 8 on equal records, the ring-mirror
        fault aimed at the drawn block's tune deck, and the longest benches
        listed first.
-     - CI prints each run's ``cpu_s`` and the sign-off's wall time.
+     - CI prints each run's ``cpu_s`` and the sign-off's wall time. In the
+       sign-off run of commit 7daebbe the benches of ``signoff/pll.toml``
+       took 10,532 CPU-s and its sign-off about 2390 s with its faults.
+       Compare and lock still miss their budgets in some runs, as
+       ``signoff/pending`` lists.
    * - E6
      - The DAC is a third of every loop deck and sits still in all of them.
      - moderate
@@ -439,7 +448,8 @@ sign-off ran on a clean clone.
      - moderate
      - A faster first cell, and a goal on ``divider_counts_ok``.
      - The goal on ``divider_counts_ok`` holds it at 1 in every sign-off run
-       of ``signoff/pll.toml``. The faster first cell is not built yet, and
+       of ``signoff/pll.toml`` (1 at every corner in the run of commit
+       7daebbe). The faster first cell is not built yet, and
        the crossing stands in ``signoff/pending``.
    * - E14
      - The logic bench's parameters and the closed-loop plot come from the
@@ -487,8 +497,10 @@ Review of the plan revised after the extracted loop
        exponential at the slow time constant and stops when the fitted
        remainder is under 10 ps. The window starts at that constant, and a
        goal holds ``window_drift_ps`` at 5 ps or less.
-     - ``lock`` bench at every corner and the goal on ``window_drift``.
-       ``tests/test_settle.py`` for the slow tail and the turning point.
+     - ``lock`` bench at every corner and the goal on ``window_drift``:
+       2.27, 4.40 and 4.21 ps at tt, ss_hot and ff_cold in the sign-off run
+       of commit 7daebbe. ``tests/test_settle.py`` for the slow tail and the
+       turning point.
    * - W2
      - The DAC's own off-state current, 0.5 uA at tt and 3.3 uA at ff at
        125 C, was left out of the hold budget.
@@ -503,7 +515,11 @@ Review of the plan revised after the extracted loop
      - serious
      - The mismatch samples run calibration and the settling runs only,
        compare runs at N = 8, and the longest runs start first.
-     - CI prints each run's ``cpu_s`` and the wall time.
+     - CI prints each run's ``cpu_s`` and the wall time. The tool starts
+       runs in the order of the specification's rows, not of the benches, so
+       the compare runs start late. At N = 8 the compare records need 100
+       steps a ring cycle, so an N = 8 cycle costs about what an N = 16 cycle
+       did, and compare stays over its budget (``signoff/pending``).
    * - W4
      - A zero of charge within 15 ps cannot hold when the pump is within its
        own 5 % mismatch.

@@ -106,6 +106,14 @@ Mirror fault refused by the extraction
   dmir and their channel shorted are not dropped as dummies. The fault's
   schematic now lists them as a tied-off device, and LVS matches.
 
+Mirror fault on the tune deck gives no bottom figure
+  Aimed at the drawn block's ``tune`` deck alone, the 1:1 mirror fault
+  leaves band 0 at code 0 too slow for the deck's 15 ring periods in
+  110 ns, so its bottom measures fail and the deck prints no value. The row
+  ``vco_range_high`` fails at every corner for that, and the top's own
+  periods in the same log read 414 MHz at tt (one run outside CI,
+  ``signoff run signoff/vco.toml --only faults``).
+
 Pump
 ----
 
@@ -283,6 +291,45 @@ Window not settled in two mismatch samples
   deterministic jitter row is judged at the three corners, where the drift
   is 6.9 to 10.8 ps. Not changed yet.
 
+Acquired on a slewing loop
+  The acquire run's rule (16 of 28 comparisons within 1 ns) read acquired
+  with ss_hot at -123 ps and still moving 30 ps over its last 8 comparisons,
+  and with one mismatch sample at -645 ps moving 106 ps. A rule on the last
+  8 errors within 30 ps of their mean stops on the loop's slow tail too. The
+  acquire run is replaced by two settling runs, from +2 ns and -2 ns, whose
+  oscillator and dividers are one behavioural phase integrator fitted to the
+  bench's own open-loop points, and the settle is read from a fit of the last
+  30 errors to a constant plus one exponential (``ragwort/settle.py``).
+
+Feedback edge skipped by the time step
+  The first behavioural phase integrator drove its output from an ideal
+  source. The time-step control then stepped across the feedback edge, and
+  the settled phase error wandered 5 to 10 ps from cycle to cycle. The
+  output now follows the edge through 10 ps into 1 pF, whose charge the
+  step control must resolve, with ``chgtol=1e-16``, and the wander is about
+  1 ps.
+
+Settling run's cycle limit
+  At ss_hot the slow time constant read 23 to 27 reference cycles and the
+  two runs settled at 128 and 140 cycles, too close to a limit of 150. The
+  limit is 200 cycles, eight time constants of the slowest corner.
+
+Reference delay read with the PFD held
+  The open-loop points hold the PFD in reset, and the reference buffer into
+  that PFD is 8 ps faster than into a running one (115.0 against 123.0 ps
+  at tt). The window run placed its first comparison with the held figure
+  and started 6.4 ps low of the settled error. The calibration now times the
+  buffer into an idle PFD in a deck of its own.
+
+Window started on aligned edges
+  From aligned edges the window carries its own settling. At tt it read
+  21.45 ps of deterministic jitter and 25.01 ps of drift, against 6.72 and
+  0.67 ps from the settled error (schematic block, runs outside CI). Its
+  first correction at a 1.6 ps start error also read the wrong sign. The
+  window now starts at the mean of the two settling runs' constants, and
+  ``locked`` takes the first correction of the settling runs (2 ns) as well
+  as the window's.
+
 Compare bench
 -------------
 
@@ -304,6 +351,30 @@ Charge per comparison not I_pump times the offset
   is therefore low by 10 to 35 %, and so are its loop bandwidths. The model
   must take the measured charge per comparison. Not changed yet, and the
   compare rows stay open.
+
+Records cut and read apart
+  The transistor record was cut at 1.15 times the model's settling time plus
+  5 cycles, while the model was read over 300 cycles a step, each final level
+  was the mean of its last 5 samples, and the frequency step's baseline sat
+  on the phase step's still decaying tail. Read that way the model differed
+  from itself by 15 to 71 %. Both records are now cut at the same cycles and
+  read by one function (``ragwort.steps.read_steps``). Because the windows
+  end on the slow tail, the final level is the constant of a fit of a
+  constant plus one slow pole to the later half of both windows, and the
+  frequency step's baseline is that fitted tail carried on. On the model's
+  own record at tt the cut reading differs from the 300-cycle one by 0.6 and
+  0.2 %. This replaces the model's own 300-cycle windows above.
+
+Steps too coarse at N = 8
+  At N = 8 the ring runs at 400 MHz, and 50 steps a ring cycle is a 50 ps
+  step, twice the absolute step of the earlier N = 16 runs. The records
+  wandered 3.7 ps rms from cycle to cycle at tt, the transistor loop's phase
+  step settled in 813 ns against 621 ns at 100 steps, tt read 17.4 and 3.5 %
+  against 26.6 and 14.7 %, and at ss_hot the tail broke into plateaus that
+  the reading refused (schematic block, runs outside CI). Device bypass
+  moved the response further (209.5 % at tt). The bench runs at 100 steps a
+  ring cycle, so an N = 8 cycle costs about what an N = 16 cycle did at 50,
+  and the compare run does not fit its budget.
 
 Oscillator bench
 ----------------
@@ -330,6 +401,13 @@ Latch state forced by .ic
   and it takes 25 to 55 ns to recover. Band 0, code 0 and band 7, code 31
   get 12 periods to start, which covers it in every kept run. A stimulus that
   does not clamp a ring node would remove the hazard. Not changed yet.
+
+Stopped ring measured again alone
+  A point whose ring stopped after a code step was measured again alone from
+  a latch state, where it could start and count as started. A point whose
+  window holds no edge after a step now counts as a start failure as it
+  stands. A point that still runs without a steady oscillation is measured
+  alone as before.
 
 Spur bench
 ----------

@@ -35,17 +35,29 @@ def tuning(folder, out, circuits):
 
 def lock(folder, out, circuits):
     waves = np.load(folder / "lock_waves.npz")
-    t = waves["settle_time"]
-    fig, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
-    top.plot(t * 1e6, waves["settle_vctl"], lw=0.8)
-    top.set_ylabel("vctl (V)")
-    top.set_title(f"lock at tt, N = 16, {circuits}: acquire run, then window run", fontsize=9)
     errors = np.load(folder / "lock_errors.npz")
-    bottom.plot(errors["time"] * 1e6, errors["error"] * 1e9, ".", ms=3)
-    bottom.axhspan(-1, 1, color="0.9", zorder=0)
-    bottom.set_ylabel("phase error (ns)")
-    bottom.set_xlabel("time (us)")
-    for ax in (top, bottom):
+    fig, (top, middle, bottom) = plt.subplots(3, 1, figsize=(6, 6.5), dpi=100)
+    top.set_title(f"lock at tt, N = 16, {circuits}: settling runs, then the window run", fontsize=9)
+    for key, label in (("settle", "from +2 ns"), ("settle_minus", "from -2 ns")):
+        top.plot(waves[f"{key}_time"] * 1e6, waves[f"{key}_vctl"], lw=0.8, label=label)
+    top.set_ylabel("vctl (V)")
+    top.set_xlabel("time (us)")
+    top.legend(fontsize=7)
+
+    # settling runs' errors against the PFD's release, each from its first comparison
+    for name, label in (("plus", "from +2 ns"), ("minus", "from -2 ns")):
+        time = errors[f"{name}_time"]
+        middle.plot((time - time[0]) * 1e6, errors[f"{name}_error"] * 1e9, ".", ms=3, label=label)
+    middle.axhspan(-1, 1, color="0.9", zorder=0)
+    middle.set_ylabel("phase error (ns)")
+    middle.set_xlabel("time from the first comparison (us)")
+    middle.legend(fontsize=7)
+
+    window = errors["window_error"] * 1e12
+    bottom.plot(np.arange(window.size), window, "o-", ms=3, lw=0.8)
+    bottom.set_ylabel("window phase error (ps)")
+    bottom.set_xlabel("reference cycle of the window run")
+    for ax in (top, middle, bottom):
         ax.grid(alpha=0.3)
     fig.tight_layout()
     fig.savefig(out)

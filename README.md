@@ -13,9 +13,9 @@ ref ─► PFD ─up/dn─► pump ──vctl──┬── filter (n legs of R
 
 ## Results
 
-The command benches print the figures, and the sign-off tool judges them against the specification at tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, resistors and capacitors high) and ff_cold (ff, 1.89 V, -40 C, low). Every figure below comes from the sign-off run of commit abfc159 on a clean clone (`signoff run signoff/pll.toml` under `.ci/run`, with an empty HOME). A figure marked extracted is a transistor simulation in which the drawn oscillator block (converter, mirror and ring) is its layout's extraction and the other blocks are their committed netlists with junction areas and estimated wire loads. A figure marked model of the extracted loop comes from the sampled loop model with parameters that the same bench measured on those circuits at that corner. The drawn block is also signed off on its own in `signoff/vco.toml` (see Drawn block below).
+The command benches print the figures, and the sign-off tool judges them against the specification at tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, resistors and capacitors high) and ff_cold (ff, 1.89 V, -40 C, low). Every figure below comes from the sign-off run of commit 7daebbe on a clean clone (`.ci/run` with an empty HOME). A figure marked extracted is a transistor simulation in which the drawn oscillator block (converter, mirror and ring) is its layout's extraction and the other blocks are their committed netlists with junction areas and estimated wire loads. A figure marked model of the extracted loop comes from the sampled loop model with parameters that the same bench measured on those circuits at that corner.
 
-| row | limit | tt | ss_hot | ff_cold | bench, source |
+| row | limit | tt | ss_hot | ff_cold | bench, run, source |
 |---|---|---|---|---|---|
 | lowest frequency, band 0 at code 0 | 400 MHz or less | 132.6 MHz | 148.9 MHz | 154.1 MHz | vco, extracted |
 | highest frequency, band 7 at code 31 | 800 MHz or more | 1635 MHz | 1442 MHz | 2029 MHz | vco, extracted |
@@ -23,11 +23,11 @@ The command benches print the figures, and the sign-off tool judges them against
 | least overlap of adjacent bands | 10 % or more | 344 % | 267 % | 394 % | vco, extracted |
 | reference spur at 800 MHz | -35 dBc or lower | -79.5 dBc | -80.7 dBc | -80.3 dBc | spur, extracted |
 | reference spur, eight mismatch samples at tt | -35 dBc or lower | -92.9 to -74.8 dBc | | | spur, extracted |
-| lock at N = 16 from preset with about 2 ns of error | locks | yes | yes | yes | lock (acquire run), extracted |
-| deterministic jitter, peak-to-peak TIE at 800 MHz | 20 ps or less | 13.4 ps | 15.2 ps | 12.4 ps | lock (window run), extracted |
-| static phase error | 150 ps or less | 39.2 ps | 35.8 ps | 39.5 ps | lock (window run), extracted |
-| static phase error, four mismatch samples at tt | 150 ps or less | 3.4 to 92.8 ps | | | lock (window run), extracted |
-| power in lock at 800 MHz | 14 mW or less | 4.95 mW | | | lock (window run), extracted |
+| lock at N = 16: both settling runs settle, the window holds within 1 ns with 16 clock edges in every cycle, first corrections of the right sign | locks | yes | yes | yes | lock, settling runs and window run, extracted |
+| deterministic jitter, peak-to-peak TIE at 800 MHz | 20 ps or less | 7.8 ps | 11.8 ps | 7.7 ps | lock, window run, extracted |
+| static phase error | 150 ps or less | 37.6 ps | 34.7 ps | 37.8 ps | lock, window run, extracted |
+| static phase error, four mismatch samples at tt | 150 ps or less | 18.0 to 65.8 ps | | | lock, settling runs, extracted |
+| power in lock at 800 MHz | 14 mW or less | 4.95 mW | | | lock, window run, extracted |
 | random jitter, 10 kHz to 25 MHz, worst of N = 8 and 16 (estimate) | 12 ps rms or less | 8.04 ps | 9.30 ps | 8.08 ps | model, model of the extracted loop |
 | bandwidth at N = 8, worst over the bands calibration can pick | 1.875 to 3.125 MHz | 2.24 MHz | 2.83 MHz | 2.22 MHz | model, model of the extracted loop |
 | bandwidth at N = 16, worst over the bands calibration can pick | 1.875 to 3.125 MHz | 2.78 MHz | 2.68 MHz | 2.71 MHz | model, model of the extracted loop |
@@ -36,26 +36,87 @@ The command benches print the figures, and the sign-off tool judges them against
 | relock from hold and deep standby, worst of N = 8, 12, 16 | 2 us or less | 1.62 us | 1.62 us | 1.60 us | model, model of the extracted loop and RTL |
 | relock, stretch | 1 us or less (missed) | 1.62 us | 1.62 us | 1.60 us | model, model of the extracted loop and RTL |
 | cold lock with calibration, worst of N = 8, 12, 16 | 20 us or less | 15.2 us | 15.4 us | 15.7 us | model, model of the extracted loop and RTL |
-| model against transistors, phase step (open) | 20 % or less | 64.1 % | 170.4 % | 32.3 % | compare, model against extracted loop |
-| model against transistors, frequency step (open) | 20 % or less | 29.8 % | 36.2 % | 21.5 % | compare, model against extracted loop |
+| model against transistors, phase step at N = 8 (open) | 20 % or less | 29.5 % | 75.8 % | 19.5 % | compare, model against extracted loop |
+| model against transistors, frequency step at N = 8 | 20 % or less | 15.7 % | 18.3 % | 13.0 % | compare, model against extracted loop |
 | logic cases run | 8 or more | 22 | | | logic, RTL around the model |
 | logic case failures | 0 | 0 | | | logic, RTL around the model |
 | a target outside every band ends in cal_fail | flagged | yes | | | logic, RTL around the model |
 | unknown outputs after reset | 0 | 0 | | | logic, Icarus |
 
-The lock bench uses the specification's two runs, because one run from preset that also gives a 10-cycle window at 200 steps a cycle without device bypass takes several times its CPU budget. The acquire run closes the loop from the preset code with about 2 ns of error (50 steps a cycle, bypass on) and gives lock. The window run starts closed at the lock voltage that calibration measured, at 200 steps a cycle with no device bypassed and no restart, and gives the static phase error, the deterministic jitter, the window's drift (7 to 11 ps at the three corners) and the power. Once, outside CI, the same window at 400 steps a cycle at tt moved the deterministic jitter by 0.10 ps. In the four mismatch samples the window's drift reached 23 and 34 ps in two of them, and their deterministic jitter 21.6 and 31.0 ps, which no row judges (see `doc/failures.rst`).
+A row marked open is listed in `signoff/pending` with its reason, and so is every row of the specification whose part is not built yet (the logic's stock flow and the supply ripple). Random jitter is an estimate from `.noise` and the ring's impulse sensitivity, not a simulated jitter. The relock figure rests on a hold of vint through a resistance that the DAC's hold path must meet, because that path is not built yet.
 
-The faults of the sign-off run each fail their row: the ring mirror at 1:1, drawn in the layout with the schematic to match so that LVS still passes (range_high), the filter's base capacitor written with one leg's plates (peaking_n8), and `late` read on the reference edge (logic_failures); together they took 1219 s. In that run the benches took 632 to 737 CPU-s a run (vco), 83 to 113 (spur), 1639 to 1877 (lock), 350 to 517 (model), 2636 to 2665 (compare) and 46 (logic), and 169 to 200 for the drawn block's tune deck in `signoff/vco.toml`; 25,225 CPU-s in all. The whole sign-off took 6112 s (102 minutes) on 8 cores, over the architecture's 100-minute ceiling, and the lock bench went over its 30 CPU-minutes at ff_cold (1877) and in one mismatch sample (1833), as `signoff/pending` lists. Before the block was drawn, in the sign-off run of commit 516caa7 with the schematic converter and ring, the same benches took 1532 to 1766 CPU-s a run (lock) and 2278 to 2417 (compare), and the whole sign-off 5270 s.
+Two goals of `signoff/pll.toml` hold figures that no row of the specification judges: the window run's drift at 5 ps or less (2.27, 4.40 and 4.21 ps at tt, ss_hot and ff_cold) and `divider_counts_ok` at 1 (1 at every corner).
 
-A row marked open is listed in `signoff/pending` with its reason. Random jitter is an estimate from `.noise` and the ring's impulse sensitivity, not a simulated jitter. The rows of the logic's stock flow and of the supply ripple wait for parts that are not built yet.
+## Use
+
+```
+make signoff    # every configuration in signoff/, then the pending list
+make test       # the measurement, model, logic and netlist tests, the logic's synthesis check among them
+```
+
+`make signoff` builds the drawn block's layout and its extraction first (`make extraction`), and both commands install the Python packages they need. The sign-off command is `signoff`, a tool that the project needs on the machine: its last line is the verdict, and only `SIGNOFF PASS` is signed off. `make lock CORNER=tt`, `make vco CORNER=tt` and `make logic` run one bench outside the sign-off tool, with their outputs in `build/`, and `make plots` draws the tuning curves and the lock transient from those runs.
+
+## The lock bench
+
+The lock bench at N = 16 has the specification's two runs, because one transistor run from the preset code that settles and then gives a 10-cycle window at 200 steps a cycle would take several times its CPU budget.
+
+The settling runs close the loop from the preset code with the CLOSE state's order, once with +2 ns and once with -2 ns of phase error. The PFD, pump, filter, DAC and converter are transistors, and the ring and the dividers are one behavioural phase integrator (`benches/behav/phase_vco.spice`) whose frequency law comes from this bench's own two open-loop transistor points at the corner, so the runs step at the reference's rate. The settle is read from a fit of the last 30 phase errors to a constant plus one exponential with its time constant within 9 to 36 reference cycles (`ragwort/settle.py`). A run settles at the first cycle where the fitted remainder is under 10 ps and no residual exceeds 3 ps, and reads not settled if that does not come within 200 cycles. The settled phase error is the fit's constant (`settled_spe_ps`, the larger of the two runs).
+
+The window run is the whole transistor loop, extracted block included, started with vctl and vint at the lock voltage that calibration measured and its first comparison at the mean of the two settled constants. One lead cycle is followed by ten reference cycles at 200 steps a VCO cycle with no device bypassed and no restart. It gives the static phase error, the deterministic jitter, the drift, the power and the clock edges in every reference cycle. `locked` is 1 only when both settling runs settle, the window holds within 1 ns, every cycle holds 16 clock edges and the first corrections of the settling runs and of the window have the right sign.
+
+| figure | tt | ss_hot | ff_cold | run |
+|---|---|---|---|---|
+| band and code that calibration picks | 4, 16 | 5, 15 | 2, 16 | calibration |
+| settled phase error from +2 ns and from -2 ns | 40.3 and 39.2 ps | 40.5 and 39.6 ps | 42.6 and 42.3 ps | settling runs |
+| settle time, worse of the two | 1.89 us | 2.39 us | 1.33 us | settling runs |
+| window's first phase error | 40.8 ps | 41.6 ps | 43.4 ps | window run |
+| window's drift, last three cycles less the first three | -2.27 ps | -4.40 ps | -4.21 ps | window run |
+| CPU-s: calibration, settling, window | 165, 212, 491 | 172, 261, 481 | 208, 214, 534 | all |
+
+In a mismatch sample the bench runs its calibration (with 50 steps a cycle in the open-loop points) and the two settling runs only, whose PFD, pump, filter, DAC and converter carry the sample's mismatch, and the mismatch row reads the settled phase error. The four samples settled in 1.83 to 2.29 us.
+
+Once, outside CI, at tt on the schematic block, the window was also started from aligned edges: it read 21.45 ps of deterministic jitter and 25.01 ps of drift, against 6.72 and 0.67 ps from the settled error (`python3 benches/lock.py --aligned`).
 
 ![lock at tt](doc/lock_tt.png)
 
-The lock transient is the tt lock bench of the sign-off run of commit abfc159 (extracted block), drawn by `doc/plots.py --only lock --circuits ...` from that run's `lock_waves.npz` and `lock_errors.npz`. It shows vctl over the acquire run, and the phase error at the PFD's inputs for every reference edge of the acquire run and then of the window run, which starts closed at the measured lock voltage.
+The lock plot is the tt lock bench of the sign-off run of commit 7daebbe (extracted block), drawn by `doc/plots.py --only lock` from that run's `lock_waves.npz` and `lock_errors.npz`. It shows vctl and the phase error at the PFD's inputs, once a reference cycle, over both settling runs, and the window run's phase error cycle by cycle.
+
+## Comparison with the model
+
+The compare bench runs the transistor loop at N = 8 in the band that calibration picks, started at the model's lock point, with a 1 ns phase step of the reference and then a 0.5 % frequency step in one run, at 100 steps a ring cycle with no device bypassed. The model runs the same steps from the jump that the transistor loop made. Both records are cut at the same cycles after each step (1.15 times the model's own settling time plus five cycles) and read by one function (`ragwort.steps.read_steps`): the final level is the constant of a fit of a constant and one slow pole to the later half of both windows, and the frequency step's baseline is that fitted tail carried on. Each figure is the worse relative error of the peak and of the settling time.
+
+| figure, sign-off run of commit 7daebbe | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band and code | 0, 14 | 0, 15 | 0, 9 |
+| phase step: peak, model and transistors | 140.7 and 140.6 ps | 125.0 and 168.6 ps | 170.5 and 160.6 ps |
+| phase step: settling, model and transistors | 788 and 609 ns | 806 and 459 ns | 740 and 619 ns |
+| frequency step: peak, model and transistors | 377.3 and 368.8 ps | 394.0 and 391.8 ps | 363.6 and 367.9 ps |
+| frequency step: settling, model and transistors | 883 and 763 ns | 1139 and 963 ns | 694 and 614 ns |
+| cycles cut after each step | 50 and 56 | 50 and 71 | 47 and 45 |
+
+The transistor loop settles faster after the phase step than the model, which takes the PFD and pump's charge as I_pump times the offset where the transistors deliver 1.26 to 1.35 times that near lock, and has no pole for the ring mirror. The phase step row stays open in `signoff/pending` until the model takes both.
+
+## Faults and CPU
+
+The planted faults each fail their row: the filter's base capacitor written with one leg's plates (peaking_n8, model bench) and `late` read on the reference edge (logic_failures) in `signoff/pll.toml`, and in `signoff/vco.toml` the deep n-well left out (LVS) and the ring mirror at 1:1, drawn in the layout with the schematic to match so that LVS still passes (vco_range_high on the block alone, whose tune deck then gives no value because band 0 at code 0 is too slow for its window).
+
+| bench | budget, CPU-s a run | CPU-s a run, sign-off run of commit 7daebbe |
+|---|---|---|
+| compare | 1200 | 1264 to 1436 (over) |
+| lock, corners | 900 | 868, 914 and 956 (over at ss_hot and ff_cold) |
+| lock, mismatch samples | 360 | 319 to 377 (over in one) |
+| vco | 720 | 357 to 404 |
+| model | 600 | 176 to 249 |
+| spur | 120 | 49 to 66 |
+| logic | 120 | 18 |
+
+In that run the benches of `signoff/pll.toml` took 10,532 CPU-s, and its sign-off about 2390 s (2131 s for the rows, 257 s for the faults). That run stopped there, because a pending row under which nothing failed any more (the frequency step) failed the sign-off, and `signoff/vco.toml` did not run in it. The tool starts the runs in the order of the specification's rows, so the compare runs, whose rows come late, started after about 15 minutes and ran the last 20 at a load of 3. The budgets that are missed stand in `signoff/pending`.
+
+## Blocks and model
 
 ![tuning curves at tt](doc/tuning_tt.png)
 
-The tuning curves come from `make tuning` at tt (every other code, schematic) on the first transistor loop's oscillator bench, before the block was drawn. They agree with the tt figures of the sign-off run of commit 516caa7 (schematic) at codes 0 and 31 within 1.7 %. The extracted block of this run is 5.0 % slower at band 0, code 0 and 6.3 % slower at band 7, code 31 than that run; the curves have not been drawn again on the extraction.
+The tuning curves come from `make tuning` at tt (every other code, schematic) on the first transistor loop's oscillator bench, before the block was drawn. The extracted block is 5.0 % slower at band 0, code 0 and 6.3 % slower at band 7, code 31 than the schematic was in that bench, and the curves have not been drawn again on the extraction.
 
 ### Loop model
 
@@ -212,16 +273,6 @@ The extraction carries capacitance only, so in DC it differs from the schematic 
 | Icarus Verilog 13, cocotb | the logic bench |
 | yosys with `read_slang` | the logic's synthesis check |
 | Python 3.11 with numpy, scipy, matplotlib, pytest | benches, model, measurements and tests |
-
-## Use
-
-```
-make signoff    # every configuration in signoff/, then the pending list
-make test       # the measurement, model, logic and netlist tests, the logic's synthesis check among them
-make extraction # build/layout/vco.gds from layout/vco.tcl, and the extraction that the loop simulates; the sign-off needs both
-```
-
-Both install the Python packages they need. `make lock CORNER=tt`, `make vco CORNER=tt` and `make logic` run one bench outside the sign-off tool, with their outputs in `build/`, and `make plots` draws the tuning curves and the lock transient from those runs.
 
 ## Layout
 
