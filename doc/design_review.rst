@@ -88,9 +88,10 @@ First review
      - moderate
      - The PFD has ``rst``, held with the divider and released on the next
        falling edge of ref.
-     - ``lock`` bench closes through that sequence and prints
-       ``first_correction_sign``: right at every corner and in every
-       mismatch sample of the sign-off run of commit 173dd66.
+     - ``lock`` bench's settling runs close through that sequence from +2 ns
+       and -2 ns and print ``settle_correction_sign``, and ``locked`` needs
+       it right: right at every corner in the sign-off run of commit
+       7daebbe.
    * - R8
      - At 1.89 V the DAC's code 0 sat above the window where range_low was
        judged, and a target below band 0, code 0 could not be told apart.
@@ -211,12 +212,15 @@ pending list and a sign-off run on a clean clone.
      - The window that gives deterministic jitter and static phase error runs
        with no device bypassed and no restart, and the bench prints the
        window's drift beside the jitter.
-     - ``lock`` bench at every corner and in the four mismatch samples, with
-       ``window_drift_ps``. The window runs at 200 steps a VCO cycle with no
-       device bypassed, from the loop closed at its measured lock point.
-       Once, outside CI, the same window at 400 steps a cycle at tt moved
-       ``dj_pp_ps`` by 0.10 ps (12.90 to 13.00 ps) and ``spe_ps`` by 0.09 ps
-       (``python3 benches/lock.py --corner tt --fine-steps 400``).
+     - ``lock`` bench's window run at every corner, with
+       ``window_drift_ps`` held at 5 ps or less by a goal. The window runs at
+       200 steps a VCO cycle with no device bypassed, from the loop closed at
+       its measured lock point with its first comparison at the settled
+       error (W1). Once, outside CI, an earlier window of the same kind at
+       400 steps a cycle at tt moved ``dj_pp_ps`` by 0.10 ps (12.90 to
+       13.00 ps) and ``spe_ps`` by 0.09 ps (``python3 benches/lock.py
+       --corner tt --fine-steps 400``); that check was not run again on
+       the present window.
    * - D2
      - A ring that does not start was no figure. With the ring mirror at 1:1
        the oscillator bench stopped as a failed run, and a bench that printed
@@ -391,8 +395,8 @@ sign-off ran on a clean clone.
        fault aimed at the drawn block's tune deck, and the longest benches
        listed first.
      - CI prints each run's ``cpu_s`` and the sign-off's wall time. In the
-       sign-off run of commit 7daebbe the benches of ``signoff/pll.toml``
-       took 10,532 CPU-s and its sign-off about 2390 s with its faults.
+       sign-off run of commit 37cddcf on a clean clone the benches took
+       11,072 CPU-s and the whole sign-off 2650 s with its faults.
        Compare and lock still miss their budgets in some runs, as
        ``signoff/pending`` lists.
    * - E6

@@ -97,6 +97,24 @@ def static_pin(pin, level, vdd):
             f"r_{pin} src_{pin} {pin} {R_STATIC:g}"]
 
 
+def drives(reference_lines, pins, control_waves, vdd):
+    """The reference through 50 ohm and a kit buffer, the static pins and the control drivers."""
+    lines = [
+        "* reference through 50 ohm and a kit buffer",
+        *reference_lines,
+        "rref ref_src ref_pad 50",
+        "xrefbuf ref_pad 0 0 vdd vdd ref sky130_fd_sc_hd__clkbuf_1",
+        "* static pins",
+    ]
+    for pin, level in pins.items():
+        lines += static_pin(pin, level, vdd)
+    lines.append("* control sequence through kit drivers")
+    for pin in CONTROL_PINS:
+        lines.append(f"v_{pin} src_{pin} 0 {pwl(control_waves[pin], vdd)}")
+        lines.append(netlist.driven(pin, f"src_{pin}"))
+    return lines
+
+
 def loop_deck(header, band, code, n, vdd, reference_lines, control_waves, initial=None,
               options=OPTIONS, behavioural=()):
     """Deck lines of the closed loop up to its options, and the supply rails of its blocks."""
@@ -120,18 +138,8 @@ def loop_deck(header, band, code, n, vdd, reference_lines, control_waves, initia
         "xpll " + " ".join(connect[p] for p in ports) + " " + " ".join(rails) + " pll_probe",
         "vdd vdd 0 {vdd}",
         *[f"v{rail} {rail} 0 {{vdd}}" for rail in rails],
-        "* reference through 50 ohm and a kit buffer",
-        *reference_lines,
-        "rref ref_src ref_pad 50",
-        "xrefbuf ref_pad 0 0 vdd vdd ref sky130_fd_sc_hd__clkbuf_1",
-        "* static pins",
+        *drives(reference_lines, pins, control_waves, vdd),
     ]
-    for pin, level in pins.items():
-        lines += static_pin(pin, level, vdd)
-    lines.append("* control sequence through kit drivers")
-    for pin in CONTROL_PINS:
-        lines.append(f"v_{pin} src_{pin} 0 {pwl(control_waves[pin], vdd)}")
-        lines.append(netlist.driven(pin, f"src_{pin}"))
     lines += [
         "* loads: tile clock, logic inputs",
         "xtile clk_out 0 0 vdd vdd tile_clk sky130_fd_sc_hd__clkbuf_16",
@@ -186,19 +194,7 @@ def phase_loop_deck(header, band, code, vdd, reference_lines, control_waves, osc
         f".include {PHASE_VCO}",
         netlist.driver_cells(["sky130_fd_sc_hd__clkbuf_1"]),
         "vdd vdd 0 {vdd}",
-        "* reference through 50 ohm and a kit buffer",
-        *reference_lines,
-        "rref ref_src ref_pad 50",
-        "xrefbuf ref_pad 0 0 vdd vdd ref sky130_fd_sc_hd__clkbuf_1",
-        "* static pins",
-    ]
-    for pin, level in pins.items():
-        lines += static_pin(pin, level, vdd)
-    lines.append("* control sequence through kit drivers")
-    for pin in CONTROL_PINS:
-        lines.append(f"v_{pin} src_{pin} 0 {pwl(control_waves[pin], vdd)}")
-        lines.append(netlist.driven(pin, f"src_{pin}"))
-    lines += [
+        *drives(reference_lines, pins, control_waves, vdd),
         "* blocks as the pll top level wires them",
         "xpfd ref div_clk pfd_rst up upb dn dnb late vdd 0 pfd",
         "xpump up upb dn dnb cp_en vctl ipump vdd 0 pump",

@@ -100,17 +100,18 @@ The transistor loop settles faster after the phase step than the model, which ta
 
 The planted faults each fail their row: the filter's base capacitor written with one leg's plates (peaking_n8, model bench) and `late` read on the reference edge (logic_failures) in `signoff/pll.toml`, and in `signoff/vco.toml` the deep n-well left out (LVS) and the ring mirror at 1:1, drawn in the layout with the schematic to match so that LVS still passes (vco_range_high on the block alone, whose tune deck then gives no value because band 0 at code 0 is too slow for its window).
 
-| bench | budget, CPU-s a run | CPU-s a run, sign-off run of commit 7daebbe |
+| bench | budget, CPU-s a run | CPU-s a run, sign-off run of commit 37cddcf |
 |---|---|---|
-| compare | 1200 | 1264 to 1436 (over) |
-| lock, corners | 900 | 868, 914 and 956 (over at ss_hot and ff_cold) |
-| lock, mismatch samples | 360 | 319 to 377 (over in one) |
-| vco | 720 | 357 to 404 |
-| model | 600 | 176 to 249 |
-| spur | 120 | 49 to 66 |
-| logic | 120 | 18 |
+| compare | 1200 | 1315 to 1479 (over) |
+| lock, corners | 900 | 955, 908 and 985 at tt, ss_hot and ff_cold (over) |
+| lock, mismatch samples | 360 | 371 to 383 (over) |
+| vco | 720 | 332 to 386 |
+| model | 600 | 177 to 280 |
+| spur | 120 | 35 to 48 |
+| logic | 120 | 22 |
+| tune (`signoff/vco.toml`) | 240 | 96 to 119 |
 
-In that run the benches of `signoff/pll.toml` took 10,532 CPU-s, and its sign-off about 2390 s (2131 s for the rows, 257 s for the faults). That run stopped there, because a pending row under which nothing failed any more (the frequency step) failed the sign-off, and `signoff/vco.toml` did not run in it. The tool starts the runs in the order of the specification's rows, so the compare runs, whose rows come late, started after about 15 minutes and ran the last 20 at a load of 3. The budgets that are missed stand in `signoff/pending`.
+That run on a clean clone gave the same figures as the run of commit 7daebbe in every row and passed `.ci/run`: `signoff/pll.toml` SIGNOFF OPEN (its open items all in `signoff/pending`), `signoff/vco.toml` SIGNOFF PASS, 11,072 CPU-s of benches and 2650 s of sign-off wall time with the faults of both configurations (2151 s for the rows of `signoff/pll.toml`, 272 s for its faults). The tool starts the runs in the order of the specification's rows, so the compare runs, whose rows come late, start after about 15 minutes and run their last 20 at a load of 3. The budgets that are missed stand in `signoff/pending`.
 
 ## Blocks and model
 
