@@ -22,7 +22,6 @@ not settle.
 
 import argparse
 import os
-import re
 import resource
 import subprocess
 import sys
@@ -392,12 +391,7 @@ def run_in_stretches(folder, name, lines, step, checks, probes, columns, done):
         (folder / f"{name}.log").write_text("".join(log))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    if proc.returncode != 0:
-        raise spice.SpiceError(f"ngspice exited {proc.returncode} on {deck}")
-    bad = [line for line in log if re.search(r"\berror\b|timestep too small", line, re.I)
-           and "no error" not in line.lower()]
-    if bad:
-        raise spice.SpiceError(f"{deck}: {bad[0].strip()}")
+    spice.check_log("".join(log), proc.returncode, deck)
     return data, cpu
 
 

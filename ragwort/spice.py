@@ -49,14 +49,19 @@ def run(deck_text, folder, name):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     text = log.read_text(errors="replace")
-    if proc.returncode != 0:
-        raise SpiceError(f"ngspice exited {proc.returncode} on {deck}")
+    check_log(text, proc.returncode, deck)
+    return text, cpu
+
+
+def check_log(text, returncode, deck):
+    """Fail on a non-zero exit or on an error line in an ngspice log."""
+    if returncode != 0:
+        raise SpiceError(f"ngspice exited {returncode} on {deck}")
     bad = [line for line in text.splitlines()
            if re.search(r"\berror\b|simulation interrupted|timestep too small", line, re.I)
            and "no error" not in line.lower()]
     if bad:
         raise SpiceError(f"{deck}: {bad[0].strip()}")
-    return text, cpu
 
 
 def read_wrdata(path, names):
