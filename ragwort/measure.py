@@ -70,25 +70,6 @@ def phase_errors(ref_edges, fb_edges, period):
     return errors
 
 
-def lock_point(errors, window, count):
-    """Index of the first cycle from which every later error stays within window.
-
-    Returns None unless at least count cycles lie in that final stretch.
-    """
-    e = np.asarray(errors, dtype=float)
-    if e.size == 0:
-        raise MeasureError("no phase errors")
-    inside = np.abs(e) <= window
-    inside &= np.isfinite(e)
-    if not inside[-1]:
-        return None
-    outside = np.nonzero(~inside)[0]
-    first = outside[-1] + 1 if outside.size else 0
-    if e.size - first < count:
-        return None
-    return int(first)
-
-
 def static_phase_error(errors):
     """Mean reference-to-feedback offset; positive when the reference leads."""
     e = np.asarray(errors, dtype=float)

@@ -85,23 +85,6 @@ def test_phase_errors_missing_feedback_is_nan():
     assert np.all(np.isnan(measure.phase_errors(ref, [], 20e-9)))
 
 
-def test_lock_point_needs_count_and_holds_to_end():
-    errors = np.r_[np.linspace(5e-9, 1.5e-9, 10), np.full(16, 0.2e-9)]
-    assert measure.lock_point(errors, 1e-9, 16) == 10
-    assert measure.lock_point(errors[:-1], 1e-9, 16) is None
-    late = errors.copy()
-    late[-1] = 1.2e-9
-    assert measure.lock_point(late, 1e-9, 16) is None
-    slipped = errors.copy()
-    slipped[15] = np.nan
-    assert measure.lock_point(slipped, 1e-9, 10) == 16
-
-
-def test_lock_point_counts_negative_errors():
-    errors = np.r_[np.full(5, -3e-9), np.full(20, -0.5e-9)]
-    assert measure.lock_point(errors, 1e-9, 16) == 5
-
-
 def test_static_phase_error_mean_and_sign():
     assert measure.static_phase_error([100e-12, 120e-12, 80e-12]) == pytest.approx(100e-12)
     assert measure.static_phase_error([-40e-12, -60e-12]) == pytest.approx(-50e-12)
