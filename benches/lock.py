@@ -22,6 +22,7 @@ not settle.
 
 import argparse
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -391,8 +392,28 @@ def run_in_stretches(folder, name, lines, step, checks, probes, columns, done):
         (folder / f"{name}.log").write_text("".join(log))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    spice.check_log("".join(log), proc.returncode, deck)
+    spice.check_log(drop_own_halts("".join(log), len(checks)), proc.returncode, deck)
     return data, cpu
+
+
+def drop_own_halts(text, asked):
+    """The log without the interruptions that the bench's own stop commands made.
+
+    ngspice reports each halt of a `stop when` as an interrupted simulation,
+    right after its "condition met" line. Only those, and no more of them
+    than the bench asked for, are dropped; any other interruption stays for
+    the log check to fail on.
+    """
+    kept, met, dropped = [], False, 0
+    for line in text.splitlines():
+        if "condition met: stop" in line:
+            met = True
+        elif met and re.fullmatch(r"\s*(tran )?simulation interrupted\s*", line, re.I) \
+                and dropped < asked:
+            met, dropped = False, dropped + 1
+            continue
+        kept.append(line)
+    return "\n".join(kept) + "\n"
 
 
 def settle_figures(data, vdd, pfd_free):

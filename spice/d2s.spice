@@ -3,8 +3,8 @@
 .subckt d2s inp inn out vdd vss
 
 * level shifter
-xmn1 a inp vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58     ; lvt, the ring swings to vring only
-xmn2 b inn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn1 a inp vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58     ; lvt, the ring swings to vring only
+xmn2 b inn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp1 a b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                  ; weak, the input pair must overpower it
 xmp2 b a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

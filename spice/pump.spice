@@ -11,34 +11,34 @@ xmed ndn en ndni vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 xmkd dum enb ndni vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; copy of med, holds ndni where it runs
 
 * bias from the converter's pump branch, always on
-xmp0 ipump ipump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 m=32 ad=1.45 as=1.45 pd=10.58 ps=10.58   ; lvt diode keeps ipump high for the converter
-xmp2 nleg ipump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58   ; dn mirror leg at a quarter of i_pump to save power
-xmp2c vbn vbn nleg vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58   ; lowers mp2's vsd toward mp0's, centers the mismatch
-xmn0 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58   ; quarter of mn1, long channel for matching
+xmp0 ipump ipump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 m=32 mult=32 ad=1.45 as=1.45 pd=10.58 ps=10.58   ; lvt diode keeps ipump high for the converter
+xmp2 nleg ipump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 m=8 mult=8 ad=1.45 as=1.45 pd=10.58 ps=10.58   ; dn mirror leg at a quarter of i_pump to save power
+xmp2c vbn vbn nleg vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 m=4 mult=4 ad=1.45 as=1.45 pd=10.58 ps=10.58   ; lowers mp2's vsd toward mp0's, centers the mismatch
+xmn0 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 m=4 mult=4 ad=1.45 as=1.45 pd=10.58 ps=10.58   ; quarter of mn1, long channel for matching
 
 * up source and steering
-xmp1 nupi ipump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 m=32 ad=1.45 as=1.45 pd=10.58 ps=10.58   ; 1:1 with mp0, long channel
+xmp1 nupi ipump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 m=32 mult=32 ad=1.45 as=1.45 pd=10.58 ps=10.58   ; 1:1 with mp0, long channel
 xmsu vctl upb nup vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58   ; small drop at the window top
 xmsud dum up nup vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58   ; copy of msu
 
 * dn sink and steering
-xmn1 ndni vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 m=16 ad=1.45 as=1.45 pd=10.58 ps=10.58   ; 4:1 on mn0 gives i_pump, long channel
+xmn1 ndni vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 m=16 mult=16 ad=1.45 as=1.45 pd=10.58 ps=10.58   ; 4:1 on mn0 gives i_pump, long channel
 xmsd vctl dn ndn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; small drop at the window bottom
 xmsdd dum dnb ndn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; copy of msd
 
 * replica amplifier, nfet input half for the window top
-xma1 an vctl atn vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58   ; lvt reaches low vctl, l=2 against dibl offset
-xma2 dum dum atn vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58   ; follower input, copy of ma1
-xma3 an an vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 m=16 ad=1.45 as=1.45 pd=10.58 ps=10.58   ; load mirror, saturated at the window top
-xma4 dum an vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 m=16 ad=1.45 as=1.45 pd=10.58 ps=10.58   ; copy of ma3
-xma5 atn vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58   ; tail, half of i_pump
+xma1 an vctl atn vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2 m=4 mult=4 ad=1.45 as=1.45 pd=10.58 ps=10.58   ; lvt reaches low vctl, l=2 against dibl offset
+xma2 dum dum atn vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2 m=4 mult=4 ad=1.45 as=1.45 pd=10.58 ps=10.58   ; follower input, copy of ma1
+xma3 an an vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 m=16 mult=16 ad=1.45 as=1.45 pd=10.58 ps=10.58   ; load mirror, saturated at the window top
+xma4 dum an vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 m=16 mult=16 ad=1.45 as=1.45 pd=10.58 ps=10.58   ; copy of ma3
+xma5 atn vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 m=8 mult=8 ad=1.45 as=1.45 pd=10.58 ps=10.58   ; tail, half of i_pump
 
 * replica amplifier, pfet input half for the window bottom
-xma6 ap vctl atp atp sky130_fd_pr__pfet_01v8_lvt w=5 l=2 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58   ; lvt in its own well covers the window bottom
-xma7 dum dum atp atp sky130_fd_pr__pfet_01v8_lvt w=5 l=2 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58   ; follower input, copy of ma6
-xma8 ap ap vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58   ; load mirror, saturated at the window bottom
-xma9 dum ap vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58   ; copy of ma8
-xma10 atp ipump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 m=16 ad=1.45 as=1.45 pd=10.58 ps=10.58   ; tail, half of i_pump
+xma6 ap vctl atp atp sky130_fd_pr__pfet_01v8_lvt w=5 l=2 m=8 mult=8 ad=1.45 as=1.45 pd=10.58 ps=10.58   ; lvt in its own well covers the window bottom
+xma7 dum dum atp atp sky130_fd_pr__pfet_01v8_lvt w=5 l=2 m=8 mult=8 ad=1.45 as=1.45 pd=10.58 ps=10.58   ; follower input, copy of ma6
+xma8 ap ap vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 m=8 mult=8 ad=1.45 as=1.45 pd=10.58 ps=10.58   ; load mirror, saturated at the window bottom
+xma9 dum ap vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 m=8 mult=8 ad=1.45 as=1.45 pd=10.58 ps=10.58   ; copy of ma8
+xma10 atp ipump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 m=16 mult=16 ad=1.45 as=1.45 pd=10.58 ps=10.58   ; tail, half of i_pump
 
 * dummy node hold
 xcdum dum vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10   ; holds dum through switching

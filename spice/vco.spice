@@ -3,7 +3,7 @@
 * one band unit: a pump cell and a ring cell sharing the vctl gate
 .subckt vco_unit vctl on ipump dmir vss
 xmnp ipump vctl sp sp sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58          ; lvt in weak inversion keeps v(rs) up at code 0, body at source in its own p-well
-xmnr dmir vctl sr sr sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 m=10 ad=4.64 as=4.64 pd=32.58 ps=32.58     ; ten pump nfets, same current density
+xmnr dmir vctl sr sr sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 m=10 mult=10 ad=4.64 as=4.64 pd=32.58 ps=32.58     ; ten pump nfets, same current density
 xrp0 sp p1 vss sky130_fd_pr__res_high_po w=0.69 l=24.4                                                  ; 12 kohm segment
 xrp1 p1 p2 vss sky130_fd_pr__res_high_po w=0.69 l=24.4
 xrp2 p2 p3 vss sky130_fd_pr__res_high_po w=0.69 l=24.4
@@ -16,7 +16,7 @@ xrp8 p8 p9 vss sky130_fd_pr__res_high_po w=0.69 l=24.4
 xrp9 p9 bp vss sky130_fd_pr__res_high_po w=0.69 l=24.4
 xrr sr br vss sky130_fd_pr__res_high_po w=0.69 l=24.4                                                   ; one segment under the ten-times nfet
 xmsp bp on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                   ; about 0.3 % of the cell resistance
-xmsr br on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=10 ad=0.29 as=0.29 pd=2.58 ps=2.58              ; ten pump switches, so b holds
+xmsr br on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=10 mult=10 ad=0.29 as=0.29 pd=2.58 ps=2.58              ; ten pump switches, so b holds
 .ends
 
 * band units, n = 4 + band
@@ -49,21 +49,21 @@ xmpi y yb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 
 xand0 band0 en on0 vdd vss vco_and
 xand1 band1 en on1 vdd vss vco_and
 xand2 band2 en on2 vdd vss vco_and
-xmd dmir dmir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 m=20 ad=2.9 as=2.9 pd=20.58 ps=20.58      ; lvt for 0.7 v at 0.65 ma at ss_hot, l=1 keeps b near 50 as vring moves
-xmo vring dmir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 m=100 ad=2.9 as=2.9 pd=20.58 ps=20.58     ; five diodes
+xmd dmir dmir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 m=20 mult=20 ad=2.9 as=2.9 pd=20.58 ps=20.58      ; lvt for 0.7 v at 0.65 ma at ss_hot, l=1 keeps b near 50 as vring moves
+xmo vring dmir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 m=100 mult=100 ad=2.9 as=2.9 pd=20.58 ps=20.58     ; five diodes
 xmoff dmir en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26           ; holds the mirror off when en is low
 .ends
 
 * one ring stage: two main inverters and a cross-coupled pair
 .subckt vco_stage inp inn outp outn vring vss
-xmn1 outn inp vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58        ; lvt for 1.2 ghz at ss_hot
-xmp1 outn inp vring vring sky130_fd_pr__pfet_01v8 w=8 l=0.3 m=8 ad=2.32 as=2.32 pd=16.58 ps=16.58     ; 2 l_min for flicker
-xmn2 outp inn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp2 outp inn vring vring sky130_fd_pr__pfet_01v8 w=8 l=0.3 m=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmn3 outn outp vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58       ; latch at half the main drive so the stage can flip it
-xmp3 outn outp vring vring sky130_fd_pr__pfet_01v8 w=4 l=0.3 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmn4 outp outn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp4 outp outn vring vring sky130_fd_pr__pfet_01v8 w=4 l=0.3 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn1 outn inp vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58        ; lvt for 1.2 ghz at ss_hot
+xmp1 outn inp vring vring sky130_fd_pr__pfet_01v8 w=8 l=0.3 m=8 mult=8 ad=2.32 as=2.32 pd=16.58 ps=16.58     ; 2 l_min for flicker
+xmn2 outp inn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp2 outp inn vring vring sky130_fd_pr__pfet_01v8 w=8 l=0.3 m=8 mult=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn3 outn outp vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58       ; latch at half the main drive so the stage can flip it
+xmp3 outn outp vring vring sky130_fd_pr__pfet_01v8 w=4 l=0.3 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn4 outp outn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp4 outp outn vring vring sky130_fd_pr__pfet_01v8 w=4 l=0.3 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends
 
 * two stages, crossed once around the loop

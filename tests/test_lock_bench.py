@@ -321,3 +321,51 @@ def test_phase_loop_deck_with_the_behavioural_converter(tmp_path):
     assert "xvco vctl band0 band1 band2 osc_en vmir ipump vdd 0 converter" in text
     assert "vco_open" not in text
     assert "behav/pfd.spice" in text
+
+
+RC_DECK = ["* rc stage for the pipe-mode run",
+           "v1 a 0 pulse(0 1.8 0 100p 100p 5n 10n)",
+           "r1 a b 1k",
+           "c1 b 0 1p"]
+
+
+def test_stretches_halt_resume_and_stop_once_done(tmp_path):
+    checks = [20e-9, 40e-9, 60e-9, 80e-9]
+    seen = []
+
+    def done(data):
+        seen.append(data["time"][-1])
+        return len(seen) == 2
+
+    data, cpu = lock.run_in_stretches(tmp_path, "rc", RC_DECK, 0.1e-9, checks, ["v(b)"], ["b"], done)
+    assert seen[0] == pytest.approx(20e-9, abs=0.2e-9)
+    assert seen[1] == pytest.approx(40e-9, abs=0.2e-9)
+    assert data["time"][-1] < 41e-9
+    assert cpu >= 0
+
+
+def test_stretches_fail_on_an_error_in_the_deck(tmp_path):
+    deck = RC_DECK + ["x1 a b no_such_cell"]
+    with pytest.raises(lock.spice.SpiceError):
+        lock.run_in_stretches(tmp_path, "rc", deck, 0.1e-9, [20e-9, 40e-9], ["v(b)"], ["b"],
+                              lambda data: False)
+
+
+HALT = ["3 : condition met: stop  when time > 2e-08", "doAnalyses: pause requested", "",
+        "tran simulation interrupted"]
+
+
+def test_own_halts_are_dropped_from_the_log():
+    text = "\n".join(HALT + ["ngspice 1 -> resume"] + HALT) + "\n"
+    assert "interrupted" not in lock.drop_own_halts(text, 2)
+
+
+def test_more_halts_than_asked_for_stay_in_the_log():
+    text = "\n".join(HALT + HALT) + "\n"
+    assert lock.drop_own_halts(text, 1).count("interrupted") == 1
+
+
+def test_an_interruption_with_no_stop_stays_in_the_log():
+    text = "doAnalyses: pause requested\ntran simulation interrupted\n"
+    with pytest.raises(lock.spice.SpiceError):
+        lock.spice.check_log(lock.drop_own_halts(text, 5), 0, "x.sp")

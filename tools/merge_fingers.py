@@ -54,8 +54,8 @@ def merge(text):
         transistors += 1
         name, d, g, s, b, model, *params = words
         fields = dict(p.split("=", 1) for p in params)
-        if "m" in fields or "nf" in fields:
-            raise ValueError(f"{name}: merging a device that already has m or nf is not handled")
+        if "m" in fields or "nf" in fields or "mult" in fields:
+            raise ValueError(f"{name}: merging a device that already has m, mult or nf is not handled")
         if d == g == s == b:
             continue
         key = (model, g, b, frozenset((d, s)), fields.get("w"), fields.get("l"))
@@ -81,7 +81,8 @@ def merge(text):
                 fields[key] = f"{group['sums'][key] / n:.6g}"
             params = " ".join(f"{k}={v}" for k, v in fields.items())
             model, g, b = item[0], item[1], item[2]
-            m = f" m={n}" if n > 1 else ""
+            # the kit's mismatch divides by sqrt(l*w*mult): n fingers draw n fingers' sigma
+            m = f" m={n} mult={n}" if n > 1 else ""
             text_out.append(f"XM{index} {group['d']} {g} {group['s']} {b} {model} {params}{m}")
         else:
             text_out.append(item)

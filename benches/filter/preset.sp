@@ -46,7 +46,7 @@ xdac code0 code1 code2 code3 code4 en dac vdd 0 dac
 xfilter vctl vint dac band0 band1 band2 preset vdd 0 filter
 
 * converter gates on vctl, about 1 pf of inverted nfet
-xgates 0 vctl 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1.2 m=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xgates 0 vctl 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1.2 m=10 mult=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 .options method=trap
 .control

@@ -34,17 +34,17 @@ cwi ipump 0 5f
 xdut upd upbd dnd dnbd en vctl ipump vdd 0 pump
 
 * converter pump branch at band 4, eight cells of one lvt nfet over ten 12 kohm segments
-xmc ipump vctl sc sc sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=8
-xrc0 sc c1 0 sky130_fd_pr__res_high_po w=0.69 l=24.4 m=8
-xrc1 c1 c2 0 sky130_fd_pr__res_high_po w=0.69 l=24.4 m=8
-xrc2 c2 c3 0 sky130_fd_pr__res_high_po w=0.69 l=24.4 m=8
-xrc3 c3 c4 0 sky130_fd_pr__res_high_po w=0.69 l=24.4 m=8
-xrc4 c4 c5 0 sky130_fd_pr__res_high_po w=0.69 l=24.4 m=8
-xrc5 c5 c6 0 sky130_fd_pr__res_high_po w=0.69 l=24.4 m=8
-xrc6 c6 c7 0 sky130_fd_pr__res_high_po w=0.69 l=24.4 m=8
-xrc7 c7 c8 0 sky130_fd_pr__res_high_po w=0.69 l=24.4 m=8
-xrc8 c8 c9 0 sky130_fd_pr__res_high_po w=0.69 l=24.4 m=8
-xrc9 c9 0 0 sky130_fd_pr__res_high_po w=0.69 l=24.4 m=8
+xmc ipump vctl sc sc sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=8 mult=8
+xrc0 sc c1 0 sky130_fd_pr__res_high_po w=0.69 l=24.4 m=8 mult=8
+xrc1 c1 c2 0 sky130_fd_pr__res_high_po w=0.69 l=24.4 m=8 mult=8
+xrc2 c2 c3 0 sky130_fd_pr__res_high_po w=0.69 l=24.4 m=8 mult=8
+xrc3 c3 c4 0 sky130_fd_pr__res_high_po w=0.69 l=24.4 m=8 mult=8
+xrc4 c4 c5 0 sky130_fd_pr__res_high_po w=0.69 l=24.4 m=8 mult=8
+xrc5 c5 c6 0 sky130_fd_pr__res_high_po w=0.69 l=24.4 m=8 mult=8
+xrc6 c6 c7 0 sky130_fd_pr__res_high_po w=0.69 l=24.4 m=8 mult=8
+xrc7 c7 c8 0 sky130_fd_pr__res_high_po w=0.69 l=24.4 m=8 mult=8
+xrc8 c8 c9 0 sky130_fd_pr__res_high_po w=0.69 l=24.4 m=8 mult=8
+xrc9 c9 0 0 sky130_fd_pr__res_high_po w=0.69 l=24.4 m=8 mult=8
 
 * loop filter stand-in, 4.5 kohm and 110 pF, 2.8 pF on vctl
 xr vctl fm 0 sky130_fd_pr__res_high_po w=1.41 l=18.4
