@@ -74,6 +74,33 @@ PFD_FIRST_EDGE = 4e-9
 # reset delay, and the others straddle the pulse width at which late rises
 PFD_OFFSETS = (0.0, 0.0, 0.6e-9, 0.75e-9, 0.9e-9, -0.75e-9, -0.9e-9)
 
+# charge per comparison, one a reference period as in lock; the first repeats the first offset
+# and only wakes the flops, and rising offsets keep what one comparison leaves in the next small
+CHARGE_PERIOD = 1 / F_REF
+CHARGE_FIRST_EDGE = 4e-9
+CHARGE_LEAD = 2e-9
+# a 50 ps step moved the offsets at the inputs by up to 3 ps and the charges by up to 40 ps, and
+# 30 ps stopped on a time step too small
+CHARGE_MAX_STEP = 20e-12
+# the pump leaves a tail of 4 to 6 ns in vctl, and at ss_hot the 600 ps comparisons still carry
+# 4 ps of I_pump in their window's last nanosecond; taking out what each comparison leaves in the
+# next moved the zero there by 0.6 ps, so a comparison counts as settled under 10 ps
+CHARGE_TAIL = 1e-9
+CHARGE_SETTLED = 0.01
+CHARGE_OFFSETS = tuple(1e-12 * np.r_[-600, -500, -400, -300, -250, np.arange(-200, 201, 25),
+                                     250, 300, 400, 500, 600])
+CHARGE_SLOPE_SPAN = 150e-12
+CHARGE_NEAR_SPAN = 60e-12
+CHARGE_ZERO_ALLOWANCE = 10e-12
+
+# the ring mirror's pole: a small vctl step at the lock point, or mid-window in a band that
+# does not reach it; the ring nfets' gate-drain capacitance kicks the mirror's gate the wrong
+# way first, so the fit starts half a nanosecond after the step
+MIRROR_STEP_V = 15e-3
+MIRROR_STEP_AT = 5e-9
+MIRROR_RECORD = 80e-9
+MIRROR_FIT_DELAY = 0.5e-9
+
 DIVIDER_N = 16
 DIVIDER_IN_HZ = 800e6
 DIVIDER_OUTPUTS = 1
@@ -450,27 +477,21 @@ def filter_and_leakage(folder, header, cells, vdd, bands, bias_v, leakage_levels
 
 # pfd and divider
 
-def pfd_deck(header, vdd, cells):
-    """The PFD on its real-edged inputs, one reference cycle per feedback offset."""
-    ref_edges = [PFD_FIRST_EDGE + k * PFD_PERIOD for k in range(len(PFD_OFFSETS))]
-    fb_edges = [e + o for e, o in zip(ref_edges, PFD_OFFSETS)]
+def falling_pwl(edges, high_s, vdd):
+    """Source falling at each edge for high_s; the kit inverter makes it a rising input edge."""
+    points = [(0.0, vdd)]
+    for e in edges:
+        points += [(e, vdd), (e + 100e-12, 0.0), (e + high_s, 0.0), (e + high_s + 100e-12, vdd)]
+    return "pwl(" + " ".join(f"{t:.6g} {v:.4g}" for t, v in points) + ")"
 
-    def falling(edges):
-        # the kit inverter turns each falling source edge into a rising input edge
-        points = [(0.0, vdd)]
-        for e in edges:
-            points += [(e, vdd), (e + 100e-12, 0.0), (e + PFD_PERIOD / 2, 0.0),
-                       (e + PFD_PERIOD / 2 + 100e-12, vdd)]
-        return "pwl(" + " ".join(f"{t:.6g} {v:.4g}" for t, v in points) + ")"
 
-    stop = ref_edges[-1] + PFD_PERIOD * 0.75
-    lines = [
-        "pfd reset delay and late threshold", f".include {header}", cells,
-        netlist.driver_cells(), f"vdd vdd 0 {vdd}",
+def pfd_drive(vdd, ref_edges, fb_edges, high_s, vctl_v, i_branch_a):
+    """Inputs, rst, the pump as the PFD's load into a held vctl, and late's load."""
+    return [
         "* reference and feedback, 100 ps edges through 50 ohm and a kit inverter",
-        f"vref_src ref_src 0 {falling(ref_edges)}", "rref ref_src ref_drv 50",
+        f"vref_src ref_src 0 {falling_pwl(ref_edges, high_s, vdd)}", "rref ref_src ref_drv 50",
         "xref_inv ref_drv 0 0 vdd vdd ref sky130_fd_sc_hd__inv_2",
-        f"vfb_src fb_src 0 {falling(fb_edges)}", "rfb fb_src fb_drv 50",
+        f"vfb_src fb_src 0 {falling_pwl(fb_edges, high_s, vdd)}", "rfb fb_src fb_drv 50",
         "xfb_inv fb_drv 0 0 vdd vdd fb sky130_fd_sc_hd__inv_2",
         "* rst clears the flops for the first nanosecond",
         f"vrst_src rst_src 0 pwl(0 0 1n 0 1.1n {vdd})", "rrst rst_src rst_drv 50",
@@ -478,10 +499,22 @@ def pfd_deck(header, vdd, cells):
         "* dut loaded by the pump's switches",
         "xpfd ref fb rst up upb dn dnb late vdd 0 pfd",
         "xpump up upb dn dnb en vctl ipump vdd 0 pump",
-        *static_pin("en", 1, vdd), f"vctl vctl 0 {vdd / 2:.4g}", "ipump ipump 0 30u",
+        *static_pin("en", 1, vdd), f"vctl vctl 0 {vctl_v:.5g}", f"ipump ipump 0 {i_branch_a:.5g}",
         "cwire_up up 0 5f", "cwire_upb upb 0 5f", "cwire_dn dn 0 5f", "cwire_dnb dnb 0 5f",
         "* lock logic input on late",
         "xlate late 0 0 vdd vdd late_seen sky130_fd_sc_hd__inv_1", "cwire_late late 0 5f",
+    ]
+
+
+def pfd_deck(header, vdd, cells):
+    """The PFD on its real-edged inputs, one reference cycle per feedback offset."""
+    ref_edges = [PFD_FIRST_EDGE + k * PFD_PERIOD for k in range(len(PFD_OFFSETS))]
+    fb_edges = [e + o for e, o in zip(ref_edges, PFD_OFFSETS)]
+    stop = ref_edges[-1] + PFD_PERIOD * 0.75
+    lines = [
+        "pfd reset delay and late threshold", f".include {header}", cells,
+        netlist.driver_cells(), f"vdd vdd 0 {vdd}",
+        *pfd_drive(vdd, ref_edges, fb_edges, PFD_PERIOD / 2, vdd / 2, 30e-6),
         ".options method=trap",
         ".control",
         f"tran 10p {stop:.6g} 0 20p",
@@ -607,6 +640,188 @@ def pfd_and_divider(folder, header, cells, vdd):
     return t_reset, late, divider_delay(data, vdd, release), cpu + used
 
 
+# charge per comparison
+
+def charge_deck(header, cells, vdd, vctl_v, i_branch_a, offsets=CHARGE_OFFSETS):
+    """The PFD into the pump at a held vctl, one comparison per reference period.
+
+    The pump's bias comes from a source at the pump branch's current at that
+    vctl, and i(vctl) is the current the pump delivers into vctl.
+    """
+    count = len(offsets) + 1
+    ref_edges = [CHARGE_FIRST_EDGE + k * CHARGE_PERIOD for k in range(count)]
+    fb_edges = [e + o for e, o in zip(ref_edges, (offsets[0], *offsets))]
+    stop = ref_edges[-1] - CHARGE_LEAD + CHARGE_PERIOD
+    lines = [
+        "charge per comparison against offset", f".include {header}", cells,
+        netlist.driver_cells(), f"vdd vdd 0 {vdd}",
+        *pfd_drive(vdd, ref_edges, fb_edges, CHARGE_PERIOD / 2, vctl_v, i_branch_a),
+        ".options method=trap",
+        ".control",
+        f"tran 10p {stop:.6g} 0 {CHARGE_MAX_STEP:.3g}",
+        "wrdata charge.txt v(ref) v(fb) v(up) v(dn) i(vctl)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", ref_edges[1:]
+
+
+def window_integral(t, y, lo, hi):
+    """Trapezoidal integral of y over [lo, hi], with the ends interpolated."""
+    inside = (t > lo) & (t < hi)
+    tk = np.r_[lo, t[inside], hi]
+    yk = np.r_[np.interp(lo, t, y), y[inside], np.interp(hi, t, y)]
+    return float(np.sum(0.5 * (yk[1:] + yk[:-1]) * np.diff(tk)))
+
+
+def comparison_charges(data, vdd, ref_edges, i_pump_a, period=CHARGE_PERIOD, lead=CHARGE_LEAD):
+    """Offset at the PFD's inputs and charge into vctl of each comparison.
+
+    A comparison's window opens lead before its reference edge and lasts one
+    period. It must hold one reference edge, one feedback edge and one pulse
+    on each of up and dn, and end with the current settled; the charge is
+    i(vctl) integrated over it.
+    """
+    t = data["time"]
+    ref = measure.crossings(t, data["ref"], vdd / 2, True, 0.1 * vdd)
+    fb = measure.crossings(t, data["fb"], vdd / 2, True, 0.1 * vdd)
+    up = [p[0] for p in pulse_widths(t, data["up"], vdd)]
+    dn = [p[0] for p in pulse_widths(t, data["dn"], vdd)]
+    offsets, charges = [], []
+    for k, edge in enumerate(ref_edges):
+        lo, hi = edge - lead, edge - lead + period
+        if lo < t[0] or hi > t[-1]:
+            raise measure.MeasureError(f"comparison {k} lies outside the record")
+        counts = [int(np.count_nonzero((np.asarray(x) >= lo) & (np.asarray(x) < hi)))
+                  for x in (ref, fb, up, dn)]
+        if counts != [1, 1, 1, 1]:
+            raise measure.MeasureError(f"comparison {k} gave {counts} reference, feedback, up and "
+                                       "dn edges, not one each")
+        r = ref[(ref >= lo) & (ref < hi)][0]
+        f = fb[(fb >= lo) & (fb < hi)][0]
+        tail = window_integral(t, np.abs(data["i_vctl"]), hi - CHARGE_TAIL, hi) / CHARGE_TAIL
+        if tail > CHARGE_SETTLED * i_pump_a:
+            raise measure.MeasureError(f"comparison {k} had not settled by the next one "
+                                       f"({tail * 1e9:.3g} na at its end)")
+        offsets.append(f - r)
+        charges.append(window_integral(t, data["i_vctl"], lo, hi))
+    return np.array(offsets), np.array(charges)
+
+
+def charge_zero(offsets_s, per_pump_s):
+    """Offset of zero charge, interpolated at the curve's one sign change."""
+    e = np.asarray(offsets_s, float)
+    q = np.asarray(per_pump_s, float)
+    if e.size < 3 or e.shape != q.shape or not np.all(np.isfinite(q)) or np.any(np.diff(e) <= 0):
+        raise measure.MeasureError("charge curve needs three or more finite points on rising offsets")
+    changes = np.nonzero(np.diff(np.sign(q)) != 0)[0]
+    if changes.size != 1 or q[changes[0] + 1] < q[changes[0]]:
+        raise measure.MeasureError(f"charge crosses zero {changes.size} times, not once rising")
+    k = changes[0]
+    return float(np.interp(0.0, q[k:k + 2], e[k:k + 2]))
+
+
+def charge_slope(offsets_s, per_pump_s, centre_s, span_s=CHARGE_SLOPE_SPAN):
+    """Least-squares slope of charge over I_pump against offset within span of centre."""
+    e = np.asarray(offsets_s, float)
+    q = np.asarray(per_pump_s, float)
+    keep = np.abs(e - centre_s) <= span_s + 1e-15
+    if np.count_nonzero(keep) < 4:
+        raise measure.MeasureError(f"fewer than four comparisons within {span_s * 1e12:.0f} ps of "
+                                   f"{centre_s * 1e12:.0f} ps")
+    return float(np.polyfit(e[keep], q[keep], 1)[0])
+
+
+def charge_curve(folder, header, cells, vdd, vctl_v, i_branch_a, i_pump_a):
+    text, ref_edges = charge_deck(header, cells, vdd, vctl_v, i_branch_a)
+    _, cpu = spice.run(text, folder, "charge")
+    data = spice.read_wrdata(Path(folder) / "charge.txt", ["ref", "fb", "up", "dn", "i_vctl"])
+    offsets, charges = comparison_charges(data, vdd, ref_edges, i_pump_a)
+    order = np.argsort(offsets)
+    return offsets[order], charges[order] / i_pump_a, cpu
+
+
+# the ring mirror's pole
+
+def mirror_deck(header, cells, vdd, points):
+    """The converter into the ring supply source, a small vctl step at one point per band.
+
+    The source stands for the running ring, whose supply node adds its own
+    capacitance. With the ring running (schematic, tt) the fitted time
+    constant of its frequency was 2.44 ns in band 3 at the N = 16 lock point
+    and 3.19 ns in band 0 mid-window, against 2.43 and 3.31 ns into the source.
+    """
+    lines = ["ring mirror's step response per band", f".include {header}", cells,
+             netlist.vco_open(cells), f"vdd vdd 0 {vdd}", "* static pins through 1 kohm"]
+    for pin, level in {**band_levels(0), "osc_en": 1, "cp_en": 1, "up": 0, "upb": 1, "dn": 0,
+                       "dnb": 1}.items():
+        lines += static_pin(pin, level, vdd)
+    lines += [
+        "* control voltage, its step and the ring load",
+        f"vbase vctl_base 0 {points[0]:.5g}",
+        f"vstep vctl vctl_base pwl(0 0 {MIRROR_STEP_AT:.4g} 0 {MIRROR_STEP_AT + 100e-12:.4g} "
+        f"{MIRROR_STEP_V:.4g})",
+        f"vring vring 0 {RING_LOAD * vdd:.5g}",
+        "* dut, the pump's bias diode loads the pump branch",
+        "xpump up upb dn dnb cp_en vctl ipump vdd 0 pump",
+        "xconverter vctl band0 band1 band2 osc_en ipump 0 0 vdd 0 vring 0 vco_open",
+        "cwire vctl 0 5f",
+        ".options method=trap",
+        ".control",
+    ]
+    for band, vctl in enumerate(points):
+        lines += alter_pins(band_levels(band), vdd)
+        lines += [f"alter vbase dc={vctl:.6g}",
+                  f"tran 50p {MIRROR_STEP_AT + MIRROR_RECORD:.4g} 0 100p",
+                  f"wrdata mirror_b{band}.txt i(vring)"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def step_tau(t, y, t_step, delay=MIRROR_FIT_DELAY):
+    """Time constant of one exponential fitted to a step response from delay after the step.
+
+    The record must hold a settled level before the step, a step of a
+    thousandth of that level or more, and a tail that settles within it.
+    """
+    t = np.asarray(t, float)
+    y = np.asarray(y, float)
+    before = y[t < t_step]
+    keep = t >= t_step + delay
+    if before.size < 3 or np.count_nonzero(keep) < 10 or not np.all(np.isfinite(y)):
+        raise measure.MeasureError("step record needs points before the step and ten after it")
+    tk, yk = t[keep] - t_step, y[keep]
+    base = float(np.mean(before[before.size // 2:]))
+    final_guess = float(np.mean(yk[-max(3, yk.size // 10):]))
+    if abs(final_guess - base) < 1e-3 * max(abs(base), abs(final_guess), 1e-30):
+        raise measure.MeasureError("record shows no step")
+    gap = np.abs(yk - final_guess)
+    below = np.nonzero(gap <= gap[0] / np.e)[0]
+    tau_guess = float(tk[below[0]]) if below.size else float(tk[-1])
+
+    def misfit(x):
+        final, amplitude, log_tau = x
+        return (final + amplitude * np.exp(-tk / np.exp(log_tau)) - yk) / (final_guess - base)
+
+    fit = least_squares(misfit, [final_guess, yk[0] - final_guess, np.log(max(tau_guess, 1e-12))],
+                        xtol=1e-12, ftol=1e-12)
+    tau = float(np.exp(fit.x[2]))
+    if tau > tk[-1] / 4:
+        raise measure.MeasureError(f"step response did not settle within its record (tau {tau:.3g} s)")
+    if np.sqrt(np.mean(fit.fun ** 2)) > 0.05:
+        raise measure.MeasureError("step response does not fit one exponential")
+    return tau
+
+
+def mirror_taus(folder, header, cells, vdd, points):
+    _, cpu = spice.run(mirror_deck(header, cells, vdd, points), folder, "mirror")
+    taus = []
+    for band in range(len(points)):
+        data = spice.read_wrdata(Path(folder) / f"mirror_b{band}.txt", ["i_ring"])
+        taus.append(step_tau(data["time"], data["i_ring"], MIRROR_STEP_AT + 100e-12))
+    return taus, cpu
+
+
 # loop figures
 
 def worst_bandwidth(values_hz):
@@ -647,7 +862,8 @@ def loop_figures(params, model, n_values=(8, 16)):
 def measure_blocks(folder, header, cells, vdd, corner, temp_c, lock_n=16):
     """Every parameter of the loop model at this corner, and the CPU seconds spent.
 
-    The pump's mismatch is read at the lock point of lock_n.
+    The pump's mismatch and the charge per comparison are read at the lock
+    point of lock_n, and the mirror's pole at each band's lock point for it.
     """
     from ragwort import model
 
@@ -691,15 +907,29 @@ def measure_blocks(folder, header, cells, vdd, corner, temp_c, lock_n=16):
                            "i_pump_a": list(map(float, b["i_pump_a"])), "r_f_ohm": e["r_f_ohm"],
                            "c_f": e["c_f"], "c2_f": e["c2_f"]})
         extra["i_ring_a"].append(list(map(float, b["i_ring_a"])))
-    params = model.Params.from_dict(d)
+    params = tuning_params(d, model)
 
-    # mismatch at the lock point in the band calibration picks
+    # mismatch and charge at the lock point in the band calibration picks
     lock_band = model.calibration_band(params, lock_n)
     lock_vctl = model.lock_vctl(params, lock_band, lock_n * F_REF)
     if lock_vctl is None:
         raise measure.MeasureError(f"band {lock_band} can't reach N = {lock_n}")
     b = bands[lock_band]
     d["pump_mismatch"] = float(np.interp(lock_vctl, b["vctl_v"], b["mismatch"]))
+    i_pump = float(np.interp(lock_vctl, b["vctl_v"], b["i_pump_a"]))
+    i_branch = float(np.interp(lock_vctl, b["vctl_v"], b["i_branch_a"]))
+    offsets, per_pump, cpu["charge"] = charge_curve(folder, header, cells, vdd, lock_vctl, i_branch,
+                                                    i_pump)
+    d["charge"] = {"offset_s": list(map(float, offsets)), "per_pump_s": list(map(float, per_pump)),
+                   "vctl_v": lock_vctl, "i_pump_a": i_pump, "band": lock_band}
+
+    # the mirror's pole at each band's lock point, mid-window where a band can't reach it
+    mirror_points = []
+    for band in range(BANDS):
+        vctl = model.lock_vctl(params, band, lock_n * F_REF)
+        mirror_points.append(float(dac_v[CODES // 2]) if vctl is None else vctl)
+    taus, cpu["mirror"] = mirror_taus(folder, header, cells, vdd, mirror_points)
+    d["mirror_tau_s"] = taus
     extra["filter_misfit"] = {str(k): v["misfit"] for k, v in elements.items()}
     extra["leakage_by_band_a"] = {str(k): list(map(float, v)) for k, v in leakage.items()}
     d["extra"] = extra
@@ -707,6 +937,37 @@ def measure_blocks(folder, header, cells, vdd, corner, temp_c, lock_n=16):
                "bands": bands, "elements": elements, "leakage": leakage, "lock_band": lock_band,
                "lock_vctl": lock_vctl, "window": window, "f_span": span}
     return d, summary, cpu
+
+
+def tuning_params(d, model):
+    """The model's parameters for calibration's band and the lock point, which read the tuning alone.
+
+    The charge curve and the mirror's poles are measured at that point, so
+    until then an ideal curve and no pole stand in for them.
+    """
+    ideal = list(np.linspace(-600e-12, 600e-12, 13))
+    stand_in = {"offset_s": ideal, "per_pump_s": ideal, "vctl_v": d["dac_v"][CODES // 2],
+                "i_pump_a": 1.0, "band": 0}
+    return model.Params.from_dict({**d, "charge": stand_in, "mirror_tau_s": [1e-15] * BANDS})
+
+
+def charge_figures(charge, pump_mismatch, t_reset_s):
+    """Slope over I_pump about the zero of charge, the zero, and the zero's aim."""
+    e = np.asarray(charge["offset_s"], float)
+    q = np.asarray(charge["per_pump_s"], float)
+    zero = charge_zero(e, q)
+    return {"pfd_slope": charge_slope(e, q, zero),
+            "pfd_slope_60ps": charge_slope(e, q, zero, CHARGE_NEAR_SPAN),
+            "pfd_zero_ps": zero * 1e12,
+            "pfd_zero_aim_ps": (abs(pump_mismatch) * t_reset_s + CHARGE_ZERO_ALLOWANCE) * 1e12,
+            "charge_vctl_v": float(charge["vctl_v"])}
+
+
+def mirror_figures(taus_s, lock_band):
+    result = {f"mirror_tau_b{band}_ns": tau * 1e9 for band, tau in enumerate(taus_s)}
+    result["mirror_tau_ns_max"] = max(taus_s) * 1e9
+    result["mirror_tau_ns_lock"] = taus_s[lock_band] * 1e9
+    return result
 
 
 def parameter_figures(params_dict, summary, model):
@@ -763,6 +1024,10 @@ def parameter_figures(params_dict, summary, model):
     result["t_reset_ps"] = params.t_reset_s * 1e12
     result["late_threshold_ps"] = params.late_threshold_s * 1e12
     result["divider_delay_ps"] = params.divider_delay_s * 1e12
+    result.update(charge_figures(params_dict["charge"], params.pump_mismatch, params.t_reset_s))
+    # the slope that the model's loop gain takes, at the lock offset
+    result["pfd_gain_lock"] = model.charge_gain(params)
+    result.update(mirror_figures(params_dict["mirror_tau_s"], summary["lock_band"]))
     return result
 
 

@@ -2,13 +2,15 @@
 
 Every parameter comes from the block benches at one corner (benches/model.py
 writes them). The frequency response is the exact sampled form of the charge
-pump loop: each comparison delivers a charge I_pump * e to the filter, the
-oscillator integrates the filter's response, and the divider samples that
-phase at the next reference edge. The time-domain Loop steps the same blocks
-through one reference cycle at a time for the logic's testbench.
+pump loop: each comparison delivers the measured charge I_pump * q(e) to the
+filter, the oscillator's frequency follows the filter through the ring
+mirror's pole, and the divider samples the oscillator's phase at the next
+reference edge. The time-domain Loop steps the same blocks through one
+reference cycle at a time for the logic's testbench.
 """
 
 import json
+import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -18,6 +20,9 @@ CODES = 32
 BANDS = 8
 LEGS = 11
 BASE_LEGS = 4
+CHARGE_POINTS = 10
+# the charge gain is the slope of a line fitted to the curve within this span of its zero
+LOCK_SPAN_S = 60e-12
 
 
 class ModelError(ValueError):
@@ -35,6 +40,51 @@ class Band:
 
 
 @dataclass
+class Charge:
+    """Charge per comparison over I_pump against offset, as measured at one vctl and band.
+
+    The offset is the feedback edge's time less the reference edge's at the
+    PFD, so a late feedback edge (e > 0) gives a longer up pulse and charge
+    into vctl. An ideal PFD and pump give per_pump_s = e.
+    """
+
+    offset_s: np.ndarray
+    per_pump_s: np.ndarray
+    vctl_v: float
+    i_pump_a: float
+    band: int
+
+    @classmethod
+    def from_dict(cls, d):
+        try:
+            charge = cls(np.asarray(d["offset_s"], float), np.asarray(d["per_pump_s"], float),
+                         float(d["vctl_v"]), float(d["i_pump_a"]), int(d["band"]))
+        except KeyError as missing:
+            raise ModelError(f"parameter charge[{missing}] missing") from None
+        e, q = charge.offset_s, charge.per_pump_s
+        if e.ndim != 1 or e.size < CHARGE_POINTS or e.shape != q.shape:
+            raise ModelError(f"the charge curve needs equal offset and charge arrays of "
+                             f"{CHARGE_POINTS} or more")
+        if not (np.all(np.isfinite(e)) and np.all(np.isfinite(q))):
+            raise ModelError("the charge curve must be finite")
+        if np.any(np.diff(e) <= 0):
+            raise ModelError("charge offsets must rise")
+        positive = q > 0
+        if q[0] >= 0 or q[-1] <= 0 or np.count_nonzero(positive[1:] != positive[:-1]) != 1:
+            raise ModelError("the charge must rise through zero once over the offsets")
+        if not (np.isfinite(charge.vctl_v) and np.isfinite(charge.i_pump_a) and charge.i_pump_a > 0):
+            raise ModelError("the charge curve's vctl and pump current must be finite and positive")
+        if not 0 <= charge.band < BANDS:
+            raise ModelError("the charge curve's band is out of range")
+        return charge
+
+    def to_dict(self):
+        return {"offset_s": list(map(float, self.offset_s)),
+                "per_pump_s": list(map(float, self.per_pump_s)),
+                "vctl_v": self.vctl_v, "i_pump_a": self.i_pump_a, "band": self.band}
+
+
+@dataclass
 class Params:
     corner: str
     vdd_v: float
@@ -48,6 +98,9 @@ class Params:
     t_reset_s: float
     divider_delay_s: float
     late_threshold_s: float
+    charge: Charge
+    # the ring mirror's time constant in each band
+    mirror_tau_s: np.ndarray
     # the dac's hold path; until it is measured, the resistance that holds
     # 1/8 LSB against 10 nA, which is what the hold path must meet
     hold_r_ohm: float = 0.0
@@ -78,6 +131,8 @@ class Params:
                          t_reset_s=float(d["t_reset_s"]),
                          divider_delay_s=float(d["divider_delay_s"]),
                          late_threshold_s=float(d["late_threshold_s"]),
+                         charge=Charge.from_dict(d["charge"]),
+                         mirror_tau_s=np.asarray(d["mirror_tau_s"], float),
                          hold_r_ohm=float(d.get("hold_r_ohm", 0.0)),
                          generator=str(d.get("generator", "")), extra=dict(d.get("extra", {})))
         except KeyError as missing:
@@ -90,6 +145,9 @@ class Params:
                   params.late_threshold_s]
         if not all(np.isfinite(v) and v > 0 for v in values):
             raise ModelError("vdd, f_ref, dac resistance, reset delay and late threshold must be positive")
+        tau = params.mirror_tau_s
+        if tau.shape != (BANDS,) or not np.all(np.isfinite(tau)) or np.any(tau <= 0):
+            raise ModelError(f"need {BANDS} positive, finite mirror time constants")
         if params.hold_r_ohm <= 0:
             params.hold_r_ohm = params.lsb_v / 8 / 10e-9
         return params
@@ -109,7 +167,8 @@ class Params:
                        "c_f": b.c_f, "c2_f": b.c2_f} for b in self.bands],
             "pump_mismatch": self.pump_mismatch, "leakage_a": self.leakage_a,
             "t_reset_s": self.t_reset_s, "divider_delay_s": self.divider_delay_s,
-            "late_threshold_s": self.late_threshold_s, "hold_r_ohm": self.hold_r_ohm,
+            "late_threshold_s": self.late_threshold_s, "charge": self.charge.to_dict(),
+            "mirror_tau_s": list(map(float, self.mirror_tau_s)), "hold_r_ohm": self.hold_r_ohm,
             "extra": self.extra,
         }
 
@@ -148,6 +207,33 @@ def vco_gain_hz_per_v(params, band, vctl_v):
 def pump_current(params, band, vctl_v):
     b = params.bands[band]
     return np.interp(vctl_v, b.vctl_v, b.i_pump_a)
+
+
+def charge_per_pump(params, offset_s):
+    """Measured charge of a comparison over I_pump, with slope 1 beyond the curve's ends."""
+    c = params.charge
+    e = np.asarray(offset_s, float)
+    q = np.interp(e, c.offset_s, c.per_pump_s)
+    return q + np.minimum(e - c.offset_s[0], 0.0) + np.maximum(e - c.offset_s[-1], 0.0)
+
+
+def lock_offset(params):
+    """Offset of zero charge, where the loop settles with no leakage."""
+    c = params.charge
+    k = int(np.nonzero((c.per_pump_s[1:] > 0) != (c.per_pump_s[:-1] > 0))[0][0])
+    return float(np.interp(0.0, c.per_pump_s[k:k + 2], c.offset_s[k:k + 2]))
+
+
+def charge_gain(params):
+    """Small-signal charge over I_pump per second of offset at the lock offset.
+
+    It is the slope of a least-squares line through the interpolated curve,
+    sampled every picosecond within LOCK_SPAN_S of the zero, so it does not
+    depend on where the measured points fall.
+    """
+    zero = lock_offset(params)
+    e = zero + np.linspace(-LOCK_SPAN_S, LOCK_SPAN_S, 121)
+    return float(np.polyfit(e, charge_per_pump(params, e), 1)[0])
 
 
 def lock_vctl(params, band, f_hz):
@@ -207,29 +293,76 @@ def loop_constants(params, band, n, vctl_v=None):
             raise ModelError(f"band {band} can't reach N = {n}")
     b = params.bands[band]
     return {"vctl_v": vctl_v, "i_pump_a": float(pump_current(params, band, vctl_v)),
+            "charge_gain": charge_gain(params),
             "k_hz_per_v": float(vco_gain_hz_per_v(params, band, vctl_v)),
-            "r_f_ohm": b.r_f_ohm, "c_f": b.c_f, "c2_f": b.c2_f}
+            "r_f_ohm": b.r_f_ohm, "c_f": b.c_f, "c2_f": b.c2_f,
+            "mirror_tau_s": float(params.mirror_tau_s[band])}
+
+
+def apart(tau_s, pole_s):
+    """tau_s, or pole_s less a part in 1e8 when tau_s is nearer than that.
+
+    The mirror's pole can fall on the filter's, and equal poles would leave
+    their partial fractions 0 / 0. A part in 1e8 moves the response by about
+    that much, and the two terms then cancel to within about 1e-7 of it.
+    """
+    if abs(tau_s - pole_s) < 1e-8 * pole_s:
+        return pole_s * (1 - 1e-8)
+    return tau_s
+
+
+def phase_per_charge_z(z, t_ref_s, r_f_ohm, c_f, c2_f, tau_s):
+    """Oscillator phase per volt of gain after a unit charge, sampled at kT and summed against z^-k.
+
+    A charge q on vctl lifts it by q / (C + C2) [1 + ((tz - tp) / tp) exp(-t / tp)]
+    and the frequency follows vctl through 1 / (1 + s tau), so the phase is
+    q K g(t) with
+
+        (C + C2) g(t) = t + A (1 - exp(-t / tp)) + B (1 - exp(-t / tau))
+        A = tp (tz - tp) / (tp - tau),   B = -tau (tz - tau) / (tp - tau)
+
+    and its samples sum exactly to
+
+        (C + C2) G(z) = T z / (z - 1)^2 + (A + B) z / (z - 1)
+                        - A z / (z - exp(-T / tp)) - B z / (z - exp(-T / tau))
+
+    With tau = 0, B = 0 and A = tz - tp, the filter's own response.
+    """
+    c_total = c_f + c2_f
+    tz = r_f_ohm * c_f
+    tp = r_f_ohm * c_f * c2_f / c_total
+    tau = apart(tau_s, tp)
+    a = tp * (tz - tp) / (tp - tau)
+    b = -tau * (tz - tau) / (tp - tau)
+    z = np.asarray(z, complex)
+    t = t_ref_s
+    return (t * z / (z - 1) ** 2 + (a + b) * z / (z - 1) - a * z / (z - math.exp(-t / tp))
+            - b * z / (z - math.exp(-t / tau))) / c_total
+
+
+def loop_gain_z(params, band, n, z, vctl_v=None):
+    """Loop gain at z, without the divider's delay.
+
+    A comparison at offset e near the lock offset delivers I_pump q' e, with
+    q' the curve's slope there (charge_gain), and moves the divided phase,
+    in reference periods, by I_pump q' e K g(kT) / N at the k-th next edge:
+
+        L(z) = T I_pump q' K / N G(z)
+    """
+    c = loop_constants(params, band, n, vctl_v)
+    sampled = phase_per_charge_z(z, params.t_ref_s, c["r_f_ohm"], c["c_f"], c["c2_f"],
+                                 c["mirror_tau_s"])
+    return params.t_ref_s * c["i_pump_a"] * c["charge_gain"] * c["k_hz_per_v"] / n * sampled
 
 
 def open_loop(params, band, n, f_hz, vctl_v=None):
     """Loop gain of the sampled loop at f_hz.
 
-    A comparison's charge q moves the divided phase, in reference periods,
-    by q K f(t) / N at the next edges, with f(t) the filter's integrated
-    impulse response [t + (tz - tp)(1 - exp(-t / tp))] / (C + C2). Sampling f
-    at the reference period gives the z-domain gain exactly; the divider's
-    delay adds its own lag.
+    It is L(z) at z = exp(j 2 pi f T), lagged by the divider's delay.
     """
-    c = loop_constants(params, band, n, vctl_v)
-    t = params.t_ref_s
-    c_total = c["c_f"] + c["c2_f"]
-    tz = c["r_f_ohm"] * c["c_f"]
-    tp = c["r_f_ohm"] * c["c_f"] * c["c2_f"] / c_total
-    z = np.exp(2j * np.pi * np.asarray(f_hz, float) * t)
-    pole = np.exp(-t / tp)
-    sampled = (t * z / (z - 1) ** 2 + (tz - tp) * z / (z - 1) - (tz - tp) * z / (z - pole)) / c_total
-    delay = np.exp(-2j * np.pi * np.asarray(f_hz, float) * params.divider_delay_s)
-    return t * c["i_pump_a"] * c["k_hz_per_v"] / n * sampled * delay
+    f = np.asarray(f_hz, float)
+    z = np.exp(2j * np.pi * f * params.t_ref_s)
+    return loop_gain_z(params, band, n, z, vctl_v) * np.exp(-2j * np.pi * f * params.divider_delay_s)
 
 
 def closed_loop(params, band, n, f_hz, vctl_v=None):
@@ -275,7 +408,24 @@ class Loop:
 
     Inside a cycle the pump current is constant between events (reference and
     feedback edges, the PFD's reset), so the filter is solved exactly on each
-    piece and the oscillator's phase is integrated over it.
+    piece. The oscillator runs at f(v_m), where v_m is vctl through the ring
+    mirror's pole, also solved exactly on each piece, and the divider counts
+    f at v_m's mean over each piece, which is f's integral where f(vctl) is
+    straight.
+
+    The pump's pulses carry I_pump (1 + m/2) up and I_pump (1 - m/2) down, so
+    a long pulse acquires frequency as the pump does. At the PFD's reset the
+    comparison's charge is made the measured one: the charge I_pump p(e) that
+    the two pulses deliver at offset e = (dn start) - (up start),
+
+        p(e) = (1 + m/2) (max(e, 0) + t_rst) - (1 - m/2) (max(-e, 0) + t_rst)
+
+    is replaced by I_pump q(e) from the curve, which holds the pump's
+    mismatch at its own vctl. I_pump is taken at the reset's vctl, and its
+    change over the pulses is left out. Within the curve's span the mismatch
+    m thus shapes only when a comparison's charge arrives, never its total.
+    Beyond the curve's ends e is held at the end, so the correction keeps its
+    end value and the pulses carry the rest.
     """
 
     PIECES = 25
@@ -290,7 +440,7 @@ class Loop:
         self.vint_offset_v = 0.0
         self.leakage_a = params.leakage_a
         low, high = params.window_v
-        self.vctl = self.vint = 0.5 * (low + high)
+        self.vctl = self.vint = self.vmirror = 0.5 * (low + high)
         self.time = 0.0
         self.phase_applied = 0.0
         self.vco_cycles = 0.0
@@ -309,30 +459,70 @@ class Loop:
     # filter pieces
 
     def _filter(self, band, current, dt, preset_r, preset_v, leak):
+        """Move vctl and vint over dt; return vctl's path a + b s + g exp(-s / theta) on it."""
         b = self.params.bands[band]
         c, c2, r = b.c_f, b.c2_f, b.r_f_ohm
         if preset_r is not None:
             # preset drives both nodes toward the dac through one resistance;
             # the off legs hang on the dac too, so it sees every leg's capacitance
             load = (c + c2) * LEGS / (BASE_LEGS + band)
-            settle = 1 - np.exp(-dt / (preset_r * load))
+            theta = preset_r * load
+            path = (preset_v, leak / load, self.vctl - preset_v, theta)
+            settle = -math.expm1(-dt / theta)
             self.vctl += (preset_v - self.vctl) * settle
             self.vint += (preset_v - self.vint) * settle
             self.vctl += leak * dt / load
             self.vint += leak * dt / load
-            return
+            return path
         total = c + c2
         charge = c2 * self.vctl + c * self.vint + current * dt
-        tau = r * c * c2 / total
-        diff_end = current * tau / c2
-        diff = diff_end + (self.vctl - self.vint - diff_end) * np.exp(-dt / tau)
+        tp = r * c * c2 / total
+        diff_end = current * tp / c2
+        g = c * (self.vctl - self.vint - diff_end) / total
+        path = (self.vctl - g, current / total, g, tp)
+        diff = diff_end + (self.vctl - self.vint - diff_end) * math.exp(-dt / tp)
         self.vctl = (charge + c * diff) / total
         self.vint = (charge - c2 * diff) / total
+        return path
+
+    def _mirror(self, path, dt, tau):
+        """Move v_m over dt behind vctl's path; return its mean over dt.
+
+        The lag w = vctl - v_m obeys w' = vctl' - w / tau, and with vctl =
+        a + b s + g exp(-s / theta) on the piece
+
+            w(s) = w0 exp(-s / tau) + b tau (1 - exp(-s / tau)) - (g / theta) J(s)
+            J(s) = (exp(-s / theta) - exp(-s / tau)) / (1 / tau - 1 / theta)
+
+        and the mean of v_m is vctl's less w's, each integrated in closed form.
+        """
+        if dt <= 0:
+            return self.vmirror
+        a, b, g, theta = path
+        tau = apart(tau, theta)
+        rate = 1 / tau - 1 / theta
+        settled = -math.expm1(-dt / tau)
+        settled_path = -math.expm1(-dt / theta)
+        lag_start = a + g - self.vmirror
+        j_end = (settled - settled_path) / rate
+        j_area = (theta * settled_path - tau * settled) / rate
+        lag = lag_start * (1 - settled) + b * tau * settled - g / theta * j_end
+        lag_area = (lag_start * tau * settled + b * tau * (dt - tau * settled)
+                    - g / theta * j_area)
+        vctl_area = a * dt + b * dt * dt / 2 + g * theta * settled_path
+        self.vmirror = self.vctl - lag
+        return (vctl_area - lag_area) / dt
+
+    def _advance(self, controls, current, dt, preset_r, preset_v, leak, tau):
+        """Filter and mirror over dt; return the oscillator's cycles that the divider sees."""
+        path = self._filter(controls["band"], current, dt, preset_r, preset_v, leak)
+        mean_v = self._mirror(path, dt, tau)
+        return self._seen(self._frequency(controls, mean_v)) * dt
 
     def _preset(self, controls):
         if not controls["preset"]:
             return None, None
-        level = self.params.dac_v[controls["code"]]
+        level = float(self.params.dac_v[controls["code"]])
         if controls["dac_en"]:
             return self.params.dac_r_ohm, level
         if controls["dac_hold"]:
@@ -348,10 +538,10 @@ class Loop:
         dn = self.dn_since is not None
         return i_pump * ((1 + m / 2) * up - (1 - m / 2) * dn)
 
-    def _frequency(self, controls):
+    def _frequency(self, controls, vmirror_v):
         if not controls["osc_en"]:
             return 0.0
-        return float(vco_frequency(self.params, controls["band"], self.vctl))
+        return float(vco_frequency(self.params, controls["band"], vmirror_v))
 
     def _seen(self, f):
         limit = self.divider_max_hz
@@ -368,11 +558,23 @@ class Loop:
         if self.up_since is not None and self.dn_since is not None and self.reset_at is None:
             self.reset_at = t + self.params.t_reset_s
 
-    def _pfd_reset(self, late):
+    def _correction(self, band):
+        """Charge that makes this comparison's total I_pump q(e)."""
+        p = self.params
+        e = self.dn_since - self.up_since
+        e = min(max(e, p.charge.offset_s[0]), p.charge.offset_s[-1])
+        m = p.pump_mismatch
+        pulses = (1 + m / 2) * (max(e, 0.0) + p.t_reset_s) - (1 - m / 2) * (max(-e, 0.0) + p.t_reset_s)
+        return float(pump_current(p, band, self.vctl)) * (float(charge_per_pump(p, e)) - pulses)
+
+    def _pfd_reset(self, late, band, pumping):
         first = min(self.up_since, self.dn_since)
         if self.reset_at - first > self.params.late_threshold_s:
             start = max(first + self.params.late_threshold_s, 0.0)
             late.append((start, self.reset_at))
+        if pumping:
+            # the pump's output is vctl, so the charge lands on C2
+            self.vctl += self._correction(band) / self.params.bands[band].c2_f
         self.up_since = self.dn_since = self.reset_at = None
 
     def cycle(self, controls):
@@ -397,6 +599,7 @@ class Loop:
         if self.vint_offset_v:
             self.vint += self.vint_offset_v
             self.vctl += self.vint_offset_v
+            self.vmirror += self.vint_offset_v
             self.vint_offset_v = 0.0
 
         pfd_on = not controls["pfd_rst"]
@@ -415,7 +618,8 @@ class Loop:
         if released and -period / 2 < self.last_fb < 0:
             # the logic releases the PFD on the falling edge before this
             # reference edge, so a feedback edge in that half cycle sets dn,
-            # and its charge up to now goes onto C2 at once
+            # and its charge up to now goes onto C2 at once; the reset's
+            # correction counts it in the comparison's total
             self.dn_since = self.last_fb
             if controls["cp_en"]:
                 i_dn = float(pump_current(p, controls["band"], self.vctl)) * (1 - p.pump_mismatch / 2)
@@ -424,6 +628,8 @@ class Loop:
             self._pfd_edge("ref", 0.0)
         preset_r, preset_v = self._preset(controls)
         leak = self.leakage_a if not controls["cp_en"] else 0.0
+        pumping = bool(controls["cp_en"]) and preset_r is None
+        tau = float(p.mirror_tau_s[controls["band"]])
         grid = period * np.arange(1, self.PIECES + 1) / self.PIECES
         piece = 0
         t = 0.0
@@ -434,16 +640,13 @@ class Loop:
             if self.pending_fb:
                 stop = min(stop, max(self.pending_fb[0], t))
             current = self._current(controls) + (leak if preset_r is None else 0.0)
-            f_start = self._seen(self._frequency(controls))
-            saved = (self.vctl, self.vint)
-            self._filter(controls["band"], current, stop - t, preset_r, preset_v, leak)
-            f_end = self._seen(self._frequency(controls))
-            cycles = 0.5 * (f_start + f_end) * (stop - t)
+            saved = (self.vctl, self.vint, self.vmirror)
+            cycles = self._advance(controls, current, stop - t, preset_r, preset_v, leak, tau)
             if self.divider_left is not None and cycles >= self.divider_left > 0:
                 # cut the piece at the divider's edge
                 cross = t + self.divider_left / cycles * (stop - t)
-                self.vctl, self.vint = saved
-                self._filter(controls["band"], current, cross - t, preset_r, preset_v, leak)
+                self.vctl, self.vint, self.vmirror = saved
+                self._advance(controls, current, cross - t, preset_r, preset_v, leak, tau)
                 self.divider_left = float(controls["n"]) * (1 + self.slips)
                 self.slips = 0
                 jitter = self.rng.uniform(-1, 1) * self.fb_jitter_s if self.fb_jitter_s else 0.0
@@ -463,7 +666,7 @@ class Loop:
                     self._pfd_edge("fb", edge)
                 self.last_fb = edge
             if self.reset_at is not None and self.reset_at <= t:
-                self._pfd_reset(late)
+                self._pfd_reset(late, controls["band"], pumping)
         # late still high at the cycle's end
         if self.up_since is not None or self.dn_since is not None:
             first = min(x for x in (self.up_since, self.dn_since) if x is not None)
@@ -475,7 +678,7 @@ class Loop:
             near = [e for e in [previous_fb] + fb_edges if abs(e) < period / 2]
             if near:
                 error = min(near, key=abs)
-        f_now = self._frequency(controls)
+        f_now = self._frequency(controls, self.vmirror)
 
         # carry over to the next reference edge
         self.time += period

@@ -538,7 +538,9 @@ def loop_spectra(params, point, devices, f_hz):
     w = 2j * np.pi * f_hz
     z_filter = 1 / (w * c2_f + 1 / (r_f + 1 / (w * c_f)))
     k_vco = float(model.vco_gain_hz_per_v(params, band, vctl))
-    to_time = np.abs(z_filter) ** 2 * (k_vco / f_out) ** 2 / (2 * np.pi * f_hz) ** 2
+    # the frequency follows vctl through the ring mirror's pole
+    mirror = 1 / np.abs(1 + w * float(params.mirror_tau_s[band])) ** 2
+    to_time = np.abs(z_filter) ** 2 * mirror * (k_vco / f_out) ** 2 / (2 * np.pi * f_hz) ** 2
 
     # the pump's output is on only during the reset pulse each reference cycle
     duty = params.t_reset_s * params.f_ref_hz

@@ -246,3 +246,153 @@ def test_loop_figures_take_the_worst_band(order):
 def test_loop_figures_need_a_band():
     with pytest.raises(measure.MeasureError):
         bench.loop_figures(None, fake_model({8: [], 16: [3]}, {(3, 16): (2.5e6, 1.0)}, {8: 0, 16: 3}))
+
+
+# charge per comparison
+
+I_PUMP = 30e-6
+
+
+def charge_record(offsets, reset=250e-12, tail_c=0.0, tail_tau=3e-9, drop=None):
+    """PFD inputs and outputs with the pump's current into vctl, one comparison a period.
+
+    Each up or dn pulse puts I_PUMP into or out of vctl while it is high, and
+    each comparison adds a decaying tail of charge tail_c.
+    """
+    period, lead = bench.CHARGE_PERIOD, bench.CHARGE_LEAD
+    ref = [4e-9 + k * period for k in range(len(offsets))]
+    t = np.arange(0, ref[-1] - lead + period + 1e-12, 2e-12)
+    fb = [r + o for r, o in zip(ref, offsets)]
+    end = [max(r, f) + reset for r, f in zip(ref, fb)]
+    up_edges, dn_edges = list(ref), list(fb)
+    if drop is not None:
+        up_edges[drop] = -1.0
+    data = {"time": t, "ref": square(t, ref, [period / 2] * len(ref)),
+            "fb": square(t, fb, [period / 2] * len(fb)),
+            "up": square(t, up_edges, [e - r for e, r in zip(end, ref)]),
+            "dn": square(t, dn_edges, [e - f for e, f in zip(end, fb)])}
+    current = I_PUMP * (data["up"] - data["dn"]) / VDD
+    for e in end:
+        after = t >= e
+        current[after] += tail_c / tail_tau * np.exp(-(t[after] - e) / tail_tau)
+    data["i_vctl"] = current
+    return data, ref
+
+
+def test_comparison_charges_read_each_pulse_pair():
+    offsets = [-400e-12, -50e-12, 0.0, 30e-12, 500e-12]
+    data, ref = charge_record(offsets, tail_c=I_PUMP * 20e-12)
+    e, q = bench.comparison_charges(data, VDD, ref, I_PUMP)
+    assert e == pytest.approx(offsets, abs=0.2e-12)
+    assert q / I_PUMP == pytest.approx(np.array(offsets) + 20e-12, abs=0.2e-12)
+
+
+def test_comparison_charges_refuse_a_missing_comparison():
+    offsets = [-400e-12, -50e-12, 0.0, 30e-12, 500e-12]
+    data, ref = charge_record(offsets, drop=2)
+    with pytest.raises(measure.MeasureError, match="comparison 2"):
+        bench.comparison_charges(data, VDD, ref, I_PUMP)
+
+
+def test_comparison_charges_refuse_an_unsettled_tail():
+    offsets = [-400e-12, -50e-12, 0.0, 30e-12, 500e-12]
+    data, ref = charge_record(offsets, tail_c=I_PUMP * 1e-9, tail_tau=8e-9)
+    with pytest.raises(measure.MeasureError, match="settled"):
+        bench.comparison_charges(data, VDD, ref, I_PUMP)
+
+
+def bent_curve(zero, near, far, knee=60e-12):
+    """Charge over I_pump with one slope within knee of its zero and another beyond."""
+    e = 1e-12 * np.r_[-600, -500, -400, -300, -250, np.arange(-200, 201, 25), 250, 300, 400, 500, 600]
+    x = e - zero
+    inner = np.clip(x, -knee, knee)
+    return e, near * inner + far * (x - inner)
+
+
+def test_charge_slope_and_zero_on_a_known_curve():
+    e, q = bent_curve(30e-12, 1.3, 1.0)
+    zero = bench.charge_zero(e, q)
+    assert zero == pytest.approx(30e-12, abs=0.01e-12)
+    assert bench.charge_slope(e, q, zero, 60e-12) == pytest.approx(1.3, rel=1e-6)
+    e, q = bent_curve(-12e-12, 1.05, 1.05)
+    zero = bench.charge_zero(e, q)
+    assert zero == pytest.approx(-12e-12, abs=0.01e-12)
+    assert bench.charge_slope(e, q, zero) == pytest.approx(1.05, rel=1e-6)
+
+
+def test_charge_slope_spans_the_points_about_the_zero():
+    e, q = bent_curve(30e-12, 1.3, 1.0)
+    wide = bench.charge_slope(e, q, 30e-12)
+    assert 1.0 < wide < 1.3
+    with pytest.raises(measure.MeasureError):
+        bench.charge_slope(e, q, 30e-12, span_s=10e-12)
+
+
+@pytest.mark.parametrize("bad", ["never", "twice", "falling"])
+def test_charge_zero_refuses_a_curve_without_one_rising_crossing(bad):
+    e, q = bent_curve(30e-12, 1.3, 1.0)
+    if bad == "never":
+        q = q - q.min() + 1e-12
+    elif bad == "twice":
+        q = q.copy()
+        q[-1] = -1e-12
+    else:
+        q = -q
+    with pytest.raises(measure.MeasureError):
+        bench.charge_zero(e, q)
+
+
+def test_charge_figures_aim_at_the_pump_offset():
+    e, q = bent_curve(30e-12, 1.3, 1.0)
+    charge = {"offset_s": list(e), "per_pump_s": list(q), "vctl_v": 0.96, "i_pump_a": I_PUMP,
+              "band": 3}
+    found = bench.charge_figures(charge, -0.04, 250e-12)
+    assert found["pfd_zero_ps"] == pytest.approx(30, abs=0.01)
+    assert found["pfd_zero_aim_ps"] == pytest.approx(20)
+    assert found["pfd_slope_60ps"] == pytest.approx(1.3, rel=1e-6)
+
+
+def test_charge_deck_puts_one_comparison_a_period():
+    text, ref = bench.charge_deck("header.spice", "", VDD, 0.96, 29e-6)
+    assert len(ref) == len(bench.CHARGE_OFFSETS)
+    assert np.diff(ref) == pytest.approx(bench.CHARGE_PERIOD)
+    assert "vctl vctl 0 0.96" in text
+    assert "ipump ipump 0 2.9e-05" in text
+
+
+# ring mirror's pole
+
+def step_record(tau, step=40e-6, kick=-30e-6, stop=80e-9):
+    t = np.linspace(0, stop, 4001)
+    t0 = 5e-9
+    y = np.full_like(t, 1.41e-3)
+    after = t >= t0
+    x = t[after] - t0
+    # the gate's coupling kicks the current the wrong way before it settles
+    y[after] += step * (1 - np.exp(-x / tau)) + kick * np.exp(-x / 0.05e-9)
+    return t, y, t0
+
+
+@pytest.mark.parametrize("tau", [2.5e-9, 9e-9])
+def test_step_tau_of_an_exponential(tau):
+    t, y, t0 = step_record(tau)
+    assert bench.step_tau(t, y, t0) == pytest.approx(tau, rel=1e-3)
+
+
+def test_step_tau_refuses_a_record_with_no_step():
+    t, y, t0 = step_record(2.5e-9, step=0.0, kick=0.0)
+    with pytest.raises(measure.MeasureError, match="no step"):
+        bench.step_tau(t, y, t0)
+
+
+def test_step_tau_refuses_an_unsettled_step():
+    t, y, t0 = step_record(40e-9)
+    with pytest.raises(measure.MeasureError, match="settle"):
+        bench.step_tau(t, y, t0)
+
+
+def test_mirror_deck_runs_every_band():
+    cells = (bench.netlist.ROOT / "spice/vco.spice").read_text()
+    text = bench.mirror_deck("header.spice", cells, VDD, [0.9 + 0.01 * b for b in range(8)])
+    assert text.count("\ntran ") == 8
+    assert text.count("wrdata mirror_b") == 8

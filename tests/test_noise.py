@@ -1,3 +1,6 @@
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -166,3 +169,36 @@ def test_cubic_crossing_beats_the_chord_on_a_coarse_sine():
     refined = noise.refine_crossings(t, v, chord)
     assert np.max(np.abs(refined - exact)) < 1e-16
     assert np.max(np.abs(chord - exact)) > 100 * np.max(np.abs(refined - exact))
+
+
+def _point():
+    f = np.logspace(3, 8, 11)
+    phases = np.arange(noise.SNAPSHOTS) / noise.SNAPSHOTS
+    flat = (phases, np.full(noise.SNAPSHOTS, 1e-3))
+    return {"band": 3, "n": 16, "vctl_v": 0.9, "f_out_hz": 800e6, "f_ring_hz": 800e6,
+            "i_ring_a": 1.4e-3, "sensitivity": {"vring": flat, "a": flat},
+            "ring_white": np.full((1, noise.SNAPSHOTS), 1e-24),
+            "ring_flicker": np.zeros((1, noise.SNAPSHOTS, f.size)), "noise_f_hz": list(f),
+            "converter_f_hz": f, "converter_a2_per_hz": np.full(f.size, 1e-22),
+            "pump_f_hz": f, "pump_a2_per_hz": np.full(f.size, 1e-22),
+            "filter_f_hz": f, "filter_a2_per_hz": np.full(f.size, 1e-22)}
+
+
+def test_pump_and_filter_noise_pass_the_mirror_pole():
+    sys.path.insert(0, str(Path(__file__).resolve().parent))
+    from test_model import params_dict
+    from ragwort import model
+
+    f = np.logspace(4, 7.4, 9)
+    devices = [{"drain": "a", "source": None}]
+    spectra = {}
+    for tau in (1e-15, 6e-9):
+        d = params_dict(tau_s=tau)
+        d["bands"] = [dict(b, i_pump_a=list(np.linspace(20e-6, 60e-6, 8))) for b in d["bands"]]
+        params = model.Params.from_dict(d)
+        _, open_loop, _ = noise.loop_spectra(params, _point(), devices, f)
+        spectra[tau] = open_loop
+    factor = 1 / (1 + (2 * np.pi * f * 6e-9) ** 2)
+    for name in ("pump", "filter"):
+        assert spectra[6e-9][name] / spectra[1e-15][name] == pytest.approx(factor, rel=1e-9)
+    assert spectra[6e-9]["ring"] == pytest.approx(spectra[1e-15]["ring"], rel=1e-12)
