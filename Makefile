@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all install test signoff layout extraction layout-plot rtl logic lock vco tuning plots clean
+.PHONY: all install test signoff layout extraction params layout-plot rtl logic lock vco tuning plots clean
 
 all: signoff
 
@@ -25,6 +25,17 @@ layout:
 extraction: layout
 	signoff extract signoff/vco.toml vco
 	$(PYTHON) tools/merge_fingers.py build/extracted/vco.spice build/layout/vco.merged.spice
+
+# the logic bench's tt parameters and the closed-loop plot, from the model bench's own
+# measurement of the drawn block's extraction and the other blocks' schematics
+PARAM_CELLS := $(filter-out vco,pfd pump filter dac vco d2s clkbuf divcell divlogic wires)
+params: install extraction
+	rm -rf build/params && mkdir -p build/params
+	{ echo "* the drawn block's merged extraction and the other blocks' schematics"; \
+	  cat build/layout/vco.merged.spice $(PARAM_CELLS:%=spice/%.spice); } > build/params/cells.spice
+	SIGNOFF_NETLIST=$(CURDIR)/build/params/cells.spice $(PYTHON) benches/model.py --corner tt --blocks-only \
+	  --folder build/params/tt --write-params benches/logic/params_tt.json
+	$(PYTHON) doc/closed_loop.py
 
 rtl:
 	bash rtl/check.sh

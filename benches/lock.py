@@ -11,8 +11,9 @@ settle point, the settled phase error and its remainder are read from the
 record (ragwort.settle). The window run is the whole transistor loop started with
 its first comparison at the settled error and vctl at the lock voltage: one
 lead cycle, then ten reference cycles at 200 steps a VCO cycle with no
-device bypassed. It gives the edge counts, spe_ps, dj_pp_ps,
-window_drift_ps and the powers. A mismatch sample (SIGNOFF_SEED set) runs
+device bypassed, then one comparison whose reference edge comes 20 ps late.
+It gives the edge counts, spe_ps, dj_pp_ps, window_drift_ps, the powers and
+the sign of the pump's answer to that kick. A mismatch sample (SIGNOFF_SEED set) runs
 the calibration and the settling runs alone.
 
 Prints figures as `name = number` for the sign-off tool and exits non-zero
@@ -56,6 +57,10 @@ CHECK_EVERY = 10
 SETTLE_STEPS = 25
 LEAD_CYCLES = 1
 WINDOW_CYCLES = 10
+# the reference edge after the window comes late by this, for the correction's sign: started
+# at its settled error the loop's first comparison sits at the PFD's zero of charge, where
+# the sign is the noise's
+KICK = 20e-12
 DRIFT_CYCLES = 3
 COARSE_STEPS = 50
 FINE_STEPS = 200
@@ -71,8 +76,9 @@ GAIN_GUESS = 1.5e9
 # the two lock points lie at least this far apart, so their frequency
 # difference stands well above what one point's reading can be off
 LOCK_POINT_SPAN = 2e-3
-PROBES = ["v(ref)", "v(div_clk)", "v(clk_out)", "v(xpll.up)", "v(xpll.dn)", "v(xpll.vctl)"]
-COLUMNS = ["ref", "fb", "clk", "up", "dn", "vctl"]
+PROBES = ["v(ref)", "v(div_clk)", "v(clk_out)", "v(xpll.up)", "v(xpll.dn)", "v(xpll.upb)",
+          "v(xpll.dnb)", "v(xpll.vctl)"]
+COLUMNS = ["ref", "fb", "clk", "up", "dn", "upb", "dnb", "vctl"]
 SETTLE_PROBES = ["v(ref)", "v(div_clk)", "v(up)", "v(dn)", "v(vctl)", "v(vint)", "v(xphase.phi)"]
 SETTLE_COLUMNS = ["ref", "fb", "up", "dn", "vctl", "vint", "phase"]
 NO_BYPASS = ".options method=trap klu bypass=0"
@@ -431,21 +437,39 @@ def settle_figures(data, vdd, pfd_free):
             "ref": ref[ref > pfd_free]}
 
 
+def kicked_reference(vdd, delay, period, count, kicked, kick, edge=loopdeck.EDGE):
+    """A square reference rising at delay + k period, whose edge `kicked` comes kick late.
+
+    Only that one cycle moves, so the loop sees one comparison off its
+    settled error and the edges after it are back on the grid.
+    """
+    points = [(0.0, 0.0)]
+    for k in range(count):
+        rise = delay + k * period + (kick if k == kicked else 0.0)
+        points += [(rise, 0.0), (rise + edge, vdd), (rise + period / 2, vdd),
+                   (rise + period / 2 + edge, 0.0)]
+    return ["vref ref_src 0 pwl(" + " ".join(f"{t:.6g} {v:.4g}" for t, v in points) + ")"]
+
+
 def window_run(folder, header, point, vdd, behavioural, start_error, steps=FINE_STEPS):
     """The loop closed at its lock point, at 200 steps a cycle and no bypass from the start.
 
     The reference is placed so that its first compared edge comes start_error
     before the divider's first edge, which the open-loop points at the lock
-    voltage give.
+    voltage give. One more comparison follows the window, its reference edge
+    KICK late.
     """
     fb_first = point["fb"]
     delay = (fb_first - start_error - point["ref_lag"]) % T_REF
     pfd_free = fb_first - T_REF / 2 + 0.3e-9
     if pfd_free <= DIVIDER_FREE:
         pfd_free += T_REF
-    stop = pfd_free + (LEAD_CYCLES + WINDOW_CYCLES + 0.5) * T_REF + 1e-9
+    stop = pfd_free + (LEAD_CYCLES + WINDOW_CYCLES + 1.5) * T_REF + 1e-9
+    # the first reference edge at the PFD after its release, then the lead, the window, the kick
+    first = int(np.ceil((pfd_free - point["ref_lag"] - delay) / T_REF))
+    kicked = first + LEAD_CYCLES + WINDOW_CYCLES + 1
     lines, rails = loopdeck.loop_deck(header, point["band"], point["code"], N, vdd,
-                                      loopdeck.pulse_reference(vdd, delay, T_REF),
+                                      kicked_reference(vdd, delay, T_REF, kicked + 2, kicked, KICK),
                                       window_waveforms(pfd_free),
                                       initial=lock_voltage(point["v_lock"]), options=NO_BYPASS,
                                       behavioural=behavioural)
@@ -477,6 +501,36 @@ def first_correction_sign(data, vdd, after):
     if up == dn:
         raise measure.MeasureError("first comparison gave equal up and dn")
     return (1 if (up > dn) == (error > 0) else -1), error
+
+
+def steering_difference(data, vdd, centre):
+    """Up's time minus dn's in the comparison at centre, from both outputs of each pair.
+
+    The PFD's output pairs skew their edges on purpose (each pump switch pair
+    makes before it breaks), so one output's width is not the pump's; the
+    mean of a pair's true and inverted outputs is.
+    """
+    t = data["time"]
+    w = (t > centre - T_REF / 2) & (t < centre + T_REF / 2)
+    up = (np.trapezoid(data["up"][w], t[w]) + np.trapezoid(vdd - data["upb"][w], t[w])) / (2 * vdd)
+    dn = (np.trapezoid(data["dn"][w], t[w]) + np.trapezoid(vdd - data["dnb"][w], t[w])) / (2 * vdd)
+    return up - dn
+
+
+def kick_correction_sign(data, vdd, window_refs, window_errors, kick_ref, kick_error):
+    """+1 when the kicked comparison's pump action moves against the kick.
+
+    The kick's error and the PFD's up-less-dn time are both taken against
+    the window's median, so the loop's settled offset and the PFD's zero of
+    charge drop out. A kick that does not reach the PFD fails.
+    """
+    de = kick_error - float(np.median(window_errors))
+    if abs(de) < KICK / 2:
+        raise measure.MeasureError(f"the kicked comparison is {de * 1e12:.1f} ps off the window's "
+                                   f"median, not about {KICK * 1e12:.0f} ps")
+    settled = np.median([steering_difference(data, vdd, r) for r in window_refs])
+    dd = steering_difference(data, vdd, kick_ref) - settled
+    return (1 if (dd > 0) == (de > 0) else -1), de, dd
 
 
 def window_drift(errors, count=DRIFT_CYCLES):
@@ -520,13 +574,19 @@ def window_figures(data, vdd, pfd_free, rails):
     counts = edges_per_cycle(ref[inside], every, T_VCO)
     clk = every[(every >= window[0]) & (every <= window[1])]
     drift = window_drift(window_errors)
-    sign, first = first_correction_sign(data, vdd, pfd_free)
+    after = np.nonzero(ref > ref[inside][-1] + T_REF / 2)[0]
+    if after.size == 0:
+        raise measure.MeasureError("the run ends before the kicked comparison")
+    sign, kick_error, kick_width = kick_correction_sign(data, vdd, ref[inside], window_errors,
+                                                        ref[after[0]], errors[after[0]])
     result = {
         "held": int(bool(np.all(np.abs(errors) <= LOCK_WINDOW))),
         "window_edges_min": int(counts.min()),
         "window_edges_max": int(counts.max()),
-        "first_correction_sign": sign,
-        "window_start_error_ps": first * 1e12,
+        "correction_sign": sign,
+        "kick_error_ps": kick_error * 1e12,
+        "kick_steering_ps": kick_width * 1e12,
+        "window_start_error_ps": errors[0] * 1e12,
         "spe_ps": abs(measure.static_phase_error(window_errors)) * 1e12,
         "spe_signed_ps": measure.static_phase_error(window_errors) * 1e12,
         "dj_pp_ps": measure.tie_peak_to_peak(clk) * 1e12,
@@ -614,7 +674,7 @@ def main():
         result.update(in_lock)
         result["locked"] = int(result["settled"] and result["held"]
                                and in_lock["window_edges_min"] == N == in_lock["window_edges_max"]
-                               and in_lock["first_correction_sign"] == 1
+                               and in_lock["correction_sign"] == 1
                                and result["settle_correction_sign"] == 1)
         traces.update({"window_time": window_trace["time"], "window_error": window_trace["error"]})
         stored.update({f"fine_{k}": v for k, v in held.items()})

@@ -32,8 +32,8 @@ def main():
 
     params = model.Params.load(args.params)
     generator = json.loads(args.params.read_text()).get("generator", "")
-    found = re.search(r"\((python3 [^)]*)\)", generator)
-    run = args.run or (found.group(1) if found else str(args.params))
+    found = re.search(r"\((python3 [^)]*)\)(?: on ([^;]*))?", generator)
+    run = args.run or (" on ".join(g for g in found.groups() if g) if found else str(args.params))
     f = np.logspace(4, np.log10(params.f_ref_hz / 2), 400)
 
     fig, ax = plt.subplots(figsize=(6.4, 3.8), dpi=100)

@@ -345,8 +345,20 @@ sign-off ran on a clean clone.
      - Lag stage at normal strength, the pulse width set in the shared reset
        path alone, equal gate loads on up, upb, dn and dnb, and the model
        on the measured charge per comparison.
-     - Not built yet. The bandwidth and peaking rows still pass on a pump
-       gain of 1.0, and the compare rows stay in ``signoff/pending``.
+     - Built. The lag stage is at normal strength, the pump carries dummy
+       gates so each PFD output sees one steering pfet and one steering
+       nfet, and the outputs come from cross-coupled NOR (up) and NAND (dn)
+       pairs that make before they break. ``benches/pfd/charge.sp`` and the
+       model bench's own charge deck read the charge per comparison against
+       offset at every corner: slope 1.045 to 1.050 over +-150 ps about the
+       zero and zero within 1.1 ps, against 0.9 to 1.1 and 10.0 to 12.9 ps
+       (model bench on the extraction, runs outside CI in ``build/h_mx2``);
+       the deck gives 1.025 to 1.062 and 4.2 ps at most at three crossings.
+       The model takes the measured curve and prints its slope at the lock
+       offset (``pfd_gain_lock``). The bandwidth then reached 3.16 MHz, and
+       the loop was re-centred through the pump's bias diode (36 fingers
+       against the legs' 32): 2.13 to 2.80 MHz over every band, N and
+       corner, as ``doc/failures.rst`` records.
    * - E2
      - The compare bench cut the transistor record short but read the model
        over 300 cycles a step, and put the frequency step's baseline on the
@@ -359,8 +371,13 @@ sign-off ran on a clean clone.
        records, and the old reading is shown to differ on it. Compare rows at
        every corner at N = 8, sign-off run of commit 7daebbe: the frequency
        step agrees within 13.0 to 18.3 %, the phase step misses at 29.5 and
-       75.8 % (19.5 % at ff_cold) and stays in ``signoff/pending``. The
-       mirror's pole is not built yet.
+       75.8 % (19.5 % at ff_cold). The mirror's pole is now fitted per band
+       from the ring current's step response (2.2 to 4.4 ns) and enters the
+       model's sampled loop gain, its time steps and its pump and filter
+       noise; ``tests/test_model.py`` checks the sampled form against a
+       brute-force sum of the impulse response. With it and the measured
+       charge the compare bench at tt read 9.3 % and 4.9 % on the old PFD
+       (run outside CI, ``build/h_cmp_old``).
    * - E3
      - Hold standby has no hold path. The DAC's park pulls vint by 40 to
        430 nA through the preset switches, so vint sits up to 16 LSB off
@@ -409,7 +426,10 @@ sign-off ran on a clean clone.
        fingers, so the samples' spread is too wide.
      - moderate
      - mult = m wherever m > 1, in ``spice/`` and in the finger merge.
-     - Not built yet.
+     - Built in ``spice/``, its generators, the block decks and
+       ``tools/merge_fingers.py``. ``tests/test_merge_fingers.py``: merged
+       fingers carry mult, a device that already has it is refused, and
+       every device of ``spice/`` with m > 1 carries mult = m.
    * - E8
      - The late catch loads a value asynchronously, which the stock flow's
        mapping to sky130hd cannot map.
@@ -452,9 +472,10 @@ sign-off ran on a clean clone.
      - moderate
      - A faster first cell, and a goal on ``divider_counts_ok``.
      - The goal on ``divider_counts_ok`` holds it at 1 in every sign-off run
-       of ``signoff/pll.toml`` (1 at every corner in the run of commit
-       7daebbe). The faster first cell is not built yet, and
-       the crossing stands in ``signoff/pending``.
+       of ``signoff/pll.toml``. The first cell's modulus loop is faster
+       (four devices wider, none on the input clock): the divider counts
+       exactly to 2.3 GHz at that crossing against 2.03 GHz
+       (``benches/divider/count.sp``, schematic, run outside CI).
    * - E14
      - The logic bench's parameters and the closed-loop plot come from the
        schematic, and a ring point with no edges after a code step was
@@ -463,8 +484,10 @@ sign-off ran on a clean clone.
      - Parameters regenerated with every block change, and a point with no
        edges after a step counts as a start failure.
      - ``tests/test_vco_bench.py``: a stopped record after a code step counts
-       as a start failure and runs nothing alone. The parameters are not
-       regenerated yet.
+       as a start failure and runs nothing alone. ``make params`` regenerates
+       the tt parameters and the closed-loop plot from the model bench's
+       own measurement of the drawn block's extraction and the other
+       blocks' schematics, and the file names what it was made on.
    * - E15
      - The 1:5 ring mirror's diode noise is 6 to 7 ps of the 8.0 to 9.3 ps of
        random jitter.
@@ -529,7 +552,10 @@ Review of the plan revised after the extracted loop
        own 5 % mismatch.
      - moderate
      - The aim is the pump's own offset plus 10 ps of skew.
-     - Not built yet (the PFD-and-pump charge deck).
+     - ``benches/pfd/charge.sp`` prints the zero, the pump's own offset and
+       the aim at each corner, and the model bench prints ``pfd_zero_ps``
+       against ``pfd_zero_aim_ps``: within 1.1 ps against 10.0 to 12.9 ps
+       at the three corners (runs outside CI, ``build/h_mx2``).
    * - W5
      - During REFRESH the clock runs open at the stored code, up to 10 % off
        after a wide drift, while lock stood high.

@@ -114,6 +114,47 @@ Mirror fault on the tune deck gives no bottom figure
   periods in the same log read 414 MHz at tt (one run outside CI,
   ``signoff run signoff/vco.toml --only faults``).
 
+PFD
+---
+
+Charge per comparison above I_pump times the offset
+  The PFD and pump delivered 1.14 to 1.33 times I_pump times the offset over
+  +-150 ps, with the zero of charge at +29 to +33 ps (``pfd/charge.sp`` and
+  the model bench's charge deck, tt, ss_hot and ff_cold). The start-lag
+  nfets (w 0.42, l 0.5) had not pulled their node down when reset came, the
+  pump's w 10 pfet switches loaded up and upb with about 19 fF against 4 fF
+  on dn and dnb, and each steering pair broke before it made, so charge left
+  on the mirror's drain at turn-on was still draining when the pulse ended.
+  The lag stage is now at normal strength, the pump carries dummy gates so
+  each output sees one steering pfet and one steering nfet, and the outputs
+  come from a cross-coupled NOR pair (up) and NAND pair (dn) that make
+  before they break. The slope is 1.035 to 1.062 at the three corners and
+  three crossings run.
+
+Zero of charge set by the output branches
+  Once the output edges were skewed, the zero moved from -22 to +14 ps as
+  the inverting branch grew from 0.6/2.2 to 0.9/3.3 um against the pass
+  gate. At 0.75/2.75 it lies within 4.2 ps of zero at every corner and
+  crossing run.
+
+Late threshold read at the outputs' half-supply points
+  With the edges skewed on purpose, up and dn read 1018 and 1203 ps of width
+  at tt for one threshold. ``pfd/late.sp`` now measures each pulse between
+  the edges that steer the pump (975 and 982 ps), and the model bench reads
+  the threshold as the inputs' offset plus the reset delay, which is what
+  the model compares.
+
+A deck node named like a control vector
+  A node ``mid`` in ``pfd/late.sp`` replaced the bisection's control vector
+  ``mid`` after each run, so the bisection never moved. The node is now
+  ``chan``.
+
+Reset delay and late over the crossings
+  Both pfet-timed delays span 1.5 to 1.6 times between ff at 125 C and ss at
+  -40 C, wider than their windows, so no capacitor size holds both ends: the
+  reset delay is 326.7 ps at ss, -40 C, 1.71 V against 200 to 300 ps, and
+  ``late`` rises at 1.27 ns there against 0.8 to 1.2 ns. Not mended.
+
 Pump
 ----
 
@@ -136,6 +177,14 @@ Replica amplifier offset
   worth 61 ps of static phase error. Wider loads and input pair bring it under
   12 mV, and an input pair of l = 2 um removes 9 to 11 mV of DIBL offset at
   15 uA.
+
+Series diode at the cold crossing
+  With ss devices at -40 C and 1.71 V the dn mirror leg mp2 had 0.20 V across
+  it at 80 uA, at the edge of saturation, and the currents differed by
+  9.1 %. lvt nfets for mn0 and mn1 gained only 0.09 V and their DIBL raised
+  the dn current's slope over the window (7.6 % at ff_cold, 15 uA). A
+  shorter, wider series diode (l 0.35, m 6) leaves mp2 0.31 V: 3.3 % at the
+  crossing and 4.1 % at worst anywhere.
 
 Filter and DAC
 --------------
@@ -330,6 +379,15 @@ Window started on aligned edges
   ``locked`` takes the first correction of the settling runs (2 ns) as well
   as the window's.
 
+Own halts read as an interrupted run
+  The settling runs halt ngspice at each check with ``stop when``, and
+  ngspice reports each such halt as an interrupted simulation. When the
+  pipe-mode run took the log check that every other run takes, that check
+  failed every settling run, and a whole sign-off on a clean clone gave no
+  lock figure. The bench now drops only the interruptions that follow one
+  of its own stops, no more of them than it asked for, and a test runs the
+  halts on a small deck.
+
 Compare bench
 -------------
 
@@ -349,8 +407,26 @@ Charge per comparison not I_pump times the offset
   with its zero near +33 ps, where the model takes 1.0 and a zero at -2 ps
   from the pump's DC mismatch. The model's small-signal pump gain near lock
   is therefore low by 10 to 35 %, and so are its loop bandwidths. The model
-  must take the measured charge per comparison. Not changed yet, and the
-  compare rows stay open.
+  must take the measured charge per comparison. The model bench now
+  measures the charge per comparison at its lock point and the ring
+  mirror's pole in each band, and the model takes both. With the PFD still
+  nonlinear (slope 1.28 at the lock offset, zero at +36 ps) and the
+  schematic oscillator block, the compare bench at tt then read 9.3 % on the
+  phase step and 4.9 % on the frequency step, against 29.5 and 15.7 % before
+  (run outside CI, ``build/h_cmp_old``).
+
+Bandwidth over its limit on the measured charge
+  With the linear PFD (slope 1.07 at the lock offset) and the mirror's pole
+  of 2.2 to 4.4 ns, the model on the drawn block's extraction gave 2.39 to
+  3.16 MHz over every band, N and corner: 3.16 MHz at N = 8 in band 0 at
+  ss_hot, over the 3.125 MHz limit, and 2.4 to 3.2 MHz against the 2.125 to
+  2.875 MHz of the design target (model bench runs outside CI,
+  ``build/h_mx``). Scaling the pump current in the model's parameters put the
+  centre at 0.90 of it. Attempt 1: the pump's bias diode mp0 at 36 fingers
+  against its legs' 32, so I_pump is 0.89 of the converter's pump branch:
+  2.13 to 2.80 MHz (-14.6 to +12.0 %), peaking at most 1.57 dB (model bench
+  on the extraction, ``build/h_mx2``). The spread of 1.31 between band 7 at
+  N = 8 and band 0 at ss_hot leaves 3 % of room inside the +-15 % target.
 
 Records cut and read apart
   The transistor record was cut at 1.15 times the model's settling time plus
@@ -444,6 +520,19 @@ Flop with both asynchronous controls
 Loop model
 ----------
 
+Charge deck's time step
+  In the model bench's charge deck a 50 ps maximum step moved the input
+  offsets by up to 3 ps and the charges by up to 40 ps, and 30 ps stopped
+  on a time step too small. A 20 ps step holds through the whole run; a
+  breakpoint grid meant to keep fine steps near each comparison alone cost
+  nearly as much, because ngspice shrinks the step after every breakpoint.
+
+Comparison settled to 0.2 % of I_pump
+  At ss_hot the 600 ps comparisons still carry 4 ps of I_pump in their
+  window's last nanosecond: the pump leaves a 4 to 6 ns tail in vctl. Taking
+  out what each comparison leaves in the next moved the zero by 0.6 ps and
+  the slope by 1e-4, so a comparison counts as settled under 1 % of I_pump.
+
 Phase step lost
   A reference phase step moved the reference edges but not the span that the
   oscillator ran through, so only one comparison saw the error. The cycle
@@ -480,18 +569,39 @@ Crossings
 ---------
 
 Each block's shortest bench was run once at the four crossings that the
-specification's ranges allow (schematic). The misses are listed in
-``signoff/pending`` and not mended yet.
+specification's ranges allow (schematic). The misses still open are listed
+in ``signoff/pending``.
 
 PFD reset delay and late threshold
-  The reset delay is 356.5 ps with ss devices at -40 C and 1.71 V, and
-  191.5 ps with ff devices at 125 C and 1.71 V, against 200 to 300 ps. At the
-  cold crossing ``late`` rises only at 1.27 ns of pulse width.
+  Before the PFD's output pairs were redrawn the reset delay was 356.5 ps
+  with ss devices at -40 C and 1.71 V, and 191.5 ps with ff devices at 125 C
+  and 1.71 V, against 200 to 300 ps. Now it is 326.7 and 204.5 ps, and at
+  the cold crossing ``late`` still rises only at 1.27 ns of pulse width (see
+  the PFD's notes above).
 
 Pump mismatch at the cold crossing
-  With ss devices at -40 C and 1.71 V the pump's currents differ by 9.1 % at
-  80 uA. The oscillator there needs at most about 75 uA of pump current.
+  With ss devices at -40 C and 1.71 V the pump's currents differed by 9.1 %
+  at 80 uA; the shorter, wider series diode (see the pump's notes) brings it
+  to 3.3 %.
 
 Divider at the hot crossing with low passives
-  With ss devices, low res and cap, 125 C and 1.71 V the divider counts
-  exactly up to 1.9 GHz against 2.03 GHz, 1.1 times the ring's top there.
+  With ss devices, low res and cap, 125 C and 1.71 V the divider counted
+  exactly only up to 1.9 GHz against 2.03 GHz, 1.1 times the ring's top
+  there, and at every N, not at N = 15 alone (25 MHz steps: N = 8 and 15
+  both stopped at 1950 MHz). In the first cell's one-period loop, from the
+  input's rise through fout0, the second cell's modulus flop and modb1 to
+  the three-high pfet stages of the first cell's modulus flop and of the
+  output flop, mod's 1.5 um pull-up and modb_out's 1.0 um pull-down each
+  drove about 6 um of gate, so modb1 fell just as the input's low phase
+  began. Those two (3.0 and 2.0 um) and the fout pull-up and foutb
+  pull-down (3.5 and 1.0 um) are now wider, with no device on the input
+  clock changed: the divider is exact to 2.3 GHz there, and its delay is
+  unchanged.
+
+Sizes that traded N = 15 away
+  A wider mod pull-up with a wider modb_out pull-down (4.0 and 3.0 um), or a
+  wider fout pull-up (4.5 um), raised N = 8 to 2.3 to 2.48 GHz but dropped
+  N = 15 to 2.0 to 2.2 GHz: b2's precharge through two 1.0 um pfets and
+  mod's 1.0 um pull-down could not bring mod down within a cycle, so the
+  first cell divided by 4 and N = 15 counted 16. The same mechanism sets
+  the 1.9 GHz limit with ss devices at -40 C. Those sizes were kept out.

@@ -12,33 +12,32 @@ xup_pre_p1 up_pre up_arm vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 a
 xup_pre_n1 up_pre ref up_s3 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58   ; clock device next to pre, no charge sharing while armed
 xup_pre_n2 up_s3 up_arm vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58   ; evaluate stack, sets clock-to-output delay
 xup_pre_n3 up_pre up_buf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; weak keeper holds pre low while the other input is awaited
-* up start lag
-* the long nfet delays only the leading output edge, and by more at ss_hot than at ff_cold,
-* which offsets the slower reset loop at ss_hot and keeps the pulse width within 200 to 300 ps
+* up output chain
 xup_buf_n up_buf up_pre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; small, keeps pre light
 xup_buf_p up_buf up_pre vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   ; small, keeps pre light
-xup_lag_n up_lag up_buf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; slow start edge trims the pulse more at ss_hot than at ff_cold
-xup_lag_p up_lag up_buf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; fast end edge
+xup_lag_n up_lag up_buf vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xup_lag_p up_lag up_buf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xup_int_n up_int up_lag vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; drives both output branches and the late gate
 xup_int_p up_int up_lag vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; drives both output branches and the late gate
 * up complementary outputs
-xup_inv_n up_inv up_int vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78   ; true branch
-xup_inv_p up_inv up_int vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98   ; true branch
+xup_inv_n up_inv up_int vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08   ; sized against the pass gate so up and dn steer for equal times
+xup_inv_p up_inv up_int vdd vdd sky130_fd_pr__pfet_01v8 w=2.75 l=0.15 ad=0.7975 as=0.7975 pd=6.08 ps=6.08   ; sized against the pass gate so up and dn steer for equal times
 xup_pass_n up_pass vdd up_int vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   ; always-on pass gate matches the inverter delay
 xup_pass_p up_pass vss up_int vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94   ; always-on pass gate matches the inverter delay
-xup_tie1_n up_pass up_inv vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.3 ad=0.174 as=0.174 pd=1.78 ps=1.78   ; weak cross-coupled pair aligns the branches
-xup_tie1_p up_pass up_inv vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.3 ad=0.174 as=0.174 pd=1.78 ps=1.78   ; weak cross-coupled pair aligns the branches
-xup_tie2_n up_inv up_pass vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.3 ad=0.174 as=0.174 pd=1.78 ps=1.78   ; weak cross-coupled pair aligns the branches
-xup_tie2_p up_inv up_pass vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.3 ad=0.174 as=0.174 pd=1.78 ps=1.78   ; weak cross-coupled pair aligns the branches
-xup_out_n up up_inv vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58   ; drives a pump switch gate and wire, about 15 ff
-xup_out_p up up_inv vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   ; drives a pump switch gate and wire, about 15 ff
-xup_outb_n upb up_pass vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58   ; same as the true output
-xup_outb_p upb up_pass vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   ; same as the true output
+* nor pair, each output rises only after the other has fallen, so the pump's pfet pair makes before it breaks
+xup_out_n1 up up_inv vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58   ; fast fall steers the pump
+xup_out_n2 up upb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xup_out_p1 up_s5 up_inv vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; slow rise, same gate area as the nand
+xup_out_p2 up upb up_s5 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xup_outb_n1 upb up_pass vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58   ; fast fall steers the pump
+xup_outb_n2 upb up vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xup_outb_p1 up_s6 up_pass vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; slow rise, same gate area as the nand
+xup_outb_p2 upb up up_s6 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * up late delay
 * timed by a short pfet into a pfet gate cap because that current moves least over corners
 xup_slow_p up_slow up_pre vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; short wide pfet charges the delay node, the flattest current over corners
 xup_slow_n up_slow up_pre vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   ; empties the delay node at the end of the pulse
-xup_slow_c vdd up_slow vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=2 ad=4.06 as=4.06 pd=28.58 ps=28.58   ; pfet gate cap stays inverted over the swing, sets the 1 ns
+xup_slow_c vdd up_slow vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58   ; pfet gate cap stays inverted over the swing, sets the 1 ns
 xup_late_n1 up_late_n up_int up_s4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; strong pull-down puts the threshold near vt
 xup_late_n2 up_s4 up_slow vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; strong pull-down puts the threshold near vt
 xup_late_p1 up_late_n up_int vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; releases late promptly at the end of the pulse
@@ -55,30 +54,31 @@ xdn_pre_p1 dn_pre dn_arm vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 a
 xdn_pre_n1 dn_pre fb dn_s3 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58   ; clock device next to pre, no charge sharing while armed
 xdn_pre_n2 dn_s3 dn_arm vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58   ; evaluate stack, sets clock-to-output delay
 xdn_pre_n3 dn_pre dn_buf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; weak keeper holds pre low while the other input is awaited
-* dn start lag
+* dn output chain
 xdn_buf_n dn_buf dn_pre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; small, keeps pre light
 xdn_buf_p dn_buf dn_pre vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   ; small, keeps pre light
-xdn_lag_n dn_lag dn_buf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; slow start edge trims the pulse more at ss_hot than at ff_cold
-xdn_lag_p dn_lag dn_buf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; fast end edge
+xdn_lag_n dn_lag dn_buf vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdn_lag_p dn_lag dn_buf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdn_int_n dn_int dn_lag vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; drives both output branches and the late gate
 xdn_int_p dn_int dn_lag vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; drives both output branches and the late gate
 * dn complementary outputs
-xdn_inv_n dn_inv dn_int vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78   ; true branch
-xdn_inv_p dn_inv dn_int vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98   ; true branch
+xdn_inv_n dn_inv dn_int vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08   ; sized against the pass gate so up and dn steer for equal times
+xdn_inv_p dn_inv dn_int vdd vdd sky130_fd_pr__pfet_01v8 w=2.75 l=0.15 ad=0.7975 as=0.7975 pd=6.08 ps=6.08   ; sized against the pass gate so up and dn steer for equal times
 xdn_pass_n dn_pass vdd dn_int vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   ; always-on pass gate matches the inverter delay
 xdn_pass_p dn_pass vss dn_int vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94   ; always-on pass gate matches the inverter delay
-xdn_tie1_n dn_pass dn_inv vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.3 ad=0.174 as=0.174 pd=1.78 ps=1.78   ; weak cross-coupled pair aligns the branches
-xdn_tie1_p dn_pass dn_inv vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.3 ad=0.174 as=0.174 pd=1.78 ps=1.78   ; weak cross-coupled pair aligns the branches
-xdn_tie2_n dn_inv dn_pass vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.3 ad=0.174 as=0.174 pd=1.78 ps=1.78   ; weak cross-coupled pair aligns the branches
-xdn_tie2_p dn_inv dn_pass vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.3 ad=0.174 as=0.174 pd=1.78 ps=1.78   ; weak cross-coupled pair aligns the branches
-xdn_out_n dn dn_inv vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58   ; drives a pump switch gate and wire, about 15 ff
-xdn_out_p dn dn_inv vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   ; drives a pump switch gate and wire, about 15 ff
-xdn_outb_n dnb dn_pass vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58   ; same as the true output
-xdn_outb_p dnb dn_pass vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   ; same as the true output
+* nand pair, each output falls only after the other has risen, so the pump's nfet pair makes before it breaks
+xdn_out_p1 dn dn_inv vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; fast rise steers the pump
+xdn_out_p2 dn dnb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdn_out_n1 dn_s5 dn_inv vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58   ; slow fall, same gate area as the nor
+xdn_out_n2 dn dnb dn_s5 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xdn_outb_p1 dnb dn_pass vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; fast rise steers the pump
+xdn_outb_p2 dnb dn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdn_outb_n1 dn_s6 dn_pass vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58   ; slow fall, same gate area as the nor
+xdn_outb_n2 dnb dn dn_s6 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * dn late delay
 xdn_slow_p dn_slow dn_pre vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; short wide pfet charges the delay node, the flattest current over corners
 xdn_slow_n dn_slow dn_pre vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   ; empties the delay node at the end of the pulse
-xdn_slow_c vdd dn_slow vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=2 ad=4.06 as=4.06 pd=28.58 ps=28.58   ; pfet gate cap stays inverted over the swing, sets the 1 ns
+xdn_slow_c vdd dn_slow vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58   ; pfet gate cap stays inverted over the swing, sets the 1 ns
 xdn_late_n1 dn_late_n dn_int dn_s4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; strong pull-down puts the threshold near vt
 xdn_late_n2 dn_s4 dn_slow vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; strong pull-down puts the threshold near vt
 xdn_late_p1 dn_late_n dn_int vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; releases late promptly at the end of the pulse
@@ -92,7 +92,7 @@ xreset_p3 reset_s2 dn_pre vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=
 xreset_p4 reset up_pre reset_s2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; mirror stack, same delay whichever flop fires last
 xreset_n1 reset up_pre vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   ; ends reset as soon as one flop is cleared
 xreset_n2 reset dn_pre vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   ; ends reset as soon as one flop is cleared
-xreset_c vdd reset vdd vdd sky130_fd_pr__pfet_01v8 w=5.8 l=1 ad=1.682 as=1.682 pd=12.18 ps=12.18   ; pfet gate cap sets the reset delay with the pull-up
+xreset_c vdd reset vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=1 ad=1.218 as=1.218 pd=8.98 ps=8.98   ; pfet gate cap sets the pulse width with the pull-up, about 200 ps at the fastest crossing
 
 * late output
 xlate_n1 late up_late_n late_s vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; drives the lock logic input and wire
@@ -114,6 +114,8 @@ cw_up_pass up_pass vss 2f
 cw_up_slow up_slow vss 2f
 cw_up_late_n up_late_n vss 2f
 cw_up_s4 up_s4 vss 2f
+cw_up_s5 up_s5 vss 2f
+cw_up_s6 up_s6 vss 2f
 cw_dn_s1 dn_s1 vss 2f
 cw_dn_s2 dn_s2 vss 2f
 cw_dn_arm dn_arm vss 2f
@@ -127,6 +129,8 @@ cw_dn_pass dn_pass vss 2f
 cw_dn_slow dn_slow vss 2f
 cw_dn_late_n dn_late_n vss 2f
 cw_dn_s4 dn_s4 vss 2f
+cw_dn_s5 dn_s5 vss 2f
+cw_dn_s6 dn_s6 vss 2f
 cw_reset reset vss 2f
 cw_reset_s1 reset_s1 vss 2f
 cw_reset_s2 reset_s2 vss 2f

@@ -11,15 +11,21 @@ xmed ndn en ndni vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 xmkd dum enb ndni vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; copy of med, holds ndni where it runs
 
 * bias from the converter's pump branch, always on
-xmp0 ipump ipump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 m=32 mult=32 ad=1.45 as=1.45 pd=10.58 ps=10.58   ; lvt diode keeps ipump high for the converter
+xmp0 ipump ipump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 m=36 mult=36 ad=1.45 as=1.45 pd=10.58 ps=10.58   ; lvt diode keeps ipump high for the converter; 36 to the legs' 32 sets the loop bandwidth on 2.5 MHz
 xmp2 nleg ipump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 m=8 mult=8 ad=1.45 as=1.45 pd=10.58 ps=10.58   ; dn mirror leg at a quarter of i_pump to save power
-xmp2c vbn vbn nleg vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 m=4 mult=4 ad=1.45 as=1.45 pd=10.58 ps=10.58   ; lowers mp2's vsd toward mp0's, centers the mismatch
+xmp2c vbn vbn nleg vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 m=6 mult=6 ad=1.45 as=1.45 pd=10.58 ps=10.58   ; lowers mp2's vsd toward mp0's, short and wide so mp2 stays saturated at ss, -40 c, 80 ua
 xmn0 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 m=4 mult=4 ad=1.45 as=1.45 pd=10.58 ps=10.58   ; quarter of mn1, long channel for matching
 
 * up source and steering
-xmp1 nupi ipump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 m=32 mult=32 ad=1.45 as=1.45 pd=10.58 ps=10.58   ; 1:1 with mp0, long channel
+xmp1 nupi ipump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 m=32 mult=32 ad=1.45 as=1.45 pd=10.58 ps=10.58   ; 32 of mp0's 36, long channel
 xmsu vctl upb nup vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58   ; small drop at the window top
 xmsud dum up nup vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58   ; copy of msu
+
+* dummy gates, so that up, upb, dn and dnb each see one steering pfet and one steering nfet
+xmgu dum up dum vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; copy of msd on up
+xmgub dum upb dum vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; copy of msd on upb
+xmgd dum dn dum vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58   ; copy of msu on dn
+xmgdb dum dnb dum vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58   ; copy of msu on dnb
 
 * dn sink and steering
 xmn1 ndni vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 m=16 mult=16 ad=1.45 as=1.45 pd=10.58 ps=10.58   ; 4:1 on mn0 gives i_pump, long channel

@@ -95,13 +95,13 @@ def window_data(errors, tie_pp, lead=lock.LEAD_CYCLES, clock_shift=0.0, reset=25
     dn = sum(pulse(t, f, max(r, f) + reset - f) for r, f in zip(ref, fb))
     data = {"time": t, "ref": clock(t, ref, 8e-9), "fb": clock(t, fb, 8e-9),
             "clk": clock(t, clk, lock.T_VCO / 2), "vctl": np.full_like(t, 0.9),
-            "up": up, "dn": dn, "vdd_ring": np.full_like(t, -1e-3)}
+            "up": up, "dn": dn, "upb": VDD - up, "dnb": VDD - dn, "vdd_ring": np.full_like(t, -1e-3)}
     return data, first - lock.T_REF / 2
 
 
 def test_window_figures_read_the_last_ten_cycles():
     lead = lock.LEAD_CYCLES
-    errors = np.r_[np.full(lead, 400e-12), 50e-12 + np.arange(11) * 1e-12, 0]
+    errors = np.r_[np.full(lead, 400e-12), 50e-12 + np.arange(11) * 1e-12, 35e-12]
     data, pfd_free = window_data(errors, 12e-12)
     result, trace = lock.window_figures(data, VDD, pfd_free, ["vdd_ring"])
     assert result["spe_ps"] == pytest.approx(55, abs=0.2)
@@ -110,7 +110,9 @@ def test_window_figures_read_the_last_ten_cycles():
     assert result["dj_pp_ps"] == pytest.approx(12, abs=1.5)
     assert result["held"] == 1
     assert result["window_edges_min"] == result["window_edges_max"] == 16
-    assert result["first_correction_sign"] == 1
+    assert result["correction_sign"] == 1
+    assert result["kick_error_ps"] == pytest.approx(-20, abs=0.2)
+    assert result["kick_steering_ps"] == pytest.approx(-20, abs=0.5)
     assert result["window_start_error_ps"] == pytest.approx(400, abs=1)
     assert result["power_ring_mw"] == pytest.approx(1.8, rel=1e-6)
     assert result["power_mw"] == pytest.approx(1.8, rel=1e-6)
@@ -118,22 +120,54 @@ def test_window_figures_read_the_last_ten_cycles():
 
 
 def test_window_figures_sign_of_a_leading_feedback():
-    errors = np.r_[np.full(lock.LEAD_CYCLES, -60e-12), -70e-12 - np.arange(11) * 1e-12, 0]
+    errors = np.r_[np.full(lock.LEAD_CYCLES, -60e-12), -70e-12 - np.arange(11) * 1e-12, -95e-12]
     data, pfd_free = window_data(errors, 0.0)
     result, _ = lock.window_figures(data, VDD, pfd_free, ["vdd_ring"])
     assert result["spe_ps"] == pytest.approx(75, abs=0.2)
     assert result["spe_signed_ps"] == pytest.approx(-75, abs=0.2)
     assert result["window_drift_ps"] == pytest.approx(8, abs=0.2)
     assert result["window_drift_signed_ps"] == pytest.approx(-8, abs=0.2)
-    assert result["first_correction_sign"] == 1
+    assert result["correction_sign"] == 1
 
 
 def test_window_figures_wrong_correction():
-    errors = np.r_[np.full(lock.LEAD_CYCLES, 300e-12), np.full(11, 50e-12), 0]
+    errors = np.r_[np.full(lock.LEAD_CYCLES, 300e-12), np.full(11, 50e-12), 30e-12]
     data, pfd_free = window_data(errors, 0.0)
     data["up"], data["dn"] = data["dn"], data["up"]
+    data["upb"], data["dnb"] = data["dnb"], data["upb"]
     result, _ = lock.window_figures(data, VDD, pfd_free, ["vdd_ring"])
-    assert result["first_correction_sign"] == -1
+    assert result["correction_sign"] == -1
+
+
+def test_correction_sign_reads_both_outputs_of_a_skewed_pair():
+    # up's true output rises 90 ps late and falls 90 ps early, as a pair that makes before it
+    # breaks drives it; its inverted output carries the difference, so the sign still holds
+    errors = np.r_[np.full(lock.LEAD_CYCLES, 10e-12), np.full(11, 10e-12), -10e-12]
+    data, pfd_free = window_data(errors, 0.0)
+    t = data["time"]
+    ref = 30e-9 + np.arange(errors.size) * lock.T_REF
+    fb = ref + errors
+    data["up"] = sum(pulse(t, r + 90e-12, max(r, f) + 250e-12 - r - 180e-12) for r, f in zip(ref, fb))
+    data["upb"] = VDD - sum(pulse(t, r - 90e-12, max(r, f) + 250e-12 - r + 180e-12)
+                            for r, f in zip(ref, fb))
+    result, _ = lock.window_figures(data, VDD, pfd_free, ["vdd_ring"])
+    assert result["correction_sign"] == 1
+    assert result["kick_steering_ps"] == pytest.approx(-20, abs=0.5)
+
+
+def test_a_kick_that_does_not_reach_the_pfd_fails():
+    errors = np.r_[np.full(lock.LEAD_CYCLES, 50e-12), np.full(11, 50e-12), 48e-12]
+    data, pfd_free = window_data(errors, 0.0)
+    with pytest.raises(measure.MeasureError):
+        lock.window_figures(data, VDD, pfd_free, ["vdd_ring"])
+
+
+def test_kicked_reference_moves_one_edge():
+    line = lock.kicked_reference(VDD, 1e-9, 20e-9, 4, 2, 20e-12, edge=100e-12)[0]
+    values = [float(x) for x in line.split("pwl(")[1].rstrip(")").split()]
+    times = values[0::2]
+    rises = [times[k] for k in range(1, len(times), 4)]
+    assert rises == pytest.approx([1e-9, 21e-9, 41.02e-9, 61e-9], abs=1e-15)
 
 
 def test_window_figures_fail_on_a_short_run():
@@ -144,7 +178,7 @@ def test_window_figures_fail_on_a_short_run():
 
 
 def test_lost_lock_in_the_window_is_not_held():
-    errors = np.r_[np.full(lock.LEAD_CYCLES, 50e-12), np.full(11, 50e-12), 0]
+    errors = np.r_[np.full(lock.LEAD_CYCLES, 50e-12), np.full(11, 50e-12), 30e-12]
     errors[lock.LEAD_CYCLES + 5] = 1.5e-9
     data, pfd_free = window_data(errors, 0.0)
     result, _ = lock.window_figures(data, VDD, pfd_free, ["vdd_ring"])

@@ -133,7 +133,7 @@ def square(t, edges, widths, edge=20e-12):
     return v
 
 
-def pfd_waves(reset, threshold, offsets, swap=False):
+def pfd_waves(reset, threshold, offsets, swap=False, up_early=0.0):
     t = np.linspace(0, 60e-9, 120001)
     ref = [2e-9 + 8e-9 * k for k in range(len(offsets))]
     up_edges, up_widths, dn_edges, dn_widths, late = [], [], [], [], np.zeros_like(t)
@@ -141,7 +141,7 @@ def pfd_waves(reset, threshold, offsets, swap=False):
         fb = r + o
         end = max(r, fb) + reset
         up_edges.append(r)
-        up_widths.append(end - r)
+        up_widths.append(end - r - up_early)
         dn_edges.append(fb)
         dn_widths.append(end - fb)
         width = end - min(r, fb)
@@ -160,6 +160,16 @@ def test_pfd_timing_reset_delay_and_threshold():
     reset, threshold = bench.pfd_timing(data, VDD, ref, offsets)
     assert reset == pytest.approx(250e-12, abs=5e-12)
     assert threshold == pytest.approx(0.97e-9, abs=20e-12)
+
+
+def test_pfd_timing_threshold_in_the_models_terms_with_skewed_outputs():
+    # up falls 180 ps before dn: the threshold less the reset delay is still the
+    # offset at which late rises, which is what the model compares
+    offsets = (0.0, 0.0, 0.6e-9, 0.75e-9, 0.9e-9, -0.75e-9, -0.9e-9)
+    data, ref = pfd_waves(250e-12, 0.97e-9, offsets, up_early=180e-12)
+    reset, threshold = bench.pfd_timing(data, VDD, ref, offsets)
+    assert reset == pytest.approx(70e-12, abs=5e-12)
+    assert threshold - reset == pytest.approx(0.97e-9 - 250e-12, abs=20e-12)
 
 
 def test_pfd_timing_reset_delay_follows_the_circuit():

@@ -28,15 +28,16 @@ xrst_inv rst_drv 0 0 vdd vdd rst sky130_fd_sc_hd__inv_2
 * device under test
 xdut ref fb rst up upb dn dnb late vddp 0 pfd
 
-* pump switch gates, about 10 fF each, and 5 fF of wire
-xlup_n 0 up 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlup_p vdd up vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlupb_n 0 upb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlupb_p vdd upb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xldn_n 0 dn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xldn_p vdd dn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xldnb_n 0 dnb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xldnb_p vdd dnb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pump switch gates, one steering nfet and pfet on each output with its channel near vctl, and 5 fF of wire
+vchan chan 0 {vdd/2}
+xlup_n chan up chan 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlup_p chan up chan vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xlupb_n chan upb chan 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlupb_p chan upb chan vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xldn_n chan dn chan 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xldn_p chan dn chan vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xldnb_n chan dnb chan 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xldnb_p chan dnb chan vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 cwup up 0 5f
 cwupb upb 0 5f
 cwdn dn 0 5f
@@ -56,7 +57,12 @@ let sgn = 1
 let step = 0
 let guess = 0
 let width = 0
-set node = up
+* a pulse runs from the edge that turns its pump switch pair toward vctl to the edge that turns it back:
+* upb falling to up falling, and dn rising to dnb rising
+set first = upb
+set first_edge = fall
+set last = up
+set last_edge = fall
 foreach side _up _dn
 
   * bisection on the phase error for the pulse width where late first reaches vdd/2
@@ -75,8 +81,8 @@ foreach side _up _dn
     let t_r = -1
     let t_f = -1
     let late_peak = -1
-    meas tran t_r when v($node)=$&hv rise=1 td=25n
-    meas tran t_f when v($node)=$&hv fall=1 td=25n
+    meas tran t_r when v($first)=$&hv $first_edge=1 td=25n
+    meas tran t_f when v($last)=$&hv $last_edge=1 td=25n
     meas tran late_peak max v(late) from=25n to=34n
     if (t_r lt 0) | (t_f lt t_r) | (late_peak lt 0)
       let fails = fails + 1
@@ -114,8 +120,8 @@ foreach side _up _dn
       let t_r = -1
       let t_f = -1
       let late_peak = -1
-      meas tran t_r when v($node)=$&hv rise=1 td=25n
-      meas tran t_f when v($node)=$&hv fall=1 td=25n
+      meas tran t_r when v($first)=$&hv $first_edge=1 td=25n
+      meas tran t_f when v($last)=$&hv $last_edge=1 td=25n
       meas tran late_peak max v(late) from=25n to=34n
       let width = (t_f - t_r)*1e12
       let guess = guess + sgn*($target - width)/1000
@@ -163,7 +169,10 @@ foreach side _up _dn
     end
   end
   let sgn = -1
-  set node = dn
+  set first = dn
+  set first_edge = rise
+  set last = dnb
+  set last_edge = rise
 end
 echo "late_failures = $&fails"
 .endc

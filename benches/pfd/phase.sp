@@ -28,15 +28,16 @@ xrst_inv rst_drv 0 0 vdd vdd rst sky130_fd_sc_hd__inv_2
 * device under test
 xdut ref fb rst up upb dn dnb late vddp 0 pfd
 
-* pump switch gates, about 10 fF each, and 5 fF of wire
-xlup_n 0 up 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlup_p vdd up vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlupb_n 0 upb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlupb_p vdd upb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xldn_n 0 dn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xldn_p vdd dn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xldnb_n 0 dnb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xldnb_p vdd dnb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pump switch gates, one steering nfet and pfet on each output with its channel near vctl, and 5 fF of wire
+vchan chan 0 {vdd/2}
+xlup_n chan up chan 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlup_p chan up chan vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xlupb_n chan upb chan 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlupb_p chan upb chan vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xldn_n chan dn chan 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xldn_p chan dn chan vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xldnb_n chan dnb chan 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xldnb_p chan dnb chan vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 cwup up 0 5f
 cwupb upb 0 5f
 cwdn dn 0 5f
@@ -103,6 +104,18 @@ foreach tag m3ns m2ns m1ns m0p5ns 0ns p0p5ns p1ns p2ns p3ns
       let first_fall = t_dn_f
     end
     let reset_delay = (first_fall - last_rise)*1e12
+
+    * time both pump switches steer toward vctl, from the later of upb falling and dn rising
+    * to the earlier of up falling and dnb rising
+    let steer_on = t_upb_f
+    if t_dn_r gt t_upb_f
+      let steer_on = t_dn_r
+    end
+    let steer_off = t_up_f
+    if t_dnb_r lt t_up_f
+      let steer_off = t_dnb_r
+    end
+    let steer_overlap = (steer_off - steer_on)*1e12
     let s1 = (t_upb_f - t_up_r)*1e12
     let s2 = (t_upb_r - t_up_f)*1e12
     let s3 = (t_dnb_f - t_dn_r)*1e12
@@ -124,6 +137,7 @@ foreach tag m3ns m2ns m1ns m0p5ns 0ns p0p5ns p1ns p2ns p3ns
     echo "up_width_ps_at_$tag = $&up_w"
     echo "dn_width_ps_at_$tag = $&dn_w"
     echo "reset_delay_ps_at_$tag = $&reset_delay"
+    echo "steer_overlap_ps_at_$tag = $&steer_overlap"
     echo "skew_up_rise_ps_at_$tag = $&s1"
     echo "skew_up_fall_ps_at_$tag = $&s2"
     echo "skew_dn_rise_ps_at_$tag = $&s3"

@@ -1,6 +1,7 @@
-pump in lock, 250 ps up and dn pulses together at 50 MHz into the loop filter
+pump in lock, the pfd at zero offset at 50 MHz into the loop filter
 .include corner.spice
 .include ../../spice/pump.spice
+.include ../../spice/pfd.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param ip=30u
@@ -16,15 +17,14 @@ ven en 0 {vdd}
 * converter pump branch stand-in
 ib ipump 0 {ip}
 
-* pfd stand-in, both outputs high for 250 ps at 50 MHz
-vpu pu 0 pulse({vdd} 0 2n 100p 100p 185p 20n)
-vpub pub 0 pulse(0 {vdd} 2n 100p 100p 185p 20n)
-vpd pd 0 pulse({vdd} 0 2n 100p 100p 185p 20n)
-vpdb pdb 0 pulse(0 {vdd} 2n 100p 100p 185p 20n)
-xiu pu 0 0 vdd vdd upd sky130_fd_sc_hd__inv_2
-xiub pub 0 0 vdd vdd upbd sky130_fd_sc_hd__inv_2
-xid pd 0 0 vdd vdd dnd sky130_fd_sc_hd__inv_2
-xidb pdb 0 0 vdd vdd dnbd sky130_fd_sc_hd__inv_2
+* the pfd, reference and feedback edges together at 50 MHz through kit inverters
+vref_src refs 0 pulse({vdd} 0 2n 100p 100p 10n 20n)
+vfb_src fbs 0 pulse({vdd} 0 2n 100p 100p 10n 20n)
+xir refs 0 0 vdd vdd ref sky130_fd_sc_hd__inv_2
+xif fbs 0 0 vdd vdd fb sky130_fd_sc_hd__inv_2
+vrst rst 0 0
+xpfd ref fb rst upd upbd dnd dnbd late vdd 0 pfd
+cwl late 0 5f
 vmu upd up 0
 vmub upbd upb 0
 vmd dnd dn 0
@@ -64,10 +64,15 @@ foreach ipv 15u 30u 80u
     meas tran wdn trig v(dn) val=$&vhalf rise=5 targ v(dn) val=$&vhalf fall=5
     meas tran ivdd avg i(vddp) from=82n to=242n
     meas tran vstart find v(vctl) at=82n
-    meas tran qu integ i(vmu) from=81.9n to=82.27n
-    meas tran qub integ i(vmub) from=81.9n to=82.27n
-    meas tran qd integ i(vmd) from=81.9n to=82.27n
-    meas tran qdb integ i(vmdb) from=81.9n to=82.27n
+    * each gate charges and discharges once a comparison, so half the moved charge is c v
+    let au = abs(i(vmu))
+    let aub = abs(i(vmub))
+    let ad = abs(i(vmd))
+    let adb = abs(i(vmdb))
+    meas tran qu integ au from=81.9n to=83n
+    meas tran qub integ aub from=81.9n to=83n
+    meas tran qd integ ad from=81.9n to=83n
+    meas tran qdb integ adb from=81.9n to=83n
     let ipn = $ipv
     let spe = 1e12 * (q / 8) / ipn
     let qfc = 1e15 * q / 8
@@ -82,10 +87,10 @@ foreach ipv 15u 30u 80u
     echo "q_fc = $&qfc"
     echo "spe_ps = $&spe"
     echo "power_uw = $&pw"
-    let cu = 1e15 * abs(qu) / vh
-    let cub = 1e15 * abs(qub) / vh
-    let cd = 1e15 * abs(qd) / vh
-    let cdb = 1e15 * abs(qdb) / vh
+    let cu = 1e15 * qu / 2 / vh
+    let cub = 1e15 * qub / 2 / vh
+    let cd = 1e15 * qd / 2 / vh
+    let cdb = 1e15 * qdb / 2 / vh
     echo "cin_up_ff = $&cu"
     echo "cin_upb_ff = $&cub"
     echo "cin_dn_ff = $&cd"

@@ -185,18 +185,20 @@ Each block has its own decks under `benches/<block>/`. The figures below come fr
 
 | block | figure | aim | tt | ss_hot | ff_cold | deck |
 |---|---|---|---|---|---|---|
-| pfd | reset delay | 200 to 300 ps | 250.8 ps | 277.8 ps | 222.7 ps | `pfd/phase.sp` |
-| pfd | pulse width at which `late` rises | 0.8 to 1.2 ns | 0.97 ns | 1.09 ns | 0.91 ns | `pfd/late.sp` |
-| pump | \|I_up - I_dn\| / I_pump over the window, 15 to 80 uA | 5 % or less | 2.59 % | 2.83 % | 3.52 % | `pump/mismatch.sp` |
+| pfd | reset delay | 200 to 300 ps | 238.6 ps | 296.3 ps | 210.3 ps | `pfd/phase.sp` |
+| pfd | pulse width at which `late` rises, read between the edges that steer the pump | 0.8 to 1.2 ns | 0.98 ns | 1.14 ns | 0.90 ns | `pfd/late.sp` |
+| pfd and pump | charge per comparison over I_pump, slope over +-150 ps about its zero | 0.9 to 1.1 | 1.048 | 1.062 | 1.035 | `pfd/charge.sp` |
+| pfd and pump | offset of zero charge | within the pump's own offset plus 10 ps (10.8, 10.0 and 11.6 ps) | +0.50 ps | -2.14 ps | +0.37 ps | `pfd/charge.sp` |
+| pump | \|I_up - I_dn\| / I_pump over the window, pump branch at 15 to 80 uA | 5 % or less | 2.92 % | 2.49 % | 3.88 % | `pump/mismatch.sp` |
 | pump | leakage into vctl with en low at 125 C | 10 nA or less | 0.29 nA | 0.29 nA | not run | `pump/leakage.sp` |
-| pump | vctl kick when the pump is enabled | | 0.61 mV | 0.48 mV | 0.79 mV | `pump/enable.sp` |
+| pump | vctl kick when the pump is enabled | | 0.59 mV | not rerun | not rerun | `pump/enable.sp` |
 | filter | vint settling from 8 LSB to 1/4 LSB at band 7 | 320 ns or less | 196 ns | 273 ns | 135 ns | `filter/preset.sp` |
 | dac | Thevenin resistance at code 16 | 0.5 kohm or less | 283 ohm | 354 ohm | 228 ohm | `dac/transfer.sp` |
 | d2s | duty cycle, 400 MHz to 1.2 GHz | 50 +- 5 % | 48.6 to 49.4 % | 48.3 to 48.9 % | 48.9 to 49.1 % | `vco/tune.sp` |
-| divider | highest input frequency counted exactly | 1.1 times the ring's top | 2.5 GHz | 1.9 GHz | 3.1 GHz | `divider/count.sp` |
+| divider | highest input frequency counted exactly | 1.1 times the ring's top | 2.9 GHz | 2.3 GHz | 3.7 GHz | `divider/count.sp` |
 | clkbuf | 10-90 % rise and fall into the tile load | 100 ps or less | 73 and 63 ps | 89 and 88 ps | 61 and 48 ps | `clkbuf/clkbuf.sp` |
 
-The leakage row at ss_hot and the one marked tt were both run at 125 C, the tt one with typical models. The clock buffer takes 0.75 mW at tt against a design target of 0.6 mW, and the DAC takes 3.3 mW when on against the 1.6 mW hold-standby target of the plan.
+The leakage row at ss_hot and the one marked tt were both run at 125 C, the tt one with typical models. The charge deck drives the PFD through kit inverters into the pump with vctl held near the lock point, one comparison every 20 ns from -600 to +600 ps of offset, and normalises by the pump's measured DC current; its ss_hot and ff_cold figures, the reset delay, `late` and the enable kick were run before the pump's bias diode went from 32 to 36 fingers (which scales I_pump and leaves the normalised figures), the tt charge and mismatch figures after. The pump's vctl kick was not run again at ss_hot and ff_cold after the PFD's outputs changed. The clock buffer takes 0.75 mW at tt against a design target of 0.6 mW, and the DAC takes 3.3 mW when on against the 1.6 mW hold-standby target of the plan.
 
 
 ### Crossings
@@ -205,19 +207,20 @@ Each block's shortest deck was run once outside CI at the crossings that the spe
 
 | block | figure | aim | ss, -40 C, 1.71 V | ff, 125 C, 1.71 V | ss, 125 C, 1.71 V, res and cap low | ff, -40 C, 1.89 V, res and cap high | deck |
 |---|---|---|---|---|---|---|---|
-| pfd | reset delay | 200 to 300 ps | 356.5 ps (missed) | 191.5 ps (missed) | 277.8 ps | 222.7 ps | `pfd/phase.sp` |
-| pfd | pulse width at which `late` rises | 0.8 to 1.2 ns | 1.27 ns (missed) | 0.82 ns | 1.08 ns | 0.91 ns | `pfd/late.sp` |
-| pump | \|I_up - I_dn\| / I_pump at 15, 30 and 80 uA | 5 % or less | 9.1 % at 80 uA (missed) | 3.4 % | 2.8 % | 3.5 % | `pump/mismatch.sp` |
+| pfd | reset delay | 200 to 300 ps | 326.7 ps (missed) | 204.5 ps | 296.3 ps | 210.3 ps | `pfd/phase.sp` |
+| pfd | pulse width at which `late` rises | 0.8 to 1.2 ns | 1.27 ns (missed) | 0.85 ns | 1.14 ns | 0.90 ns | `pfd/late.sp` |
+| pfd and pump | charge slope over +-150 ps, and the offset of zero charge | 0.9 to 1.1, and the pump's own offset plus 10 ps | 1.025, -0.06 ps | 1.060, -4.16 ps | 1.060, -2.40 ps | not run | `pfd/charge.sp` |
+| pump | \|I_up - I_dn\| / I_pump, pump branch at 15, 30 and 80 uA | 5 % or less | 2.68 % | 3.52 % | 2.49 % | 3.88 % | `pump/mismatch.sp` |
 | pump | leakage into vctl with en low | 10 nA or less | not run (aim at 125 C) | 0.29 nA | 0.29 nA | not run (aim at 125 C) | `pump/leakage.sp` |
 | filter | vint settling from 8 LSB to 1/4 LSB at band 7 | 320 ns or less | 250 ns | 198 ns | 183 ns | 211 ns | `filter/preset.sp` |
 | dac | Thevenin resistance at code 16 | 0.5 kohm or less | 330 ohm | 296 ohm | 286 ohm | 294 ohm | `dac/transfer.sp` |
-| divider | highest input frequency counted exactly (N = 8, 12, 15, 16, 100 MHz steps) | 1.1 times the ring's top | 1.8 GHz (aim 1.51) | 2.7 GHz (aim 2.30) | 1.9 GHz (aim 2.03, missed) | 3.1 GHz (aim 2.14) | `divider/count.sp` |
+| divider | highest input frequency counted exactly (N = 8, 12, 15, 16, 100 MHz steps) | 1.1 times the ring's top | 1.9 GHz (aim 1.51) | 2.9 GHz (aim 2.30) | 2.3 GHz (aim 2.03) | 3.7 GHz (aim 2.14) | `divider/count.sp` |
 | clkbuf | 10-90 % rise and fall into the tile load | 100 ps or less | 91 and 68 ps | 72 and 68 ps | 89 and 88 ps | 61 and 48 ps | `clkbuf/clkbuf.sp` |
 | vco | band 0, code 0 | 400 MHz or less | 45.2 MHz | 239.7 MHz | 181.7 MHz | 129.7 MHz | `vco/tune.sp` |
 | vco | band 7, code 31 | 800 MHz or more | 1310 MHz | 1887 MHz | 1767 MHz | 1700 MHz | `vco/tune.sp` |
 | vco | ring starts from four initial states at band 0, code 0 and band 7, code 31 | every state | yes | yes | yes | yes | `vco/startup.sp` |
 
-The oscillator points of these decks take vctl from a source at the DAC's ideal level. At both cold crossings the band 0 point was read over a longer window (1 us instead of 200 ns) in a copy of `vco/tune.sp`, and at the cold ss crossing its start-up too (600 ns, a copy of `vco/startup.sp`), because the ring runs at 45 and 130 MHz there. The divider's N = 15 was added to the deck's moduli because it is the first to use the first cell's divide-by-3, and it was the first to fail at every crossing. The pump's leakage aim is at 125 C and was not run at the cold crossings. The fs and sf processes were not run.
+The oscillator points of these decks take vctl from a source at the DAC's ideal level. At both cold crossings the band 0 point was read over a longer window (1 us instead of 200 ns) in a copy of `vco/tune.sp`, and at the cold ss crossing its start-up too (600 ns, a copy of `vco/startup.sp`), because the ring runs at 45 and 130 MHz there. The divider's N = 15 was added to the deck's moduli because it is the first to use the first cell's divide-by-3; with the first cell's modulus loop widened, N = 15 is the first to fail at the cold ss crossing and at ff, 125 C, and every N fails together one step above the figure at the hot ss crossing. The crossing figures of the PFD and of the charge deck were run before the pump's bias diode went from 32 to 36 fingers, the pump's mismatch after. The pump's leakage aim is at 125 C and was not run at the cold crossings. The fs and sf processes were not run.
 
 
 ### Drawn block
