@@ -159,6 +159,16 @@ def dac_levels(folder, header, cells, vdd):
 
 # converter and pump over the control grid
 
+def converter_head(title, header, cells, vdd):
+    """A deck's first lines for the converter and pump: cells, supply, pins at band 0, switches off."""
+    lines = [title, f".include {header}", cells, netlist.vco_open(cells), f"vdd vdd 0 {vdd}",
+             "* static pins through 1 kohm"]
+    for pin, level in {**band_levels(0), "osc_en": 1, "cp_en": 1, "up": 0, "upb": 1, "dn": 0,
+                       "dnb": 1}.items():
+        lines += static_pin(pin, level, vdd)
+    return lines
+
+
 def converter_deck(header, cells, vdd, bands, sides):
     """DC sweeps of vctl with the pump's up or dn switch held on.
 
@@ -170,11 +180,7 @@ def converter_deck(header, cells, vdd, bands, sides):
     """
     grid = control_grid(vdd, SWEEP_LOW, SWEEP_HIGH)
     step = grid[1] - grid[0]
-    lines = ["converter and pump over the control window", f".include {header}", cells,
-             netlist.vco_open(cells), f"vdd vdd 0 {vdd}", "* static pins through 1 kohm"]
-    for pin, level in {**band_levels(0), "osc_en": 1, "cp_en": 1, "up": 0, "upb": 1, "dn": 0,
-                       "dnb": 1}.items():
-        lines += static_pin(pin, level, vdd)
+    lines = converter_head("converter and pump over the control window", header, cells, vdd)
     lines += [
         "* control voltage, ring load and pump branch",
         f"vctl vctl 0 {grid[0]:.5g}",
@@ -506,22 +512,20 @@ def pfd_drive(vdd, ref_edges, fb_edges, high_s, vctl_v, i_branch_a):
     ]
 
 
+def pfd_run_lines(title, header, cells, vdd, drive, tran, record):
+    """A deck of the PFD into the pump: its drive, one transient and what it records."""
+    return [title, f".include {header}", cells, netlist.driver_cells(), f"vdd vdd 0 {vdd}", *drive,
+            ".options method=trap", ".control", tran, f"wrdata {record}", ".endc", ".end"]
+
+
 def pfd_deck(header, vdd, cells):
     """The PFD on its real-edged inputs, one reference cycle per feedback offset."""
     ref_edges = [PFD_FIRST_EDGE + k * PFD_PERIOD for k in range(len(PFD_OFFSETS))]
     fb_edges = [e + o for e, o in zip(ref_edges, PFD_OFFSETS)]
     stop = ref_edges[-1] + PFD_PERIOD * 0.75
-    lines = [
-        "pfd reset delay and late threshold", f".include {header}", cells,
-        netlist.driver_cells(), f"vdd vdd 0 {vdd}",
-        *pfd_drive(vdd, ref_edges, fb_edges, PFD_PERIOD / 2, vdd / 2, 30e-6),
-        ".options method=trap",
-        ".control",
-        f"tran 10p {stop:.6g} 0 20p",
-        "wrdata pfd.txt v(ref) v(fb) v(up) v(dn) v(late)",
-        ".endc",
-        ".end",
-    ]
+    lines = pfd_run_lines("pfd reset delay and late threshold", header, cells, vdd,
+                          pfd_drive(vdd, ref_edges, fb_edges, PFD_PERIOD / 2, vdd / 2, 30e-6),
+                          f"tran 10p {stop:.6g} 0 20p", "pfd.txt v(ref) v(fb) v(up) v(dn) v(late)")
     return "\n".join(lines) + "\n", ref_edges
 
 
@@ -656,17 +660,10 @@ def charge_deck(header, cells, vdd, vctl_v, i_branch_a, offsets=CHARGE_OFFSETS):
     ref_edges = [CHARGE_FIRST_EDGE + k * CHARGE_PERIOD for k in range(count)]
     fb_edges = [e + o for e, o in zip(ref_edges, (offsets[0], *offsets))]
     stop = ref_edges[-1] - CHARGE_LEAD + CHARGE_PERIOD
-    lines = [
-        "charge per comparison against offset", f".include {header}", cells,
-        netlist.driver_cells(), f"vdd vdd 0 {vdd}",
-        *pfd_drive(vdd, ref_edges, fb_edges, CHARGE_PERIOD / 2, vctl_v, i_branch_a),
-        ".options method=trap",
-        ".control",
-        f"tran 10p {stop:.6g} 0 {CHARGE_MAX_STEP:.3g}",
-        "wrdata charge.txt v(ref) v(fb) v(up) v(dn) i(vctl)",
-        ".endc",
-        ".end",
-    ]
+    lines = pfd_run_lines("charge per comparison against offset", header, cells, vdd,
+                          pfd_drive(vdd, ref_edges, fb_edges, CHARGE_PERIOD / 2, vctl_v, i_branch_a),
+                          f"tran 10p {stop:.6g} 0 {CHARGE_MAX_STEP:.3g}",
+                          "charge.txt v(ref) v(fb) v(up) v(dn) i(vctl)")
     return "\n".join(lines) + "\n", ref_edges[1:]
 
 
@@ -755,11 +752,7 @@ def mirror_deck(header, cells, vdd, points):
     constant of its frequency was 2.44 ns in band 3 at the N = 16 lock point
     and 3.19 ns in band 0 mid-window, against 2.43 and 3.31 ns into the source.
     """
-    lines = ["ring mirror's step response per band", f".include {header}", cells,
-             netlist.vco_open(cells), f"vdd vdd 0 {vdd}", "* static pins through 1 kohm"]
-    for pin, level in {**band_levels(0), "osc_en": 1, "cp_en": 1, "up": 0, "upb": 1, "dn": 0,
-                       "dnb": 1}.items():
-        lines += static_pin(pin, level, vdd)
+    lines = converter_head("ring mirror's step response per band", header, cells, vdd)
     lines += [
         "* control voltage, its step and the ring load",
         f"vbase vctl_base 0 {points[0]:.5g}",

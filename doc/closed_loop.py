@@ -8,6 +8,7 @@ unless one is given) and draws each N in the band that calibration picks.
 import argparse
 import json
 import re
+import textwrap
 import sys
 from pathlib import Path
 
@@ -48,7 +49,8 @@ def main():
     ax.set_ylim(-20, 4)
     ax.set_xlabel("offset frequency (MHz)")
     ax.set_ylabel("|H| (dB)")
-    ax.set_title(f"closed loop at {params.corner}, loop model with parameters from\n{run}", fontsize=7.5)
+    title = textwrap.fill(f"closed loop at {params.corner}, loop model with parameters from {run}", 95)
+    ax.set_title(title, fontsize=7)
     ax.legend(fontsize=7, loc="lower left")
     ax.grid(alpha=0.3, which="both")
     fig.tight_layout()
