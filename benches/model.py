@@ -977,7 +977,8 @@ def parameter_figures(params_dict, summary, model):
     result["ring_bands_agree_pct"] = summary["meeting_pct"]
     result["ring_settle_drift_max_pct"] = summary["ring_drift_pct"]
     result["filter_misfit_max_pct"] = 100 * max(e["misfit"] for e in summary["elements"].values())
-    # B = I_ring / I_pump over the window in every band, and kappa = dV(R_S)/dvctl at mid-window
+    # I_ring over the converter's pump branch in every band (the pump delivers 32/36 of that
+    # branch), and kappa = dV(R_S)/dvctl at mid-window
     ratios = [b["i_ring_a"] / b["i_branch_a"] for b in summary["bands"]]
     result["b_window_min"] = float(min(r.min() for r in ratios))
     result["b_window_max"] = float(max(r.max() for r in ratios))

@@ -379,6 +379,39 @@ Window started on aligned edges
   ``locked`` takes the first correction of the settling runs (2 ns) as well
   as the window's.
 
+Settled on an early fit
+  In the sign-off run of commit bffa319 the tt settling run from +2 ns read
+  settled at cycle 51 with a constant of 21.3 ps, from a fit on an 11-cycle
+  time constant while the fast mode still mixed into its 30 errors; the
+  fits at cycles 56 to 60 failed and put the constant near 9 ps. The window
+  started 15.4 ps out and drifted 6.3 ps, over the 5 ps goal. A run now
+  settles only when the fit at its last cycle passes, its settle point is
+  the first cycle from which every later fit passes, and its constant is
+  the last fit's (``tests/test_settle.py`` holds that record).
+
+Window drift at ss_hot
+  With that rule the window drifts 2.74 ps at tt and 5.01 ps at ss_hot
+  (lock bench outside CI on the sign-off's netlists). A joint fit of both
+  settling runs puts the behavioural loop's lock point at 9.7 ps at ss_hot
+  and 10.0 ps at tt, while the transistor window settles onto 3.5 and 6.5 ps
+  within its first cycles, the loop's fast mode. The settling runs'
+  feedback edge comes from the behavioural divider, whose tanh edge meets
+  the PFD's input threshold a few ps from where the transistor divider's
+  does. Not mended: the goal stands in ``signoff/pending``.
+
+First correction read at the settled error
+  With the linear PFD the window run at tt read a first correction of the
+  wrong sign and ``locked`` 0, with spe 9.3 ps and drift 1.5 ps (run
+  outside CI). Started at its settled error, the loop's first comparison
+  sits at the PFD's zero of charge, 1.5 ps from the settled constant, so its
+  sign is the noise's; and the bench read up and dn alone, whose widths the
+  new output pairs skew on purpose (180 ps apart at tt). The old PFD passed
+  only because its zero of charge lay 30 ps out. The window now ends with
+  one comparison whose reference edge comes 20 ps late, and the sign is
+  read from both outputs of each steering pair against the window's
+  median: at tt the kick read -20.5 ps at the inputs and -21.5 ps of
+  steering, and the loop locked.
+
 Own halts read as an interrupted run
   The settling runs halt ngspice at each check with ``stop when``, and
   ngspice reports each such halt as an interrupted simulation. When the

@@ -61,13 +61,17 @@ def settling(ref_edges, fb_edges, period, start, count=FIT_CYCLES, remainder=REM
              residual=RESIDUAL):
     """Settle point of a loop from its reference edges after start and its feedback edges.
 
-    The last count errors up to each cycle are fitted by tail_fit. The loop is
-    settled at the first cycle whose fit leaves a remainder under remainder
-    and no residual above residual. A reference edge with no feedback edge
+    The last count errors up to each cycle are fitted by tail_fit, and a
+    cycle passes when its fit leaves a remainder under remainder and no
+    residual above residual. The loop is settled when the record's last
+    cycle passes, and its settle point is the first cycle from which every
+    later one passes: while the fast mode still mixes into the window, one
+    early fit can pass on a short time constant and a constant 10 to 15 ps
+    off, and the next ones fail. A reference edge with no feedback edge
     within half a period, anywhere in the record, reads not settled. Returns
     settled, the index and time from start of the settle cycle (None when not
-    settled), the fit there (at the record's end when not settled, NaN when
-    that end lacks an edge) and the errors.
+    settled), the fit at the record's end (NaN when that end lacks an edge)
+    and the errors.
     """
     if period <= 0:
         raise MeasureError("period must be positive")
@@ -78,17 +82,26 @@ def settling(ref_edges, fb_edges, period, start, count=FIT_CYCLES, remainder=REM
         raise MeasureError(f"settling needs {count} or more reference edges, not {ref.size}")
     errors = phase_errors(ref, fb, period)
     result = {"settled": False, "index": None, "time": None, "errors": errors}
-    whole = bool(np.all(np.isfinite(errors)))
-    for last in range(count - 1, errors.size):
+
+    def fit_to(last):
         window = errors[last - count + 1:last + 1]
         if not np.all(np.isfinite(window)):
-            fit = {"constant": np.nan, "remainder": np.nan, "tau_cycles": np.nan, "residual": np.nan}
-            continue
-        fit = tail_fit(window)
-        if whole and abs(fit["remainder"]) < remainder and fit["residual"] <= residual:
-            result.update(settled=True, index=last, time=float(ref[last] - start))
-            break
-    result.update(fit)
+            return None
+        return tail_fit(window)
+
+    def passes(fit):
+        return fit is not None and abs(fit["remainder"]) < remainder and fit["residual"] <= residual
+
+    end = fit_to(errors.size - 1)
+    result.update(end or {"constant": np.nan, "remainder": np.nan, "tau_cycles": np.nan,
+                          "residual": np.nan})
+    if not (np.all(np.isfinite(errors)) and passes(end)):
+        return result
+    # back from the end to the first cycle of the last unbroken run that passes
+    since = errors.size - 1
+    while since > count - 1 and passes(fit_to(since - 1)):
+        since -= 1
+    result.update(settled=True, index=since, time=float(ref[since] - start))
     return result
 
 

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -151,3 +153,22 @@ def test_worst_picks_the_larger_magnitude_in_either_order():
         settle.worst([1e-12, np.nan])
     with pytest.raises(MeasureError):
         settle.worst([])
+
+
+def test_an_early_pass_on_the_fast_mode_is_not_a_settle():
+    # a recorded run whose fits passed at cycles 51, 52, 54 and 55 on a 11 to 14 cycle time
+    # constant and a constant of 21 to 14 ps, then failed to its end at 60 on 17 cycles and 9 ps
+    errors = 1e-12 * np.loadtxt(Path(__file__).parent / "cases/settle_plus_tt.txt")
+    found = settle.settling(*record(errors), T_REF, START)
+    assert not found["settled"]
+    assert found["constant"] == pytest.approx(8.9e-12, abs=0.2e-12)
+    # cut at cycle 55, where the fit passed, the record reads settled from 54
+    cut = settle.settling(*record(errors[:55]), T_REF, START)
+    assert cut["settled"] and cut["index"] == 53
+
+
+def test_settle_point_is_where_it_passes_for_good():
+    errors = loop_record(150)
+    found = settle.settling(*record(errors), T_REF, START)
+    for last in range(found["index"], 150):
+        assert settle.settling(*record(errors[:last + 1]), T_REF, START)["index"] == found["index"]

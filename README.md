@@ -1,6 +1,6 @@
 # ragwort-clock
 
-ragwort-clock is the clock IP of each tile of a many-core accelerator on SKY130. It is a self-biased integer-N ring PLL that multiplies a 50 MHz reference by N = 8 to 16 (400 to 800 MHz) from one 1.8 V supply, and relocks from standby in microseconds. A source-degenerated V-I converter with no bias branch feeds the ring and sets the charge-pump current in a fixed ratio B = 50, so the loop bandwidth stays near a twentieth of the reference at every N and band. The analog blocks are hand-written SPICE on the kit's devices, the control logic is synthesisable SystemVerilog clocked by the reference, and a sampled loop model in Python carries the figures that need long runs.
+ragwort-clock is the clock IP of each tile of a many-core accelerator on SKY130. It is a self-biased integer-N ring PLL that multiplies a 50 MHz reference by N = 8 to 16 (400 to 800 MHz) from one 1.8 V supply, and relocks from standby in microseconds. A source-degenerated V-I converter with no bias branch feeds the ring and sets the charge-pump current in a fixed ratio (the ring draws 50 times the converter's pump branch, and the pump delivers 32/36 of that branch, so B = I_ring / I_pump = 56), so the loop bandwidth stays near a twentieth of the reference at every N and band. The analog blocks are hand-written SPICE on the kit's devices, the control logic is synthesisable SystemVerilog clocked by the reference, and a sampled loop model in Python carries the figures that need long runs.
 
 ```
 ref ─► PFD ─up/dn─► pump ──vctl──┬── filter (n legs of R_F, C, C2) ◄── DAC (preset, start-up)
@@ -13,31 +13,31 @@ ref ─► PFD ─up/dn─► pump ──vctl──┬── filter (n legs of R
 
 ## Results
 
-The command benches print the figures, and the sign-off tool judges them against the specification at tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, resistors and capacitors high) and ff_cold (ff, 1.89 V, -40 C, low). Every figure below comes from the sign-off run of commit 7daebbe on a clean clone (`.ci/run` with an empty HOME). A figure marked extracted is a transistor simulation in which the drawn oscillator block (converter, mirror and ring) is its layout's extraction and the other blocks are their committed netlists with junction areas and estimated wire loads. A figure marked model of the extracted loop comes from the sampled loop model with parameters that the same bench measured on those circuits at that corner.
+The command benches print the figures, and the sign-off tool judges them against the specification at tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, resistors and capacitors high) and ff_cold (ff, 1.89 V, -40 C, low). Every figure below comes from the sign-off run of commit FINALCI on a clean clone (`.ci/run` with an empty HOME). A figure marked extracted is a transistor simulation in which the drawn oscillator block (converter, mirror and ring) is its layout's extraction and the other blocks are their committed netlists with junction areas and estimated wire loads. A figure marked model of the extracted loop comes from the sampled loop model with parameters that the same bench measured on those circuits at that corner.
 
 | row | limit | tt | ss_hot | ff_cold | bench, run, source |
 |---|---|---|---|---|---|
-| lowest frequency, band 0 at code 0 | 400 MHz or less | 132.6 MHz | 148.9 MHz | 154.1 MHz | vco, extracted |
+| lowest frequency, band 0 at code 0 | 400 MHz or less | 132.9 MHz | 148.9 MHz | 154.0 MHz | vco, extracted |
 | highest frequency, band 7 at code 31 | 800 MHz or more | 1635 MHz | 1442 MHz | 2029 MHz | vco, extracted |
 | ring start-ups that fail (both latch states, band 0 code 0 and band 7 code 31, and every sweep point) | 0 | 0 | 0 | 0 | vco, extracted |
 | least overlap of adjacent bands | 10 % or more | 344 % | 267 % | 394 % | vco, extracted |
-| reference spur at 800 MHz | -35 dBc or lower | -79.5 dBc | -80.7 dBc | -80.3 dBc | spur, extracted |
-| reference spur, eight mismatch samples at tt | -35 dBc or lower | -92.9 to -74.8 dBc | | | spur, extracted |
-| lock at N = 16: both settling runs settle, the window holds within 1 ns with 16 clock edges in every cycle, first corrections of the right sign | locks | yes | yes | yes | lock, settling runs and window run, extracted |
+| reference spur at 800 MHz | -35 dBc or lower | -85.2 dBc | -89.0 dBc | -83.5 dBc | spur, extracted |
+| reference spur, eight mismatch samples at tt | -35 dBc or lower | -85.0 to -78.9 dBc | | | spur, extracted |
+| lock at N = 16: both settling runs settle, the window holds within 1 ns with 16 clock edges in every cycle, corrections of the right sign from 2 ns and from a 20 ps kick | locks | yes | yes | yes | lock, settling runs and window run, extracted |
 | deterministic jitter, peak-to-peak TIE at 800 MHz | 20 ps or less | 7.8 ps | 11.8 ps | 7.7 ps | lock, window run, extracted |
 | static phase error | 150 ps or less | 37.6 ps | 34.7 ps | 37.8 ps | lock, window run, extracted |
 | static phase error, four mismatch samples at tt | 150 ps or less | 18.0 to 65.8 ps | | | lock, settling runs, extracted |
 | power in lock at 800 MHz | 14 mW or less | 4.95 mW | | | lock, window run, extracted |
-| random jitter, 10 kHz to 25 MHz, worst of N = 8 and 16 (estimate) | 12 ps rms or less | 8.04 ps | 9.30 ps | 8.08 ps | model, model of the extracted loop |
-| bandwidth at N = 8, worst over the bands calibration can pick | 1.875 to 3.125 MHz | 2.24 MHz | 2.83 MHz | 2.22 MHz | model, model of the extracted loop |
-| bandwidth at N = 16, worst over the bands calibration can pick | 1.875 to 3.125 MHz | 2.78 MHz | 2.68 MHz | 2.71 MHz | model, model of the extracted loop |
-| peaking at N = 8 | 2 dB or less | 1.17 dB | 0.93 dB | 1.50 dB | model, model of the extracted loop |
-| peaking at N = 16 | 2 dB or less | 1.10 dB | 0.92 dB | 1.46 dB | model, model of the extracted loop |
-| relock from hold and deep standby, worst of N = 8, 12, 16 | 2 us or less | 1.62 us | 1.62 us | 1.60 us | model, model of the extracted loop and RTL |
-| relock, stretch | 1 us or less (missed) | 1.62 us | 1.62 us | 1.60 us | model, model of the extracted loop and RTL |
-| cold lock with calibration, worst of N = 8, 12, 16 | 20 us or less | 15.2 us | 15.4 us | 15.7 us | model, model of the extracted loop and RTL |
-| model against transistors, phase step at N = 8 (open) | 20 % or less | 29.5 % | 75.8 % | 19.5 % | compare, model against extracted loop |
-| model against transistors, frequency step at N = 8 | 20 % or less | 15.7 % | 18.3 % | 13.0 % | compare, model against extracted loop |
+| random jitter, 10 kHz to 25 MHz, worst of N = 8 and 16 (estimate) | 12 ps rms or less | 8.35 ps | 9.70 ps | 8.33 ps | model, model of the extracted loop |
+| bandwidth at N = 8, worst over the bands calibration can pick | 1.875 to 3.125 MHz | 2.16 MHz | 2.19 MHz | 2.13 MHz | model, model of the extracted loop |
+| bandwidth at N = 16, worst over the bands calibration can pick | 1.875 to 3.125 MHz | 2.68 MHz | 2.35 MHz | 2.34 MHz | model, model of the extracted loop |
+| peaking at N = 8 | 2 dB or less | 1.24 dB | 1.00 dB | 1.57 dB | model, model of the extracted loop |
+| peaking at N = 16 | 2 dB or less | 1.17 dB | 0.97 dB | 1.54 dB | model, model of the extracted loop |
+| relock from hold and deep standby, worst of N = 8, 12, 16 | 2 us or less | 1.68 us | 1.80 us | 1.66 us | model, model of the extracted loop and RTL |
+| relock, stretch | 1 us or less (missed) | 1.68 us | 1.80 us | 1.66 us | model, model of the extracted loop and RTL |
+| cold lock with calibration, worst of N = 8, 12, 16 | 20 us or less | 15.2 us | 15.6 us | 15.7 us | model, model of the extracted loop and RTL |
+| model against transistors, phase step at N = 8 | 20 % or less | 3.1 % | 5.0 % | 5.7 % | compare, model against extracted loop |
+| model against transistors, frequency step at N = 8 | 20 % or less | 2.2 % | 3.7 % | 2.6 % | compare, model against extracted loop |
 | logic cases run | 8 or more | 22 | | | logic, RTL around the model |
 | logic case failures | 0 | 0 | | | logic, RTL around the model |
 | a target outside every band ends in cal_fail | flagged | yes | | | logic, RTL around the model |
@@ -54,7 +54,7 @@ make signoff    # every configuration in signoff/, then the pending list
 make test       # the measurement, model, logic and netlist tests, the logic's synthesis check among them
 ```
 
-`make signoff` builds the drawn block's layout and its extraction first (`make extraction`), and both commands install the Python packages they need. The sign-off command is `signoff`, a tool that the project needs on the machine: its last line is the verdict, and only `SIGNOFF PASS` is signed off. `make lock CORNER=tt`, `make vco CORNER=tt` and `make logic` run one bench outside the sign-off tool, with their outputs in `build/`, and `make plots` draws the tuning curves and the lock transient from those runs.
+`make signoff` builds the drawn block's layout and its extraction first (`make extraction`), and both commands install the Python packages they need. The sign-off command is `signoff`, a tool that the project needs on the machine: its last line is the verdict, and only `SIGNOFF PASS` is signed off. `make lock CORNER=tt`, `make vco CORNER=tt` and `make logic` run one bench outside the sign-off tool, with their outputs in `build/`, and `make plots` draws the tuning curves and the lock transient from those runs. `make params` rewrites the logic bench's tt parameter file and the closed-loop plot from the model bench's measurement of the drawn block's extraction and the other blocks' schematics.
 
 ## The lock bench
 
@@ -62,7 +62,7 @@ The lock bench at N = 16 has the specification's two runs, because one transisto
 
 The settling runs close the loop from the preset code with the CLOSE state's order, once with +2 ns and once with -2 ns of phase error. The PFD, pump, filter, DAC and converter are transistors, and the ring and the dividers are one behavioural phase integrator (`benches/behav/phase_vco.spice`) whose frequency law comes from this bench's own two open-loop transistor points at the corner, so the runs step at the reference's rate. The settle is read from a fit of the last 30 phase errors to a constant plus one exponential with its time constant within 9 to 36 reference cycles (`ragwort/settle.py`). A run settles at the first cycle where the fitted remainder is under 10 ps and no residual exceeds 3 ps, and reads not settled if that does not come within 200 cycles. The settled phase error is the fit's constant (`settled_spe_ps`, the larger of the two runs).
 
-The window run is the whole transistor loop, extracted block included, started with vctl and vint at the lock voltage that calibration measured and its first comparison at the mean of the two settled constants. One lead cycle is followed by ten reference cycles at 200 steps a VCO cycle with no device bypassed and no restart. It gives the static phase error, the deterministic jitter, the drift, the power and the clock edges in every reference cycle. `locked` is 1 only when both settling runs settle, the window holds within 1 ns, every cycle holds 16 clock edges and the first corrections of the settling runs and of the window have the right sign.
+The window run is the whole transistor loop, extracted block included, started with vctl and vint at the lock voltage that calibration measured and its first comparison at the mean of the two settled constants. One lead cycle is followed by ten reference cycles at 200 steps a VCO cycle with no device bypassed and no restart, and then by one comparison whose reference edge comes 20 ps late. It gives the static phase error, the deterministic jitter, the drift, the power and the clock edges in every reference cycle from the ten cycles, and the sign of the pump's answer to the late edge: the PFD's up time less its dn time, read from both outputs of each steering pair, must move against the kick, both taken against the window's median. Started at its settled error the loop's first comparison sits at the PFD's zero of charge, where a sign is only noise, so the window's correction is read on the kick. `locked` is 1 only when both settling runs settle, the window holds within 1 ns, every cycle holds 16 clock edges, and the first corrections of the settling runs and the answer to the kick have the right sign.
 
 | figure | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|
@@ -85,16 +85,16 @@ The lock plot is the tt lock bench of the sign-off run of commit 7daebbe (extrac
 
 The compare bench runs the transistor loop at N = 8 in the band that calibration picks, started at the model's lock point, with a 1 ns phase step of the reference and then a 0.5 % frequency step in one run, at 100 steps a ring cycle with no device bypassed. The model runs the same steps from the jump that the transistor loop made. Both records are cut at the same cycles after each step (1.15 times the model's own settling time plus five cycles) and read by one function (`ragwort.steps.read_steps`): the final level is the constant of a fit of a constant and one slow pole to the later half of both windows, and the frequency step's baseline is that fitted tail carried on. Each figure is the worse relative error of the peak and of the settling time.
 
-| figure, sign-off run of commit 7daebbe | tt | ss_hot | ff_cold |
+| figure, sign-off run of commit FINALCI | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | band and code | 0, 14 | 0, 15 | 0, 9 |
-| phase step: peak, model and transistors | 140.7 and 140.6 ps | 125.0 and 168.6 ps | 170.5 and 160.6 ps |
-| phase step: settling, model and transistors | 788 and 609 ns | 806 and 459 ns | 740 and 619 ns |
-| frequency step: peak, model and transistors | 377.3 and 368.8 ps | 394.0 and 391.8 ps | 363.6 and 367.9 ps |
-| frequency step: settling, model and transistors | 883 and 763 ns | 1139 and 963 ns | 694 and 614 ns |
-| cycles cut after each step | 50 and 56 | 50 and 71 | 47 and 45 |
+| phase step: peak, model and transistors | 145.6 and 150.3 ps | 136.1 and 143.3 ps | 166.4 and 165.7 ps |
+| phase step: settling, model and transistors | 805 and 788 ns | 886 and 846 ns | 757 and 716 ns |
+| frequency step: peak, model and transistors | 417.3 and 426.7 ps | 443.0 and 460.1 ps | 393.9 and 403.8 ps |
+| frequency step: settling, model and transistors | 868 and 849 ns | 1145 and 1131 ns | 661 and 645 ns |
+| cycles cut after each step | 52 and 56 | 54 and 70 | 51 and 45 |
 
-The transistor loop settles faster after the phase step than the model, which takes the PFD and pump's charge as I_pump times the offset where the transistors deliver 1.26 to 1.35 times that near lock, and has no pole for the ring mirror. The phase step row stays open in `signoff/pending` until the model takes both.
+The model takes the charge per comparison that its bench measured at the N = 8 lock point and the ring mirror's pole in each band. Before it did (charge taken as I_pump times the offset, no mirror pole, the PFD not yet linear), the same bench read 29.5, 75.8 and 19.5 % on the phase step and 15.7, 18.3 and 13.0 % on the frequency step (sign-off run of commit 7daebbe).
 
 ## Faults and CPU
 
@@ -121,33 +121,35 @@ The tuning curves come from `make tuning` at tt (every other code, schematic) on
 
 ### Loop model
 
-The model (`ragwort/model.py`) is sampled once per reference cycle. Each comparison delivers the charge I_pump · (e + m · t_reset) to a filter of R_F, C and C2, the oscillator integrates the filter's response through f(vctl), and the divider samples that phase at the next reference edge. Its frequency response is the exact z-domain form of that loop with the divider's delay, and its time-domain loop steps the same blocks between the edges of a cycle for the logic's testbench. The model bench measures every parameter at its corner: the DAC's levels and Thevenin resistance, the converter's I_ring(vctl) and I_pump(vctl) in every band with the ring's f(I_ring) from two transients, the filter's R_F, C and C2 from its impedance on vctl with the converter's gates, the pump's mismatch and leakage, and the PFD's reset delay, late threshold and divider delay.
+The model (`ragwort/model.py`) is sampled once per reference cycle. Each comparison at offset e delivers the charge I_pump(vctl) · q(e) to a filter of R_F, C and C2, where q(e) is the charge per comparison over I_pump that the model bench measured, the oscillator's frequency follows vctl through f(vctl) and the ring mirror's pole, and the divider samples the oscillator's phase at the next reference edge. Its frequency response is the exact z-domain form of that loop, with the slope of q at its zero as the charge gain and the divider's delay, and its time-domain loop steps the same blocks between the edges of a cycle for the logic's testbench, adding at each PFD reset the charge that brings the comparison's total onto q(e). The model bench measures every parameter at its corner: the DAC's levels and Thevenin resistance, the converter's I_ring(vctl) and I_pump(vctl) in every band with the ring's f(I_ring) from two transients, the filter's R_F, C and C2 from its impedance on vctl with the converter's gates, the pump's mismatch and leakage, the PFD's reset delay, late threshold and divider delay, the charge per comparison from the PFD driving the pump into vctl held at the lock point over +-600 ps of offset, and the mirror's pole in each band from the ring current's answer to a 15 mV step of vctl.
 
-The parameters that the model bench measured in the sign-off run of commit abfc159 (extracted oscillator block, other blocks schematic):
+The parameters that the model bench measured in the sign-off run of commit FINALCI (extracted oscillator block, other blocks schematic):
 
 | parameter | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| band 0, codes 0 to 31 | 132.8 to 716.6 MHz | 148.8 to 662.0 MHz | 154.1 to 924.9 MHz |
-| band 7, codes 0 to 31 | 316.6 to 1634.2 MHz | 361.3 to 1447.2 MHz | 366.4 to 2025.3 MHz |
-| I_pump, band 0 at code 0 to band 7 at code 31 | 4.0 to 74.6 uA | 4.3 to 61.4 uA | 4.3 to 92.5 uA |
-| R_F, band 0 and band 7 | 9.04 and 3.30 kohm | 10.82 and 3.97 kohm | 7.54 and 2.75 kohm |
+| band 0, codes 0 to 31 | 132.7 to 716.8 MHz | 148.7 to 662.1 MHz | 154.0 to 925.0 MHz |
+| band 7, codes 0 to 31 | 316.5 to 1634.1 MHz | 361.4 to 1447.4 MHz | 366.4 to 2024.6 MHz |
+| I_pump, band 0 at code 0 to band 7 at code 31 | 3.6 to 66.6 uA | 3.9 to 54.9 uA | 3.8 to 82.7 uA |
+| R_F, band 0 and band 7 | 9.05 and 3.31 kohm | 10.83 and 3.97 kohm | 7.55 and 2.75 kohm |
 | C, band 0 and band 7 | 55.3 and 152.3 pF | 62.4 and 170.8 pF | 48.9 and 134.7 pF |
-| C2 with the converter's gates, band 0 and band 7 | 2.58 and 3.79 pF | 2.86 and 4.13 pF | 2.38 and 3.51 pF |
-| N = 8 lock: band, K_vco, I_pump | 0, 728 MHz/V, 14.3 uA | 0, 685 MHz/V, 13.1 uA | 0, 941 MHz/V, 12.9 uA |
-| N = 16 lock: band, K_vco, I_pump | 4, 1331 MHz/V, 31.4 uA | 4, 1173 MHz/V, 28.5 uA | 2, 1257 MHz/V, 28.9 uA |
-| pump mismatch at the N = 16 lock point, worst over the window | -0.24 %, 1.65 % | -0.17 %, 1.70 % | -0.93 %, 1.94 % |
+| C2 with the converter's gates, band 0 and band 7 | 2.59 and 3.80 pF | 2.87 and 4.14 pF | 2.39 and 3.51 pF |
+| N = 8 lock: band, K_vco, I_pump | 0, 728 MHz/V, 12.8 uA | 0, 684 MHz/V, 11.7 uA | 0, 942 MHz/V, 11.5 uA |
+| N = 16 lock: band, K_vco, I_pump | 4, 1330 MHz/V, 28.0 uA | 4, 1176 MHz/V, 25.4 uA | 2, 1258 MHz/V, 25.8 uA |
+| pump mismatch at the N = 16 lock point, worst over the window | -0.77 %, 2.23 % | -0.64 %, 2.18 % | -1.54 %, 2.59 % |
+| charge per comparison at the N = 16 lock point: slope over +-150 ps, slope at the lock offset, zero (aim) | 1.045, 1.066, +0.23 ps (11.8) | 1.048, 1.071, -0.78 ps (11.9) | 1.050, 1.067, -1.06 ps (13.2) |
+| ring mirror's pole, band 0 and band 7 | 3.44 and 2.26 ns | 4.43 and 2.67 ns | 2.36 and 2.15 ns |
 | leakage into vint in hold standby | 0.07 nA | -4.19 nA | 0.07 nA |
-| PFD reset delay, late threshold, divider delay | 244, 938, 190 ps | 267, 1117, 255 ps | 218, 904, 145 ps |
+| PFD reset delay, late threshold, divider delay | 238, 910, 190 ps | 295, 991, 255 ps | 210, 869, 142 ps |
 | DAC Thevenin resistance at code 16 | 283 ohm | 354 ohm | 228 ohm |
 
 Bands 0 and 7 give the ring the same frequency at the same current within 0.03 %, which is what lets f(vctl) in every band come from I_ring(vctl) and one f(I_ring). The filter's fit to R_F, C and C2 is within 3.8 % up to 25 MHz. The DAC's hold path is not built yet, so the model holds vint in hold standby through the resistance that keeps 1/8 LSB against 10 nA, which is what the hold path must meet.
 
-The compare bench found that the charge that the PFD and pump deliver in one comparison is not I_pump times the offset near lock. At the tt lock point it is 1.35 times that between -61 and +61 ps and 1.13 times between +61 and +204 ps, and its zero is near +33 ps. The model takes 1.0, so its small-signal loop gain near lock, and with it the bandwidth figures above, may be low by 10 to 35 %. The model's agreement rows stay open until the model takes the measured charge per comparison.
+The pump's bias diode has 36 fingers against its legs' 32, so I_pump is 8/9 of the converter's pump branch: with the linear PFD and the mirror's pole the loop's bandwidth had reached 3.16 MHz at N = 8 in band 0 at ss_hot, and this re-centres it on 2.5 MHz (`doc/failures.rst`). The late threshold is in the model's terms, the inputs' offset at which `late` rises plus the reset delay.
 
 
 ![closed loop at tt](doc/closed_loop_tt.png)
 
-The closed-loop plot is drawn by `doc/closed_loop.py` from the committed tt parameter file `benches/logic/params_tt.json`, which the model bench's own code writes (`python3 benches/model.py --corner tt --blocks-only --write-params benches/logic/params_tt.json`).
+The closed-loop plot is drawn by `doc/closed_loop.py` from the committed tt parameter file `benches/logic/params_tt.json`, which `make params` has the model bench's own code write from the drawn block's merged extraction and the other blocks' schematics (model, extracted block); the file's first line says so.
 
 ![phase noise by source at tt](doc/phase_noise_tt.png)
 
