@@ -351,14 +351,15 @@ sign-off ran on a clean clone.
        pairs that make before they break. ``benches/pfd/charge.sp`` and the
        model bench's own charge deck read the charge per comparison against
        offset at every corner: slope 1.045 to 1.050 over +-150 ps about the
-       zero and zero within 1.1 ps, against 0.9 to 1.1 and 10.0 to 12.9 ps
-       (model bench on the extraction, runs outside CI in ``build/h_mx2``);
+       zero and zero within 1.1 ps, against 0.9 to 1.1 and 11.8 to 13.2 ps
+       (sign-off run of commit c1d266b);
        the deck gives 1.025 to 1.062 and 4.2 ps at most at three crossings.
        The model takes the measured curve and prints its slope at the lock
        offset (``pfd_gain_lock``). The bandwidth then reached 3.16 MHz, and
        the loop was re-centred through the pump's bias diode (36 fingers
        against the legs' 32): 2.13 to 2.80 MHz over every band, N and
-       corner, as ``doc/failures.rst`` records.
+       corner, as ``doc/failures.rst`` records. Static phase error and the
+       reference spur were judged again with the new PFD in the same run.
    * - E2
      - The compare bench cut the transistor record short but read the model
        over 300 cycles a step, and put the frequency step's baseline on the
@@ -377,7 +378,10 @@ sign-off ran on a clean clone.
        noise; ``tests/test_model.py`` checks the sampled form against a
        brute-force sum of the impulse response. With it and the measured
        charge the compare bench at tt read 9.3 % and 4.9 % on the old PFD
-       (run outside CI, ``build/h_cmp_old``).
+       (run outside CI), and with the linear PFD 3.1 to 5.7 % on the phase
+       step and 2.2 to 3.7 % on the frequency step at the three corners
+       (sign-off run of commit c1d266b); the compare rows left
+       ``signoff/pending``.
    * - E3
      - Hold standby has no hold path. The DAC's park pulls vint by 40 to
        430 nA through the preset switches, so vint sits up to 16 LSB off
@@ -403,7 +407,13 @@ sign-off ran on a clean clone.
        (sign-off run of commit 7daebbe). ``tests/test_settle.py``: a slow
        tail, a turning point at 855 ps and a missing feedback edge read not
        settled, a settled record gives its constant within 2 ps, garbled
-       records fail.
+       records fail; a recorded run whose early fit passed on the fast mode
+       reads not settled. With the linear PFD the window started at its
+       settled error sits at the PFD's zero of charge, so the window's
+       correction is now read on one comparison kicked 20 ps after the
+       window (``tests/test_lock_bench.py``); in the sign-off run of commit
+       c1d266b the loop locked at all three corners, and the window's drift
+       misses its 5 ps goal at ss_hot (``signoff/pending``).
    * - E5
      - The clean-clone sign-off runs took 106 and 122 minutes, past CI's
        120-minute limit on the slower machine.
@@ -412,8 +422,8 @@ sign-off ran on a clean clone.
        fault aimed at the drawn block's tune deck, and the longest benches
        listed first.
      - CI prints each run's ``cpu_s`` and the sign-off's wall time. In the
-       sign-off run of commit 37cddcf on a clean clone the benches took
-       11,072 CPU-s and the whole sign-off 2650 s with its faults.
+       sign-off run of commit c1d266b on a clean clone the benches took
+       10,568 CPU-s and the whole sign-off 2575 s with its faults.
        Compare and lock still miss their budgets in some runs, as
        ``signoff/pending`` lists.
    * - E6
@@ -554,8 +564,8 @@ Review of the plan revised after the extracted loop
      - The aim is the pump's own offset plus 10 ps of skew.
      - ``benches/pfd/charge.sp`` prints the zero, the pump's own offset and
        the aim at each corner, and the model bench prints ``pfd_zero_ps``
-       against ``pfd_zero_aim_ps``: within 1.1 ps against 10.0 to 12.9 ps
-       at the three corners (runs outside CI, ``build/h_mx2``).
+       against ``pfd_zero_aim_ps``: within 1.1 ps against 11.8 to 13.2 ps
+       at the three corners (sign-off run of commit c1d266b).
    * - W5
      - During REFRESH the clock runs open at the stored code, up to 10 % off
        after a wide drift, while lock stood high.

@@ -37,7 +37,7 @@ def lock(folder, out, circuits):
     waves = np.load(folder / "lock_waves.npz")
     errors = np.load(folder / "lock_errors.npz")
     fig, (top, middle, bottom) = plt.subplots(3, 1, figsize=(6, 6.5), dpi=100)
-    top.set_title(f"lock at tt, N = 16, {circuits}: settling runs, then the window run", fontsize=9)
+    top.set_title(f"lock at tt, N = 16, {circuits}:\nsettling runs, then the window run", fontsize=9)
     for key, label in (("settle", "from +2 ns"), ("settle_minus", "from -2 ns")):
         top.plot(waves[f"{key}_time"] * 1e6, waves[f"{key}_vctl"], lw=0.8, label=label)
     top.set_ylabel("vctl (V)")
@@ -53,10 +53,14 @@ def lock(folder, out, circuits):
     middle.set_xlabel("time from the first comparison (us)")
     middle.legend(fontsize=7)
 
+    # the last comparison is the kicked one, its reference edge 20 ps late
     window = errors["window_error"] * 1e12
-    bottom.plot(np.arange(window.size), window, "o-", ms=3, lw=0.8)
+    cycles = np.arange(window.size)
+    bottom.plot(cycles[:-1], window[:-1], "o-", ms=3, lw=0.8, label="lead cycle and window")
+    bottom.plot(cycles[-1:], window[-1:], "s", ms=4, color="C3", label="kicked comparison")
     bottom.set_ylabel("window phase error (ps)")
     bottom.set_xlabel("reference cycle of the window run")
+    bottom.legend(fontsize=7)
     for ax in (top, middle, bottom):
         ax.grid(alpha=0.3)
     fig.tight_layout()

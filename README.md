@@ -13,7 +13,7 @@ ref ─► PFD ─up/dn─► pump ──vctl──┬── filter (n legs of R
 
 ## Results
 
-The command benches print the figures, and the sign-off tool judges them against the specification at tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, resistors and capacitors high) and ff_cold (ff, 1.89 V, -40 C, low). Every figure below comes from the sign-off run of commit FINALCI on a clean clone (`.ci/run` with an empty HOME). A figure marked extracted is a transistor simulation in which the drawn oscillator block (converter, mirror and ring) is its layout's extraction and the other blocks are their committed netlists with junction areas and estimated wire loads. A figure marked model of the extracted loop comes from the sampled loop model with parameters that the same bench measured on those circuits at that corner.
+The command benches print the figures, and the sign-off tool judges them against the specification at tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, resistors and capacitors high) and ff_cold (ff, 1.89 V, -40 C, low). Every figure below comes from the sign-off run of commit c1d266b on a clean clone (`.ci/run` with an empty HOME). A figure marked extracted is a transistor simulation in which the drawn oscillator block (converter, mirror and ring) is its layout's extraction and the other blocks are their committed netlists with junction areas and estimated wire loads. A figure marked model of the extracted loop comes from the sampled loop model with parameters that the same bench measured on those circuits at that corner.
 
 | row | limit | tt | ss_hot | ff_cold | bench, run, source |
 |---|---|---|---|---|---|
@@ -24,9 +24,9 @@ The command benches print the figures, and the sign-off tool judges them against
 | reference spur at 800 MHz | -35 dBc or lower | -85.2 dBc | -89.0 dBc | -83.5 dBc | spur, extracted |
 | reference spur, eight mismatch samples at tt | -35 dBc or lower | -85.0 to -78.9 dBc | | | spur, extracted |
 | lock at N = 16: both settling runs settle, the window holds within 1 ns with 16 clock edges in every cycle, corrections of the right sign from 2 ns and from a 20 ps kick | locks | yes | yes | yes | lock, settling runs and window run, extracted |
-| deterministic jitter, peak-to-peak TIE at 800 MHz | 20 ps or less | 7.8 ps | 11.8 ps | 7.7 ps | lock, window run, extracted |
-| static phase error | 150 ps or less | 37.6 ps | 34.7 ps | 37.8 ps | lock, window run, extracted |
-| static phase error, four mismatch samples at tt | 150 ps or less | 18.0 to 65.8 ps | | | lock, settling runs, extracted |
+| deterministic jitter, peak-to-peak TIE at 800 MHz | 20 ps or less | 7.5 ps | 10.0 ps | 5.3 ps | lock, window run, extracted |
+| static phase error | 150 ps or less | 7.5 ps | 5.4 ps | 6.0 ps | lock, window run, extracted |
+| static phase error, four mismatch samples at tt | 150 ps or less | 1.8 to 40.6 ps | | | lock, settling runs, extracted |
 | power in lock at 800 MHz | 14 mW or less | 4.95 mW | | | lock, window run, extracted |
 | random jitter, 10 kHz to 25 MHz, worst of N = 8 and 16 (estimate) | 12 ps rms or less | 8.35 ps | 9.70 ps | 8.33 ps | model, model of the extracted loop |
 | bandwidth at N = 8, worst over the bands calibration can pick | 1.875 to 3.125 MHz | 2.16 MHz | 2.19 MHz | 2.13 MHz | model, model of the extracted loop |
@@ -45,7 +45,7 @@ The command benches print the figures, and the sign-off tool judges them against
 
 A row marked open is listed in `signoff/pending` with its reason, and so is every row of the specification whose part is not built yet (the logic's stock flow and the supply ripple). Random jitter is an estimate from `.noise` and the ring's impulse sensitivity, not a simulated jitter. The relock figure rests on a hold of vint through a resistance that the DAC's hold path must meet, because that path is not built yet.
 
-Two goals of `signoff/pll.toml` hold figures that no row of the specification judges: the window run's drift at 5 ps or less (2.27, 4.40 and 4.21 ps at tt, ss_hot and ff_cold) and `divider_counts_ok` at 1 (1 at every corner).
+Two goals of `signoff/pll.toml` hold figures that no row of the specification judges: the window run's drift at 5 ps or less (2.74, 5.01 and 0.64 ps at tt, ss_hot and ff_cold, so the goal is missed at ss_hot and listed in `signoff/pending`) and `divider_counts_ok` at 1 (1 at every corner).
 
 ## Use
 
@@ -67,25 +67,26 @@ The window run is the whole transistor loop, extracted block included, started w
 | figure | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|
 | band and code that calibration picks | 4, 16 | 5, 15 | 2, 16 | calibration |
-| settled phase error from +2 ns and from -2 ns | 40.3 and 39.2 ps | 40.5 and 39.6 ps | 42.6 and 42.3 ps | settling runs |
-| settle time, worse of the two | 1.89 us | 2.39 us | 1.33 us | settling runs |
-| window's first phase error | 40.8 ps | 41.6 ps | 43.4 ps | window run |
-| window's drift, last three cycles less the first three | -2.27 ps | -4.40 ps | -4.21 ps | window run |
-| CPU-s: calibration, settling, window | 165, 212, 491 | 172, 261, 481 | 208, 214, 534 | all |
+| settled phase error from +2 ns and from -2 ns | 10.7 and 8.1 ps | 6.5 and 12.4 ps | 6.2 and 5.7 ps | settling runs |
+| settle time, worse of the two | 2.03 us | 2.55 us | 1.41 us | settling runs |
+| window's first phase error | 10.6 ps | 11.0 ps | 6.8 ps | window run |
+| window's drift, last three cycles less the first three | -2.74 ps | -5.01 ps | -0.64 ps | window run |
+| kicked comparison: error and up-less-dn steering time against the window's median | -20.4 and -21.3 ps | -21.0 and -22.8 ps | -19.9 and -20.6 ps | window run |
+| CPU-s: calibration, settling, window | 129, 268, 450 | 129, 308, 448 | 158, 265, 450 | all |
 
-In a mismatch sample the bench runs its calibration (with 50 steps a cycle in the open-loop points) and the two settling runs only, whose PFD, pump, filter, DAC and converter carry the sample's mismatch, and the mismatch row reads the settled phase error. The four samples settled in 1.83 to 2.29 us.
+In a mismatch sample the bench runs its calibration (with 50 steps a cycle in the open-loop points) and the two settling runs only, whose PFD, pump, filter, DAC and converter carry the sample's mismatch, and the mismatch row reads the settled phase error. The four samples settled in 1.77 to 2.17 us.
 
 Once, outside CI, at tt on the schematic block, the window was also started from aligned edges: it read 21.45 ps of deterministic jitter and 25.01 ps of drift, against 6.72 and 0.67 ps from the settled error (`python3 benches/lock.py --aligned`).
 
 ![lock at tt](doc/lock_tt.png)
 
-The lock plot is the tt lock bench of the sign-off run of commit 7daebbe (extracted block), drawn by `doc/plots.py --only lock` from that run's `lock_waves.npz` and `lock_errors.npz`. It shows vctl and the phase error at the PFD's inputs, once a reference cycle, over both settling runs, and the window run's phase error cycle by cycle.
+The lock plot is the tt lock bench of the sign-off run of commit c1d266b (extracted block), drawn by `doc/plots.py --only lock` from that run's `lock_waves.npz` and `lock_errors.npz`. It shows vctl and the phase error at the PFD's inputs, once a reference cycle, over both settling runs, and the window run's phase error cycle by cycle.
 
 ## Comparison with the model
 
 The compare bench runs the transistor loop at N = 8 in the band that calibration picks, started at the model's lock point, with a 1 ns phase step of the reference and then a 0.5 % frequency step in one run, at 100 steps a ring cycle with no device bypassed. The model runs the same steps from the jump that the transistor loop made. Both records are cut at the same cycles after each step (1.15 times the model's own settling time plus five cycles) and read by one function (`ragwort.steps.read_steps`): the final level is the constant of a fit of a constant and one slow pole to the later half of both windows, and the frequency step's baseline is that fitted tail carried on. Each figure is the worse relative error of the peak and of the settling time.
 
-| figure, sign-off run of commit FINALCI | tt | ss_hot | ff_cold |
+| figure, sign-off run of commit c1d266b | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | band and code | 0, 14 | 0, 15 | 0, 9 |
 | phase step: peak, model and transistors | 145.6 and 150.3 ps | 136.1 and 143.3 ps | 166.4 and 165.7 ps |
@@ -100,18 +101,18 @@ The model takes the charge per comparison that its bench measured at the N = 8 l
 
 The planted faults each fail their row: the filter's base capacitor written with one leg's plates (peaking_n8, model bench) and `late` read on the reference edge (logic_failures) in `signoff/pll.toml`, and in `signoff/vco.toml` the deep n-well left out (LVS) and the ring mirror at 1:1, drawn in the layout with the schematic to match so that LVS still passes (vco_range_high on the block alone, whose tune deck then gives no value because band 0 at code 0 is too slow for its window).
 
-| bench | budget, CPU-s a run | CPU-s a run, sign-off run of commit 37cddcf |
+| bench | budget, CPU-s a run | CPU-s a run, sign-off run of commit c1d266b |
 |---|---|---|
-| compare | 1200 | 1315 to 1479 (over) |
-| lock, corners | 900 | 955, 908 and 985 at tt, ss_hot and ff_cold (over) |
-| lock, mismatch samples | 360 | 371 to 383 (over) |
-| vco | 720 | 332 to 386 |
-| model | 600 | 177 to 280 |
-| spur | 120 | 35 to 48 |
-| logic | 120 | 22 |
-| tune (`signoff/vco.toml`) | 240 | 96 to 119 |
+| compare | 1200 | 1116, 1266 and 1205 at tt, ss_hot and ff_cold (over at two) |
+| lock, corners | 900 | 847, 885 and 873 at tt, ss_hot and ff_cold |
+| lock, mismatch samples | 360 | 360 to 412 (over in three) |
+| vco | 720 | 359 to 405 |
+| model | 600 | 256 to 331 |
+| spur | 120 | 44 to 81 |
+| logic | 120 | 20 |
+| tune (`signoff/vco.toml`) | 240 | 54 to 63 |
 
-That run on a clean clone gave the same figures as the run of commit 7daebbe in every row and passed `.ci/run`: `signoff/pll.toml` SIGNOFF OPEN (its open items all in `signoff/pending`), `signoff/vco.toml` SIGNOFF PASS, 11,072 CPU-s of benches and 2650 s of sign-off wall time with the faults of both configurations (2151 s for the rows of `signoff/pll.toml`, 272 s for its faults). The tool starts the runs in the order of the specification's rows, so the compare runs, whose rows come late, start after about 15 minutes and run their last 20 at a load of 3. The budgets that are missed stand in `signoff/pending`.
+That run on a clean clone passed `.ci/run`: `signoff/pll.toml` SIGNOFF OPEN (its open items all in `signoff/pending`), `signoff/vco.toml` SIGNOFF PASS, 10,393 CPU-s of the benches of `signoff/pll.toml` and 2575 s of sign-off wall time with the faults of both configurations (2145 s for the rows of `signoff/pll.toml`). The tool starts the runs in the order of the specification's rows, so the compare runs, whose rows come late, start after about 15 minutes. The lock runs of commit bffa319 took 1001 to 1024 CPU-s on the same circuits, so these figures move with the machine's load. The budgets that are missed stand in `signoff/pending`.
 
 ## Blocks and model
 
@@ -123,7 +124,7 @@ The tuning curves come from `make tuning` at tt (every other code, schematic) on
 
 The model (`ragwort/model.py`) is sampled once per reference cycle. Each comparison at offset e delivers the charge I_pump(vctl) · q(e) to a filter of R_F, C and C2, where q(e) is the charge per comparison over I_pump that the model bench measured, the oscillator's frequency follows vctl through f(vctl) and the ring mirror's pole, and the divider samples the oscillator's phase at the next reference edge. Its frequency response is the exact z-domain form of that loop, with the slope of q at its zero as the charge gain and the divider's delay, and its time-domain loop steps the same blocks between the edges of a cycle for the logic's testbench, adding at each PFD reset the charge that brings the comparison's total onto q(e). The model bench measures every parameter at its corner: the DAC's levels and Thevenin resistance, the converter's I_ring(vctl) and I_pump(vctl) in every band with the ring's f(I_ring) from two transients, the filter's R_F, C and C2 from its impedance on vctl with the converter's gates, the pump's mismatch and leakage, the PFD's reset delay, late threshold and divider delay, the charge per comparison from the PFD driving the pump into vctl held at the lock point over +-600 ps of offset, and the mirror's pole in each band from the ring current's answer to a 15 mV step of vctl.
 
-The parameters that the model bench measured in the sign-off run of commit FINALCI (extracted oscillator block, other blocks schematic):
+The parameters that the model bench measured in the sign-off run of commit c1d266b (extracted oscillator block, other blocks schematic):
 
 | parameter | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -153,7 +154,7 @@ The closed-loop plot is drawn by `doc/closed_loop.py` from the committed tt para
 
 ![phase noise by source at tt](doc/phase_noise_tt.png)
 
-The phase noise by source is drawn by `doc/phase_noise.py` from the noise estimate (`phase_noise.json`) of the model bench's tt run in the sign-off run of commit abfc159, on the extracted block. It is an estimate from `.noise` at the ring's bias points weighted by its impulse sensitivity, plus the converter's, pump's and filter resistor's noise, shaped by the loop model. The converter's share (6.0 to 7.2 ps at N = 8 over the corners) is three times its 2 ps target, mostly the channel noise of the 1:5 ring mirror's diode.
+The phase noise by source is drawn by `doc/phase_noise.py` from the noise estimate (`phase_noise.json`) of the model bench's tt run in the sign-off run of commit c1d266b, on the extracted block. It is an estimate from `.noise` at the ring's bias points weighted by its impulse sensitivity, plus the converter's, pump's and filter resistor's noise, shaped by the loop model. The pump's and filter's noise reach the ring through the mirror's pole. The converter's share (6.2 to 7.5 ps at N = 8 over the corners) is three times its 2 ps target, mostly the channel noise of the 1:5 ring mirror's diode.
 
 ### Control logic
 
