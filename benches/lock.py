@@ -111,7 +111,7 @@ def window_waveforms(pfd_free):
 
 def band_waveforms():
     """The preset driving vctl from the DAC with the loop open, as in the band search."""
-    return {"osc_en": [(0, 1)], "dac_en": [(0, 1)], "preset": [(0, 1)], "cp_en": [(0, 0)],
+    return {"osc_en": [(0, 1)], "dac_en": [(0, 1)], "dac_hold": [(0, 0)], "preset": [(0, 1)], "cp_en": [(0, 0)],
             "div_rst": [(0, 1)], "pfd_rst": [(0, 1)]}
 
 
@@ -138,11 +138,11 @@ def rising(data, name, vdd):
 def dac_levels(folder, header, vdd, behavioural):
     """The DAC's output at every code, from one operating point a code."""
     pins = {f"code{k}": 0 for k in range(5)}
-    pins["dac_en"] = 1
+    pins.update({"dac_en": 1, "dac_hold": 0})
     lines = ["dac levels", f".include {header}", netlist.cells_text(behavioural), "vdd vdd 0 {vdd}"]
     for pin, level in pins.items():
         lines += loopdeck.static_pin(pin, level, vdd)
-    lines += ["xdac code0 code1 code2 code3 code4 dac_en out vdd 0 dac", ".control"]
+    lines += ["xdac code0 code1 code2 code3 code4 dac_en dac_hold out vdd 0 dac", ".control"]
     for code in range(oscillator.CODES):
         for k, bit in enumerate(oscillator.bits(code, 5)):
             lines.append(f"alter v_code{k} dc = {vdd if bit else 0}")

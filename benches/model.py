@@ -133,7 +133,8 @@ def dac_deck(header, cells, vdd):
     for k in range(5):
         lines += static_pin(f"code{k}", 0, vdd)
     lines += static_pin("en", 1, vdd)
-    lines += ["iprobe out 0 dc 0", "xdac code0 code1 code2 code3 code4 en out vdd 0 dac",
+    lines += static_pin("hold", 0, vdd)
+    lines += ["iprobe out 0 dc 0", "xdac code0 code1 code2 code3 code4 en hold out vdd 0 dac",
               ".control"]
     for code in range(CODES):
         lines += alter_pins({f"code{k}": b for k, b in enumerate(oscillator.bits(code, 5))}, vdd)
@@ -854,13 +855,45 @@ def loop_figures(params, model, n_values=(8, 16)):
     return result
 
 
+# standby: the dac's hold
+
+HOLD_POINTS = ((0, 0), (7, 31))
+# refresh periods of hold in the model's own hold runs: the drift rate is read over the last
+# periods before the wake, past the entry's first period
+HOLD_PERIODS = 6
+
+
+def hold_runs(folder, header, cells, vdd):
+    """The hold deck in band 0 at code 0 and band 7 at code 31, for the drift the model takes.
+
+    The runs are the hold bench's deck over HOLD_PERIODS refresh periods, not
+    its 10 ms. Every band takes the faster of the two measured drift rates,
+    with its sign, because the two runs bound the window and no band was run
+    between them.
+    """
+    from ragwort import hold
+
+    period = hold.read_constants()["RefreshPeriod"]
+    runs = {}
+    cpu = 0.0
+    for band, code in HOLD_POINTS:
+        runs[band] = hold.run(folder, header, cells, vdd, band, code,
+                              hold_cycles=HOLD_PERIODS * period)
+        cpu += runs[band]["cpu_s"]
+    rate = max((r["drift_rate_v_per_s"] for r in runs.values()), key=abs)
+    figures = {f"hold_rate_b{band}_uv_per_us": r["drift_rate_v_per_s"] for band, r in runs.items()}
+    return [float(rate)] * BANDS, figures, cpu
+
+
 # the whole measurement
 
-def measure_blocks(folder, header, cells, vdd, corner, temp_c, lock_n=16):
+def measure_blocks(folder, header, cells, vdd, corner, temp_c, lock_n=16, standby=True):
     """Every parameter of the loop model at this corner, and the CPU seconds spent.
 
     The pump's mismatch and the charge per comparison are read at the lock
     point of lock_n, and the mirror's pole at each band's lock point for it.
+    Without standby the hold deck is not run and the file's hold drift is
+    null, so a model run that enters hold standby stops.
     """
     from ragwort import model
 
@@ -888,6 +921,10 @@ def measure_blocks(folder, header, cells, vdd, corner, temp_c, lock_n=16):
     elements, leakage, cpu["filter"] = filter_and_leakage(folder, header, cells, vdd, range(BANDS),
                                                           bias, levels)
     t_reset, late, t_div, cpu["pfd_divider"] = pfd_and_divider(folder, header, cells, vdd)
+    hold_drift = None
+    standby_figures = {}
+    if standby:
+        hold_drift, standby_figures, cpu["hold"] = hold_runs(folder, header, cells, vdd)
 
     d = {
         "generator": "benches/model.py",
@@ -897,6 +934,7 @@ def measure_blocks(folder, header, cells, vdd, corner, temp_c, lock_n=16):
         "pump_mismatch": 0.0,
         "leakage_a": float(max((v for b in leakage.values() for v in b), key=abs)),
         "t_reset_s": t_reset, "divider_delay_s": t_div, "late_threshold_s": late,
+        "hold_drift_v_s": hold_drift,
     }
     for band, b in enumerate(bands):
         e = elements[band]
@@ -932,7 +970,7 @@ def measure_blocks(folder, header, cells, vdd, corner, temp_c, lock_n=16):
     d["extra"] = extra
     summary = {"meeting_pct": meeting_pct, "ring_drift_pct": 100 * float(np.max(np.abs(curve["drift"]))),
                "bands": bands, "elements": elements, "leakage": leakage, "lock_band": lock_band,
-               "lock_vctl": lock_vctl, "window": window, "f_span": span}
+               "lock_vctl": lock_vctl, "window": window, "f_span": span, "standby": standby_figures}
     return d, summary, cpu
 
 
@@ -1077,7 +1115,7 @@ def main():
 
     lock_n = compare.N if args.compare else 16
     d, summary, cpu = measure_blocks(folder, header, cells, vdd, args.corner, corner["temp"],
-                                     lock_n)
+                                     lock_n, standby=not args.compare)
     command = " ".join(["python3 benches/model.py", *map(shlex.quote, sys.argv[1:])])
     # the cells: the schematics, or the file the sign-off gives, named by its first comment line
     given = os.environ.get("SIGNOFF_NETLIST")
@@ -1095,6 +1133,7 @@ def main():
         Path(args.write_params).write_text(text)
 
     result = parameter_figures(d, summary, model)
+    result.update(summary["standby"])
     cpu_total = sum(cpu.values())
     for name, used in cpu.items():
         result[f"cpu_{name}_s"] = used
@@ -1133,7 +1172,8 @@ def main():
                 result[name] = value
         result["cpu_noise_s"] = float(jitter["cpu_s"])
         cpu_total += float(jitter["cpu_s"])
-        lock = logic.run(params_path, folder / "logic", cases=logic.COLD_START + logic.RELOCK)
+        lock = logic.run(params_path, folder / "logic",
+                         cases=logic.COLD_START + logic.RELOCK + [logic.HOLD_TEN_MS])
         if lock["failures"]:
             print(f"logic cases failed: {', '.join(lock['misses'])}", file=sys.stderr)
         result["cold_lock_us"] = lock["cold_lock_us"]

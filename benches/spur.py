@@ -179,7 +179,7 @@ def spur_deck(header, band, code, vdd, v_lock, offset, cycles):
     """
     pins = {f"band{k}": b for k, b in enumerate(oscillator.bits(band, 3))}
     pins.update({f"code{k}": b for k, b in enumerate(oscillator.bits(code, 5))})
-    pins.update({"osc_en": 1, "cp_en": 1, "preset": 0, "dac_en": 0})
+    pins.update({"osc_en": 1, "cp_en": 1, "preset": 0, "dac_en": 0, "dac_hold": 0})
     stop = FIRST_EDGE + sum(cycles) * T_REF - QUIET
     clock = f"{EDGE} {EDGE} {T_REF / 2 - EDGE:.6g} {T_REF:.6g}"
     lines = [
@@ -205,7 +205,7 @@ def spur_deck(header, band, code, vdd, v_lock, offset, cycles):
         "xpfd ref fb pfd_rst up upb dn dnb late vdd 0 pfd",
         "xpump up upb dn dnb cp_en vctl ipump vdd 0 pump",
         "xfilter vctl vint dac_out band0 band1 band2 preset vdd 0 filter",
-        "xdac code0 code1 code2 code3 code4 dac_en dac_out vdd 0 dac",
+        "xdac code0 code1 code2 code3 code4 dac_en dac_hold dac_out vdd 0 dac",
         "xconverter vctl band0 band1 band2 osc_en ipump 0 0 vdd 0 vmir 0 vco_open",
         "xwires up upb dn dnb vctl vint dac_out ipump 0 0 0 fb 0 wires",
         "* logic inputs and the reference's wire, so both inputs carry the same load",

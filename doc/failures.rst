@@ -217,6 +217,49 @@ Regular-Vt switches mid-window
   A 10 + 10 um regular-Vt gate is about 1.1 kohm at 1.71 V mid-window because
   body effect leaves both devices near threshold. Every analog switch is lvt.
 
+Park that pulled the hold (E3, W2)
+  The park held out at mid-supply through 1 Mohm, and in hold standby the
+  preset switches passed its pull to vint: 40 to 430 nA, up to 16 LSB after
+  1 ms. The DAC with the switch tree has no park: with en low its string's
+  top opens and its bottom stays tied to vss, so the taps sit near vss and
+  the open devices at out are reverse-biased, and out opens through
+  standard-Vt devices. Out's own current into a held node is then 0.2 nA at
+  tt and 19 nA at 125 C (``benches/dac/leakage.sp``).
+
+Refresh closed on an uncharged tree
+  With en low the taps and the tree's switch capacitance sit at vss, and
+  they charge in about 20 to 27 ns once the string turns on. With one cycle
+  between en and the output path closing, each refresh and the wake pulled
+  vint 1.65 to 2.14 LSB at tt (hold deck). The lead is now 8 cycles
+  (``RefreshLead`` in the logic's package), after which code 31's tree
+  output is within 0.5 mV at tt and 2 mV at ss_hot.
+
+Channel charge at the output path
+  Opening the path left a -2.8 mV step at code 0 at tt from the nfet's
+  channel charge. Dummies at out, 0.63 of the nfet and half of the pfet,
+  cancel it. With pass and passb from an inverter chain their edges were 1
+  to 2 ns apart and the dummies doubled each kick to 4 mV; equal drivers on
+  fast complements ramp them together.
+
+Tree's pfets as wide as its nfets
+  The Thevenin resistance reached 519 ohm at code 23 at ss_hot. The tree's
+  pfets are 1.5 times its nfets.
+
+Preset settle with the tree at ss_hot
+  At 2.52 mW the string met 0.5 kohm but the 8 LSB preset step took up to
+  399 ns at ss_hot against 320 ns, res_high_po being 18 % higher there. At
+  3.29 mW (tt) it is 331 ns in band 7, still over; the old decoder DAC gave
+  274 ns at nearly the same resistance, so the tree's own capacitance slows
+  it, not its resistance (wider code buffers gave 326 ns, lvt path devices
+  330 ns). Open, in ``signoff/pending``.
+
+D2S in standby
+  With the ring stopped both of the D2S's inputs sit low, its level
+  shifter's nodes float between the rails and a restoring inverter
+  conducts: 0.23 mW at tt in an operating point with the latch set, 0.82 mW
+  at the latch's balance (the hold bench's whole-block operating point).
+  The D2S has no enable yet; open in ``signoff/pending``.
+
 Divider and clock buffer
 ------------------------
 
@@ -549,6 +592,40 @@ Flop with both asynchronous controls
   the synthesis refuses. ``late`` or reset now loads the flop at once, and
   each reference edge clears it while the first synchroniser stage takes its
   old value.
+
+Asynchronous load with no cell (second review E8)
+  That load of ``late`` or reset left one flop that the mapping to sky130hd
+  cells could not map, so the stock flow would stop in synthesis. ``late``
+  now sets the flop asynchronously while out of reset and each reference
+  edge clears it synchronously; ``rtl/check.sh`` maps to the kit's sky130hd
+  cells as the stock flow does and fails on any cell left unmapped.
+
+Standby ignored after a failure, lock raised on the way to standby (E9)
+  STANDBY was reachable only from LOCKED through REFRESH, and CLOSE went to
+  LOCKED before it looked at standby, so a failed tile kept its ring running
+  and standby set during CLOSE raised lock for one cycle. STANDBY is now
+  reached from a failed calibration and from a CLOSE time-out with the code
+  stale, CLOSE goes to REFRESH when standby is set, and recal in standby
+  marks the code stale and stays.
+
+DAC order on the other exits from hold
+  Clearing enable or a recal in hold standby closed the DAC's output path in
+  the same half-cycle as its string turned on. dac_hold now stays high one
+  cycle longer whenever dac_en was low.
+
+Hold entered on a code the DAC had not driven
+  REFRESH may store the code before the one it last drove, and hold
+  standby opened the DAC's output path one cycle later, so at ss_hot vint
+  was held 0.72 LSB from the stored code until the first refresh, 10 us on
+  (the model bench's ten-millisecond hold case, model at ss_hot). The DAC
+  now drives the stored code for 16 cycles (``StoreSettle``) before the
+  pulse's trail.
+
+Slips won back before a count sees them
+  The phase detector wins back a slip of two dropped edges within about ten
+  cycles, so one slip never moves a 64-cycle count. The count-based loss of
+  lock case uses two slips two cycles apart in the middle of a count; that
+  loss catches slips that stack up or a lasting frequency error.
 
 Loop model
 ----------

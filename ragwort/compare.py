@@ -104,7 +104,7 @@ def loop_lines(header, band, code, vdd, vctl_v, edges_s, divider_free_s, pfd_fre
     the CLOSE state orders them, so the first comparison comes where the
     reference edges put it.
     """
-    waves = {"osc_en": [(0, 1)], "cp_en": [(0, 1)], "preset": [(0, 0)], "dac_en": [(0, 0)],
+    waves = {"osc_en": [(0, 1)], "cp_en": [(0, 1)], "preset": [(0, 0)], "dac_en": [(0, 0)], "dac_hold": [(0, 0)],
              "div_rst": [(0, 1), (divider_free_s, 0)],
              "pfd_rst": [(0, 1)] if pfd_free_s is None else [(0, 1), (pfd_free_s, 0)]}
     reference = [f"vref ref_src 0 {reference_pwl(edges_s, vdd)}"]

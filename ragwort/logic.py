@@ -20,6 +20,8 @@ COLD_START = ["cold_start_n8", "cold_start_n12", "cold_start_n16"]
 RELOCK = ["relock_n8", "relock_n12", "relock_n16"]
 HOLD_TEN_MS = "hold_standby_ten_ms_relocks"
 OUT_OF_BAND = ["target_below", "target_above"]
+# the reset test's register reads, counted as one case
+RESET_READ = "reset_values_read_back"
 
 
 class LogicError(RuntimeError):
@@ -36,7 +38,8 @@ def children_cpu_s():
 
 
 def reset_test(folder, root=ROOT):
-    """Unknown output bits after reset, from the Icarus reset testbench."""
+    """Unknown output bits after reset and registers that read back other than their
+    reset values, from the Icarus reset testbench."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise LogicError(f"{tool} not found")
@@ -50,10 +53,13 @@ def reset_test(folder, root=ROOT):
         raise LogicError(f"iverilog failed on the reset test:\n{build.stderr}")
     run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
     (folder / "reset_tb.log").write_text(run.stdout + run.stderr)
-    found = re.findall(r"^unknown_outputs = (\d+)$", run.stdout, re.M)
-    if run.returncode != 0 or len(found) != 1:
-        raise LogicError(f"reset test gave no result:\n{run.stdout}{run.stderr}")
-    return int(found[0])
+    result = {}
+    for name in ("unknown_outputs", "reset_value_errors"):
+        found = re.findall(rf"^{name} = (\d+)$", run.stdout, re.M)
+        if run.returncode != 0 or len(found) != 1:
+            raise LogicError(f"reset test gave no {name}:\n{run.stdout}{run.stderr}")
+        result[name] = int(found[0])
+    return result
 
 
 def case_outcomes(results_xml):
@@ -112,7 +118,7 @@ def run(params_path, folder, cases=None, root=ROOT):
     results_xml.unlink(missing_ok=True)
     cpu_start = children_cpu_s()
 
-    unknown = reset_test(folder / "reset", root)
+    reset = reset_test(folder / "reset", root)
 
     runner = get_runner("icarus")
     runner.build(sources=sources(root) + [root / "benches/logic/logic_tb.sv"], hdl_toplevel=TOP, build_dir=folder / "sim_build",
@@ -130,9 +136,10 @@ def run(params_path, folder, cases=None, root=ROOT):
         missing = sorted(set(cases) - set(outcomes))
         if missing:
             raise LogicError(f"cases did not run: {', '.join(missing)}")
+    outcomes[RESET_READ] = reset["reset_value_errors"] == 0
     records = {p.stem: json.loads(p.read_text()) for p in sorted(results.glob("*.json"))}
     figures = figures_from(outcomes, records)
-    figures["unknown_outputs"] = unknown
+    figures["unknown_outputs"] = reset["unknown_outputs"]
     figures["cpu_s"] = children_cpu_s() - cpu_start
     figures["misses"] = sorted(name for name, passed in outcomes.items() if not passed)
     return figures

@@ -17,7 +17,7 @@ supply current is `i(v<rail>)` for every rail returned (vdd_pump, vdd_vco
 and so on), with its sign from ngspice, so a block's power is minus vdd times
 that current.
 
-Control pins (osc_en, cp_en, preset, dac_en, div_rst, pfd_rst) follow
+Control pins (osc_en, cp_en, preset, dac_en, dac_hold, div_rst, pfd_rst) follow
 `control_waves`, a dict of pin to [(time_s, level), ...] with levels 0 or 1,
 the first at time 0. `close_sequence` gives the CLOSE state's order from a
 reference edge, `locked_levels` the loop closed from time 0. Each control pin
@@ -35,7 +35,7 @@ from ragwort import netlist, oscillator
 
 EDGE = 100e-12
 R_STATIC = 1e3
-CONTROL_PINS = ("osc_en", "cp_en", "preset", "dac_en", "div_rst", "pfd_rst")
+CONTROL_PINS = ("osc_en", "cp_en", "preset", "dac_en", "dac_hold", "div_rst", "pfd_rst")
 OPTIONS = ".options method=trap klu bypass=0"
 
 
@@ -52,6 +52,7 @@ def close_sequence(ref_edge, release_offset, period):
     return {
         "osc_en": [(0, 1)],
         "dac_en": [(0, 1), (close, 0)],
+        "dac_hold": [(0, 0)],
         "preset": [(0, 1), (close, 0)],
         "cp_en": [(0, 0), (close, 1)],
         "div_rst": [(0, 1), (divider_free, 0)],
@@ -61,7 +62,7 @@ def close_sequence(ref_edge, release_offset, period):
 
 def locked_levels():
     """Pin levels of a loop that is closed from time 0."""
-    return {"osc_en": [(0, 1)], "dac_en": [(0, 0)], "preset": [(0, 0)], "cp_en": [(0, 1)],
+    return {"osc_en": [(0, 1)], "dac_en": [(0, 0)], "dac_hold": [(0, 0)], "preset": [(0, 0)], "cp_en": [(0, 1)],
             "div_rst": [(0, 0)], "pfd_rst": [(0, 0)]}
 
 
@@ -199,7 +200,7 @@ def phase_loop_deck(header, band, code, vdd, reference_lines, control_waves, osc
         "xpfd ref div_clk pfd_rst up upb dn dnb late vdd 0 pfd",
         "xpump up upb dn dnb cp_en vctl ipump vdd 0 pump",
         "xfilter vctl vint dac_out band0 band1 band2 preset vdd 0 filter",
-        "xdac code0 code1 code2 code3 code4 dac_en dac_out vdd 0 dac",
+        "xdac code0 code1 code2 code3 code4 dac_en dac_hold dac_out vdd 0 dac",
         "* converter with the ring parked and the mirror into a node of its own",
         *converter,
         "* ring and dividers",

@@ -101,9 +101,10 @@ class Params:
     charge: Charge
     # the ring mirror's time constant in each band
     mirror_tau_s: np.ndarray
-    # the dac's hold path; until it is measured, the resistance that holds
-    # 1/8 LSB against 10 nA, which is what the hold path must meet
-    hold_r_ohm: float = 0.0
+    # vint's drift in hold standby with the dac's output path open, in each band;
+    # None where the file's run measured no hold (the compare bench's), so
+    # that a loop that enters hold standby stops
+    hold_drift_v_s: np.ndarray | None
     generator: str = ""
     extra: dict = field(default_factory=dict)
 
@@ -133,7 +134,8 @@ class Params:
                          late_threshold_s=float(d["late_threshold_s"]),
                          charge=Charge.from_dict(d["charge"]),
                          mirror_tau_s=np.asarray(d["mirror_tau_s"], float),
-                         hold_r_ohm=float(d.get("hold_r_ohm", 0.0)),
+                         hold_drift_v_s=(None if d["hold_drift_v_s"] is None
+                                         else np.asarray(d["hold_drift_v_s"], float)),
                          generator=str(d.get("generator", "")), extra=dict(d.get("extra", {})))
         except KeyError as missing:
             raise ModelError(f"parameter {missing} missing") from None
@@ -148,8 +150,9 @@ class Params:
         tau = params.mirror_tau_s
         if tau.shape != (BANDS,) or not np.all(np.isfinite(tau)) or np.any(tau <= 0):
             raise ModelError(f"need {BANDS} positive, finite mirror time constants")
-        if params.hold_r_ohm <= 0:
-            params.hold_r_ohm = params.lsb_v / 8 / 10e-9
+        drift = params.hold_drift_v_s
+        if drift is not None and (drift.shape != (BANDS,) or not np.all(np.isfinite(drift))):
+            raise ModelError(f"need {BANDS} finite hold drift rates")
         return params
 
     @classmethod
@@ -168,7 +171,9 @@ class Params:
             "pump_mismatch": self.pump_mismatch, "leakage_a": self.leakage_a,
             "t_reset_s": self.t_reset_s, "divider_delay_s": self.divider_delay_s,
             "late_threshold_s": self.late_threshold_s, "charge": self.charge.to_dict(),
-            "mirror_tau_s": list(map(float, self.mirror_tau_s)), "hold_r_ohm": self.hold_r_ohm,
+            "mirror_tau_s": list(map(float, self.mirror_tau_s)),
+            "hold_drift_v_s": (None if self.hold_drift_v_s is None
+                               else list(map(float, self.hold_drift_v_s))),
             "extra": self.extra,
         }
 
@@ -458,11 +463,20 @@ class Loop:
 
     # filter pieces
 
-    def _filter(self, band, current, dt, preset_r, preset_v, leak):
+    def _filter(self, band, current, dt, preset, leak):
         """Move vctl and vint over dt; return vctl's path a + b s + g exp(-s / theta) on it."""
         b = self.params.bands[band]
         c, c2, r = b.c_f, b.c2_f, b.r_f_ohm
-        if preset_r is not None:
+        if preset is not None and preset[0] == "drift":
+            # the dac's output path is open and the preset switches tie both
+            # nodes to it, so they move together at the measured rate
+            rate = preset[1]
+            path = (self.vctl, rate, 0.0, 1.0)
+            self.vctl += rate * dt
+            self.vint += rate * dt
+            return path
+        if preset is not None:
+            _, preset_r, preset_v = preset
             # preset drives both nodes toward the dac through one resistance;
             # the off legs hang on the dac too, so it sees every leg's capacitance
             load = (c + c2) * LEGS / (BASE_LEGS + band)
@@ -513,21 +527,24 @@ class Loop:
         self.vmirror = self.vctl - lag
         return (vctl_area - lag_area) / dt
 
-    def _advance(self, controls, current, dt, preset_r, preset_v, leak, tau):
+    def _advance(self, controls, current, dt, preset, leak, tau):
         """Filter and mirror over dt; return the oscillator's cycles that the divider sees."""
-        path = self._filter(controls["band"], current, dt, preset_r, preset_v, leak)
+        path = self._filter(controls["band"], current, dt, preset, leak)
         mean_v = self._mirror(path, dt, tau)
         return self._seen(self._frequency(controls, mean_v)) * dt
 
     def _preset(self, controls):
+        """What preset ties vctl and vint to: the dac driving through its resistance, the
+        dac's open output path with the hold's measured drift, or nothing."""
         if not controls["preset"]:
-            return None, None
-        level = float(self.params.dac_v[controls["code"]])
-        if controls["dac_en"]:
-            return self.params.dac_r_ohm, level
+            return None
         if controls["dac_hold"]:
-            return self.params.hold_r_ohm, level
-        return None, None
+            if self.params.hold_drift_v_s is None:
+                raise ModelError("hold standby asked of a parameter file with no measured hold")
+            return ("drift", float(self.params.hold_drift_v_s[controls["band"]]))
+        if controls["dac_en"]:
+            return ("drive", self.params.dac_r_ohm, float(self.params.dac_v[controls["code"]]))
+        return None
 
     def _current(self, controls):
         if not controls["cp_en"]:
@@ -626,9 +643,9 @@ class Loop:
                 self.vctl -= i_dn * (-self.last_fb) / p.bands[controls["band"]].c2_f
         if pfd_on:
             self._pfd_edge("ref", 0.0)
-        preset_r, preset_v = self._preset(controls)
+        preset = self._preset(controls)
         leak = self.leakage_a if not controls["cp_en"] else 0.0
-        pumping = bool(controls["cp_en"]) and preset_r is None
+        pumping = bool(controls["cp_en"]) and preset is None
         tau = float(p.mirror_tau_s[controls["band"]])
         grid = period * np.arange(1, self.PIECES + 1) / self.PIECES
         piece = 0
@@ -639,14 +656,14 @@ class Loop:
                 stop = min(stop, max(self.reset_at, t))
             if self.pending_fb:
                 stop = min(stop, max(self.pending_fb[0], t))
-            current = self._current(controls) + (leak if preset_r is None else 0.0)
+            current = self._current(controls) + (leak if preset is None else 0.0)
             saved = (self.vctl, self.vint, self.vmirror)
-            cycles = self._advance(controls, current, stop - t, preset_r, preset_v, leak, tau)
+            cycles = self._advance(controls, current, stop - t, preset, leak, tau)
             if self.divider_left is not None and cycles >= self.divider_left > 0:
                 # cut the piece at the divider's edge
                 cross = t + self.divider_left / cycles * (stop - t)
                 self.vctl, self.vint, self.vmirror = saved
-                self._advance(controls, current, cross - t, preset_r, preset_v, leak, tau)
+                self._advance(controls, current, cross - t, preset, leak, tau)
                 self.divider_left = float(controls["n"]) * (1 + self.slips)
                 self.slips = 0
                 jitter = self.rng.uniform(-1, 1) * self.fb_jitter_s if self.fb_jitter_s else 0.0

@@ -39,8 +39,8 @@ def deck(header, band, code=None, vctl=None, vdd=1.8, cycles=24, f_guess=800e6, 
     pins.update({f"n{k}": b for k, b in enumerate(bits(16, 5))})
     if vctl is None:
         pins.update({f"code{k}": b for k, b in enumerate(bits(code, 5))})
-        pins["dac_en"] = 1
-        drive = "xdac code0 code1 code2 code3 code4 dac_en vctl vdd 0 dac"
+        pins.update({"dac_en": 1, "dac_hold": 0})
+        drive = "xdac code0 code1 code2 code3 code4 dac_en dac_hold vctl vdd 0 dac"
     else:
         drive = f"vvctl vctl 0 {vctl}"
     lines = [
@@ -223,12 +223,12 @@ def path_deck(header, band, vdd, stop, f_top, codes=(0,), starts=(0.0,), vctl=No
         "vosc vdd_osc 0 {vdd}",
     ]
     if vctl is None:
-        pins["dac_en"] = 1
+        pins.update({"dac_en": 1, "dac_hold": 0})
         lines += ["* control pins through kit drivers", *static_pins(pins, vdd), "* code steps through kit drivers"]
         for k in range(5):
             lines.append(f"v_code{k} src_code{k} 0 {code_waveform(k, codes, vdd, starts)}")
             lines.append(netlist.driven(f"code{k}", f"src_code{k}"))
-        lines += ["* dut", "xdac code0 code1 code2 code3 code4 dac_en vctl vdd 0 dac"]
+        lines += ["* dut", "xdac code0 code1 code2 code3 code4 dac_en dac_hold vctl vdd 0 dac"]
     else:
         lines += [
             "* control pins through kit drivers",

@@ -6,17 +6,19 @@ module ragwort_late_catch (
 );
 
   logic caught_q;
-  logic load;
+  logic set;
   logic first_q, second_q;
 
-  // Late or reset loads the catch flop at once, whatever the pulse width.
-  // Every ref edge clears it while the first synchroniser stage takes its
-  // old value, so no pulse is lost between the two.
-  assign load = late_i || !rst_ni;
+  // Late sets the catch flop at once, whatever the pulse width. Every ref
+  // edge clears it while the first synchroniser stage takes its old value,
+  // so no pulse is lost between the two. The clear is synchronous and the
+  // set is gated by reset, because the cell library has no flop that loads
+  // a data value asynchronously.
+  assign set = late_i && rst_ni;
 
-  always_ff @(posedge ref_clk or posedge load) begin
-    if (load) caught_q <= rst_ni;
-    else      caught_q <= 1'b0;
+  always_ff @(posedge ref_clk or posedge set) begin
+    if (set) caught_q <= 1'b1;
+    else     caught_q <= 1'b0;
   end
 
   // two-stage synchroniser

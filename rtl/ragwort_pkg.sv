@@ -20,4 +20,20 @@ package ragwort_pkg;
   localparam int unsigned FlagDroppedEdges = 3;
   localparam int unsigned Flags            = 4;
 
+  // hold standby: the dac's refresh pulse, in ref cycles, and the preset
+  // cycles with the full dac on a wake from hold. The lead is the cycles
+  // that the string is on before the output path closes: the taps and the
+  // tree charge from vss in about 25 ns, and at one cycle a refresh pulled
+  // vint 1.7 to 2.1 LSB (the hold deck at tt)
+  localparam int unsigned RefreshPeriod = 512;
+  localparam int unsigned RefreshLead   = 8;
+  localparam int unsigned RefreshWidth  = 8;
+  localparam int unsigned RefreshTrail  = 1;
+  localparam int unsigned HoldWakeHold  = 4;
+  // cycles that the dac drives the stored code on entry to hold standby from
+  // REFRESH, before the pulse's trail: REFRESH may store the code before the
+  // one it last drove, a step of one LSB, which the preset takes to under
+  // 1/32 LSB in 16 cycles
+  localparam int unsigned StoreSettle   = 16;
+
 endpackage

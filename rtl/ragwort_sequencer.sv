@@ -44,8 +44,15 @@ module ragwort_sequencer
 
   // preset cycles before the divider is released, less one
   localparam logic [4:0] CalibratedHold = 5'd7;
-  localparam logic [4:0] HoldWakeHold   = 5'd3;
   localparam logic [4:0] DeepWakeHold   = 5'd23;
+  localparam logic [4:0] HoldWakeLast   = 5'(HoldWakeHold - 1);
+
+  localparam int unsigned RefreshBits = $clog2(RefreshPeriod);
+  localparam logic [RefreshBits-1:0] RefreshLast  = RefreshBits'(RefreshPeriod - 1);
+  localparam logic [RefreshBits-1:0] RefreshEntry = RefreshBits'(RefreshLead + RefreshWidth);
+  localparam int unsigned LeadBits = $clog2(RefreshLead + 1);
+  localparam logic [4:0] StoreCycles = 5'(StoreSettle);
+  localparam logic [LeadBits-1:0] WakeLead = LeadBits'(RefreshLead);
 
   localparam logic [7:0] CloseTimeout = 8'd255;
   localparam logic [7:0] JudgeFrom    = 8'd3;
@@ -84,15 +91,25 @@ module ragwort_sequencer
   logic                  timed_out_q, timed_out_d;
   logic                  lock_q, lock_d;
   logic                  div_rst_q, div_rst_d;
+  logic [RefreshBits-1:0] refresh_q, refresh_d;
+  logic [4:0]            store_q, store_d;
+  logic [LeadBits-1:0]   wake_q, wake_d;
 
   logic                  fast, rises, falls, dropped, up, crossed;
-  logic                  begin_calibration, restart;
+  logic                  begin_calibration, restart, enter_refresh;
+  logic                  refresh_on, refresh_drive;
   logic [2:0]            band_bit, band_next;
   logic [4:0]            code_bit, code_next;
 
   assign band_bit = 3'b001 << step_q;
   assign code_bit = 5'b00001 << step_q;
   assign fast     = count_i > CountTarget;
+
+  // the dac's refresh pulse in hold standby: string on, then the output path
+  // closed, then the path open a cycle before the string turns off
+  assign refresh_on    = store_q != '0 || refresh_q < RefreshLead + RefreshWidth + RefreshTrail;
+  assign refresh_drive = store_q != '0
+                         || ((refresh_q >= RefreshLead) && (refresh_q < RefreshLead + RefreshWidth));
 
   // a count that falls as band or code rises means the divider dropped edges
   always_comb begin
@@ -130,12 +147,16 @@ module ragwort_sequencer
     timer_d       = timer_q;
     timed_out_d   = timed_out_q;
     lock_d        = lock_q;
+    refresh_d     = refresh_q;
+    store_d       = store_q;
+    wake_d        = wake_q;
 
     count_start_o     = 1'b0;
     count_settle_o    = 1'b1;
     judge_clear_o     = 1'b0;
     flag_set_o        = '0;
     begin_calibration = 1'b0;
+    enter_refresh     = 1'b0;
     band_next         = band_q;
     code_next         = code_q;
     up                = up_q;
@@ -187,7 +208,13 @@ module ragwort_sequencer
 
       // code search, then a final count of the code found
       CalCode: begin
-        if (count_done_i && !failed_q) begin
+        if (failed_q) begin
+          // a failed tile can still be quieted, and recalibrates on the wake
+          if (standby_i) begin
+            state_d = Standby;
+            stale_d = 1'b1;
+          end
+        end else if (count_done_i) begin
           if (!final_q) begin
             code_next = code_q;
             if (fast) begin
@@ -233,7 +260,9 @@ module ragwort_sequencer
             timer_d    = '0;
           end
         end else if (!timed_out_q) begin
-          if (clean_i) begin
+          if (clean_i && standby_i) begin
+            enter_refresh = 1'b1;
+          end else if (clean_i) begin
             state_d        = Locked;
             lock_d         = 1'b1;
             count_start_o  = 1'b1;
@@ -244,18 +273,16 @@ module ragwort_sequencer
           end else begin
             timer_d = timer_q + 8'd1;
           end
+        end else if (standby_i) begin
+          state_d = Standby;
+          stale_d = 1'b1;
         end
       end
 
       // back-to-back counts and phase watch
       Locked: begin
         if (standby_i) begin
-          state_d       = Refresh;
-          lock_d        = 1'b0;
-          counts_d      = '0;
-          saved_code_d  = code_q;
-          prev_valid_d  = 1'b0;
-          count_start_o = 1'b1;
+          enter_refresh = 1'b1;
         end else begin
           if (count_done_i) begin
             count_start_o  = 1'b1;
@@ -281,16 +308,13 @@ module ragwort_sequencer
 
           if (counts_q == '0 && count_i == CountTarget) begin
             state_d = Standby;
-            deep_d  = deep_i;
           end else if (crossed) begin
             if (distance(prev_count_q) <= distance(count_i)) code_d = prev_code_q;
             state_d = Standby;
-            deep_d  = deep_i;
           end else if (counts_q == RefreshCounts - 3'd1 || (up ? code_q == EndCode : code_q == '0)) begin
             stale_d = 1'b1;
             code_d  = saved_code_q;
             state_d = Standby;
-            deep_d  = deep_i;
           end else begin
             code_d        = up ? code_q + 5'd1 : code_q - 5'd1;
             count_start_o = 1'b1;
@@ -299,24 +323,41 @@ module ragwort_sequencer
       end
 
       Standby: begin
-        if (!standby_i) begin
-          if (n_i != n_q || stale_q) begin
-            begin_calibration = 1'b1;
-          end else begin
-            state_d     = Close;
-            hold_d      = deep_q ? DeepWakeHold : HoldWakeHold;
-            released_d  = 1'b0;
-            timer_d     = '0;
-            timed_out_d = 1'b0;
-          end
+        if (store_q != '0) store_d = store_q - 1'b1;
+        else refresh_d = (refresh_q == RefreshLast) ? '0 : refresh_q + 1'b1;
+        if (standby_i) begin
+          wake_d = '0;
+        end else if (!deep_q && wake_q != WakeLead && (wake_q != '0 || !refresh_on)) begin
+          // from hold the string is on RefreshLead cycles before the output path closes
+          wake_d = wake_q + 1'b1;
+        end else if (n_i != n_q || stale_q) begin
+          begin_calibration = 1'b1;
+        end else begin
+          state_d     = Close;
+          hold_d      = deep_q ? DeepWakeHold : HoldWakeLast;
+          released_d  = 1'b0;
+          timer_d     = '0;
+          timed_out_d = 1'b0;
         end
       end
 
       default: state_d = Reset;
     endcase
 
+    // lock stays low from here to the wake
+    if (enter_refresh) begin
+      state_d       = Refresh;
+      lock_d        = 1'b0;
+      counts_d      = '0;
+      saved_code_d  = code_q;
+      prev_valid_d  = 1'b0;
+      count_start_o = 1'b1;
+    end
+
     // restarts
-    restart = recal_i && (state_q != Reset);
+    restart = recal_i && (state_q != Reset) && !standby_i;
+    // recal with standby set keeps the ring off, and the stale code recalibrates on the wake
+    if (recal_i && standby_i && (state_q != Reset)) stale_d = 1'b1;
     if (div_write_i && (state_q == CalBand || state_q == CalCode || state_q == Close
                         || state_q == Locked || state_q == Refresh)) begin
       restart = 1'b1;
@@ -348,6 +389,16 @@ module ragwort_sequencer
       lock_d        = 1'b0;
       released_d    = 1'b0;
       count_start_o = 1'b0;
+    end
+
+    // a hold entry starts at the refresh pulse's trail, so the dac's output
+    // path opens a cycle before its string turns off; from REFRESH the dac
+    // first drives the stored code for StoreSettle cycles
+    if (state_d == Standby && state_q != Standby) begin
+      deep_d    = deep_i;
+      refresh_d = RefreshEntry;
+      store_d   = (state_q == Refresh) ? StoreCycles : '0;
+      wake_d    = '0;
     end
   end
 
@@ -389,6 +440,9 @@ module ragwort_sequencer
       timed_out_q   <= 1'b0;
       lock_q        <= 1'b0;
       div_rst_q     <= 1'b1;
+      refresh_q     <= '0;
+      store_q       <= '0;
+      wake_q        <= '0;
     end else begin
       state_q       <= state_d;
       band_q        <= band_d;
@@ -416,12 +470,17 @@ module ragwort_sequencer
       timed_out_q   <= timed_out_d;
       lock_q        <= lock_d;
       div_rst_q     <= div_rst_d;
+      refresh_q     <= refresh_d;
+      store_q       <= store_d;
+      wake_q        <= wake_d;
     end
   end
 
   // analog enables, retimed to the falling edge of ref
   logic osc_en_d, cp_en_d, preset_d, dac_en_d, dac_hold_d, pfd_rst_d;
   logic osc_en_q, cp_en_q, preset_q, dac_en_q, dac_hold_q, pfd_rst_q;
+  // falling edges that dac_en has stood high, up to RefreshLead
+  logic [LeadBits-1:0] string_on_q, string_on_d;
   logic closed;
 
   always_comb begin
@@ -436,12 +495,17 @@ module ragwort_sequencer
       Reset: osc_en_d = 1'b0;
       Standby: begin
         osc_en_d   = 1'b0;
-        dac_en_d   = 1'b0;
+        dac_en_d   = !deep_q && (refresh_on || wake_q != '0);
+        dac_hold_d = !deep_q && !refresh_drive;
         preset_d   = !deep_q;
-        dac_hold_d = !deep_q;
       end
       default: ;
     endcase
+
+    // Any other exit from hold standby (a cleared enable, a recal) keeps the
+    // dac's output path open until its string has been on RefreshLead cycles.
+    string_on_d = !dac_en_q ? '0 : (string_on_q == WakeLead) ? WakeLead : string_on_q + 1'b1;
+    if (dac_hold_q && string_on_d != WakeLead) dac_hold_d = 1'b1;
   end
 
   always_ff @(negedge ref_clk or negedge rst_ni) begin
@@ -452,6 +516,7 @@ module ragwort_sequencer
       dac_en_q   <= 1'b1;
       dac_hold_q <= 1'b0;
       pfd_rst_q  <= 1'b1;
+      string_on_q <= WakeLead;
     end else begin
       osc_en_q   <= osc_en_d;
       cp_en_q    <= cp_en_d;
@@ -459,6 +524,7 @@ module ragwort_sequencer
       dac_en_q   <= dac_en_d;
       dac_hold_q <= dac_hold_d;
       pfd_rst_q  <= pfd_rst_d;
+      string_on_q <= string_on_d;
     end
   end
 

@@ -333,7 +333,7 @@ def test_phase_loop_deck_wires_the_blocks_as_the_loop(tmp_path):
     assert "xpfd ref div_clk pfd_rst up upb dn dnb late vdd 0 pfd" in text
     assert "xpump up upb dn dnb cp_en vctl ipump vdd 0 pump" in text
     assert "xfilter vctl vint dac_out band0 band1 band2 preset vdd 0 filter" in text
-    assert "xdac code0 code1 code2 code3 code4 dac_en dac_out vdd 0 dac" in text
+    assert "xdac code0 code1 code2 code3 code4 dac_en dac_hold dac_out vdd 0 dac" in text
     assert "xvco vctl band0 band1 band2 osc_en ipump 0 0 vdd 0 vmir 0 vco_open" in text
     assert ".subckt vco_open" in text
     assert "xphase vctl div_rst div_clk vdd 0 phase_vco f0=794000000 v0=0.965" in text

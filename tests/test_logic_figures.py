@@ -77,7 +77,8 @@ def copy_logic(tmp_path):
 
 
 def test_reset_test_clean():
-    assert logic.reset_test(Path("build/logic/test_reset").resolve()) == 0
+    result = logic.reset_test(Path("build/logic/test_reset").resolve())
+    assert result == {"unknown_outputs": 0, "reset_value_errors": 0}
 
 
 def test_reset_test_catches_a_flop_without_reset(tmp_path):
@@ -86,13 +87,30 @@ def test_reset_test_catches_a_flop_without_reset(tmp_path):
     text = sequencer.read_text()
     assert "      band_q        <= ResetBand;\n" in text
     sequencer.write_text(text.replace("      band_q        <= ResetBand;\n", "", 1))
-    assert logic.reset_test(tmp_path / "out", root) == 3
+    # unknown while reset is held; the disabled sequencer loads the band once released
+    assert logic.reset_test(tmp_path / "out", root) == {"unknown_outputs": 3,
+                                                        "reset_value_errors": 0}
 
 
-def test_reset_test_without_result_fails(tmp_path):
+@pytest.mark.parametrize("line, reset", [
+    ("      n_q         <= ResetN;\n", "      n_q         <= 5'd15;\n"),
+    ("      irq_en_q    <= '0;\n", "      irq_en_q    <= 4'b0100;\n"),
+])
+def test_reset_test_catches_a_wrong_reset_value(tmp_path, line, reset):
+    root = copy_logic(tmp_path)
+    regs = root / "rtl/ragwort_regs.sv"
+    text = regs.read_text()
+    assert line in text
+    regs.write_text(text.replace(line, reset, 1))
+    assert logic.reset_test(tmp_path / "out", root) == {"unknown_outputs": 0,
+                                                        "reset_value_errors": 1}
+
+
+@pytest.mark.parametrize("name", ["unknown_outputs", "reset_value_errors"])
+def test_reset_test_without_result_fails(tmp_path, name):
     root = copy_logic(tmp_path)
     bench = root / "benches/logic/reset_tb.sv"
-    bench.write_text(bench.read_text().replace('$display("unknown_outputs', '$display("outputs'))
+    bench.write_text(bench.read_text().replace(f'$display("{name}', '$display("outputs'))
     with pytest.raises(logic.LogicError):
         logic.reset_test(tmp_path / "out", root)
 
@@ -123,4 +141,28 @@ def test_synthesis_check_fails_on_a_slip(tmp_path, planted, connection):
     anchor = "  state_e                state;\n"
     assert anchor in text
     top.write_text(text.replace(anchor, anchor + planted))
+    assert synthesis_check(root).returncode != 0
+
+
+def test_synthesis_check_fails_on_a_cell_left_unmapped(tmp_path):
+    root = copy_logic(tmp_path)
+    script = root / "rtl/synth.ys"
+    text = script.read_text()
+    assert "\nabc -liberty " in text
+    script.write_text("\n".join(line for line in text.splitlines() if not line.startswith("abc ")) + "\n")
+    run = synthesis_check(root)
+    assert run.returncode != 0
+    assert "cells left unmapped" in run.stderr
+
+
+def test_synthesis_check_fails_on_an_asynchronous_load(tmp_path):
+    # the catch flop loading rst_ni asynchronously, which sky130hd has no cell for
+    root = copy_logic(tmp_path)
+    catch = root / "rtl/ragwort_late_catch.sv"
+    text = catch.read_text()
+    flop = ("  always_ff @(posedge ref_clk or posedge set) begin\n"
+            "    if (set) caught_q <= 1'b1;\n")
+    assert flop in text
+    catch.write_text(text.replace("assign set = late_i && rst_ni;", "assign set = late_i || !rst_ni;")
+                     .replace(flop, flop.replace("caught_q <= 1'b1", "caught_q <= rst_ni")))
     assert synthesis_check(root).returncode != 0

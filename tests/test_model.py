@@ -11,7 +11,7 @@ OFFSETS = np.linspace(-600e-12, 600e-12, 49)
 
 
 def params_dict(k_hz_per_v=1.2e9, i_pump_a=40e-6, mismatch=0.04, r_f=4.5e3, c=110e-12, c2=2.8e-12,
-                slope=1.0, zero_s=0.0, tau_s=6e-9, per_pump_s=None):
+                slope=1.0, zero_s=0.0, tau_s=6e-9, per_pump_s=None, hold_drift_v_s=0.0):
     """Every band the same straight line, so the loop constants are known exactly.
 
     The charge curve is a line of slope through zero_s unless per_pump_s is given.
@@ -28,7 +28,8 @@ def params_dict(k_hz_per_v=1.2e9, i_pump_a=40e-6, mismatch=0.04, r_f=4.5e3, c=11
     return {"corner": "tt", "vdd_v": 1.8, "temp_c": 27, "f_ref_hz": F_REF, "dac_v": dac,
             "dac_r_ohm": 300.0, "bands": [band] * 8, "pump_mismatch": mismatch,
             "leakage_a": 0.0, "t_reset_s": 250e-12, "divider_delay_s": 0.0,
-            "late_threshold_s": 1e-9, "charge": charge, "mirror_tau_s": [tau_s] * 8}
+            "late_threshold_s": 1e-9, "charge": charge, "mirror_tau_s": [tau_s] * 8,
+            "hold_drift_v_s": list(np.broadcast_to(hold_drift_v_s, 8).astype(float))}
 
 
 def pulse_charge(offset_s, mismatch=0.04, t_reset_s=250e-12):
@@ -257,7 +258,7 @@ def test_bad_parameters_fail(tmp_path):
 
 
 def test_charge_and_mirror_are_required_and_checked():
-    for key in ("charge", "mirror_tau_s"):
+    for key in ("charge", "mirror_tau_s", "hold_drift_v_s"):
         d = params_dict()
         del d[key]
         with pytest.raises(model.ModelError, match=key):
@@ -295,6 +296,11 @@ def test_charge_and_mirror_are_required_and_checked():
         d["mirror_tau_s"] = taus
         with pytest.raises(model.ModelError):
             model.Params.from_dict(d)
+    for drifts in ([1.0] * 7, [1.0] * 7 + [np.nan], [1.0] * 9):
+        d = params_dict()
+        d["hold_drift_v_s"] = drifts
+        with pytest.raises(model.ModelError, match="hold drift"):
+            model.Params.from_dict(d)
 
     # round trip
     p = model.Params.from_dict(params_dict(slope=1.3, zero_s=30e-12, tau_s=7e-9))
@@ -302,6 +308,7 @@ def test_charge_and_mirror_are_required_and_checked():
     assert np.array_equal(again.charge.per_pump_s, p.charge.per_pump_s)
     assert np.array_equal(again.charge.offset_s, p.charge.offset_s)
     assert np.array_equal(again.mirror_tau_s, p.mirror_tau_s)
+    assert np.array_equal(again.hold_drift_v_s, p.hold_drift_v_s)
     assert (again.charge.vctl_v, again.charge.i_pump_a, again.charge.band) == (0.9, 40e-6, 3)
 
 
@@ -350,3 +357,65 @@ def test_first_comparison_after_release_has_the_curves_charge(fast):
         expected = 1.3 * (end - 25e-12) + pulse_charge(e) - pulse_charge(end)
     assert (fast == 0.01) == (e >= end)
     assert after - before - running == pytest.approx(40e-6 * expected, rel=1e-6, abs=0)
+
+
+DRIFTS = [5.0 + band for band in range(8)]
+
+
+def held(p, band, vint_v, seconds, **controls):
+    """vint after a hold standby of seconds, started at vint_v with the given dac controls."""
+    loop = model.Loop(p)
+    loop.vint = loop.vctl = loop.vmirror = vint_v
+    state = dict(band=band, code=14, n=16, osc_en=0, cp_en=0, preset=1, dac_en=0, dac_hold=1,
+                 div_rst=1, pfd_rst=1)
+    state.update(controls)
+    loop.ref_period_s = seconds
+    loop.cycle(state)
+    return loop
+
+
+@pytest.mark.parametrize("dac_en", [0, 1])
+def test_hold_moves_both_nodes_at_the_bands_drift(dac_en):
+    p = model.Params.from_dict(params_dict(hold_drift_v_s=DRIFTS))
+    p.leakage_a = 5e-9
+    for band in (0, 7):
+        loop = held(p, band, 0.9, 1e-3, dac_en=dac_en)
+        assert loop.vint == pytest.approx(0.9 + DRIFTS[band] * 1e-3, rel=1e-12)
+        assert loop.vctl == pytest.approx(loop.vint, rel=1e-12)
+
+
+def test_hold_drift_is_the_same_in_one_step_or_many():
+    p = model.Params.from_dict(params_dict(hold_drift_v_s=DRIFTS))
+    one = held(p, 3, 0.9, 512 / F_REF)
+    many = held(p, 3, 0.9, 1 / F_REF)
+    state = dict(band=3, code=14, n=16, osc_en=0, cp_en=0, preset=1, dac_en=0, dac_hold=1,
+                 div_rst=1, pfd_rst=1)
+    for _ in range(511):
+        many.cycle(state)
+    assert many.vint == pytest.approx(one.vint, rel=1e-12)
+
+
+def test_dac_drives_through_its_resistance_with_the_path_closed():
+    p = model.Params.from_dict(params_dict(hold_drift_v_s=DRIFTS))
+    level = p.dac_v[14]
+    # 300 ohm into every leg's capacitance, about 0.1 us, so 2 us settles it
+    loop = held(p, 0, level + 0.05, 2e-6, dac_en=1, dac_hold=0)
+    assert loop.vint == pytest.approx(level, abs=1e-6)
+
+
+def test_preset_off_leaves_the_hold_drift_out():
+    p = model.Params.from_dict(params_dict(hold_drift_v_s=DRIFTS))
+    loop = held(p, 0, 0.9, 1e-3, preset=0)
+    assert loop.vint == pytest.approx(0.9, abs=1e-9)
+
+
+def test_hold_standby_stops_without_a_measured_hold():
+    d = params_dict()
+    d["hold_drift_v_s"] = None
+    p = model.Params.from_dict(d)
+    assert p.hold_drift_v_s is None and p.to_dict()["hold_drift_v_s"] is None
+    loop = model.Loop(p)
+    controls = dict(band=0, code=12, n=16, osc_en=0, cp_en=0, preset=1, dac_en=0, dac_hold=1,
+                    div_rst=1, pfd_rst=1)
+    with pytest.raises(model.ModelError):
+        loop.cycle(controls)

@@ -10,24 +10,26 @@ dac transfer, thevenin resistance, linearity and power
 * supply
 vdd vdd 0 {vdd}
 
-* code and enable through 50 ohm
+* code, enable and hold through 50 ohm, output path closed
 vc0 nc0 0 {vdd*(floor(code/1) - 2*floor(code/2))}
 vc1 nc1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
 vc2 nc2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
 vc3 nc3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
 vc4 nc4 0 {vdd*floor(code/16)}
 ven nen 0 {vdd}
+vhold nhold 0 0
 rc0 nc0 code0 50
 rc1 nc1 code1 50
 rc2 nc2 code2 50
 rc3 nc3 code3 50
 rc4 nc4 code4 50
 ren nen en 50
+rhold nhold hold 50
 
 * thevenin probe
 iprobe out 0 dc {iprobe}
 
-xdac code0 code1 code2 code3 code4 en out vdd 0 dac
+xdac code0 code1 code2 code3 code4 en hold out vdd 0 dac
 
 * load, filter in preset at band 7
 vband nband 0 {vdd}

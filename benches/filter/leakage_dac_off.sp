@@ -32,7 +32,7 @@ rb1 nb1 band1 50
 rb2 nb2 band2 50
 
 xfilter vctl vint dac band0 band1 band2 preset vdd 0 filter
-xdac code0 code1 code2 code3 code4 en dac vdd 0 dac
+xdac code0 code1 code2 code3 code4 en 0 dac vdd 0 dac
 
 .control
 * current into each node from the filter in na, window in thousandths of vdd

@@ -42,7 +42,7 @@ rb0 nb0 band0 50
 rb1 nb1 band1 50
 rb2 nb2 band2 50
 
-xdac code0 code1 code2 code3 code4 en dac vdd 0 dac
+xdac code0 code1 code2 code3 code4 en 0 dac vdd 0 dac
 xfilter vctl vint dac band0 band1 band2 preset vdd 0 filter
 
 * converter gates on vctl, about 1 pf of inverted nfet

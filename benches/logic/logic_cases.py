@@ -9,6 +9,7 @@ import numpy as np
 from cocotb.triggers import Event, FallingEdge, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
+from ragwort.hold import PACKAGE, SCHEDULE, package_constants
 from ragwort.model import (CONTROLS, Loop, Params, calibration_band, calibration_code,
                            lock_vctl)
 
@@ -32,6 +33,15 @@ RESET, CAL_BAND, CAL_CODE, CLOSE, LOCKED, REFRESH, STANDBY = range(7)
 COLD_LOCK_LIMIT_US = 20.0
 RELOCK_LIMIT_US = 2.0
 LOCK_PHASE_S = 1e-9
+
+# hold standby's refresh pulse and the wake from hold, in reference cycles, from the logic's package
+_SCHEDULE = package_constants(PACKAGE.read_text(), SCHEDULE + ("StoreSettle",))
+REFRESH_PERIOD = _SCHEDULE["RefreshPeriod"]
+REFRESH_LEAD = _SCHEDULE["RefreshLead"]
+REFRESH_WIDTH = _SCHEDULE["RefreshWidth"]
+REFRESH_TRAIL = _SCHEDULE["RefreshTrail"]
+HOLD_WAKE_HOLD = _SCHEDULE["HoldWakeHold"]
+STORE_SETTLE = _SCHEDULE["StoreSettle"]
 
 
 def params_path():
@@ -98,10 +108,12 @@ class Bench:
         self.enable_errors = []
         self.waiters = []
         self.on_cycle = []
-        self.paused = False
+        self.late_muted = False
         self.late_open = False
         self.stamp = 0
         self.previous = None
+        # cycles that dac_en has stood high, up to REFRESH_LEAD
+        self.string_on = REFRESH_LEAD
         self.last = None
         self.release_ps = None
 
@@ -136,18 +148,37 @@ class Bench:
             expect = dict(osc_en=1, dac_en=0, preset=0, cp_en=1, pfd_rst=0, dac_hold=0)
         elif before == CLOSE:
             expect = dict(osc_en=1, dac_en=1, preset=1, cp_en=0, pfd_rst=1, dac_hold=0)
+        elif before == STANDBY and previous["deep"]:
+            expect = dict(osc_en=0, cp_en=0, pfd_rst=1, dac_en=0, preset=0, dac_hold=0)
         elif before == STANDBY:
-            hold = 0 if previous["deep"] else 1
-            expect = dict(osc_en=0, cp_en=0, pfd_rst=1, dac_en=0, preset=hold, dac_hold=hold)
+            # dac_en and dac_hold follow the refresh pulses, checked below
+            expect = dict(osc_en=0, cp_en=0, pfd_rst=1, preset=1)
         if state in (CAL_BAND, CAL_CODE, REFRESH, LOCKED):
             expect["div_rst"] = 0
         elif state in (RESET, STANDBY):
             expect["div_rst"] = 1
         if state == RESET and before == RESET:
             expect.update(band=4, code=16)
+        string_on = min(self.string_on + 1, REFRESH_LEAD) if previous["dac_en"] else 0
+        if expect.get("dac_hold") == 0 and previous["dac_hold"] and string_on < REFRESH_LEAD:
+            # out of hold standby other than by a wake, the path stays open until the
+            # string has been on for the lead
+            expect["dac_hold"] = 1
         wrong = {k: entry[k] for k, v in expect.items() if entry[k] != v}
         if wrong:
             self.enable_errors.append((self.cycle, STATES[before], STATES[state], wrong))
+
+        # the dac's output path closes only once its string is on, and opens before it turns off
+        order = []
+        if entry["preset"] and not entry["dac_en"] and not entry["dac_hold"]:
+            order.append("preset on a dac that is off")
+        if previous["preset"] and previous["dac_hold"] and not entry["dac_hold"] and string_on < REFRESH_LEAD:
+            order.append(f"dac_hold fell with the string on {string_on} cycles, under the lead")
+        if entry["preset"] and previous["dac_en"] and not entry["dac_en"] and not previous["dac_hold"]:
+            order.append("dac_en fell without dac_hold high the cycle before")
+        if order:
+            self.enable_errors.append((self.cycle, STATES[before], STATES[state], order))
+        self.string_on = string_on
 
     async def _run(self):
         dut = self.dut
@@ -162,12 +193,11 @@ class Bench:
                 self.counts.append((self.cycle - 1, self.previous["state"], entry["count"]))
             self._check_enables(entry)
 
-            if not self.paused:
-                controls = {name: entry[name] for name in CONTROLS}
-                result = self.loop.cycle(controls)
-                entry.update(pe=result.phase_error_s, vint=result.vint_v, vctl=result.vctl_v,
-                             f=result.f_vco_hz)
-                dut.schedule.value = self._schedule(result)
+            controls = {name: entry[name] for name in CONTROLS}
+            result = self.loop.cycle(controls)
+            entry.update(pe=result.phase_error_s, vint=result.vint_v, vctl=result.vctl_v,
+                         f=result.f_vco_hz)
+            dut.schedule.value = self._schedule(result)
             self.history.append(entry)
             self.previous = self.last = entry
             for hook in list(self.on_cycle):
@@ -194,7 +224,7 @@ class Bench:
             falls.append(rise + max(1, min(DIV_PULSE_PS, gap // 2)))
 
         late_rises, late_falls = [], []
-        pulses = list(result.late_pulses_s)
+        pulses = [] if self.late_muted else list(result.late_pulses_s)
         if self.late_open:
             # high across the ref edge: the pulse goes on, or ends at the edge
             if pulses and pulses[0][0] * 1e12 < 1.5:
@@ -488,6 +518,35 @@ async def forced_cycle_slip_sets_loss(dut):
     assert await bench.until(bench.locked, 400), "no relock after the slip"
 
 
+@cocotb.test()
+async def count_alone_flags_loss_of_lock(dut):
+    """Two cycle slips with late held low, so that only the count can see them.
+
+    Each slip drops two divider edges at once. The phase detector wins one
+    such slip back within ten cycles, but two of them two cycles apart leave
+    the loop behind for good, so the count that holds both, started 24 cycles
+    before them, reads two or more short.
+    """
+    bench = await locked_bench(dut, 16)
+    bench.late_muted = True
+    await bench.cycles(150)
+    assert bench.last["lock"] == 1 and not (await bench.status()) & LOSS_OF_LOCK
+    assert await bench.until(lambda entry: entry["done"], 70), "no count running in LOCKED"
+    await bench.cycles(24)
+    for _ in range(2):
+        bench.loop.slip()
+        bench.loop.slip()
+        await bench.cycles(2)
+    lost = await bench.until(bench.flagged(LOSS_OF_LOCK), 100)
+    counts = [c[2] for c in bench.counts[-2:]]
+    dut._log.info(f"two slips with late held low: counts {counts}")
+    assert lost, "two slips not flagged by the count"
+    assert bench.last["lock"] == 0
+    bench.late_muted = False
+    await bench.write(ADDR_STATUS, LOSS_OF_LOCK)
+    assert await bench.until(bench.locked, 600), "no relock after the slips"
+
+
 async def frequency_step_case(dut, factor):
     bench = await locked_bench(dut, 12)
     for band in bench.params.bands:
@@ -588,34 +647,105 @@ async def relock_n16(dut):
     await relock_case(dut, 16)
 
 
+def refresh_pattern(k):
+    """dac_en and dac_hold k cycles into hold standby entered from REFRESH.
+
+    The DAC drives the stored code for STORE_SETTLE cycles, and then hold
+    standby runs from a refresh pulse's trail.
+    """
+    if k < STORE_SETTLE:
+        return 1, 0
+    phase = (REFRESH_LEAD + REFRESH_WIDTH + k - STORE_SETTLE) % REFRESH_PERIOD
+    on = phase < REFRESH_LEAD + REFRESH_WIDTH + REFRESH_TRAIL
+    drive = REFRESH_LEAD <= phase < REFRESH_LEAD + REFRESH_WIDTH
+    return int(on), int(not drive)
+
+
+def refresh_misses(bench, entry, count):
+    """Cycles of hold standby whose dac controls are not the refresh pattern.
+
+    entry is the history index of the first cycle in STANDBY; the enables of
+    that cycle are read one entry later, since they change on the falling edge.
+    """
+    misses = []
+    for k in range(count):
+        if bench.history[entry + k]["state"] != STANDBY:
+            misses.append((k, "left STANDBY"))
+            break
+        seen = bench.history[entry + k + 1]
+        got = (seen["dac_en"], seen["dac_hold"])
+        if got != refresh_pattern(k) or seen["preset"] != 1:
+            misses.append((k, got, seen["preset"]))
+    return misses
+
+
+def excursion_lsb(bench, entries, code):
+    return max(abs(h["vint"] - bench.params.dac_v[code]) for h in entries) / bench.lsb_v()
+
+
+def control_runs(entries):
+    """Consecutive cycles with equal controls, as (controls, cycles) in order."""
+    runs = []
+    for entry in entries:
+        controls = {k: entry[k] for k in CONTROLS}
+        if runs and runs[-1][0] == controls:
+            runs[-1][1] += 1
+        else:
+            runs.append([controls, 1])
+    return runs
+
+
 @cocotb.test()
 async def hold_standby_ten_ms_relocks(dut):
-    """Ten milliseconds of hold standby with the measured leakage.
+    """Ten milliseconds of hold standby on the parameter file's hold drift, then relock within 2 us.
 
-    The logic sits still in STANDBY, so Icarus runs a few cycles while the
-    model alone steps the ten milliseconds at 1 us a step with the standby
-    controls.
+    Run live, logic and model together, the 10 ms took 153 CPU-s at N = 16 on the tt
+    parameters, so the logic runs live for two refresh periods, in which the pulse pattern
+    and vint's excursion from the code are checked. The model alone then steps the rest of
+    the 10 ms with the controls of the last refresh period, recorded from the logic and
+    replayed whole periods at a time, so the logic's pulse phase carries on where the replay
+    stops. Each run of equal controls in that period takes one model step, which is exact
+    here because the ring and the pump are off and the hold drifts linearly. The wake and
+    relock run live again.
     """
     bench = await locked_bench(dut, 16)
     await standby(bench, deep=False)
-    await bench.cycles(3)
-    bench.paused = True
-    await bench.cycles(1)
-    controls = {k: bench.history[-1][k] for k in CONTROLS}
-    assert controls["dac_hold"] == 1 and controls["preset"] == 1 and controls["osc_en"] == 0
-    _, code = await bench.cal()
+    entry = len(bench.history) - 1
+    code = bench.history[entry]["code"]
+    live = 2 * REFRESH_PERIOD
+    await bench.cycles(live + 1)
+    misses = refresh_misses(bench, entry, live)
+    assert not misses, f"refresh pattern wrong at {misses[:4]}"
+    # from the end of the stored code's settle, where the hold begins
+    worst_live = excursion_lsb(bench, bench.history[entry + STORE_SETTLE:], code)
+
+    # the model alone, no await, so the logic does not move meanwhile
     loop = bench.loop
-    loop.ref_period_s = 1e-6
-    for _ in range(10_000):
-        loop.cycle(controls)
+    period = bench.history[-REFRESH_PERIOD:]
+    runs = control_runs(period)
+    total = int(round(10e-3 / T_REF_S))
+    periods = -(-(total - (len(bench.history) - entry)) // REFRESH_PERIOD)
+    level = bench.params.dac_v[code]
+    worst_replay = 0.0
+    for _ in range(periods):
+        for controls, count in runs:
+            loop.ref_period_s = count * T_REF_S
+            loop.cycle(controls)
+            worst_replay = max(worst_replay, abs(loop.vint - level) / bench.lsb_v())
     loop.ref_period_s = T_REF_S
-    held_lsb = (loop.vint - bench.params.dac_v[code]) / bench.lsb_v()
+    held_us = (len(bench.history) - entry + periods * REFRESH_PERIOD) * T_REF_S * 1e6
+    held_lsb = (loop.vint - level) / bench.lsb_v()
+
     assert bench.last["state"] == STANDBY
-    bench.paused = False
     locked, us = await wake(bench)
-    dut._log.info(f"10 ms hold standby at {loop.leakage_a * 1e9:.2f} nA: vint {held_lsb:+.3f} LSB from the code, "
-                  f"relock {us:.3f} us")
-    record("hold_standby_ten_ms_relocks", relock_us=us)
+    drift = bench.params.hold_drift_v_s[bench.history[entry]["band"]]
+    dut._log.info(f"{held_us / 1e3:.3f} ms of hold standby at {drift:.3g} V/s: worst excursion "
+                  f"{worst_live:.4f} LSB live, {worst_replay:.4f} LSB replayed, vint {held_lsb:+.4f} "
+                  f"LSB at the wake, relock {us:.3f} us")
+    record("hold_standby_ten_ms_relocks", relock_us=us, held_ms=held_us / 1e3,
+           excursion_lsb=max(worst_live, worst_replay))
+    assert max(worst_live, worst_replay) <= 1 / 8, "vint left 1/8 LSB of its code in hold standby"
+    assert not bench.enable_errors, f"enables wrong: {bench.enable_errors[:4]}"
     assert locked and us <= RELOCK_LIMIT_US, "no relock within 2 us after 10 ms of hold standby"
 
 
@@ -685,6 +815,178 @@ async def close_timeout_flags_and_recal_leaves(dut):
     assert (await bench.read(ADDR_CTRL)) & CTRL_RECAL == 0, "recal did not clear itself"
 
 
+@cocotb.test()
+async def refresh_pulses_in_hold_standby(dut):
+    bench = await locked_bench(dut, 16)
+    await standby(bench, deep=False)
+    entry = len(bench.history) - 1
+    span = 2 * REFRESH_PERIOD + 16
+    await bench.cycles(span + 1)
+    misses = refresh_misses(bench, entry, span)
+    assert not misses, f"refresh pattern wrong at {misses[:4]}"
+    seen = bench.history[entry + 1:entry + 1 + span]
+    rises = [k for k in range(1, span) if seen[k]["dac_en"] and not seen[k - 1]["dac_en"]]
+    widths = [sum(1 for h in seen[r:r + REFRESH_PERIOD] if not h["dac_hold"]) for r in rises]
+    # from the end of the stored code's settle, where the hold begins
+    worst = excursion_lsb(bench, bench.history[entry + STORE_SETTLE:], bench.history[entry]["code"])
+    dut._log.info(f"refresh pulses at {rises}, path closed {widths} cycles, vint within "
+                  f"{worst:.4f} LSB of the code")
+    assert len(rises) == 2 and rises[1] - rises[0] == REFRESH_PERIOD
+    assert widths == [REFRESH_WIDTH] * 2
+    assert worst <= 1 / 8, "vint left 1/8 LSB of its code between refreshes"
+    assert not bench.enable_errors, f"enables wrong: {bench.enable_errors[:4]}"
+
+
+@cocotb.test()
+async def wake_from_hold_leads_with_the_string(dut):
+    bench = await locked_bench(dut, 16)
+    await standby(bench, deep=False)
+    await bench.cycles(40)
+    start = len(bench.history)
+    locked, us = await wake(bench)
+    assert locked, "no relock from hold standby"
+    seen = bench.history[start:]
+    fall = next(k for k in range(1, len(seen)) if seen[k - 1]["dac_hold"] and not seen[k]["dac_hold"])
+    lead = REFRESH_LEAD
+    assert seen[fall - lead - 1]["dac_en"] == 0 and all(h["dac_en"] for h in seen[fall - lead:fall]), \
+        f"dac_en did not rise exactly {lead} cycles before dac_hold fell"
+    full = 0
+    while seen[fall + full]["preset"] and seen[fall + full]["dac_en"] and not seen[fall + full]["dac_hold"]:
+        full += 1
+    after = seen[fall + full]
+    dut._log.info(f"wake: dac_en {lead} cycles ahead of dac_hold, then {full} cycles of preset with the "
+                  f"full dac, relock {us:.3f} us")
+    assert full == HOLD_WAKE_HOLD, f"{full} cycles of preset with the full dac on the wake"
+    assert (after["preset"], after["dac_en"], after["cp_en"]) == (0, 0, 1), "loop not closed after the preset"
+    assert not bench.enable_errors, f"enables wrong: {bench.enable_errors[:4]}"
+
+
+@cocotb.test()
+async def disable_in_hold_standby_keeps_the_dac_order(dut):
+    bench = await locked_bench(dut, 16)
+    await standby(bench, deep=False)
+    await bench.cycles(40)
+    start = len(bench.history)
+    await bench.write(ADDR_CTRL, 0)
+    assert await bench.until(bench.in_state(RESET), 5), "clearing enable did not reset"
+    await bench.cycles(REFRESH_LEAD + 2)
+    seen = bench.history[start:]
+    assert any(h["dac_en"] and h["dac_hold"] for h in seen), "no cycle with the string on and the path open"
+    assert (bench.last["dac_en"], bench.last["dac_hold"], bench.last["preset"]) == (1, 0, 1)
+    assert not bench.enable_errors, f"enables wrong: {bench.enable_errors[:4]}"
+
+
+@cocotb.test()
+async def lock_low_through_refresh(dut):
+    bench = await locked_bench(dut, 16)
+    assert bench.last["lock"] == 1
+    start = len(bench.history)
+    await standby(bench, deep=False)
+    seen = bench.history[start:]
+    refresh = [h for h in seen if h["state"] == REFRESH]
+    assert refresh, "standby did not pass through REFRESH"
+    first = next(k for k, h in enumerate(seen) if h["state"] == REFRESH)
+    assert all(h["lock"] == 0 for h in seen[first:]), "lock high in REFRESH or STANDBY"
+    assert not (await bench.status()) & (1 << 8), "STATUS reads lock in standby"
+    dut._log.info(f"REFRESH for {len(refresh)} cycles, lock low from its first")
+
+
+def stale(status):
+    return (status >> 12) & 1
+
+
+@cocotb.test()
+async def standby_after_cal_fail_quiets_the_tile(dut):
+    base = Params.load(params_path())
+    n = 8
+    bench = Bench(dut, scaled(base, below_band0(base, n * base.f_ref_hz)))
+    await bench.cold_start(n)
+    assert await bench.until(bench.flagged(CAL_FAIL), 900), "target out of reach not flagged"
+    await bench.cycles(20)
+    assert bench.last["state"] == CAL_CODE and bench.last["osc_en"] == 1
+    await bench.write(ADDR_CTRL, CTRL_ENABLE | CTRL_STANDBY)
+    assert await bench.until(bench.in_state(STANDBY), 5), "standby after cal_fail not reached"
+    start = len(bench.history)
+    await bench.cycles(REFRESH_PERIOD + 20)
+    quiet = bench.history[start + 1:]
+    assert all(h["state"] == STANDBY and h["osc_en"] == 0 and h["cp_en"] == 0 for h in quiet), \
+        "ring or pump on in standby after cal_fail"
+    assert stale(await bench.status()), "code not marked stale"
+
+    # the wake recalibrates, and the target is still out of reach
+    await bench.write(ADDR_STATUS, CAL_FAIL)
+    restart = len(bench.history)
+    await bench.write(ADDR_CTRL, CTRL_ENABLE)
+    assert await bench.until(bench.flagged(CAL_FAIL), 900), "the wake did not recalibrate"
+    assert CAL_BAND in {h["state"] for h in bench.history[restart:]}
+    assert not bench.enable_errors, f"enables wrong: {bench.enable_errors[:4]}"
+
+
+@cocotb.test()
+async def standby_after_close_timeout_quiets_the_tile(dut):
+    params = Params.load(params_path())
+    bench = Bench(dut, params)
+    await bench.cold_start(12)
+    assert await bench.until(bench.in_state(CLOSE), 1000)
+    bench.loop.fb_jitter_s = 6e-9
+    assert await bench.until(bench.flagged(CLOSE_TIMEOUT), 300), "CLOSE did not time out"
+    await bench.write(ADDR_CTRL, CTRL_ENABLE | CTRL_STANDBY)
+    assert await bench.until(bench.in_state(STANDBY), 5), "standby after a time-out not reached"
+    start = len(bench.history)
+    await bench.cycles(100)
+    quiet = bench.history[start + 1:]
+    assert all(h["state"] == STANDBY and h["osc_en"] == 0 and h["cp_en"] == 0 and h["lock"] == 0
+               for h in quiet), "ring, pump or lock on in standby after a time-out"
+    assert stale(await bench.status()), "code not marked stale"
+
+    bench.loop.fb_jitter_s = 0.0
+    restart = len(bench.history)
+    await bench.write(ADDR_CTRL, CTRL_ENABLE)
+    assert await bench.until(bench.locked, 1200), "no lock after the wake"
+    assert CAL_BAND in {h["state"] for h in bench.history[restart:]}, "woke without recalibrating"
+    assert not bench.enable_errors, f"enables wrong: {bench.enable_errors[:4]}"
+
+
+@cocotb.test()
+async def standby_during_close_never_raises_lock(dut):
+    params = Params.load(params_path())
+    bench = Bench(dut, params)
+    await bench.cold_start(12)
+    assert await bench.until(bench.in_state(CLOSE), 1000)
+    start = len(bench.history)
+    await bench.write(ADDR_CTRL, CTRL_ENABLE | CTRL_STANDBY)
+    assert bench.last["state"] == CLOSE and not bench.last["lock"], "standby not set in CLOSE"
+    assert await bench.until(bench.in_state(STANDBY), 600), "standby not reached"
+    states = [h["state"] for h in bench.history[start:]]
+    assert LOCKED not in states, "passed through LOCKED"
+    assert (CLOSE, REFRESH) in set(zip(states, states[1:])), "CLOSE did not go to REFRESH"
+    assert all(h["lock"] == 0 for h in bench.history[start:]), "lock raised on the way to standby"
+    assert not bench.last["stale"]
+    locked, us = await wake(bench)
+    dut._log.info(f"CLOSE to REFRESH with lock low; relock {us:.3f} us")
+    assert locked and us <= RELOCK_LIMIT_US
+    assert not bench.enable_errors, f"enables wrong: {bench.enable_errors[:4]}"
+
+
+@cocotb.test()
+async def recal_in_standby_keeps_the_ring_off(dut):
+    bench = await locked_bench(dut, 16)
+    await standby(bench, deep=False)
+    start = len(bench.history)
+    await bench.write(ADDR_CTRL, CTRL_ENABLE | CTRL_STANDBY | CTRL_RECAL)
+    await bench.cycles(100)
+    seen = bench.history[start:]
+    assert all(h["state"] == STANDBY and h["osc_en"] == 0 for h in seen), "recal left STANDBY"
+    assert (await bench.read(ADDR_CTRL)) & CTRL_RECAL == 0, "recal did not clear itself"
+    assert stale(await bench.status()), "recal in standby did not mark the code stale"
+
+    restart = len(bench.history)
+    await bench.write(ADDR_CTRL, CTRL_ENABLE)
+    assert await bench.until(bench.locked, 1200), "no lock after the wake"
+    assert CAL_BAND in {h["state"] for h in bench.history[restart:]}, "woke without recalibrating"
+    assert not bench.enable_errors, f"enables wrong: {bench.enable_errors[:4]}"
+
+
 # divider that drops edges (R2)
 
 @cocotb.test()
@@ -735,6 +1037,26 @@ async def div_write_mid_close_restarts(dut):
 
 
 # registers
+
+@cocotb.test()
+async def irq_stays_low_with_its_enable_clear(dut):
+    base = Params.load(params_path())
+    bench = Bench(dut, scaled(base, below_band0(base, 8 * base.f_ref_hz)))
+    await bench.start()
+    await bench.write(ADDR_DIV, 8)
+    await bench.write(ADDR_IRQ_EN, ALL_FLAGS & ~CAL_FAIL)
+    await bench.write(ADDR_CTRL, CTRL_ENABLE)
+    assert await bench.until(bench.flagged(CAL_FAIL), 900), "target out of reach not flagged"
+    start = len(bench.history)
+    await bench.cycles(50)
+    seen = bench.history[start:]
+    assert all(h["flags"] & CAL_FAIL for h in seen)
+    assert all(h["irq"] == 0 for h in seen), "irq raised by a flag whose enable is clear"
+    assert (await bench.status()) & CAL_FAIL
+    await bench.write(ADDR_IRQ_EN, CAL_FAIL)
+    await bench.cycles(2)
+    assert bench.last["irq"] == 1, "irq not raised once its enable was set"
+
 
 @cocotb.test()
 async def register_writes(dut):

@@ -30,6 +30,30 @@ module reset_tb;
     end
   endtask
 
+  // an APB read after release, against the register's reset value
+  int wrong = 0;
+
+  task automatic read_back(input logic [7:0] address, input logic [31:0] expected,
+                           input logic refused);
+    @(posedge ref_clk);
+    #2 psel = 1'b1;
+    penable = 1'b0;
+    pwrite  = 1'b0;
+    paddr   = address;
+    @(posedge ref_clk);
+    #2 penable = 1'b1;
+    @(negedge ref_clk);
+    #1 sample();
+    if (prdata !== expected || pslverr !== refused || pready !== 1'b1) begin
+      wrong++;
+      $display("address %h reads %h, pslverr %b, after reset %h and %b", address, prdata,
+               pslverr, expected, refused);
+    end
+    @(posedge ref_clk);
+    #2 psel = 1'b0;
+    penable = 1'b0;
+  endtask
+
   initial begin
     unknown = '0;
 
@@ -49,7 +73,17 @@ module reset_tb;
       #1 sample();
     end
 
+    // every register, then the reserved addresses
+    read_back(8'h00, 32'h0000_0000, 1'b0);
+    read_back(8'h04, 32'h0000_0010, 1'b0);
+    read_back(8'h08, 32'h0000_0000, 1'b0);
+    read_back(8'h0c, 32'h0000_1004, 1'b0);
+    read_back(8'h10, 32'h0000_0000, 1'b0);
+    read_back(8'h14, 32'h0000_0000, 1'b1);
+    read_back(8'hfc, 32'h0000_0000, 1'b1);
+
     $display("unknown_outputs = %0d", $countones(unknown));
+    $display("reset_value_errors = %0d", wrong);
     $finish;
   end
 

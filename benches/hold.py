@@ -1,0 +1,136 @@
+#!/usr/bin/env python3
+"""Hold bench: vint through 10 ms of hold standby in bands 0 and 7, and standby power.
+
+The hold deck (ragwort/hold.py) runs the pump, filter and DAC on the logic's
+refresh schedule for 10 ms and wakes them; an operating point of the whole
+block gives its static power in each standby mode. Prints figures as
+`name = number` and exits non-zero when a simulation or a reading fails.
+"""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from ragwort import hold, measure, netlist, oscillator, spice  # noqa: E402
+from ragwort.corners import corners, header_text  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+# band and code of each run: code 0 in band 0 and code 31 in band 7, the ends of the window
+RUNS = ((0, 0), (7, 31))
+# crossings at 125 c, where the dac leaks most, made from a corner of the specification
+CROSSINGS = {"tt_hot": ("tt", 125), "ff_hot": ("ff_cold", 125)}
+R_STATIC = 1e3
+PINS = ("ref", "band0", "band1", "band2", "code0", "code1", "code2", "code3", "code4",
+        "n0", "n1", "n2", "n3", "n4", "osc_en", "cp_en", "preset", "dac_en", "dac_hold",
+        "div_rst", "pfd_rst")
+
+
+def corner_header(name, folder):
+    """Header file and vdd of a corner: the sign-off tool's, or one written here with a crossing."""
+    if os.environ.get("SIGNOFF_HEADER"):
+        return spice.corner_header(), float(os.environ.get("SIGNOFF_VDD", corners()[name]["vdd"]))
+    base, temp = CROSSINGS.get(name, (name, None))
+    table = corners()
+    if base not in table:
+        raise SystemExit(f"unknown corner {name}")
+    text = header_text(base)
+    if temp is not None:
+        lines = text.splitlines()
+        lines[0] = f"* {name}, {base} at {temp} c"
+        lines = [f".temp {temp}" if line.startswith(".temp ") else line for line in lines]
+        text = "\n".join(lines) + "\n"
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.spice"
+    path.write_text(text)
+    return path, float(table[base]["vdd"])
+
+
+def standby_deck(header, cells, vdd, band, code):
+    """The whole block's supply power in each standby mode, at one operating point.
+
+    The pins are the STANDBY state's: ring and pump off, divider and PFD in
+    reset, the reference low. Hold has preset on with the DAC's output path
+    open between refreshes; deep has preset and the DAC off. With the ring
+    stopped both of the D2S's inputs are low, and its latch is set to one
+    side by .nodeset, as a settled latch would sit; left to itself the
+    operating point sits at the latch's balance, which it would not hold.
+    """
+    levels = {**{f"band{k}": b for k, b in enumerate(oscillator.bits(band, 3))},
+              **{f"code{k}": b for k, b in enumerate(oscillator.bits(code, 5))},
+              **{f"n{k}": b for k, b in enumerate(oscillator.bits(16, 5))},
+              "ref": 0, "osc_en": 0, "cp_en": 0, "preset": 1, "dac_en": 0, "dac_hold": 1,
+              "div_rst": 1, "pfd_rst": 1}
+    lines = ["whole block in standby", f".include {header}", cells,
+             f".include {netlist.ROOT / 'spice/pll.spice'}", f"vdd vdd 0 {vdd}"]
+    for pin in PINS:
+        lines += [f"v_{pin} src_{pin} 0 {vdd if levels[pin] else 0}",
+                  f"r_{pin} src_{pin} {pin} {R_STATIC:g}"]
+    lines += ["xpll ref clk_out div_clk late " + " ".join(PINS[1:]) + " vdd 0 pll",
+              "cload clk_out 0 150f",
+              ".nodeset v(xpll.xd2s.a)=0 v(xpll.xd2s.b)={vdd} v(xpll.xd2s.ia)={vdd} v(xpll.xd2s.ib)=0"
+              .format(vdd=vdd),
+              ".control", "op",
+              f"let p_hold = -i(vdd)*{vdd}", 'echo "static_hold_w = $&p_hold"',
+              "alter v_preset dc=0", "alter v_dac_hold dc=0", "op",
+              f"let p_deep = -i(vdd)*{vdd}", 'echo "static_deep_w = $&p_deep"', ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"),
+                        choices=sorted(corners()) + sorted(CROSSINGS))
+    parser.add_argument("--folder", type=Path, default=os.environ.get("SIGNOFF_DIR"),
+                        help="run folder, build/hold/CORNER unless given")
+    parser.add_argument("--package", type=Path, default=hold.PACKAGE,
+                        help="the logic's package with the refresh schedule")
+    args = parser.parse_args()
+    folder = Path(args.folder or ROOT / "build/hold" / args.corner).resolve()
+    header, vdd = corner_header(args.corner, folder)
+    cells = netlist.cells_text()
+
+    figures = {}
+    runs = {}
+    cpu = 0.0
+    for band, code in RUNS:
+        runs[band] = r = hold.run(folder, header, cells, vdd, band, code, package=args.package)
+        cpu += r["cpu_s"]
+        for name in ("drift_lsb", "settled_drift_lsb", "wake_step_lsb", "wake_residue_lsb"):
+            figures[f"{name}_b{band}"] = r[name]
+        figures[f"rate_b{band}_uv_per_us"] = r["drift_rate_v_per_s"]
+        figures[f"deck_power_b{band}_mw"] = r["hold_power_w"] * 1e3
+        figures[f"refresh_power_b{band}_mw"] = (r["hold_power_w"] - r["quiet_power_w"]) * 1e3
+        figures[f"deck_deep_b{band}_mw"] = r["deep_power_w"] * 1e3
+
+    statics = []
+    for band, code in RUNS:
+        log, used = spice.run(standby_deck(header, cells, vdd, band, code),
+                              folder / f"standby_b{band}", "standby")
+        cpu += used
+        statics.append(spice.figures(log, ["static_hold_w", "static_deep_w"]))
+
+    values = list(runs.values())
+    figures["hold_drift_lsb"] = max(r["drift_lsb"] for r in values)
+    figures["hold_settled_drift_lsb"] = max(r["settled_drift_lsb"] for r in values)
+    figures["wake_step_lsb"] = max(r["wake_step_lsb"] for r in values)
+    figures["wake_residue_lsb"] = max(r["wake_residue_lsb"] for r in values)
+    refresh_mw = max(figures[f"refresh_power_b{band}_mw"] for band, _ in RUNS)
+    figures["hold_power_mw"] = max(r["hold_power_w"] for r in values) * 1e3
+    figures["refresh_power_mw"] = refresh_mw
+    figures["static_hold_mw"] = max(s["static_hold_w"] for s in statics) * 1e3
+    figures["standby_hold_mw"] = figures["static_hold_mw"] + refresh_mw
+    figures["standby_deep_mw"] = max(s["static_deep_w"] for s in statics) * 1e3
+    figures["cpu_s"] = cpu
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SpiceError, measure.MeasureError, hold.HoldError, ValueError, KeyError) as err:
+        print(f"hold bench failed: {err}", file=sys.stderr)
+        sys.exit(1)
