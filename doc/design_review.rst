@@ -389,8 +389,18 @@ sign-off ran on a clean clone.
      - serious
      - The DAC's hold, with nothing else pulling out while hold is high, and
        relock judged on the hold bench's drift.
-     - Not built yet. The relock figure still rests on a hold through an
-       assumed resistance, as the README says.
+     - Built: the DAC has no park, and in hold standby the logic refreshes
+       it from the strong string (8 cycles of drive every 512, the string on
+       8 cycles before the output path closes). The hold bench runs the
+       pump, filter and DAC through 10 ms of hold at every corner in bands
+       0 and 7 (HOLD_FIGURES). The model bench runs the same deck over six
+       refresh periods for the drift rate that the model takes, and its
+       logic cases relock after 10 ms of hold standby (RELOCK_FIGURES).
+       Refresh was chosen over a weak path because a second string with
+       its own tree would add about as many devices as the DAC has, while
+       the refresh costs 0.12 mW at tt and holds vint within 0.048 LSB
+       between refreshes at every corner; its kicks miss the 1/8 LSB goal
+       at ff_cold (``signoff/pending``).
    * - E4
      - The lock bench could not tell a settled loop from a slewing one: a
        run 645 ps off and still moving read acquired. The window started on
@@ -430,7 +440,12 @@ sign-off ran on a clean clone.
      - The DAC is a third of every loop deck and sits still in all of them.
      - moderate
      - A 32:1 switch tree straight from the code bits with a shorter string.
-     - Not built yet.
+     - Built: 161 MOSFETs, 33 string resistors and 80 wire capacitances
+       against 182, 71 and 128. ``benches/dac/transfer.sp`` gives 282, 351
+       and 225 ohm at code 16 at tt, ss_hot and ff_cold (303, 370 and 242
+       ohm worst) at 3.29 mW at tt, not the 2 mW planned: at 2.52 mW the
+       preset took 399 ns at ss_hot. It still takes 331 ns there against
+       320 (``signoff/pending``). LOCK_CPU
    * - E7
      - Devices written with m but no mult draw one finger's mismatch for all
        fingers, so the samples' spread is too wide.
@@ -446,7 +461,12 @@ sign-off ran on a clean clone.
      - serious
      - Asynchronous set from late while out of reset, synchronous clear on
        each reference edge.
-     - Not built yet. The flow rows stand in ``signoff/pending``.
+     - Built. ``rtl/check.sh`` maps the logic to sky130hd as the stock flow
+       does (``dfflibmap`` and ``abc`` on the kit's typical Liberty, without
+       its lpflow and probe cells) and fails on any cell left unmapped: 1281
+       cells, none left. ``tests/test_logic_figures.py`` shows it failing
+       with the old asynchronous load. The flow rows stand in
+       ``signoff/pending``.
    * - E9
      - Standby is ignored after cal_fail and after a CLOSE time-out, lock
        rises for one cycle on the way to standby, recal in standby runs the
@@ -455,7 +475,10 @@ sign-off ran on a clean clone.
      - moderate
      - STANDBY reachable from both, CLOSE to REFRESH without lock, recal in
        standby marks the code stale, and cases for each.
-     - Not built yet.
+     - Built, with a case for each sequence, the count-based loss of lock
+       (late held low, two slips), irq with its enable clear, the refresh
+       pattern, the wake's lead and the other exits from hold; the reset
+       test reads every register and the reserved addresses. LOGIC_FIGURES
    * - E10
      - The ring's supply passes through single via cuts at three to seven
        times their current rating.
@@ -545,7 +568,13 @@ Review of the plan revised after the extracted loop
      - In hold the string's bottom switch stays closed and its top opens,
        out opens through standard-Vt nfets, and a refresh closes the output
        only once the string is on.
-     - Not built yet.
+     - Built (the bottom is tied to vss, as a switch there would never
+       open). ``benches/dac/leakage.sp``: out's current into a held node is
+       0.21 nA at tt, 18.8 nA at ss_hot, 19.3 nA at tt at 125 C and 19.0
+       nA at ff at 125 C; the supply draws 41 nA, 555 nA, 3.87 uA and 35.9
+       uA. Outside CI the hold deck, with the converter then in it, held
+       vint within 0.105 and 0.129 LSB worst and 0.044 and 0.034 LSB
+       between refreshes at tt and ff at 125 C, at 0.12 and 0.22 mW.
    * - W3
      - The lock and compare budgets could not be met, and the sign-off came
        to 71 to 81 minutes.
@@ -572,4 +601,5 @@ Review of the plan revised after the extracted loop
      - moderate
      - lock falls on entry to REFRESH, and the datasheet says the clock may
        run several LSB off until standby.
-     - Not built yet (the logic case and the datasheet).
+     - The logic case ``lock_low_through_refresh`` holds lock low from the
+       entry to REFRESH through STANDBY. The datasheet is not written yet.

@@ -245,6 +245,16 @@ Tree's pfets as wide as its nfets
   The Thevenin resistance reached 519 ohm at code 23 at ss_hot. The tree's
   pfets are 1.5 times its nfets.
 
+Tree's tail in the oscillator bench
+  The tree's own capacitance hangs on the string, so after a code step the
+  DAC's output into the converter's gates jumps most of the way and then
+  creeps with a tail of about 18 ns. The oscillator bench gave each code
+  20 ns, and at ff_cold it read three points without a steady period
+  (vctl still 14 mV short of code 16) and no band overlap (sign-off run of
+  commit f8cde2d); its operating point at band 3 also left vctl at 0.88 V,
+  off the code. Each code now gets 80 ns, the first one too: 0 failures
+  and 406 % overlap at ff_cold (outside CI), at 571 CPU-s against 235.
+
 Preset settle with the tree at ss_hot
   At 2.52 mW the string met 0.5 kohm but the 8 LSB preset step took up to
   399 ns at ss_hot against 320 ns, res_high_po being 18 % higher there. At

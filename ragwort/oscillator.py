@@ -108,12 +108,13 @@ STEP = 30e-9
 SETTLE = 10e-9
 LEAD = 80e-9
 
-START_MIN = 5e-9
+# the dac's switch tree settles into the converter's gates with a tail of about 18 ns, from
+# the operating point and after a code step (vco bench at ff_cold of commit f8cde2d, where
+# 20 ns left vctl 14 mV short of code 16 and three points without a steady period)
+START_MIN = 80e-9
 START_CYCLES = 3
 WINDOW_CYCLES = 5
-# after a code step the dac's output and the ring supply took about 20 ns to bring the ring's
-# period within 1 % of its final value in every band (schematic, vco bench at tt)
-CODE_SETTLE = 20e-9
+CODE_SETTLE = 80e-9
 STEADY_EDGES = 4
 STEADY_SPREAD = 0.05
 STEADY_DRIFT = 0.01

@@ -127,14 +127,14 @@ def test_garbled_edges_or_window_fail(rises, lo, hi):
 
 
 def test_schedule_gives_start_settle_and_windows():
-    schedule = oscillator.hold_schedule([10e-9, 2e-9, 1e-9])
-    assert schedule[0] == pytest.approx((0.0, 30e-9, 80e-9))
-    assert schedule[1] == pytest.approx((80e-9, 100e-9, 110e-9))
-    assert schedule[2] == pytest.approx((110e-9, 130e-9, 135e-9))
+    schedule = oscillator.hold_schedule([40e-9, 2e-9, 1e-9])
+    assert schedule[0] == pytest.approx((0.0, 120e-9, 320e-9))
+    assert schedule[1] == pytest.approx((320e-9, 400e-9, 410e-9))
+    assert schedule[2] == pytest.approx((410e-9, 490e-9, 495e-9))
 
 
 def test_schedule_keeps_a_least_start_time():
-    assert oscillator.hold_schedule([0.5e-9])[0] == pytest.approx((0.0, 5e-9, 7.5e-9))
+    assert oscillator.hold_schedule([0.5e-9])[0] == pytest.approx((0.0, 80e-9, 82.5e-9))
 
 
 def test_code_bit_steps_at_its_start_times():

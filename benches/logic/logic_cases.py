@@ -895,6 +895,15 @@ def stale(status):
     return (status >> 12) & 1
 
 
+async def wake_recalibrates(bench):
+    """Wake from standby with a stale code: calibration runs again, then the loop locks."""
+    restart = len(bench.history)
+    await bench.write(ADDR_CTRL, CTRL_ENABLE)
+    assert await bench.until(bench.locked, 1200), "no lock after the wake"
+    assert CAL_BAND in {h["state"] for h in bench.history[restart:]}, "woke without recalibrating"
+    assert not bench.enable_errors, f"enables wrong: {bench.enable_errors[:4]}"
+
+
 @cocotb.test()
 async def standby_after_cal_fail_quiets_the_tile(dut):
     base = Params.load(params_path())
@@ -940,11 +949,7 @@ async def standby_after_close_timeout_quiets_the_tile(dut):
     assert stale(await bench.status()), "code not marked stale"
 
     bench.loop.fb_jitter_s = 0.0
-    restart = len(bench.history)
-    await bench.write(ADDR_CTRL, CTRL_ENABLE)
-    assert await bench.until(bench.locked, 1200), "no lock after the wake"
-    assert CAL_BAND in {h["state"] for h in bench.history[restart:]}, "woke without recalibrating"
-    assert not bench.enable_errors, f"enables wrong: {bench.enable_errors[:4]}"
+    await wake_recalibrates(bench)
 
 
 @cocotb.test()
@@ -980,11 +985,7 @@ async def recal_in_standby_keeps_the_ring_off(dut):
     assert (await bench.read(ADDR_CTRL)) & CTRL_RECAL == 0, "recal did not clear itself"
     assert stale(await bench.status()), "recal in standby did not mark the code stale"
 
-    restart = len(bench.history)
-    await bench.write(ADDR_CTRL, CTRL_ENABLE)
-    assert await bench.until(bench.locked, 1200), "no lock after the wake"
-    assert CAL_BAND in {h["state"] for h in bench.history[restart:]}, "woke without recalibrating"
-    assert not bench.enable_errors, f"enables wrong: {bench.enable_errors[:4]}"
+    await wake_recalibrates(bench)
 
 
 # divider that drops edges (R2)

@@ -3,7 +3,7 @@
 ragwort-clock is the clock IP of each tile of a many-core accelerator on SKY130. It is a self-biased integer-N ring PLL that multiplies a 50 MHz reference by N = 8 to 16 (400 to 800 MHz) from one 1.8 V supply, and relocks from standby in microseconds. A source-degenerated V-I converter with no bias branch feeds the ring and sets the charge-pump current in a fixed ratio (the ring draws 50 times the converter's pump branch, and the pump delivers 32/36 of that branch, so B = I_ring / I_pump = 56), so the loop bandwidth stays near a twentieth of the reference at every N and band. The analog blocks are hand-written SPICE on the kit's devices, the control logic is synthesisable SystemVerilog clocked by the reference, and a sampled loop model in Python carries the figures that need long runs.
 
 ```
-ref ─► PFD ─up/dn─► pump ──vctl──┬── filter (n legs of R_F, C, C2) ◄── DAC (preset, start-up)
+ref ─► PFD ─up/dn─► pump ──vctl──┬── filter (n legs of R_F, C, C2) ◄── DAC (preset, start-up, hold)
         ▲  └─late─► logic  ▲     │
         │               i_pump   ▼
         │                 └── converter ─ i_ring ─► ring ─► D2S ─┬─► clock buffer ─► clk_out
@@ -43,7 +43,7 @@ The command benches print the figures, and the sign-off tool judges them against
 | a target outside every band ends in cal_fail | flagged | yes | | | logic, RTL around the model |
 | unknown outputs after reset | 0 | 0 | | | logic, Icarus |
 
-A row marked open is listed in `signoff/pending` with its reason, and so is every row of the specification whose part is not built yet (the logic's stock flow and the supply ripple). Random jitter is an estimate from `.noise` and the ring's impulse sensitivity, not a simulated jitter. The relock figure rests on a hold of vint through a resistance that the DAC's hold path must meet, because that path is not built yet.
+A row marked open is listed in `signoff/pending` with its reason, and so is every row of the specification whose part is not built yet (the logic's stock flow and the supply ripple). Random jitter is an estimate from `.noise` and the ring's impulse sensitivity, not a simulated jitter. Relock is judged on the DAC's measured hold: the model bench runs the hold deck at its corner for vint's drift rate, and its logic cases relock from hold and deep standby and after 10 ms of hold standby.
 
 Two goals of `signoff/pll.toml` hold figures that no row of the specification judges: the window run's drift at 5 ps or less (2.74, 5.01 and 0.64 ps at tt, ss_hot and ff_cold, so the goal is missed at ss_hot and listed in `signoff/pending`) and `divider_counts_ok` at 1 (1 at every corner).
 
@@ -143,7 +143,7 @@ The parameters that the model bench measured in the sign-off run of commit c1d26
 | PFD reset delay, late threshold, divider delay | 238, 910, 190 ps | 295, 991, 255 ps | 210, 869, 142 ps |
 | DAC Thevenin resistance at code 16 | 283 ohm | 354 ohm | 228 ohm |
 
-Bands 0 and 7 give the ring the same frequency at the same current within 0.03 %, which is what lets f(vctl) in every band come from I_ring(vctl) and one f(I_ring). The filter's fit to R_F, C and C2 is within 3.8 % up to 25 MHz. The DAC's hold path is not built yet, so the model holds vint in hold standby through the resistance that keeps 1/8 LSB against 10 nA, which is what the hold path must meet.
+Bands 0 and 7 give the ring the same frequency at the same current within 0.03 %, which is what lets f(vctl) in every band come from I_ring(vctl) and one f(I_ring). The filter's fit to R_F, C and C2 is within 3.8 % up to 25 MHz. In hold standby the model moves vint and vctl at the drift rate that its bench's own hold deck measured over six refresh periods, the faster of band 0 at code 0 and band 7 at code 31 for every band, and the DAC's refreshes drive them to the code through its Thevenin resistance.
 
 The pump's bias diode has 36 fingers against its legs' 32, so I_pump is 8/9 of the converter's pump branch: with the linear PFD and the mirror's pole the loop's bandwidth had reached 3.16 MHz at N = 8 in band 0 at ss_hot, and this re-centres it on 2.5 MHz (`doc/failures.rst`). The late threshold is in the model's terms, the inputs' offset at which `late` rises plus the reset delay.
 
@@ -195,13 +195,16 @@ Each block has its own decks under `benches/<block>/`. The figures below come fr
 | pump | \|I_up - I_dn\| / I_pump over the window, pump branch at 15 to 80 uA | 5 % or less | 2.92 % | 2.49 % | 3.88 % | `pump/mismatch.sp` |
 | pump | leakage into vctl with en low at 125 C | 10 nA or less | 0.29 nA | 0.29 nA | not run | `pump/leakage.sp` |
 | pump | vctl kick when the pump is enabled | | 0.59 mV | not rerun | not rerun | `pump/enable.sp` |
-| filter | vint settling from 8 LSB to 1/4 LSB at band 7 | 320 ns or less | 196 ns | 273 ns | 135 ns | `filter/preset.sp` |
-| dac | Thevenin resistance at code 16 | 0.5 kohm or less | 283 ohm | 354 ohm | 228 ohm | `dac/transfer.sp` |
+| filter and dac | vint settling from 8 LSB to 1/4 LSB, worst of the steps in bands 0 and 7 | 320 ns or less | 244 ns | 331 ns (missed) | 176 ns | `filter/preset.sp` |
+| filter and dac | leakage into vctl and into vint with the DAC off, through the preset switches | 1 nA or less at 125 C | 0.02 and 0.03 nA at 27 C | not run | not run | `filter/leakage_dac_off.sp` |
+| dac | Thevenin resistance at code 16, and worst over the codes | 0.5 kohm or less | 282 and 303 ohm | 351 and 370 ohm | 225 and 242 ohm | `dac/transfer.sp` |
+| dac | supply power when on | about 2 mW | 3.29 mW | 2.49 mW | 4.33 mW | `dac/transfer.sp` |
+| dac | out's current into a held node with en low, worst over codes 0, 16, 31 and the window | | 0.21 nA | 18.8 nA | 0.17 nA | `dac/leakage.sp` |
 | d2s | duty cycle, 400 MHz to 1.2 GHz | 50 +- 5 % | 48.6 to 49.4 % | 48.3 to 48.9 % | 48.9 to 49.1 % | `vco/tune.sp` |
 | divider | highest input frequency counted exactly | 1.1 times the ring's top | 2.9 GHz | 2.3 GHz | 3.7 GHz | `divider/count.sp` |
 | clkbuf | 10-90 % rise and fall into the tile load | 100 ps or less | 73 and 63 ps | 89 and 88 ps | 61 and 48 ps | `clkbuf/clkbuf.sp` |
 
-The leakage row at ss_hot and the one marked tt were both run at 125 C, the tt one with typical models. The charge deck drives the PFD through kit inverters into the pump with vctl held near the lock point, one comparison every 20 ns from -600 to +600 ps of offset, and normalises by the pump's measured DC current; its ss_hot and ff_cold figures, the reset delay, `late` and the enable kick were run before the pump's bias diode went from 32 to 36 fingers (which scales I_pump and leaves the normalised figures), the tt charge and mismatch figures after. The pump's vctl kick was not run again at ss_hot and ff_cold after the PFD's outputs changed. The clock buffer takes 0.75 mW at tt against a design target of 0.6 mW, and the DAC takes 3.3 mW when on against the 1.6 mW hold-standby target of the plan.
+The leakage row at ss_hot and the one marked tt were both run at 125 C, the tt one with typical models. The charge deck drives the PFD through kit inverters into the pump with vctl held near the lock point, one comparison every 20 ns from -600 to +600 ps of offset, and normalises by the pump's measured DC current; its ss_hot and ff_cold figures, the reset delay, `late` and the enable kick were run before the pump's bias diode went from 32 to 36 fingers (which scales I_pump and leaves the normalised figures), the tt charge and mismatch figures after. The pump's vctl kick was not run again at ss_hot and ff_cold after the PFD's outputs changed. The clock buffer takes 0.75 mW at tt against a design target of 0.6 mW. The DAC takes 3.29 mW when on at tt against the architecture's 2 mW: at 2.52 mW its preset settled in 399 ns at ss_hot.
 
 
 ### Crossings
@@ -215,15 +218,15 @@ Each block's shortest deck was run once outside CI at the crossings that the spe
 | pfd and pump | charge slope over +-150 ps, and the offset of zero charge | 0.9 to 1.1, and the pump's own offset plus 10 ps | 1.025, -0.06 ps | 1.060, -4.16 ps | 1.060, -2.40 ps | not run | `pfd/charge.sp` |
 | pump | \|I_up - I_dn\| / I_pump, pump branch at 15, 30 and 80 uA | 5 % or less | 2.68 % | 3.52 % | 2.49 % | 3.88 % | `pump/mismatch.sp` |
 | pump | leakage into vctl with en low | 10 nA or less | not run (aim at 125 C) | 0.29 nA | 0.29 nA | not run (aim at 125 C) | `pump/leakage.sp` |
-| filter | vint settling from 8 LSB to 1/4 LSB at band 7 | 320 ns or less | 250 ns | 198 ns | 183 ns | 211 ns | `filter/preset.sp` |
-| dac | Thevenin resistance at code 16 | 0.5 kohm or less | 330 ohm | 296 ohm | 286 ohm | 294 ohm | `dac/transfer.sp` |
+| filter | vint settling from 8 LSB to 1/4 LSB at band 7 | 320 ns or less | not rerun | not rerun | not rerun | not rerun | `filter/preset.sp` |
+| dac | Thevenin resistance at code 16 | 0.5 kohm or less | not rerun | not rerun | not rerun | not rerun | `dac/transfer.sp` |
 | divider | highest input frequency counted exactly (N = 8, 12, 15, 16, 100 MHz steps) | 1.1 times the ring's top | 1.9 GHz (aim 1.51) | 2.9 GHz (aim 2.30) | 2.3 GHz (aim 2.03) | 3.7 GHz (aim 2.14) | `divider/count.sp` |
 | clkbuf | 10-90 % rise and fall into the tile load | 100 ps or less | 91 and 68 ps | 72 and 68 ps | 89 and 88 ps | 61 and 48 ps | `clkbuf/clkbuf.sp` |
 | vco | band 0, code 0 | 400 MHz or less | 45.2 MHz | 239.7 MHz | 181.7 MHz | 129.7 MHz | `vco/tune.sp` |
 | vco | band 7, code 31 | 800 MHz or more | 1310 MHz | 1887 MHz | 1767 MHz | 1700 MHz | `vco/tune.sp` |
 | vco | ring starts from four initial states at band 0, code 0 and band 7, code 31 | every state | yes | yes | yes | yes | `vco/startup.sp` |
 
-The oscillator points of these decks take vctl from a source at the DAC's ideal level. At both cold crossings the band 0 point was read over a longer window (1 us instead of 200 ns) in a copy of `vco/tune.sp`, and at the cold ss crossing its start-up too (600 ns, a copy of `vco/startup.sp`), because the ring runs at 45 and 130 MHz there. The divider's N = 15 was added to the deck's moduli because it is the first to use the first cell's divide-by-3; with the first cell's modulus loop widened, N = 15 is the first to fail at the cold ss crossing and at ff, 125 C, and every N fails together one step above the figure at the hot ss crossing. The crossing figures of the PFD and of the charge deck were run before the pump's bias diode went from 32 to 36 fingers, the pump's mismatch after. The pump's leakage aim is at 125 C and was not run at the cold crossings. The fs and sf processes were not run.
+The oscillator points of these decks take vctl from a source at the DAC's ideal level. At both cold crossings the band 0 point was read over a longer window (1 us instead of 200 ns) in a copy of `vco/tune.sp`, and at the cold ss crossing its start-up too (600 ns, a copy of `vco/startup.sp`), because the ring runs at 45 and 130 MHz there. The divider's N = 15 was added to the deck's moduli because it is the first to use the first cell's divide-by-3; with the first cell's modulus loop widened, N = 15 is the first to fail at the cold ss crossing and at ff, 125 C, and every N fails together one step above the figure at the hot ss crossing. The crossing figures of the PFD and of the charge deck were run before the pump's bias diode went from 32 to 36 fingers, the pump's mismatch after. The pump's leakage aim is at 125 C and was not run at the cold crossings. The filter's preset and the DAC were not run at the crossings again after the DAC became a switch tree. The fs and sf processes were not run.
 
 
 ### Drawn block
