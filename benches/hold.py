@@ -54,9 +54,10 @@ def standby_deck(header, cells, vdd, band, code):
     The pins are the STANDBY state's: ring and pump off, divider and PFD in
     reset, the reference low. Hold has preset on with the DAC's output path
     open between refreshes; deep has preset and the DAC off. With the ring
-    stopped both of the D2S's inputs are low, and its latch is set to one
-    side by .nodeset, as a settled latch would sit; left to itself the
-    operating point sits at the latch's balance, which it would not hold.
+    stopped both of the D2S's inputs are low, and a .nodeset puts its latch
+    on one side, as a settled latch would sit; in the sign-off runs the
+    operating point still came out at the latch's balance, so the figures
+    carry the D2S's current there.
     """
     levels = {**{f"band{k}": b for k, b in enumerate(oscillator.bits(band, 3))},
               **{f"code{k}": b for k, b in enumerate(oscillator.bits(code, 5))},

@@ -393,9 +393,9 @@ sign-off ran on a clean clone.
        it from the strong string (8 cycles of drive every 512, the string on
        8 cycles before the output path closes). The hold bench runs the
        pump, filter and DAC through 10 ms of hold at every corner in bands
-       0 and 7 (HOLD_FIGURES). The model bench runs the same deck over six
+       0 and 7 (sign-off run of commit 6c82b04: worst departure 0.106, 0.097 and 0.140 LSB at tt, ss_hot and ff_cold, within 0.014, 0.048 and 0.019 LSB between refreshes, wake step 0.105, 0.082 and 0.140 LSB, 0.120 mW at tt). The model bench runs the same deck over six
        refresh periods for the drift rate that the model takes, and its
-       logic cases relock after 10 ms of hold standby (RELOCK_FIGURES).
+       logic cases relock after 10 ms of hold standby (same run: relock 0.56, 1.10 and 0.56 us after 10 ms of hold, and 1.68, 1.80 and 1.66 us worst over N = 8, 12 and 16 from hold and deep standby).
        Refresh was chosen over a weak path because a second string with
        its own tree would add about as many devices as the DAC has, while
        the refresh costs 0.12 mW at tt and holds vint within 0.048 LSB
@@ -432,10 +432,10 @@ sign-off ran on a clean clone.
        fault aimed at the drawn block's tune deck, and the longest benches
        listed first.
      - CI prints each run's ``cpu_s`` and the sign-off's wall time. In the
-       sign-off run of commit c1d266b on a clean clone the benches took
-       10,568 CPU-s and the whole sign-off 2575 s with its faults.
-       Compare and lock still miss their budgets in some runs, as
-       ``signoff/pending`` lists.
+       sign-off run of commit 6c82b04 on a clean clone the benches took
+       8053 CPU-s and the whole sign-off 1535 s with its faults, every run
+       within its budget (the hold bench, which the architecture's table
+       does not list, 456 to 462 CPU-s).
    * - E6
      - The DAC is a third of every loop deck and sits still in all of them.
      - moderate
@@ -445,7 +445,7 @@ sign-off ran on a clean clone.
        and 225 ohm at code 16 at tt, ss_hot and ff_cold (303, 370 and 242
        ohm worst) at 3.29 mW at tt, not the 2 mW planned: at 2.52 mW the
        preset took 399 ns at ss_hot. It still takes 331 ns there against
-       320 (``signoff/pending``). LOCK_CPU
+       320 (``signoff/pending``). In the sign-off runs of commits f8cde2d and 6c82b04 a lock run took 423 to 448 CPU-s and a compare run 641 to 692, against 847 to 885 and 1116 to 1266 with the decoder DAC (commit c1d266b); part of that difference is the machine's load.
    * - E7
      - Devices written with m but no mult draw one finger's mismatch for all
        fingers, so the samples' spread is too wide.
@@ -478,7 +478,7 @@ sign-off ran on a clean clone.
      - Built, with a case for each sequence, the count-based loss of lock
        (late held low, two slips), irq with its enable clear, the refresh
        pattern, the wake's lead and the other exits from hold; the reset
-       test reads every register and the reserved addresses. LOGIC_FIGURES
+       test reads every register and the reserved addresses. The logic bench runs 33 cases with none failing (sign-off run of commit 6c82b04).
    * - E10
      - The ring's supply passes through single via cuts at three to seven
        times their current rating.
@@ -585,7 +585,9 @@ Review of the plan revised after the extracted loop
        runs in the order of the specification's rows, not of the benches, so
        the compare runs start late. At N = 8 the compare records need 100
        steps a ring cycle, so an N = 8 cycle costs about what an N = 16 cycle
-       did, and compare stays over its budget (``signoff/pending``).
+       did. With the DAC's switch tree the compare runs took 655 to 692
+       CPU-s and the lock samples 181 to 210 (sign-off run of commit
+       6c82b04), within their budgets.
    * - W4
      - A zero of charge within 15 ps cannot hold when the pump is within its
        own 5 % mismatch.

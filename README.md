@@ -13,39 +13,42 @@ ref ─► PFD ─up/dn─► pump ──vctl──┬── filter (n legs of R
 
 ## Results
 
-The command benches print the figures, and the sign-off tool judges them against the specification at tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, resistors and capacitors high) and ff_cold (ff, 1.89 V, -40 C, low). Every figure below comes from the sign-off run of commit c1d266b on a clean clone (`.ci/run` with an empty HOME). A figure marked extracted is a transistor simulation in which the drawn oscillator block (converter, mirror and ring) is its layout's extraction and the other blocks are their committed netlists with junction areas and estimated wire loads. A figure marked model of the extracted loop comes from the sampled loop model with parameters that the same bench measured on those circuits at that corner.
+The command benches print the figures, and the sign-off tool judges them against the specification at tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, resistors and capacitors high) and ff_cold (ff, 1.89 V, -40 C, low). Every figure below comes from the sign-off run of commit 6c82b04 on a clean clone (`.ci/run` with an empty HOME). A figure marked extracted is a transistor simulation in which the drawn oscillator block (converter, mirror and ring) is its layout's extraction and the other blocks are their committed netlists with junction areas and estimated wire loads. A figure marked model of the extracted loop comes from the sampled loop model with parameters that the same bench measured on those circuits at that corner.
 
 | row | limit | tt | ss_hot | ff_cold | bench, run, source |
 |---|---|---|---|---|---|
-| lowest frequency, band 0 at code 0 | 400 MHz or less | 132.9 MHz | 148.9 MHz | 154.0 MHz | vco, extracted |
-| highest frequency, band 7 at code 31 | 800 MHz or more | 1635 MHz | 1442 MHz | 2029 MHz | vco, extracted |
+| lowest frequency, band 0 at code 0 | 400 MHz or less | 132.5 MHz | 150.5 MHz | 150.5 MHz | vco, extracted |
+| highest frequency, band 7 at code 31 | 800 MHz or more | 1631 MHz | 1437 MHz | 2032 MHz | vco, extracted |
 | ring start-ups that fail (both latch states, band 0 code 0 and band 7 code 31, and every sweep point) | 0 | 0 | 0 | 0 | vco, extracted |
-| least overlap of adjacent bands | 10 % or more | 344 % | 267 % | 394 % | vco, extracted |
-| reference spur at 800 MHz | -35 dBc or lower | -85.2 dBc | -89.0 dBc | -83.5 dBc | spur, extracted |
-| reference spur, eight mismatch samples at tt | -35 dBc or lower | -85.0 to -78.9 dBc | | | spur, extracted |
+| least overlap of adjacent bands | 10 % or more | 346 % | 254 % | 406 % | vco, extracted |
+| reference spur at 800 MHz | -35 dBc or lower | -85.2 dBc | -83.6 dBc | -83.5 dBc | spur, extracted |
+| reference spur, eight mismatch samples at tt | -35 dBc or lower | -89.1 to -75.6 dBc | | | spur, extracted |
 | lock at N = 16: both settling runs settle, the window holds within 1 ns with 16 clock edges in every cycle, corrections of the right sign from 2 ns and from a 20 ps kick | locks | yes | yes | yes | lock, settling runs and window run, extracted |
-| deterministic jitter, peak-to-peak TIE at 800 MHz | 20 ps or less | 7.5 ps | 10.0 ps | 5.3 ps | lock, window run, extracted |
-| static phase error | 150 ps or less | 7.5 ps | 5.4 ps | 6.0 ps | lock, window run, extracted |
-| static phase error, four mismatch samples at tt | 150 ps or less | 1.8 to 40.6 ps | | | lock, settling runs, extracted |
+| deterministic jitter, peak-to-peak TIE at 800 MHz | 20 ps or less | 7.2 ps | 9.9 ps | 5.6 ps | lock, window run, extracted |
+| static phase error | 150 ps or less | 7.7 ps | 5.9 ps | 6.4 ps | lock, window run, extracted |
+| static phase error, four mismatch samples at tt | 150 ps or less | 8.3 to 32.3 ps | | | lock, settling runs, extracted |
 | power in lock at 800 MHz | 14 mW or less | 4.95 mW | | | lock, window run, extracted |
 | random jitter, 10 kHz to 25 MHz, worst of N = 8 and 16 (estimate) | 12 ps rms or less | 8.35 ps | 9.70 ps | 8.33 ps | model, model of the extracted loop |
 | bandwidth at N = 8, worst over the bands calibration can pick | 1.875 to 3.125 MHz | 2.16 MHz | 2.19 MHz | 2.13 MHz | model, model of the extracted loop |
 | bandwidth at N = 16, worst over the bands calibration can pick | 1.875 to 3.125 MHz | 2.68 MHz | 2.35 MHz | 2.34 MHz | model, model of the extracted loop |
 | peaking at N = 8 | 2 dB or less | 1.24 dB | 1.00 dB | 1.57 dB | model, model of the extracted loop |
-| peaking at N = 16 | 2 dB or less | 1.17 dB | 0.97 dB | 1.54 dB | model, model of the extracted loop |
-| relock from hold and deep standby, worst of N = 8, 12, 16 | 2 us or less | 1.68 us | 1.80 us | 1.66 us | model, model of the extracted loop and RTL |
+| peaking at N = 16 | 2 dB or less | 1.17 dB | 0.94 dB | 1.54 dB | model, model of the extracted loop |
+| relock from hold and deep standby, worst of N = 8, 12, 16 and of a wake after 10 ms of hold standby | 2 us or less | 1.68 us | 1.80 us | 1.66 us | model, model of the extracted loop and RTL |
 | relock, stretch | 1 us or less (missed) | 1.68 us | 1.80 us | 1.66 us | model, model of the extracted loop and RTL |
-| cold lock with calibration, worst of N = 8, 12, 16 | 20 us or less | 15.2 us | 15.6 us | 15.7 us | model, model of the extracted loop and RTL |
-| model against transistors, phase step at N = 8 | 20 % or less | 3.1 % | 5.0 % | 5.7 % | compare, model against extracted loop |
-| model against transistors, frequency step at N = 8 | 20 % or less | 2.2 % | 3.7 % | 2.6 % | compare, model against extracted loop |
-| logic cases run | 8 or more | 22 | | | logic, RTL around the model |
+| cold lock with calibration, worst of N = 8, 12, 16 | 20 us or less | 15.2 us | 15.7 us | 15.8 us | model, model of the extracted loop and RTL |
+| model against transistors, phase step at N = 8 | 20 % or less | 2.9 % | 9.5 % | 6.3 % | compare, model against extracted loop |
+| model against transistors, frequency step at N = 8 | 20 % or less | 2.5 % | 3.6 % | 3.3 % | compare, model against extracted loop |
+| logic cases run | 8 or more | 33 | | | logic, RTL around the model |
 | logic case failures | 0 | 0 | | | logic, RTL around the model |
 | a target outside every band ends in cal_fail | flagged | yes | | | logic, RTL around the model |
 | unknown outputs after reset | 0 | 0 | | | logic, Icarus |
+| vint's worst departure from its code over 10 ms of hold standby, bands 0 and 7 (goal) | 1/8 LSB or less | 0.106 LSB | 0.097 LSB | 0.140 LSB (missed) | hold, schematic |
+| vint's worst departure from its code after the wake from hold (goal) | 1/4 LSB or less | 0.105 LSB | 0.082 LSB | 0.140 LSB | hold, schematic |
+| supply power of the pump, filter and DAC in hold standby, refreshes included (goal) | 0.3 mW or less | 0.120 mW | | | hold, schematic |
 
 A row marked open is listed in `signoff/pending` with its reason, and so is every row of the specification whose part is not built yet (the logic's stock flow and the supply ripple). Random jitter is an estimate from `.noise` and the ring's impulse sensitivity, not a simulated jitter. Relock is judged on the DAC's measured hold: the model bench runs the hold deck at its corner for vint's drift rate, and its logic cases relock from hold and deep standby and after 10 ms of hold standby.
 
-Two goals of `signoff/pll.toml` hold figures that no row of the specification judges: the window run's drift at 5 ps or less (2.74, 5.01 and 0.64 ps at tt, ss_hot and ff_cold, so the goal is missed at ss_hot and listed in `signoff/pending`) and `divider_counts_ok` at 1 (1 at every corner).
+Five goals of `signoff/pll.toml` hold figures that no row of the specification judges: the window run's drift at 5 ps or less (2.35, 4.29 and 1.68 ps at tt, ss_hot and ff_cold), `divider_counts_ok` at 1 (1 at every corner), and the three hold figures in the table above, of which the drift is missed at ff_cold and listed in `signoff/pending`.
 
 ## Use
 
@@ -67,14 +70,14 @@ The window run is the whole transistor loop, extracted block included, started w
 | figure | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|
 | band and code that calibration picks | 4, 16 | 5, 15 | 2, 16 | calibration |
-| settled phase error from +2 ns and from -2 ns | 10.7 and 8.1 ps | 6.5 and 12.4 ps | 6.2 and 5.7 ps | settling runs |
-| settle time, worse of the two | 2.03 us | 2.55 us | 1.41 us | settling runs |
-| window's first phase error | 10.6 ps | 11.0 ps | 6.8 ps | window run |
-| window's drift, last three cycles less the first three | -2.74 ps | -5.01 ps | -0.64 ps | window run |
-| kicked comparison: error and up-less-dn steering time against the window's median | -20.4 and -21.3 ps | -21.0 and -22.8 ps | -19.9 and -20.6 ps | window run |
-| CPU-s: calibration, settling, window | 129, 268, 450 | 129, 308, 448 | 158, 265, 450 | all |
+| settled phase error from +2 ns and from -2 ns | 9.1 and 9.0 ps | 7.8 and 11.0 ps | 8.6 and 6.4 ps | settling runs |
+| settle time, worse of the two | 2.11 us | 2.39 us | 1.45 us | settling runs |
+| window's first phase error | 10.2 ps | 11.0 ps | 8.3 ps | window run |
+| window's drift, last three cycles less the first three | -2.35 ps | -4.29 ps | -1.68 ps | window run |
+| kicked comparison: error and up-less-dn steering time against the window's median | -20.6 and -21.5 ps | -20.6 and -22.3 ps | -20.7 and -21.4 ps | window run |
+| CPU-s: calibration, settling, window | 86, 151, 210 | 74, 155, 201 | 79, 139, 225 | all |
 
-In a mismatch sample the bench runs its calibration (with 50 steps a cycle in the open-loop points) and the two settling runs only, whose PFD, pump, filter, DAC and converter carry the sample's mismatch, and the mismatch row reads the settled phase error. The four samples settled in 1.77 to 2.17 us.
+In a mismatch sample the bench runs its calibration (with 50 steps a cycle in the open-loop points) and the two settling runs only, whose PFD, pump, filter, DAC and converter carry the sample's mismatch, and the mismatch row reads the settled phase error. The four samples settled in 1.91 to 2.17 us.
 
 Once, outside CI, at tt on the schematic block, the window was also started from aligned edges: it read 21.45 ps of deterministic jitter and 25.01 ps of drift, against 6.72 and 0.67 ps from the settled error (`python3 benches/lock.py --aligned`).
 
@@ -86,13 +89,13 @@ The lock plot is the tt lock bench of the sign-off run of commit c1d266b (extrac
 
 The compare bench runs the transistor loop at N = 8 in the band that calibration picks, started at the model's lock point, with a 1 ns phase step of the reference and then a 0.5 % frequency step in one run, at 100 steps a ring cycle with no device bypassed. The model runs the same steps from the jump that the transistor loop made. Both records are cut at the same cycles after each step (1.15 times the model's own settling time plus five cycles) and read by one function (`ragwort.steps.read_steps`): the final level is the constant of a fit of a constant and one slow pole to the later half of both windows, and the frequency step's baseline is that fitted tail carried on. Each figure is the worse relative error of the peak and of the settling time.
 
-| figure, sign-off run of commit c1d266b | tt | ss_hot | ff_cold |
+| figure, sign-off run of commit 6c82b04 | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | band and code | 0, 14 | 0, 15 | 0, 9 |
-| phase step: peak, model and transistors | 145.6 and 150.3 ps | 136.1 and 143.3 ps | 166.4 and 165.7 ps |
-| phase step: settling, model and transistors | 805 and 788 ns | 886 and 846 ns | 757 and 716 ns |
-| frequency step: peak, model and transistors | 417.3 and 426.7 ps | 443.0 and 460.1 ps | 393.9 and 403.8 ps |
-| frequency step: settling, model and transistors | 868 and 849 ns | 1145 and 1131 ns | 661 and 645 ns |
+| phase step: peak, model and transistors | 145.7 and 148.5 ps | 137.4 and 138.0 ps | 166.6 and 164.4 ps |
+| phase step: settling, model and transistors | 805 and 782 ns | 892 and 815 ns | 757 and 712 ns |
+| frequency step: peak, model and transistors | 417.3 and 426.2 ps | 442.9 and 459.6 ps | 393.9 and 402.8 ps |
+| frequency step: settling, model and transistors | 868 and 847 ns | 1145 and 1121 ns | 661 and 640 ns |
 | cycles cut after each step | 52 and 56 | 54 and 70 | 51 and 45 |
 
 The model takes the charge per comparison that its bench measured at the N = 8 lock point and the ring mirror's pole in each band. Before it did (charge taken as I_pump times the offset, no mirror pole, the PFD not yet linear), the same bench read 29.5, 75.8 and 19.5 % on the phase step and 15.7, 18.3 and 13.0 % on the frequency step (sign-off run of commit 7daebbe).
@@ -101,18 +104,19 @@ The model takes the charge per comparison that its bench measured at the N = 8 l
 
 The planted faults each fail their row: the filter's base capacitor written with one leg's plates (peaking_n8, model bench) and `late` read on the reference edge (logic_failures) in `signoff/pll.toml`, and in `signoff/vco.toml` the deep n-well left out (LVS) and the ring mirror at 1:1, drawn in the layout with the schematic to match so that LVS still passes (vco_range_high on the block alone, whose tune deck then gives no value because band 0 at code 0 is too slow for its window).
 
-| bench | budget, CPU-s a run | CPU-s a run, sign-off run of commit c1d266b |
+| bench | budget, CPU-s a run | CPU-s a run, sign-off run of commit 6c82b04 |
 |---|---|---|
-| compare | 1200 | 1116, 1266 and 1205 at tt, ss_hot and ff_cold (over at two) |
-| lock, corners | 900 | 847, 885 and 873 at tt, ss_hot and ff_cold |
-| lock, mismatch samples | 360 | 360 to 412 (over in three) |
-| vco | 720 | 359 to 405 |
-| model | 600 | 256 to 331 |
-| spur | 120 | 44 to 81 |
-| logic | 120 | 20 |
-| tune (`signoff/vco.toml`) | 240 | 54 to 63 |
+| compare | 1200 | 655, 678 and 692 at tt, ss_hot and ff_cold |
+| lock, corners | 900 | 448, 430 and 443 at tt, ss_hot and ff_cold |
+| lock, mismatch samples | 360 | 181 to 210 |
+| vco | 720 | 481, 434 and 622 at tt, ss_hot and ff_cold |
+| model | 600 | 163 to 234 |
+| spur | 120 | 26 to 33 |
+| logic | 120 | 21 |
+| hold | none in the architecture's table; 600 here | 456 to 462 |
+| tune (`signoff/vco.toml`) | 240 | 38 to 44 |
 
-That run on a clean clone passed `.ci/run`: `signoff/pll.toml` SIGNOFF OPEN (its open items all in `signoff/pending`), `signoff/vco.toml` SIGNOFF PASS, 10,393 CPU-s of the benches of `signoff/pll.toml` and 2575 s of sign-off wall time with the faults of both configurations (2145 s for the rows of `signoff/pll.toml`). The tool starts the runs in the order of the specification's rows, so the compare runs, whose rows come late, start after about 15 minutes. The lock runs of commit bffa319 took 1001 to 1024 CPU-s on the same circuits, so these figures move with the machine's load. The budgets that are missed stand in `signoff/pending`.
+That run on a clean clone passed `.ci/run`: `signoff/pll.toml` SIGNOFF OPEN (its open items all in `signoff/pending`), `signoff/vco.toml` SIGNOFF PASS, 7930 CPU-s of the benches of `signoff/pll.toml` and 1535 s of sign-off wall time with the faults of both configurations (1206 s for the rows of `signoff/pll.toml`, 231 s for its faults). A lock run took 423 to 448 CPU-s and a compare run 641 to 692 in both sign-off runs of the switch-tree DAC (commits f8cde2d and 6c82b04), against 847 to 885 and 1116 to 1266 in the run of commit c1d266b with the decoder DAC. The tree takes 21 MOSFETs, 38 resistors and 48 capacitors out of each loop deck, which alone does not account for half the time, so part of the difference is the machine's load. The oscillator bench gives each code 80 ns for the tree to settle, and costs about twice what it did.
 
 ## Blocks and model
 
@@ -122,26 +126,27 @@ The tuning curves come from `make tuning` at tt (every other code, schematic) on
 
 ### Loop model
 
-The model (`ragwort/model.py`) is sampled once per reference cycle. Each comparison at offset e delivers the charge I_pump(vctl) · q(e) to a filter of R_F, C and C2, where q(e) is the charge per comparison over I_pump that the model bench measured, the oscillator's frequency follows vctl through f(vctl) and the ring mirror's pole, and the divider samples the oscillator's phase at the next reference edge. Its frequency response is the exact z-domain form of that loop, with the slope of q at its zero as the charge gain and the divider's delay, and its time-domain loop steps the same blocks between the edges of a cycle for the logic's testbench, adding at each PFD reset the charge that brings the comparison's total onto q(e). The model bench measures every parameter at its corner: the DAC's levels and Thevenin resistance, the converter's I_ring(vctl) and I_pump(vctl) in every band with the ring's f(I_ring) from two transients, the filter's R_F, C and C2 from its impedance on vctl with the converter's gates, the pump's mismatch and leakage, the PFD's reset delay, late threshold and divider delay, the charge per comparison from the PFD driving the pump into vctl held at the lock point over +-600 ps of offset, and the mirror's pole in each band from the ring current's answer to a 15 mV step of vctl.
+The model (`ragwort/model.py`) is sampled once per reference cycle. Each comparison at offset e delivers the charge I_pump(vctl) · q(e) to a filter of R_F, C and C2, where q(e) is the charge per comparison over I_pump that the model bench measured, the oscillator's frequency follows vctl through f(vctl) and the ring mirror's pole, and the divider samples the oscillator's phase at the next reference edge. Its frequency response is the exact z-domain form of that loop, with the slope of q at its zero as the charge gain and the divider's delay, and its time-domain loop steps the same blocks between the edges of a cycle for the logic's testbench, adding at each PFD reset the charge that brings the comparison's total onto q(e). The model bench measures every parameter at its corner: the DAC's levels and Thevenin resistance, vint's drift in hold standby from the hold deck over six refresh periods, the converter's I_ring(vctl) and I_pump(vctl) in every band with the ring's f(I_ring) from two transients, the filter's R_F, C and C2 from its impedance on vctl with the converter's gates, the pump's mismatch and leakage, the PFD's reset delay, late threshold and divider delay, the charge per comparison from the PFD driving the pump into vctl held at the lock point over +-600 ps of offset, and the mirror's pole in each band from the ring current's answer to a 15 mV step of vctl.
 
-The parameters that the model bench measured in the sign-off run of commit c1d266b (extracted oscillator block, other blocks schematic):
+The parameters that the model bench measured in the sign-off run of commit 6c82b04 (extracted oscillator block, other blocks schematic):
 
 | parameter | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| band 0, codes 0 to 31 | 132.7 to 716.8 MHz | 148.7 to 662.1 MHz | 154.0 to 925.0 MHz |
-| band 7, codes 0 to 31 | 316.5 to 1634.1 MHz | 361.4 to 1447.4 MHz | 366.4 to 2024.6 MHz |
-| I_pump, band 0 at code 0 to band 7 at code 31 | 3.6 to 66.6 uA | 3.9 to 54.9 uA | 3.8 to 82.7 uA |
+| band 0, codes 0 to 31 | 132.5 to 716.8 MHz | 150.9 to 659.4 MHz | 150.8 to 928.1 MHz |
+| band 7, codes 0 to 31 | 316.0 to 1634.0 MHz | 366.9 to 1443.2 MHz | 358.8 to 2030.0 MHz |
+| I_pump, band 0 at code 0 to band 7 at code 31 | 3.6 to 66.6 uA | 3.9 to 54.6 uA | 3.7 to 83.0 uA |
 | R_F, band 0 and band 7 | 9.05 and 3.31 kohm | 10.83 and 3.97 kohm | 7.55 and 2.75 kohm |
 | C, band 0 and band 7 | 55.3 and 152.3 pF | 62.4 and 170.8 pF | 48.9 and 134.7 pF |
 | C2 with the converter's gates, band 0 and band 7 | 2.59 and 3.80 pF | 2.87 and 4.14 pF | 2.39 and 3.51 pF |
 | N = 8 lock: band, K_vco, I_pump | 0, 728 MHz/V, 12.8 uA | 0, 684 MHz/V, 11.7 uA | 0, 942 MHz/V, 11.5 uA |
 | N = 16 lock: band, K_vco, I_pump | 4, 1330 MHz/V, 28.0 uA | 4, 1176 MHz/V, 25.4 uA | 2, 1258 MHz/V, 25.8 uA |
-| pump mismatch at the N = 16 lock point, worst over the window | -0.77 %, 2.23 % | -0.64 %, 2.18 % | -1.54 %, 2.59 % |
+| pump mismatch at the N = 16 lock point, worst over the window | -0.77 %, 2.16 % | -0.64 %, 2.10 % | -1.54 %, 2.65 % |
 | charge per comparison at the N = 16 lock point: slope over +-150 ps, slope at the lock offset, zero (aim) | 1.045, 1.066, +0.23 ps (11.8) | 1.048, 1.071, -0.78 ps (11.9) | 1.050, 1.067, -1.06 ps (13.2) |
 | ring mirror's pole, band 0 and band 7 | 3.44 and 2.26 ns | 4.43 and 2.67 ns | 2.36 and 2.15 ns |
 | leakage into vint in hold standby | 0.07 nA | -4.19 nA | 0.07 nA |
 | PFD reset delay, late threshold, divider delay | 238, 910, 190 ps | 295, 991, 255 ps | 210, 869, 142 ps |
-| DAC Thevenin resistance at code 16 | 283 ohm | 354 ohm | 228 ohm |
+| DAC Thevenin resistance at code 16 | 282 ohm | 351 ohm | 225 ohm |
+| vint's drift rate in hold between refreshes, band 0 at code 0 and band 7 at code 31 (six refresh periods) | 1.64 and -0.78 V/s | -89.9 and -125.8 V/s | 1.94 and -0.23 V/s |
 
 Bands 0 and 7 give the ring the same frequency at the same current within 0.03 %, which is what lets f(vctl) in every band come from I_ring(vctl) and one f(I_ring). The filter's fit to R_F, C and C2 is within 3.8 % up to 25 MHz. In hold standby the model moves vint and vctl at the drift rate that its bench's own hold deck measured over six refresh periods, the faster of band 0 at code 0 and band 7 at code 31 for every band, and the DAC's refreshes drive them to the code through its Thevenin resistance.
 
@@ -156,9 +161,26 @@ The closed-loop plot is drawn by `doc/closed_loop.py` from the committed tt para
 
 The phase noise by source is drawn by `doc/phase_noise.py` from the noise estimate (`phase_noise.json`) of the model bench's tt run in the sign-off run of commit c1d266b, on the extracted block. It is an estimate from `.noise` at the ring's bias points weighted by its impulse sensitivity, plus the converter's, pump's and filter resistor's noise, shaped by the loop model. The pump's and filter's noise reach the ring through the mirror's pole. The converter's share (6.2 to 7.5 ps at N = 8 over the corners) is three times its 2 ps target, mostly the channel noise of the 1:5 ring mirror's diode.
 
+### Standby and the DAC's hold
+
+The DAC is a 5-bit resistor string with a 32:1 switch tree driven straight from the code bits. With en low its string's top opens and its bottom stays tied to vss, so the taps sit near vss and the open devices at its output are reverse-biased; its output path is standard-Vt and closes only with en high and hold low. In hold standby the preset switches tie vint and vctl to that output, and the logic refreshes it from the string for 8 cycles in every 512.
+
+The hold bench (`benches/hold.py`) runs the pump, filter and DAC (schematic) through 10 ms of hold standby on the logic's schedule, read from `rtl/ragwort_pkg.sv`, in band 0 at code 0 and band 7 at code 31, the ends of the window, and then wakes them. An operating point of the whole block gives its static power in each standby mode. The converter is not in the hold deck: in a 20-period run at ss_hot it moved the drift rate by 1 % at 1.8 times the cost. Figures from the sign-off run of commit 6c82b04 (schematic):
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| vint's worst departure from its code over 10 ms, band 0 and band 7 | 0.106 and 0.067 LSB | 0.097 and 0.080 LSB | 0.140 and 0.067 LSB |
+| the same at the end of each quiet stretch, before the next refresh | 0.002 and 0.014 LSB | 0.035 and 0.048 LSB | 0.007 and 0.019 LSB |
+| vint's drift rate between refreshes, band 0 and band 7 | 1.64 and -0.78 V/s | -89.9 and -125.8 V/s | 1.94 and -0.23 V/s |
+| vint's worst departure after the wake, band 0 and band 7 | 0.105 and 0.067 LSB | 0.082 and 0.064 LSB | 0.140 and 0.067 LSB |
+| supply power of the pump, filter and DAC in hold, refreshes included | 0.120 mW | 0.094 mW | 0.155 mW |
+| the whole block's static power in hold and in deep standby (operating point) | 0.82 and 0.82 mW | 0.57 and 0.57 mW | 1.11 and 1.11 mW |
+
+The worst departure is the kick as a refresh closes the output path; between refreshes vint stays within 0.048 LSB. The whole block's static power in standby is almost all the D2S's: with the ring stopped both of its inputs sit low, its level shifter's nodes float between the rails and a restoring inverter conducts, and the operating point sits at its latch's balance even with a `.nodeset` (`signoff/pending`). Once, outside CI, the hold deck (with the converter then in it) ran at tt and ff at 125 C, where the DAC leaks most: 0.105 and 0.129 LSB worst, 0.044 and 0.034 LSB between refreshes, 0.12 and 0.22 mW.
+
 ### Control logic
 
-`ragwort_ctrl` (`rtl/`) sequences the loop from reset through calibration to lock, and through REFRESH and standby back to lock. Calibration is a SAR over three band steps at code 16 and five code steps, each a count of divider edges over 64 reference cycles after 16 cycles of settling, then a final count that picks the nearer code. A target below band 0, code 0 or above band 7, code 31 ends in `cal_fail`. Lock is 16 reference cycles in a row with the PFD's `late` not seen, caught by an asynchronously loaded flip-flop that each reference edge clears. Loss of lock is a count off by 2 or more over 64 cycles, or `late` in 4 cycles in a row. A DIV write during calibration, CLOSE or REFRESH restarts calibration with the new N, and a wake after N changed recalibrates. The logic synthesises in yosys (`rtl/check.sh`, `read_slang` and `synth`) with no latch and no warning.
+`ragwort_ctrl` (`rtl/`) sequences the loop from reset through calibration to lock, and through REFRESH and standby back to lock. Calibration is a SAR over three band steps at code 16 and five code steps, each a count of divider edges over 64 reference cycles after 16 cycles of settling, then a final count that picks the nearer code. A target below band 0, code 0 or above band 7, code 31 ends in `cal_fail`. Lock is 16 reference cycles in a row with the PFD's `late` not seen, caught by a flip-flop that `late` sets asynchronously and each reference edge clears synchronously. Loss of lock is a count off by 2 or more over 64 cycles, or `late` in 4 cycles in a row. A DIV write during calibration, CLOSE or REFRESH restarts calibration with the new N, and a wake after N changed recalibrates. Standby set after `cal_fail` or a CLOSE time-out quiets the tile with its code stale; standby set in CLOSE goes to REFRESH without raising lock; lock is low from the entry to REFRESH on, so the clock may run several LSB off its target until standby; recal in standby marks the code stale and keeps the ring off. In hold standby the logic refreshes the DAC: every 512 cycles the string turns on, 8 cycles later the output path closes for 8 cycles, and it opens a cycle before the string turns off; the wake and every other exit from hold keep the same 8-cycle lead, and the entry from REFRESH first drives the stored code for 16 cycles (`rtl/ragwort_pkg.sv`). The logic synthesises in yosys (`rtl/check.sh`: `read_slang`, `synth`, then `dfflibmap` and `abc` on the kit's sky130hd Liberty as the stock flow maps it) to 1281 cells with no latch, no warning and no cell left unmapped.
 
 | address | register | field | bits | access |
 |---|---|---|---|---|
@@ -180,7 +202,7 @@ The phase noise by source is drawn by `doc/phase_noise.py` from the noise estima
 
 Any other address answers with PSLVERR. `irq` is the registered OR of the enabled sticky flags.
 
-The logic bench (`benches/logic.py`) runs the RTL in Icarus under cocotb and closes its loops around the model with the tt parameter file. Its 22 self-checking cases cover cold start at N = 8, 12 and 16, targets below, between and above the bands' reach, closing 5 % off, 10,000 locked cycles with ±100 ps on the feedback, a forced cycle slip, `late` pulses from either side, hold and deep standby, 10 ms of hold standby with the measured leakage, REFRESH, a wake after N changed, the CLOSE time-out, a divider that drops edges, DIV writes during calibration and CLOSE, and register writes. A reset test fails on any unknown output.
+The logic bench (`benches/logic.py`) runs the RTL in Icarus under cocotb and closes its loops around the model with the tt parameter file. Its 33 self-checking cases cover cold start at N = 8, 12 and 16, targets below, between and above the bands' reach, closing 5 % off, 10,000 locked cycles with ±100 ps on the feedback, a forced cycle slip, a loss of lock from the count alone (late held low, two slips), `late` pulses from either side, hold and deep standby, 10 ms of hold standby on the hold deck's drift (two refresh periods live, the rest with the logic's recorded period replayed in the model), the refresh pattern and the wake's lead, REFRESH, lock low through REFRESH, standby after `cal_fail` and after a CLOSE time-out, standby set in CLOSE, recal and a cleared enable in standby, a wake after N changed, the CLOSE time-out, a divider that drops edges, DIV writes during calibration and CLOSE, register writes, and irq with its enable clear. Every case checks the DAC's order each cycle. The reset test fails on any unknown output and reads every register and the reserved addresses after release against their reset values.
 
 ### Blocks
 
