@@ -14,7 +14,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from ragwort import hold, measure, netlist, oscillator, spice  # noqa: E402
+from ragwort import hold, loopdeck, measure, netlist, oscillator, spice  # noqa: E402
 from ragwort.corners import corners, header_text  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -22,7 +22,6 @@ ROOT = Path(__file__).resolve().parent.parent
 RUNS = ((0, 0), (7, 31))
 # crossings at 125 c, where the dac leaks most, made from a corner of the specification
 CROSSINGS = {"tt_hot": ("tt", 125), "ff_hot": ("ff_cold", 125)}
-R_STATIC = 1e3
 PINS = ("ref", "band0", "band1", "band2", "code0", "code1", "code2", "code3", "code4",
         "n0", "n1", "n2", "n3", "n4", "osc_en", "cp_en", "preset", "dac_en", "dac_hold",
         "div_rst", "pfd_rst")
@@ -67,8 +66,7 @@ def standby_deck(header, cells, vdd, band, code):
     lines = ["whole block in standby", f".include {header}", cells,
              f".include {netlist.ROOT / 'spice/pll.spice'}", f"vdd vdd 0 {vdd}"]
     for pin in PINS:
-        lines += [f"v_{pin} src_{pin} 0 {vdd if levels[pin] else 0}",
-                  f"r_{pin} src_{pin} {pin} {R_STATIC:g}"]
+        lines += loopdeck.static_pin(pin, levels[pin], vdd)
     lines += ["xpll ref clk_out div_clk late " + " ".join(PINS[1:]) + " vdd 0 pll",
               "cload clk_out 0 150f",
               ".nodeset v(xpll.xd2s.a)=0 v(xpll.xd2s.b)={vdd} v(xpll.xd2s.ia)={vdd} v(xpll.xd2s.ib)=0"

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ragwort import oscillator, spice
+from ragwort import loopdeck, oscillator, spice
 
 PACKAGE = spice.ROOT / "rtl/ragwort_pkg.sv"
 SCHEDULE = ("RefreshPeriod", "RefreshLead", "RefreshWidth", "RefreshTrail", "HoldWakeHold")
@@ -22,7 +22,6 @@ T_REF = 1 / F_REF
 HOLD_CYCLES = 500_000
 SETTLE_CYCLES = 4
 EDGE_S = 100e-12
-R_STATIC = 1e3
 # the record keeps a point at every schedule edge, so the step between edges can be long
 MAX_STEP_S = 2e-6
 # drift rate from the quiet stretch of each of the last refresh periods, from two cycles after
@@ -126,10 +125,6 @@ def pwl_lines(name, node, points):
 
 # deck
 
-def static_pin(pin, level, vdd):
-    return [f"v_{pin} src_{pin} 0 {vdd if level else 0}", f"r_{pin} src_{pin} {pin} {R_STATIC:g}"]
-
-
 def deck(header, cells, vdd, band, code, sched):
     pins = {f"band{k}": b for k, b in enumerate(oscillator.bits(band, 3))}
     pins.update({f"code{k}": b for k, b in enumerate(oscillator.bits(code, 5))})
@@ -137,12 +132,12 @@ def deck(header, cells, vdd, band, code, sched):
     lines = [f"hold standby, band {band}, code {code}", f".include {header}", cells,
              f"vdd vdd 0 {vdd}", "* static pins through 1 kohm"]
     for pin, level in pins.items():
-        lines += static_pin(pin, level, vdd)
+        lines += loopdeck.static_pin(pin, level, vdd)
     lines += ["* en and hold on the logic's schedule; v_deep turns en off for the deep standby op"]
     lines += pwl_lines("v_en", "src_en_pwl", pwl_points(sched["en"], vdd))
-    lines += ["v_deep src_en src_en_pwl 0", f"r_en src_en en {R_STATIC:g}"]
+    lines += ["v_deep src_en src_en_pwl 0", f"r_en src_en en {loopdeck.R_STATIC:g}"]
     lines += pwl_lines("v_hold", "src_hold", pwl_points(sched["hold"], vdd))
-    lines += [f"r_hold src_hold hold {R_STATIC:g}",
+    lines += [f"r_hold src_hold hold {loopdeck.R_STATIC:g}",
               "* pump off, filter in preset on the dac",
               "xfilter vctl vint dac band0 band1 band2 preset vdd 0 filter",
               "xpump up upb dn dnb cp_en vctl ipump vdd 0 pump",
@@ -169,6 +164,14 @@ def lsb_v(vdd):
 
 def value_at(t, v, when):
     return float(np.interp(when, t, v))
+
+
+def window_charge(t, i, start, stop):
+    """Integral of i from start to stop, with its ends interpolated."""
+    inside = (t > start) & (t < stop)
+    tw = np.r_[start, t[inside], stop]
+    iw = np.r_[value_at(t, i, start), i[inside], value_at(t, i, stop)]
+    return float(np.sum(0.5 * (iw[1:] + iw[:-1]) * np.diff(tw)))
 
 
 def record_figures(t, vint, i_vdd, vdd, sched, constants):
@@ -218,22 +221,11 @@ def record_figures(t, vint, i_vdd, vdd, sched, constants):
     step = float(np.max(np.abs(np.r_[value_at(t, vint, t_fall), vint[woken]] - level)))
     residue = abs(value_at(t, vint, t_end) - level)
 
-    inside = (t >= t_entry) & (t <= t_wake)
-    tt = np.r_[t_entry, t[inside], t_wake]
-    ii = np.r_[value_at(t, i_vdd, t_entry), i_vdd[inside], value_at(t, i_vdd, t_wake)]
-    charge = float(np.sum(0.5 * (ii[1:] + ii[:-1]) * np.diff(tt)))
-    power = -vdd * charge / (t_wake - t_entry)
+    power = -vdd * window_charge(t, i_vdd, t_entry, t_wake) / (t_wake - t_entry)
     # the same over the quiet stretches alone, so that the refreshes' share is the difference
-    quiet_charge = 0.0
-    quiet_time = 0.0
-    for start, stop in quiet:
-        a, b = edge_time(start), edge_time(stop)
-        inside = (t > a) & (t < b)
-        qt = np.r_[a, t[inside], b]
-        qi = np.r_[value_at(t, i_vdd, a), i_vdd[inside], value_at(t, i_vdd, b)]
-        quiet_charge += float(np.sum(0.5 * (qi[1:] + qi[:-1]) * np.diff(qt)))
-        quiet_time += b - a
-    quiet_power = -vdd * quiet_charge / quiet_time
+    stretches = [(edge_time(start), edge_time(stop)) for start, stop in quiet]
+    quiet_charge = sum(window_charge(t, i_vdd, a, b) for a, b in stretches)
+    quiet_power = -vdd * quiet_charge / sum(b - a for a, b in stretches)
 
     return {"level_v": level, "drift_v": drift, "drift_lsb": drift / lsb,
             "settled_drift_lsb": settled / lsb,
