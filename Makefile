@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all install test signoff layout extraction params layout-plot rtl logic lock vco tuning plots clean
+.PHONY: all install test signoff layout extraction params layout-plot rtl logic lock vco tuning stress currents plots clean
 
 all: signoff
 
@@ -51,6 +51,24 @@ vco:
 
 tuning:
 	$(PYTHON) benches/vco.py --corner $(CORNER) --curves --folder build/tuning/$(CORNER)
+
+# B over the control window with the drawn diffusion lengths, before and after the redraw (tt)
+stress:
+	rm -rf build/stress && mkdir -p build/stress
+	$(PYTHON) -c "from ragwort.corners import write_header; write_header('tt', 'build/stress')"
+	cp build/stress/tt.spice build/stress/corner.spice
+	echo "set num_threads=1" > build/stress/.spiceinit
+	cd build/stress && ngspice -b ../../benches/vco/stress.sp | grep -E "^(point|code|lock|0.5 v|b_)"
+
+# the drawn block's supply currents at band 7, code 31, on its merged extraction (CORNER=ff_cold
+# for the supply path test's figures)
+currents: extraction
+	rm -rf build/currents && mkdir -p build/currents
+	$(PYTHON) -c "from ragwort.corners import write_header; write_header('$(CORNER)', 'build/currents')"
+	cp build/currents/$(CORNER).spice build/currents/corner.spice
+	cat build/layout/vco.merged.spice spice/d2s.spice > build/currents/cells.spice
+	echo "set num_threads=1" > build/currents/.spiceinit
+	cd build/currents && ngspice -b ../../benches/vco/currents.sp | grep -E "^(i_|Total)"
 
 plots:
 	$(PYTHON) doc/plots.py

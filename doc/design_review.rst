@@ -484,20 +484,42 @@ sign-off ran on a clean clone.
        times their current rating.
      - serious
      - Via arrays and straps sized for band 7, code 31 at ff_cold.
-     - Not built yet.
+     - Built. The ring's vring and vss leave it on met2 straps 2.6 and
+       2.75 um wide through via2 arrays of 36 and 44 cuts and meet the
+       mirror and the block's vss pin on met4 through via3 arrays of 42 to
+       176 cuts. ``tests/test_supply.py`` reads the GDS and holds 32 hops of
+       the vring, vss and vdd paths (``tests/cases/vco_supply_paths.toml``)
+       to the kit's limits at I_ring = 4.4 mA, the block's vdd current of
+       5.31 mA and the converter's 1.0 mA at band 7, code 31, ff_cold
+       (``make currents CORNER=ff_cold``, extraction); the ring strap's via2
+       array drawn as one cut fails it.
    * - E11
      - The pump and ring nfets are drawn with different fingers, and the
        extraction carries no stress terms, so B moves unseen.
      - moderate
      - The ring nfet drawn as ten copies of the pump's finger.
-     - Not built yet.
+     - Built: each unit draws the pump's cell ten times over, each in its
+       own diffusion and tap ring. ``benches/vco/stress.sp`` (``make
+       stress``, tt, the kit's devices with the drawn sa and sb) gives B
+       over B without stress as 1.121 at code 0, 1.034 at code 16 and the
+       lock point and 1.020 at code 31 with the first drawing's five 32 um
+       fingers, and within 0.06 % of 1 over codes 0 to 31 with the ten
+       copies (0.99994 at the lock point).
    * - E12
      - The pins sit inside the outline, there is no boundary, and the band
        straps stand at the antenna limit.
      - moderate
      - Pins at the cell's edge on met4, a boundary, stepped straps and a LEF
        abstract.
-     - Not built yet.
+     - Built: all ten pins are met4 shapes at the outline (vctl, ipump, en
+       and vss at the left edge, vdd, band0 to band2, outp and outn at the
+       top), the outline is drawn on the boundary layer, and ``make layout``
+       writes Magic's LEF abstract, which the LEF check of
+       ``signoff/vco.toml`` passes. Each band input comes down in met3 and
+       joins its gates through a 2 um met4 jumper; Magic's antenna check
+       finds nothing in the block, and finds the three band gates at 429
+       against 400 when the input is one met4 run
+       (``tests/test_antenna.py``).
    * - E13
      - At ss, 125 C, 1.71 V with res and cap low the divider counts to only
        3 % above the ring's top, and ``divider_counts_ok`` was judged by
@@ -526,7 +548,14 @@ sign-off ran on a clean clone.
        random jitter.
      - moderate
      - A source-degenerated mirror, or longer channels at a lower g_m/I.
-     - Not built yet.
+     - Tried and not built: every mirror that cut the diode's noise by a
+       useful amount (smaller or longer diodes, 1:5 source resistors)
+       stopped band 7's current rising at the top of the control grid,
+       where the converter's ring nfets lose saturation, and with a
+       noiseless mirror the converter's ring cell alone gives 2.5 to 3.2 ps.
+       The converter's share stays about 6.2 ps and is open in
+       ``signoff/pending`` (``converter_noise``) with the attempts and the
+       next step, a lower mirror gain.
    * - E16
      - The relock stretch row is held back by the half-LSB error at wake and
        by 24 preset cycles from deep standby.

@@ -44,6 +44,24 @@ Start-up window too short
   window held too few cycles. The window was widened and the ring starts in
   every case.
 
+A quieter ring mirror held by band 7's top
+  The 1:5 mirror's diode is 70 % of the converter's noise into vring at the
+  N = 8 lock point (tt, ``.noise`` of the converter into a held vring), and
+  its g_m/I is 10.9 /V there. A smaller or longer diode (l = 1 at 10 to
+  160 um, l = 1.5 at 45 um, l = 2 at 60 to 400 um) or res_high_po source
+  resistors at 1:5 (0.5 and 0.1 kohm, 1 and 0.2 kohm) cut the noise power
+  to 0.48 to 0.98 of the mirror's, but raise the diode's source-gate
+  voltage at band 7's top current, where the converter's ring nfets then
+  leave saturation at dmir: I_ring stops rising between vctl 0.77 and 0.85
+  vdd, so the model bench's band 7 sweep cannot span its currents, or the
+  mirror's step no longer fits one exponential at ss_hot (schematic, model
+  bench and ``.noise`` decks, outside CI). The source resistors also add
+  their own thermal noise and put the mirror's pole at 11.4 ns at 1 kohm.
+  The quietest mirror that passes (l = 1, 160 um diode) takes 1 % off the
+  converter's share, so the mirror is kept; with a noiseless mirror the
+  converter's own ring cell would still give 2.5 ps at tt and 3.2 ps at
+  ss_hot. The open item is in ``signoff/pending`` (``converter_noise``).
+
 Drawn block
 -----------
 
@@ -113,6 +131,47 @@ Mirror fault on the tune deck gives no bottom figure
   ``vco_range_high`` fails at every corner for that, and the top's own
   periods in the same log read 414 MHz at tt (one run outside CI,
   ``signoff run signoff/vco.toml --only faults``).
+
+Ring supply on single cuts
+  The first drawing took vring from the mirror to the ring through one via2
+  and one via3 cut at each end and a 0.4 um met2 strap, and the ring's vss
+  through one via2 cut, while I_ring reaches 4.4 mA at band 7, code 31 at
+  ff_cold against 0.48 mA a cut and 2.8 mA/um (design review E10). The
+  ring's supplies now leave it on met2 straps 2.6 and 2.75 um wide through
+  via2 arrays of 36 and 44 cuts, and meet the mirror and the block's vss on
+  met4 through via3 arrays; ``tests/test_supply.py`` holds every hop of the
+  paths in ``tests/cases/vco_supply_paths.toml`` to the kit's limits, and a
+  planted single cut fails it.
+
+Ring nfet's fingers unlike the pump's
+  The pump nfet was one 16 um finger with 0.29 um of diffusion each side,
+  the ring nfet five 32 um fingers sharing their inner diffusions. Magic
+  writes no sa or sb, so no simulation saw B rise 12.1 % at code 0 and
+  3.4 % at the tt lock point (``benches/vco/stress.sp``, tt, the kit's
+  devices with the drawn sa and sb). The ring nfet is now ten copies of the
+  pump's cell, each in its own diffusion and tap ring: B stays within
+  0.06 % of its value without stress over codes 0 to 31 (same deck).
+
+Band inputs over the antenna ratio on met4
+  With the band inputs' pins moved to the top edge as one met4 run from the
+  edge straight down to the band gates, Magic's antenna check found each
+  band's NAND pfet at 429 against 400 on met4 (the first drawing's met3
+  strap stood at 396). The run now comes down in met3, which no gate sees
+  until met4 is etched, and a 2 um met4 jumper joins it to the gates; the
+  check finds nothing (``tests/test_antenna.py``, which also plants the
+  single met4 run and must find the three gates).
+
+Via pads past a pin's edge
+  Via3 arrays drawn cut by cut over the mirror's 1.2 um vring pin left
+  their met3 pads 0.005 um past the pin, 218 met3 spacing errors. Each
+  array is now drawn with met3 and met4 plates over its whole box. The
+  ring strap's first via2 row sat below the strap's end and notched met2
+  (four errors); the rows start inside it.
+
+Outline twice its size
+  The block's FIXED_BBOX was written in the .mag file's units (200 a um),
+  but Magic's script session counts 100 a um, so the LEF abstract came out
+  344.6 by 362 um. It is written at 100 a um: 172.3 by 181 um.
 
 PFD
 ---

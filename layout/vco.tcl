@@ -33,20 +33,28 @@ proc fresh {name} {
 proc draw_vco_conv {} {
     set pitch 14.4
     # bus centre lines in unit coordinates, bottom to top
-    set bus_y {en 79.9 on0 81.3 on1 82.7 on2 84.1 vctl 85.5 ipump 87.0 dmir 88.6}
+    set bus_y {en 81.9 on0 83.3 on1 84.7 on2 86.1 vctl 87.5 ipump 89.0 dmir 90.6}
 
-    # one unit: pump and ring nfet, eleven resistor segments, two switches
+    # one unit: pump nfet and ten copies of it for the ring, eleven resistor segments, two switches
     fresh vco_unit
     rect metal2 0 0 $pitch 2.0
     device xmsr sky130_fd_pr__nfet_01v8 5.7 3.0 w 5 l 0.15 nf 2 ;# ring switch, two fingers
     device xmsp sky130_fd_pr__nfet_01v8 11.0 3.0 w 1 l 0.15 nf 1 ;# pump switch
     device xr sky130_fd_pr__res_high_po_0p69 0 11.5 w 0.69 l 24.4 nx 11 ;# p p p p p r p p p p p
     device xmnp sky130_fd_pr__nfet_01v8_lvt 0.3 44.0 w 16 l 0.5 nf 1 ;# pump nfet, one finger
-    device xmnr sky130_fd_pr__nfet_01v8_lvt 3.7 44.0 w 32 l 0.5 nf 5 ;# ring nfet, ten times the pump
+    # ring nfet: the pump's finger ten times over, each in its own tap ring as the pump is,
+    # so every finger has the pump's diffusion lengths (stress terms never reach the extraction)
+    set copies {}
+    for {set k 0} {$k < 10} {incr k} {
+        set gx [expr {3.65 + 1.93 * ($k % 5)}]
+        set gy [expr {44.0 + 17.57 * ($k / 5)}]
+        device xmnr$k sky130_fd_pr__nfet_01v8_lvt $gx $gy w 16 l 0.5 nf 1
+        lappend copies [expr {$gx + 0.965}] [expr {$gy + 8.785}]
+    }
 
     # nwell between the isolated p-wells
-    rect nwell 2.5 42.7 3.4 78.8
-    rect nwell 9.1 42.7 [expr {$pitch - 0.05}] 78.8
+    rect nwell 2.495 42.7 3.385 80.8
+    rect nwell 13.565 42.7 14.435 80.8
 
     # ring switch: sources to vss, drain to ring segment
     foreach x {6.27 7.23} {
@@ -105,23 +113,28 @@ proc draw_vco_conv {} {
     via1_at 0.55 61.85
     rect metal2 0.40 61.67 0.70 [expr {[dict get $bus_y vctl] + 0.4}]
 
-    # ring nfet: sources and body to ring segment, drains and gates up
-    foreach y {50.0 60.0 70.0} { rect li 3.7 $y 4.3 [expr {$y + 0.4}] }
-    foreach x {4.27 5.85 7.43} {
-        via1_at $x 45.2
-        via1_at $x 45.65
+    # ring nfet copies: source and body tied as the pump's, drains up to dmir,
+    # gates joined across the shared tap row and up to vctl
+    foreach {cx cy} $copies {
+        foreach dy {-5.785 -0.785 4.215} {
+            rect li [expr {$cx - 0.965}] [expr {$cy + $dy}] [expr {$cx - 0.415}] [expr {$cy + $dy + 0.4}]
+        }
+        via1_at [expr {$cx + 0.395}] [expr {$cy + 7.515}]
+        rect metal1 [expr {$cx - 0.23}] 60.945 [expr {$cx + 0.23}] 62.195
+        if {$cy < 60} { via1_at [expr {$cx - 0.395}] [expr {$cy - 7.585}] }
     }
-    rect metal2 4.14 45.02 7.56 45.83
+    rect metal2 4.07 45.02 12.09 45.38
     via1_at 6.76 39.5
     via1_at 6.76 39.95
     rect metal2 6.63 39.32 6.89 45.38
-    foreach x {5.06 6.64 8.22} { via1_at $x 76.3 }
-    rect metal2 4.93 76.12 8.35 76.48
-    rect metal2 8.07 76.12 8.37 [expr {[dict get $bus_y dmir] + 0.5}]
-    rect metal1 4.435 76.945 8.055 77.175
-    rect metal1 4.435 76.945 4.8 78.2
-    via1_at 4.6 78.0
-    rect metal2 4.45 77.82 4.75 [expr {[dict get $bus_y vctl] + 0.4}]
+    foreach y {60.3 77.87} { rect metal2 4.86 [expr {$y - 0.18}] 12.88 [expr {$y + 0.18}] }
+    rect metal2 12.45 60.12 12.75 [expr {[dict get $bus_y dmir] + 0.5}]
+    rect metal1 4.385 60.945 12.565 61.175
+    rect metal1 4.385 61.965 12.565 62.195
+    rect metal1 4.385 78.515 12.565 78.745
+    rect metal1 4.385 78.515 4.8 79.6
+    via1_at 4.6 79.4
+    rect metal2 4.45 79.22 4.75 [expr {[dict get $bus_y vctl] + 0.4}]
 
     # the converter: eleven units in a row over one deep n-well
     fresh vco_conv
@@ -135,10 +148,10 @@ proc draw_vco_conv {} {
     }
     set dx0 [expr {$x0 - 1.2}]
     set dx1 [expr {$x1 + 0.5}]
-    set dy1 [expr {$y0 + 79.0}]
+    set dy1 [expr {$y0 + 81.0}]
     area $dx0 [expr {$y0 + 42.5}] $dx1 $dy1
     sky130::deep_nwell_draw
-    set top [expr {$y0 + 93.2}]
+    set top [expr {$y0 + 95.2}]
     set right [expr {$dx1 + 1.2}]
     area 0 0 $right $top
     sky130::subconn_guard_draw
@@ -171,7 +184,7 @@ proc draw_vco_conv {} {
         via2_at [expr {$ux + 0.55}] [expr {$y0 + [dict get $bus_y vctl]}]
         via2_at [expr {$ux + 4.6}] [expr {$y0 + [dict get $bus_y vctl]}]
         via2_at [expr {$ux + 1.66}] [expr {$y0 + [dict get $bus_y ipump]}]
-        via2_at [expr {$ux + 8.22}] [expr {$y0 + [dict get $bus_y dmir]}]
+        via2_at [expr {$ux + 12.6}] [expr {$y0 + [dict get $bus_y dmir]}]
         via2_at [expr {$ux + 13.3}] [expr {$y0 + [dict get $bus_y [lindex $ons $k]]}]
     }
 
@@ -347,8 +360,7 @@ proc draw_vco_bias {} {
         set xb [expr {$xg + 2.6}]
         via1_at $xb [expr {$gy + 0.51}]
         via2_at $xb [expr {$gy + 0.51}]
-        rect metal3 [expr {$xb - 0.3}] [expr {$gy + 0.3}] [expr {$xb + 0.3}] [expr {$ry1 - 1.0}]
-        pin band$k metal3 [expr {$xb - 0.6}] [expr {$ry1 - 1.4}] [expr {$xb + 0.6}] [expr {$ry1 - 0.2}]
+        pin band$k metal3 [expr {$xb - 0.3}] [expr {$gy + 0.3}] [expr {$xb + 0.3}] [expr {$gy + 0.72}]
 
         # en input
         rect metal1 [expr {$xg + 1.145}] [expr {$gy + 1.83}] [expr {$xn + 1.435}] [expr {$gy + 2.03}]
@@ -479,15 +491,15 @@ proc draw_vco_ring {} {
     rect met1 0.03 32.91 20.65 33.21
     rect met1 0.03 0 0.33 33.21
     rect met1 20.35 0 20.65 33.21
-    rect met2 0.03 1.95 20.65 2.75
+    rect met2 0.03 0.0 20.65 2.75 ;# source band, the whole ring current
     foreach x {0.18 20.5} {
         area [expr {$x - 0.13}] 2.05 [expr {$x + 0.13}] 2.65
         sky130::via1_draw
     }
 
-    # vring rails and well ties
-    rect met2 0.98 30.45 20.28 32.55
-    rect met2 19.88 3.75 20.28 32.55
+    # vring rails and well ties; the strap carries the whole ring current
+    rect met2 0.98 30.45 21.5 32.55
+    rect met2 18.9 3.75 21.5 32.55
     area 1.28 32.175 19.4 32.345
     sky130::mcon_draw
     rect met1 1.18 32.08 19.5 32.44
@@ -500,12 +512,17 @@ proc draw_vco_ring {} {
     area 17.98 10.25 18.18 10.45
     label an FreeSans 0.2 0 0 0 c met1
 
-    via2_at 20.08 4.35
-    pin vring met3 19.48 3.75 20.58 4.95
+    # supplies: via2 arrays at 0.48 ma a cut under met3 plates for the block's met4
+    for {set y 4.1} {$y < 8.8} {set y [expr {$y + 0.4}]} {
+        foreach x {19.5 19.9 20.3 20.7 21.1} { via2_at $x $y }
+    }
+    pin vring met3 19.2 3.2 21.5 9.0
+    for {set x 1.0} {$x < 18.3} {set x [expr {$x + 0.8}]} {
+        foreach y {0.6 1.4} { via2_at $x $y }
+    }
+    pin vss met3 0.5 0.15 18.5 2.1
     pin outp met3 18.4 31.95 19.6 33.15
     pin outn met3 1.08 31.95 2.28 33.15
-    via2_at 10.34 2.35
-    pin vss met3 9.74 0.15 10.94 2.65
 }
 
 # one met3 track across the channel, met4 drops to each met3 pin
@@ -531,77 +548,111 @@ draw_vco_bias
 draw_vco_ring
 fresh vco
 
-# converter row below, ring and mirror above a routing channel
-set pin_y 93.8
-set row_y 107.0
+# converter row below, ring and mirror above a routing channel;
+# every pin on met4 at the edge: supplies, vctl, ipump and en left, the rest at the top
+set pin_y 95.8
+set row_y 109.0
 set ring_x 30.0
 set bias_x 60.0
+set x_left -3.5
+set x_right 168.8
+set y_bottom -3.5
+set y_top [expr {$row_y + 68.5}]
 place vco_conv 0 0
 place vco_ring $ring_x $row_y
 place vco_bias $bias_x $row_y
 
-# channel tracks
+# via3 cuts at 0.4 um pitch over the box, met3 and met4 plates under and over them
+proc via3_array {x0 y0 x1 y1} {
+    for {set x [expr {$x0 + 0.3}]} {$x < $x1 - 0.25} {set x [expr {$x + 0.4}]} {
+        for {set y [expr {$y0 + 0.3}]} {$y < $y1 - 0.25} {set y [expr {$y + 0.4}]} { via3_at $x $y }
+    }
+    rect m3 $x0 $y0 $x1 $y1
+    rect m4 $x0 $y0 $x1 $y1
+}
+
+# channel tracks between the converter and the mirror's gates
 set bias_pin_y [expr {$row_y + 1.0}]
 set k 0
 foreach {net conv_x bias_dx} {dmir 58.95 2.17 en 87.75 5.5 on0 102.15 11.96 on1 116.55 22.32 on2 130.95 32.68} {
-    set track [expr {96.8 + 1.6 * $k}]
+    set track [expr {98.8 + 1.6 * $k}]
     channel $track [list $conv_x $pin_y [expr {$bias_x + $bias_dx}] $bias_pin_y]
     incr k
 }
-set vss_track [expr {96.8 + 1.6 * $k}]
-channel $vss_track [list 2.0 $pin_y [expr {$ring_x + 10.34}] [expr {$row_y + 1.4}] [expr {$bias_x + 17.0}] $bias_pin_y]
-pin en m3 86.0 [expr {96.8 + 1.2}] 87.0 [expr {96.8 + 2.0}]
-pin vss m3 3.0 [expr {$vss_track - 0.4}] 4.0 [expr {$vss_track + 0.4}]
+set vss_track [expr {98.8 + 1.6 * $k}]
+channel $vss_track [list 2.0 $pin_y [expr {$bias_x + 17.0}] $bias_pin_y]
 
-# ports straight from the converter
-foreach {net x} {vctl 30.15 ipump 44.55} {
-    rect m4 [expr {$x - 0.4}] [expr {$pin_y - 0.4}] [expr {$x + 0.4}] 105.6
-    via3_at $x $pin_y
-    pin $net m4 [expr {$x - 0.4}] 104.6 [expr {$x + 0.4}] 105.6
+# en: its track out to the left edge
+set en_y [expr {98.8 + 1.6}]
+rect m3 -1.4 [expr {$en_y - 0.4}] 65.5 [expr {$en_y + 0.4}]
+via3_at -1.0 $en_y
+pin en m4 $x_left [expr {$en_y - 0.4}] -0.6 [expr {$en_y + 0.4}]
+
+# vctl and ipump from the converter's buses out to the left edge
+foreach {net y} {vctl 89.0 ipump 90.5} {
+    via3_at 5.4 $y
+    pin $net m4 $x_left [expr {$y - 0.4}] 5.8 [expr {$y + 0.4}]
 }
 
-# ring supply, ring to mirror beside it
-set ring_vring_x [expr {$ring_x + 20.03}]
-set ring_vring_y [expr {$row_y + 4.35}]
-set bias_vring_x [expr {$bias_x + 1.0}]
-set bias_vring_y [expr {$row_y + 35.4}]
-set jog_x [expr {$ring_x + 25.0}]
-via3_at $ring_vring_x $ring_vring_y
-via3_at $bias_vring_x $bias_vring_y
-rect m4 [expr {$ring_vring_x - 0.5}] [expr {$ring_vring_y - 0.5}] [expr {$jog_x + 0.5}] [expr {$ring_vring_y + 0.5}]
-rect m4 [expr {$jog_x - 0.5}] [expr {$ring_vring_y - 0.5}] [expr {$jog_x + 0.5}] [expr {$bias_vring_y + 0.5}]
-rect m4 [expr {$jog_x - 0.5}] [expr {$bias_vring_y - 0.5}] [expr {$bias_vring_x + 0.5}] [expr {$bias_vring_y + 0.5}]
-
-# supply from the converter's pin over to the mirror's
-set vdd_y [expr {$row_y + 59.6}]
-set bias_vdd_x [expr {$bias_x + 11.5}]
-rect m4 158.75 [expr {$pin_y - 0.6}] 160.75 [expr {$vdd_y + 1.0}]
-rect m4 [expr {$bias_vdd_x - 1.0}] [expr {$vdd_y - 1.0}] 160.75 [expr {$vdd_y + 1.0}]
-foreach dy {-0.3 0.3} {
-    via3_at [expr {159.75 + $dy}] $pin_y
-    via3_at [expr {$bias_vdd_x + $dy}] [expr {$vdd_y - 1.5}]
-    via3_at [expr {$bias_vdd_x + $dy}] [expr {$vdd_y + 1.5}]
+# vss: ring plate and converter strap to one met4 pin at the left edge
+set vss_y0 [expr {$row_y + 0.15}]
+set vss_y1 [expr {$row_y + 2.1}]
+via3_array [expr {$ring_x + 0.5}] $vss_y0 [expr {$ring_x + 18.5}] $vss_y1
+pin vss m4 $x_left $vss_y0 [expr {$ring_x + 18.5}] $vss_y1
+rect m3 1.1 93.4 2.9 96.2
+for {set y 93.8} {$y < 96.0} {set y [expr {$y + 0.4}]} {
+    foreach x {1.4 2.0 2.6} { via2_at $x $y }
 }
-rect m4 [expr {$bias_vdd_x - 1.0}] [expr {$vdd_y - 2.0}] [expr {$bias_vdd_x + 1.0}] [expr {$vdd_y + 2.0}]
-pin vdd m4 150.0 [expr {$vdd_y - 1.0}] 152.0 [expr {$vdd_y + 1.0}]
+via3_array 1.1 93.4 2.9 96.2
+rect m4 1.1 93.4 2.9 $vss_y1
 
-# band inputs and ring outputs up to the top
-foreach {net x y} [list band0 [expr {$bias_x + 6.78}] [expr {$row_y + 62.2}] \
-                       band1 [expr {$bias_x + 17.14}] [expr {$row_y + 62.2}] \
-                       band2 [expr {$bias_x + 27.5}] [expr {$row_y + 62.2}] \
-                       outn [expr {$ring_x + 1.68}] [expr {$row_y + 32.55}] \
-                       outp [expr {$ring_x + 19.0}] [expr {$row_y + 32.55}]] {
+# vring: ring strap to the mirror's drains, a wide met4 with via3 arrays at both ends
+set ring_vr_x [expr {$ring_x + 19.2}]
+set bias_vr_y [expr {$row_y + 30.4}]
+via3_array $ring_vr_x [expr {$row_y + 3.2}] [expr {$ring_x + 21.5}] [expr {$row_y + 9.0}]
+via3_array [expr {$bias_x + 0.4}] $bias_vr_y [expr {$bias_x + 1.6}] [expr {$bias_vr_y + 10.0}]
+rect m4 $ring_vr_x [expr {$row_y + 3.2}] [expr {$ring_x + 27.0}] [expr {$row_y + 9.0}]
+rect m4 [expr {$ring_x + 23.0}] [expr {$row_y + 3.2}] [expr {$ring_x + 27.0}] [expr {$bias_vr_y + 10.0}]
+rect m4 [expr {$ring_x + 23.0}] $bias_vr_y [expr {$bias_x + 1.6}] [expr {$bias_vr_y + 10.0}]
+
+# vdd: top edge down onto the mirror's source straps, and across in met3 to the converter's wells
+set bias_vdd_x [expr {$bias_x + 10.5}]
+set bias_vdd_y [expr {$row_y + 56.4}]
+via3_array $bias_vdd_x $bias_vdd_y [expr {$bias_vdd_x + 2.0}] [expr {$row_y + 62.8}]
+pin vdd m4 [expr {$bias_vdd_x - 2.0}] $bias_vdd_y [expr {$bias_vdd_x + 4.0}] $y_top
+rect m3 $bias_vdd_x [expr {$row_y + 58.6}] 160.75 [expr {$row_y + 60.6}]
+via3_array 158.75 [expr {$row_y + 58.6}] 160.75 [expr {$row_y + 60.6}]
+rect m4 158.75 [expr {$pin_y - 0.6}] 160.75 [expr {$row_y + 60.6}]
+foreach dx {-0.3 0.3} { via3_at [expr {159.75 + $dx}] $pin_y }
+
+# band inputs: met4 at the edge, down in met3 under the vdd run, and a met4 jumper
+# at the gates, so no long wire joins a gate before the last metal (antenna)
+set gate_y [expr {$row_y + 4.6 + 0.51}]
+set jump_y [expr {$gate_y + 2.0}]
+set step_y [expr {$row_y + 57.6}]
+foreach {net x} [list band0 [expr {$bias_x + 6.78}] band1 [expr {$bias_x + 17.14}] band2 [expr {$bias_x + 27.5}]] {
+    foreach y [list $gate_y $jump_y $step_y] { via3_at $x $y }
+    rect m4 [expr {$x - 0.2}] [expr {$gate_y - 0.2}] [expr {$x + 0.2}] [expr {$jump_y + 0.2}]
+    rect m3 [expr {$x - 0.2}] [expr {$jump_y - 0.2}] [expr {$x + 0.2}] [expr {$step_y + 0.2}]
+    pin $net m4 [expr {$x - 0.2}] [expr {$step_y - 0.2}] [expr {$x + 0.2}] $y_top
+}
+
+# ring outputs straight up to the top edge
+foreach {net x} [list outn [expr {$ring_x + 1.68}] outp [expr {$ring_x + 19.0}]] {
+    set y [expr {$row_y + 32.55}]
     via3_at $x $y
-    rect m4 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 2.4}]
-    pin $net m4 [expr {$x - 0.4}] [expr {$y + 1.4}] [expr {$x + 0.4}] [expr {$y + 2.4}]
+    pin $net m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] $y_top
 }
 
-# substrate tap ring round the block, joined to the converter's
+# substrate tap ring round the block, joined to the converter's, and the outline
 area -3.0 -3.0 168.3 [expr {$row_y + 68.0}]
 sky130::subconn_guard_draw
 rect li 1.0 -3.0 2.0 -0.05
+rect boundary $x_left $y_bottom $x_right $y_top
+property FIXED_BBOX "[expr {int($x_left * 100)}] [expr {int($y_bottom * 100)}] [expr {int($x_right * 100)}] [expr {int($y_top * 100)}]"
 
 save vco
 writeall force
 gds write vco.gds
+lef write vco -hide
 quit -noprompt

@@ -49,8 +49,8 @@ xmpi y yb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 
 xand0 band0 en on0 vdd vss vco_and
 xand1 band1 en on1 vdd vss vco_and
 xand2 band2 en on2 vdd vss vco_and
-xmd dmir dmir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 m=20 mult=20 ad=2.9 as=2.9 pd=20.58 ps=20.58      ; lvt for 0.7 v at 0.65 ma at ss_hot, l=1 keeps b near 50 as vring moves
-xmo vring dmir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 m=100 mult=100 ad=2.9 as=2.9 pd=20.58 ps=20.58     ; five diodes
+xmd dmir dmir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=1 m=4 mult=4 ad=14.5 as=14.5 pd=100.58 ps=100.58    ; lvt for 0.7 v at 0.65 ma at ss_hot, l=1 keeps b near 50 as vring moves; w=50 fingers as drawn
+xmo vring dmir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=1 m=20 mult=20 ad=14.5 as=14.5 pd=100.58 ps=100.58   ; five diodes
 xmoff dmir en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26           ; holds the mirror off when en is low
 .ends
 
