@@ -32,6 +32,7 @@ FINAL_CYCLES = (2, 2)
 SEARCH_OFFSETS = (-30e-12, 30e-12)
 # about what the drift of a short run resolves
 SPO_TOLERANCE = 4e-12
+FINAL_RUNS = 3
 OSC_CYCLES = 6
 # steps a period at most; with the default trtol the pulses' charge moved by a factor of
 # two with this cap, so the decks set trtol=1 and the step control resolves the pulses
@@ -244,6 +245,13 @@ def spur_run(folder, name, header, band, code, vdd, v_lock, offset, cycles):
     return result, data, cpu
 
 
+def final_pair(drifts):
+    """The two final runs about zero drift, or the two nearest it, and where zero lies between them."""
+    sides = spur.bracket(drifts)
+    a, b = sides if sides is not None else sorted(int(k) for k in np.argsort(np.abs(drifts))[:2])
+    return a, b, spur.zero_drift_offset((0.0, 1.0), [drifts[a], drifts[b]])
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
@@ -268,28 +276,40 @@ def main():
     slope = (drifts[1] - drifts[0]) / (SEARCH_OFFSETS[1] - SEARCH_OFFSETS[0])
     offset = spur.zero_drift_offset(SEARCH_OFFSETS, drifts)
 
-    # ripple there, or between two runs about it when the line missed
-    finals = []
-    for attempt in range(2):
+    # ripple there, or between two final runs about it when the line missed. When zero drift
+    # lies too far beyond the two finals (a bend in the drift that the search's line missed,
+    # as one mismatch sample has near lock), a third run goes between the runs nearest zero
+    # drift on either side
+    finals, final_offsets = [], []
+    for attempt in range(FINAL_RUNS):
         final, data, used = spur_run(folder, f"final{attempt}", header, band, code, vdd, v_lock,
                                      offset, FINAL_CYCLES)
         cpu += used
         finals.append(final)
+        final_offsets.append(offset)
         drifts, kappa = spur.charge_drifts([r["vint_steps"] for r in runs + finals],
                                            [r["vctl_steps"] for r in runs + finals])
         error = -drifts[-1] / slope
         if abs(error) <= SPO_TOLERANCE:
             break
-        offset += error
+        if len(finals) >= 2 and -1 <= final_pair(drifts[len(runs):])[2] <= 2:
+            break
+        sides = spur.bracket(drifts)
+        if sides is None:
+            offset += error
+        else:
+            offsets = list(SEARCH_OFFSETS) + final_offsets
+            offset = spur.zero_drift_offset([offsets[k] for k in sides], [drifts[k] for k in sides])
     phasors = [f["amplitude_v"] * np.exp(1j * f["phase_rad"]) for f in finals]
     spo, phasor, nearest = finals[-1]["offset_s"], phasors[-1], finals[-1]
-    if len(finals) == 2:
-        share = spur.zero_drift_offset((0.0, 1.0), drifts[-2:])
+    if len(finals) >= 2:
+        final_drifts = drifts[len(runs):]
+        a, b, share = final_pair(final_drifts)
         if not -1 <= share <= 2:
-            raise measure.MeasureError(f"zero drift lies {share:.3g} of the way between the last runs")
-        spo = finals[0]["offset_s"] + share * (finals[1]["offset_s"] - finals[0]["offset_s"])
-        phasor = phasors[0] + share * (phasors[1] - phasors[0])
-        nearest = finals[int(abs(drifts[-1]) < abs(drifts[-2]))]
+            raise measure.MeasureError(f"zero drift lies {share:.3g} of the way between the final runs")
+        spo = finals[a]["offset_s"] + share * (finals[b]["offset_s"] - finals[a]["offset_s"])
+        phasor = phasors[a] + share * (phasors[b] - phasors[a])
+        nearest = finals[a] if abs(final_drifts[a]) < abs(final_drifts[b]) else finals[b]
         error = 0.0
 
     result = {
@@ -299,7 +319,8 @@ def main():
         "ripple_fundamental_mv": abs(phasor) * 1e3,
         "ripple_pp_mv": nearest["peak_to_peak_v"] * 1e3,
         "spo_error_ps": error * 1e12,
-        "spo_span_ps": abs(finals[-1]["offset_s"] - finals[0]["offset_s"]) * 1e12,
+        "spo_span_ps": (max(f["offset_s"] for f in finals) - min(f["offset_s"] for f in finals)) * 1e12,
+        "final_runs": len(finals),
         "search_drift_uv_low": drifts[0] * 1e6,
         "search_drift_uv_high": drifts[1] * 1e6,
         "final_drift_uv": drifts[-1] * 1e6,

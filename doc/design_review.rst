@@ -485,9 +485,9 @@ sign-off ran on a clean clone.
      - serious
      - Via arrays and straps sized for band 7, code 31 at ff_cold.
      - Built. The ring's vring and vss leave it on met2 straps 2.6 and
-       2.75 um wide through via2 arrays of 36 and 44 cuts and meet the
-       mirror and the block's vss pin on met4 through via3 arrays of 42 to
-       176 cuts. ``tests/test_supply.py`` reads the GDS and holds 32 hops of
+       2.75 um wide through via2 arrays of 60 and 44 cuts and meet the
+       mirror and the block's vss pin on met4 through via3 arrays of 48 to
+       176 cuts. ``tests/test_supply.py`` reads the GDS and holds 29 hops of
        the vring, vss and vdd paths (``tests/cases/vco_supply_paths.toml``)
        to the kit's limits at I_ring = 4.4 mA, the block's vdd current of
        5.31 mA and the converter's 1.0 mA at band 7, code 31, ff_cold

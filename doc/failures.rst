@@ -138,7 +138,7 @@ Ring supply on single cuts
   through one via2 cut, while I_ring reaches 4.4 mA at band 7, code 31 at
   ff_cold against 0.48 mA a cut and 2.8 mA/um (design review E10). The
   ring's supplies now leave it on met2 straps 2.6 and 2.75 um wide through
-  via2 arrays of 36 and 44 cuts, and meet the mirror and the block's vss on
+  via2 arrays of 60 and 44 cuts, and meet the mirror and the block's vss on
   met4 through via3 arrays; ``tests/test_supply.py`` holds every hop of the
   paths in ``tests/cases/vco_supply_paths.toml`` to the kit's limits, and a
   planted single cut fails it.
@@ -630,6 +630,17 @@ Stopped ring measured again alone
   stands. A point that still runs without a steady oscillation is measured
   alone as before.
 
+Window drift moved by the redraw
+  The window run's drift at ss_hot rose from 4.29 ps on the first drawing to
+  6.98 ps on the redrawn block, over the 5 ps goal (sign-off run of commit
+  035996c). Two changes each moved the settling runs' constant by about 1 ps
+  more than the transistor window's level (lock bench at ss_hot, outside
+  CI): the same extraction with the ring nfets written as five 32 um
+  fingers read 5.67 ps, and without the outputs' 36 um met4 runs to the
+  top edge 5.55 ps. The ring now sits against the top edge, with 2.5 um of
+  met4 to its output pins: 6.40 ps. The goal stays open in
+  ``signoff/pending``.
+
 Spur bench
 ----------
 
@@ -651,6 +662,18 @@ Mismatch redrawn between runs
   Without a seed, ngspice draws new mismatch in every run, so the two offset
   runs and the final run saw different pumps. Every deck of the bench now
   sets the seed of its sample.
+
+Zero drift beyond both final runs
+  In the sign-off run of commit 035996c mismatch sample 2 at tt gave no
+  spur: the search's line put the first final run at -8.8 ps, whose drift
+  (1.42 uV a period) called for a second at -14.1 ps, and that one drifted
+  1.06 uV, so the drift had flattened between them and its zero lay 3.9
+  times their spacing away, past the bench's limit of 2. The next final
+  run now goes between the runs nearest zero drift on either side (here
+  the search's -30 ps run and the last final), and a third may follow when
+  zero still lies too far beyond the two finals. Rerun on that sample's
+  header and cells: -80.7 dBc from two final runs, zero drift 1.5 of the
+  way between them.
 
 Control logic
 -------------

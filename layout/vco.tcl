@@ -553,13 +553,15 @@ fresh vco
 set pin_y 95.8
 set row_y 109.0
 set ring_x 30.0
+# the ring against the top edge, so its outputs reach their pins without a long wire
+set ring_y 142.5
 set bias_x 60.0
 set x_left -3.5
 set x_right 168.8
 set y_bottom -3.5
 set y_top [expr {$row_y + 68.5}]
 place vco_conv 0 0
-place vco_ring $ring_x $row_y
+place vco_ring $ring_x $ring_y
 place vco_bias $bias_x $row_y
 
 # via3 cuts at 0.4 um pitch over the box, met3 and met4 plates under and over them
@@ -595,8 +597,8 @@ foreach {net y} {vctl 89.0 ipump 90.5} {
 }
 
 # vss: ring plate and converter strap to one met4 pin at the left edge
-set vss_y0 [expr {$row_y + 0.15}]
-set vss_y1 [expr {$row_y + 2.1}]
+set vss_y0 [expr {$ring_y + 0.15}]
+set vss_y1 [expr {$ring_y + 2.1}]
 via3_array [expr {$ring_x + 0.5}] $vss_y0 [expr {$ring_x + 18.5}] $vss_y1
 pin vss m4 $x_left $vss_y0 [expr {$ring_x + 18.5}] $vss_y1
 rect m3 1.1 93.4 2.9 96.2
@@ -606,14 +608,12 @@ for {set y 93.8} {$y < 96.0} {set y [expr {$y + 0.4}]} {
 via3_array 1.1 93.4 2.9 96.2
 rect m4 1.1 93.4 2.9 $vss_y1
 
-# vring: ring strap to the mirror's drains, a wide met4 with via3 arrays at both ends
+# vring: ring strap to the mirror's drains beside it, one met4 plate with via3 arrays at both ends
 set ring_vr_x [expr {$ring_x + 19.2}]
 set bias_vr_y [expr {$row_y + 30.4}]
-via3_array $ring_vr_x [expr {$row_y + 3.2}] [expr {$ring_x + 21.5}] [expr {$row_y + 9.0}]
+via3_array $ring_vr_x [expr {$ring_y + 3.2}] [expr {$ring_x + 21.5}] [expr {$ring_y + 9.0}]
 via3_array [expr {$bias_x + 0.4}] $bias_vr_y [expr {$bias_x + 1.6}] [expr {$bias_vr_y + 10.0}]
-rect m4 $ring_vr_x [expr {$row_y + 3.2}] [expr {$ring_x + 27.0}] [expr {$row_y + 9.0}]
-rect m4 [expr {$ring_x + 23.0}] [expr {$row_y + 3.2}] [expr {$ring_x + 27.0}] [expr {$bias_vr_y + 10.0}]
-rect m4 [expr {$ring_x + 23.0}] $bias_vr_y [expr {$bias_x + 1.6}] [expr {$bias_vr_y + 10.0}]
+rect m4 $ring_vr_x [expr {$ring_y + 3.2}] [expr {$bias_x + 1.6}] [expr {$bias_vr_y + 10.0}]
 
 # vdd: top edge down onto the mirror's source straps, and across in met3 to the converter's wells
 set bias_vdd_x [expr {$bias_x + 10.5}]
@@ -637,9 +637,9 @@ foreach {net x} [list band0 [expr {$bias_x + 6.78}] band1 [expr {$bias_x + 17.14
     pin $net m4 [expr {$x - 0.2}] [expr {$step_y - 0.2}] [expr {$x + 0.2}] $y_top
 }
 
-# ring outputs straight up to the top edge
+# ring outputs up to the top edge
 foreach {net x} [list outn [expr {$ring_x + 1.68}] outp [expr {$ring_x + 19.0}]] {
-    set y [expr {$row_y + 32.55}]
+    set y [expr {$ring_y + 32.55}]
     via3_at $x $y
     pin $net m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] $y_top
 }

@@ -140,3 +140,16 @@ def zero_drift_offset(offsets, drifts):
     if x1 == x2 or d1 == d2:
         raise MeasureError("two different offsets with different drifts are needed")
     return float(x1 - d1 * (x2 - x1) / (d2 - d1))
+
+
+def bracket(drifts):
+    """Indices of the runs nearest zero drift on either side of it, or None when all lie on one side."""
+    d = np.asarray(drifts, dtype=float)
+    if d.ndim != 1 or not np.all(np.isfinite(d)):
+        raise MeasureError("drifts must be a finite list")
+    above = np.flatnonzero(d > 0)
+    below = np.flatnonzero(d < 0)
+    if not above.size or not below.size:
+        return None
+    return int(below[np.argmax(d[below])]), int(above[np.argmin(d[above])])
+

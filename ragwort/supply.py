@@ -34,14 +34,17 @@ class SupplyError(RuntimeError):
 
 # kit figures
 
+def _read(path, what):
+    try:
+        return Path(path).read_text()
+    except OSError as err:
+        raise SupplyError(f"can't read {what} {path}: {err}") from err
+
+
 def read_tech_lef(path=TECH_LEF):
     """The LEF's layer stack in order, [(name, type)], and each layer's average DC limit."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as err:
-        raise SupplyError(f"can't read the technology LEF {path}: {err}") from err
-    text = re.sub(r"#[^\n]*", "", text)
+    text = re.sub(r"#[^\n]*", "", _read(path, "the technology LEF"))
 
     stack = []
     limits = {}
@@ -65,10 +68,7 @@ def read_tech_lef(path=TECH_LEF):
 def read_layer_numbers(path=LAYER_PROPERTIES):
     """GDS (layer, datatype) for each 'name.purpose' in the kit's KLayout layer properties."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as err:
-        raise SupplyError(f"can't read the layer properties {path}: {err}") from err
+    text = _read(path, "the layer properties")
     numbers = {}
     for m in re.finditer(r"<name>\s*(\w+)\.(\w+)\s*-\s*(\d+)/(\d+)\s*</name>", text):
         numbers[f"{m.group(1)}.{m.group(2)}"] = (int(m.group(3)), int(m.group(4)))

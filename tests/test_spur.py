@@ -186,3 +186,19 @@ def test_seeded_header_leaves_the_tools_header(tmp_path, monkeypatch):
     assert seeded.read_text() == f".include {header.resolve()}\n.options seed=7\n"
     with pytest.raises(ValueError):
         bench.seeded_header(tmp_path, tmp_path / "seeded_header.spice")
+
+
+def test_bracket_takes_the_runs_nearest_zero_on_either_side():
+    assert spur.bracket([-5.7, 10.5, 1.4, 1.1]) == (0, 3)
+    assert spur.bracket([2.0, -0.5, -3.0, 0.2]) == (1, 3)
+
+
+def test_bracket_is_none_when_every_run_lies_on_one_side():
+    assert spur.bracket([1.4, 1.1, 3.0]) is None
+    assert spur.bracket([-1.4, -1.1]) is None
+
+
+@pytest.mark.parametrize("drifts", [[1.0, float("nan")], [[1.0, -1.0]]])
+def test_bracket_rejects_garbled(drifts):
+    with pytest.raises(MeasureError):
+        spur.bracket(drifts)

@@ -33,7 +33,7 @@ def test_the_drawn_block_carries_its_supply_currents(tmp_path):
 def test_a_single_cut_on_the_ring_supply_fails(tmp_path):
     results = supply.check(build_layout(tmp_path, SINGLE_CUT), PATHS)
     missed = [result for result in results if not result.passed]
-    assert [(m.net, m.what) for m in missed] == [("vring", "via2 at (49.9, 115.0)")], \
+    assert [(m.net, m.what) for m in missed] == [("vring", "via2 at (49.9, 148.0)")], \
         "\n".join(result.line() for result in results)
     assert missed[0].amount == 1
 

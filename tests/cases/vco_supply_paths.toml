@@ -1,25 +1,23 @@
 # Supply paths of the drawn block vco (layout/vco.tcl), from each pin or mirror terminal
 # towards the devices, judged by ragwort.supply against the kit's technology LEF limits.
-# Coordinates in um in the top cell; ring at (30, 109), mirror at (60, 109).
+# Coordinates in um in the top cell; ring at (30, 142.5), mirror at (60, 109).
 # Currents at band 7 with vctl at the DAC's code-31 level, ff_cold, on the drawn block's merged
 # extraction with the D2S as load (`make currents CORNER=ff_cold`, benches/vco/currents.sp, run
 # outside CI): the block's vdd draws 5.31 mA and its vss returns 5.40 mA, 0.095 mA of it the pump
 # branch fed through ipump. The mirror gives the ring five sixths of its vdd current:
 # I_ring = 4.4 mA, and the converter returns 1.0 mA. share is the part of a path's current on a hop.
 
-# vring: mirror's drain pin, met4 over to the ring, down its strap to the top rail
+# vring: mirror's drain pin, met4 over to the ring, up its strap to the top rail
 [[path]]
 net = "vring"
 current_ma = 4.4
 hops = [
-  {via = "via3", at = [61.0, 144.0]},
-  {layer = "met4", from = [61.0, 144.0], to = [55.0, 144.0]},
-  {layer = "met4", from = [55.0, 144.0], to = [55.0, 115.0]},
-  {layer = "met4", from = [55.0, 115.0], to = [49.9, 115.0]},
-  {via = "via3", at = [49.9, 115.0]},
-  {via = "via2", at = [49.9, 115.0]},
-  {layer = "met2", from = [49.9, 115.0], to = [49.9, 140.5]},
-  {layer = "met2", from = [49.9, 140.5], to = [31.5, 140.5]},
+  {via = "via3", at = [61.0, 147.5]},
+  {layer = "met4", from = [61.0, 147.5], to = [49.9, 147.5]},
+  {via = "via3", at = [49.9, 148.0]},
+  {via = "via2", at = [49.9, 148.0]},
+  {layer = "met2", from = [49.9, 148.0], to = [49.9, 174.0]},
+  {layer = "met2", from = [49.9, 174.0], to = [31.5, 174.0]},
 ]
 
 # vring: the mirror's two drain straps into its pin, half the current each
@@ -27,7 +25,7 @@ hops = [
 net = "vring"
 current_ma = 4.4
 hops = [
-  {via = "via3", at = [61.0, 144.0]},
+  {via = "via3", at = [61.0, 147.5]},
   {via = "via2", at = [60.75, 140.4], share = 0.5},
   {layer = "met2", from = [60.75, 140.4], to = [98.0, 140.4], share = 0.5},
 ]
@@ -36,7 +34,7 @@ hops = [
 net = "vring"
 current_ma = 4.4
 hops = [
-  {via = "via3", at = [61.0, 144.0]},
+  {via = "via3", at = [61.0, 147.5]},
   {via = "via2", at = [60.75, 148.4], share = 0.5},
   {layer = "met2", from = [60.75, 148.4], to = [98.0, 148.4], share = 0.5},
 ]
@@ -46,10 +44,10 @@ hops = [
 net = "vss"
 current_ma = 4.4
 hops = [
-  {layer = "met4", from = [-3.0, 110.1], to = [39.0, 110.1]},
-  {via = "via3", at = [39.0, 110.1]},
-  {via = "via2", at = [39.0, 110.0]},
-  {layer = "met2", from = [39.0, 110.0], to = [31.0, 110.0]},
+  {layer = "met4", from = [-3.0, 143.6], to = [39.0, 143.6]},
+  {via = "via3", at = [39.0, 143.6]},
+  {via = "via2", at = [39.0, 143.5]},
+  {layer = "met2", from = [39.0, 143.5], to = [31.0, 143.5]},
 ]
 
 # vss: the converter's return, a fifth of I_ring and the pump branch
@@ -57,8 +55,8 @@ hops = [
 net = "vss"
 current_ma = 1.0
 hops = [
-  {layer = "met4", from = [-3.0, 110.1], to = [2.0, 110.1]},
-  {layer = "met4", from = [2.0, 110.1], to = [2.0, 95.0]},
+  {layer = "met4", from = [-3.0, 143.6], to = [2.0, 143.6]},
+  {layer = "met4", from = [2.0, 143.6], to = [2.0, 95.0]},
   {via = "via3", at = [2.0, 95.0]},
   {via = "via2", at = [2.0, 95.0]},
   {layer = "met2", from = [2.0, 95.0], to = [2.0, 3.0]},

@@ -54,7 +54,7 @@ Five goals of `signoff/pll.toml` hold figures that no row of the specification j
 
 ```
 make signoff    # every configuration in signoff/, then the pending list
-make test       # the measurement, model, logic and netlist tests, the logic's synthesis check among them
+make test       # the measurement, model, logic and netlist tests, the logic's synthesis check, the drawn block's supply and antenna tests
 ```
 
 `make signoff` builds the drawn block's layout and its extraction first (`make extraction`), and both commands install the Python packages they need. The sign-off command is `signoff`, a tool that the project needs on the machine: its last line is the verdict, and only `SIGNOFF PASS` is signed off. `make lock CORNER=tt`, `make vco CORNER=tt` and `make logic` run one bench outside the sign-off tool, with their outputs in `build/`, and `make plots` draws the tuning curves and the lock transient from those runs. `make params` rewrites the logic bench's tt parameter file and the closed-loop plot from the model bench's measurement of the drawn block's extraction and the other blocks' schematics.
@@ -257,11 +257,18 @@ The converter, the ring's supply mirror with the band enables, and the ring are 
 
 | part | contents |
 |---|---|
-| converter, 165 x 95 um | eleven band units in a row. In each unit the pump nfet (one finger) and the ring nfet (five fingers) sit in their own isolated p-wells, body at source, inside one deep n-well under the whole row. Below them the unit's eleven res_high_po segments stand side by side as P P P P P R P P P P P, the ring segment among the pump's ten, and the two cell switches |
+| converter, 165 x 97 um | eleven band units in a row. In each unit the pump nfet (one 16 um finger) and the ring nfet (the pump's cell ten times over, two rows of five, each copy in its own diffusion and tap ring) sit in their own isolated p-wells, body at source, inside one deep n-well under the whole row. Below them the unit's eleven res_high_po segments stand side by side as P P P P P R P P P P P, the ring segment among the pump's ten, and the two cell switches |
 | mirror and enables, 42 x 63 um | the 1:5 mirror as one row of 24 fingers of 50 um in two ringed halves, the dmir pairs at positions 3 and 8 of 12 so that both devices share the row's centroid, with a dummy at each end of each half; the off switch and the three band AND gates |
-| ring, 21 x 33 um | four half stages side by side, mirror-symmetric about the centre, pfets in an nwell at vring above the nfets, the four ring nodes on equal-length tracks between them |
+| ring, 21 x 33 um | four half stages side by side, mirror-symmetric about the centre, pfets in an nwell at vring above the nfets, the four ring nodes on equal-length tracks between them; vss leaves on a 2.75 um met2 source band and vring arrives on a 2.6 um met2 strap, each through a via2 array to met3 and met4 |
 
-The block is 30,638 um2 inside one substrate tap ring, and every device keeps its generator's guard ring. `signoff run signoff/vco.toml` passes: DRC in the kit's KLayout deck and in Magic's full rules, LVS with 202 devices and 10 ports matched, 2.8 pF of extracted wiring, and the row below on the extracted block at each corner. Its layout fault, the deep n-well left out (`tests/faults/vco_deep_nwell_dropped.patch`), fails LVS.
+The block is 172.3 by 181 um (31,186 um2) inside its outline, drawn on the boundary layer, with one substrate tap ring round it, and every device keeps its generator's guard ring. Every pin is a met4 shape at the outline: vctl, ipump, en and vss at the left edge, vdd, band0 to band2, outp and outn at the top. The ring sits against the top edge, so that outp and outn reach their pins through 2.5 um of met4. `make layout` also writes Magic's LEF abstract of the block (`build/layout/vco.lef`, pins and obstructions), never committed. `signoff run signoff/vco.toml` passes: DRC in the kit's KLayout deck and in Magic's full rules, LVS with {LVS} and 10 ports matched, {WIRING} pF of extracted wiring, the LEF check (size, each pin on its own net's metal, all metal covered), and the row below on the extracted block at each corner. Its layout fault, the deep n-well left out (`tests/faults/vco_deep_nwell_dropped.patch`), fails LVS.
+
+Two project tests read the drawn block, each built by `make layout` in a copy of the sources, since the sign-off tool checks neither current nor antennas:
+
+- `tests/test_supply.py` holds each hop of the block's supply paths (`tests/cases/vco_supply_paths.toml`: vring from the mirror over met4 to the ring and up its strap, the ring's and the converter's vss to the pin, vdd from the pin onto the mirror's straps) to the kit's technology LEF, 0.29 to 0.48 mA a cut and 2.8 to 6.8 mA/um, with `ragwort/supply.py`. The currents are those at band 7, code 31 at ff_cold on the merged extraction (`make currents CORNER=ff_cold`, `benches/vco/currents.sp`, run outside CI): I_ring 4.4 mA, the block's vdd 5.31 mA and the converter's return 1.0 mA. All 29 hops pass; the narrowest is the ring's 2.1 um top rail at 5.88 mA. A planted patch that draws the ring strap's via2 array as one cut fails it.
+- `tests/test_antenna.py` runs Magic's antenna check on the block, which finds nothing. Each band input comes down from its pin in met3 and joins its gates through a 2 um met4 jumper, so no long wire reaches a gate before the last metal; drawn as one met4 run instead (a planted patch), the three band gates stand at 429 against 400 and the test catches them.
+
+The ring nfet is ten copies of the pump's finger because Magic writes no diffusion lengths (sa, sb), so the kit's stress terms never act on the extraction. `make stress` runs `benches/vco/stress.sp`, the kit's devices with the drawn sa and sb at tt: with the first drawing's five 32 um fingers B stood 12.1 % high at code 0 and 3.4 % high at the lock point, unseen; with the ten copies it stays within 0.06 % of its value without stress from code 0 to code 31.
 
 The `tune` deck drives the block alone at band 7 with vctl at the DAC's code-31 level (0.74 vdd), and at band 0 at code 0 (0.29 vdd), each with the D2S (schematic) as its load. The extraction factor is the extracted frequency over that of `spice/vco.spice` in the same deck (`signoff sim signoff/vco.toml tune --schematic`).
 
@@ -282,7 +289,7 @@ The picture is drawn from `build/layout/vco.gds` by `doc/layout.py` (`make layou
 
 #### The extraction in the loop
 
-`signoff/pll.toml` lists `vco` with its layout, so every loop bench simulates the drawn block as extracted, with the other blocks' schematics. `make extraction` takes Magic's extraction through `signoff extract` and merges each transistor's parallel fingers into one device with m (`tools/merge_fingers.py`). Magic writes each finger as a device, 194 transistors against the schematic's 81; merged, the `tune` deck at tt took 81.8 CPU-s against 160.6 on Magic's netlist and gave the same f_max and f_min to seven digits at tt and ss_hot (one paired run, outside CI). Benches that hold the ring's supply apart (the converter sweeps of the model bench, the noise estimate and the spur bench) use a copy of the block whose mirror output and ring supply are separate ports, and the noise estimate takes the ring's own devices and wiring from the same netlist.
+`signoff/pll.toml` lists `vco` with its layout, so every loop bench simulates the drawn block as extracted, with the other blocks' schematics. `make extraction` takes Magic's extraction through `signoff extract` and merges each transistor's parallel fingers into one device with m (`tools/merge_fingers.py`). Magic writes each finger and each copy as a device, 249 transistors against the schematic's 81 (194 in the first drawing); merged, the `tune` deck at tt took 81.8 CPU-s against 160.6 on Magic's netlist of the first drawing and gave the same f_max and f_min to seven digits at tt and ss_hot (one paired run, outside CI). Benches that hold the ring's supply apart (the converter sweeps of the model bench, the noise estimate and the spur bench) use a copy of the block whose mirror output and ring supply are separate ports, and the noise estimate takes the ring's own devices and wiring from the same netlist.
 
 B (I_ring over I_pump) over the DAC's window in every band, and kappa (the change of the voltage across a pump cell's string per volt of vctl) at mid-window, from the model bench's converter sweeps run alone outside CI on the merged extraction and on `spice/vco.spice`:
 
