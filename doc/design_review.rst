@@ -515,7 +515,8 @@ sign-off ran on a clean clone.
        and vss at the left edge, vdd, band0 to band2, outp and outn at the
        top), the outline is drawn on the boundary layer, and ``make layout``
        writes Magic's LEF abstract, which the LEF check of
-       ``signoff/vco.toml`` passes. Each band input comes down in met3 and
+       ``signoff/vco.toml`` passes (sign-off run of commit b6f4323, with DRC
+       and LVS). Each band input comes down in met3 and
        joins its gates through a 2 um met4 jumper; Magic's antenna check
        finds nothing in the block, and finds the three band gates at 429
        against 400 when the input is one met4 run
@@ -589,7 +590,9 @@ Review of the plan revised after the extracted loop
      - ``lock`` bench at every corner and the goal on ``window_drift``:
        2.27, 4.40 and 4.21 ps at tt, ss_hot and ff_cold in the sign-off run
        of commit 7daebbe. ``tests/test_settle.py`` for the slow tail and the
-       turning point.
+       turning point. Since the drawn block's redraw the goal is missed at
+       ss_hot (1.19, 6.40 and 1.04 ps in the sign-off run of commit
+       b6f4323) and stands in ``signoff/pending``.
    * - W2
      - The DAC's own off-state current, 0.5 uA at tt and 3.3 uA at ff at
        125 C, was left out of the hold budget.

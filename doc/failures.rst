@@ -533,6 +533,17 @@ Own halts read as an interrupted run
   of its own stops, no more of them than it asked for, and a test runs the
   halts on a small deck.
 
+Window drift moved by the redraw
+  The window run's drift at ss_hot rose from 4.29 ps on the first drawing to
+  6.98 ps on the redrawn block, over the 5 ps goal (sign-off run of commit
+  035996c). Two changes each moved the settling runs' constant by about 1 ps
+  more than the transistor window's level (lock bench at ss_hot, outside
+  CI): the same extraction with the ring nfets written as five 32 um
+  fingers read 5.67 ps, and without the outputs' 36 um met4 runs to the
+  top edge 5.55 ps. The ring now sits against the top edge, with 2.5 um of
+  met4 to its output pins: 6.40 ps. The goal stays open in
+  ``signoff/pending``.
+
 Compare bench
 -------------
 
@@ -629,17 +640,6 @@ Stopped ring measured again alone
   window holds no edge after a step now counts as a start failure as it
   stands. A point that still runs without a steady oscillation is measured
   alone as before.
-
-Window drift moved by the redraw
-  The window run's drift at ss_hot rose from 4.29 ps on the first drawing to
-  6.98 ps on the redrawn block, over the 5 ps goal (sign-off run of commit
-  035996c). Two changes each moved the settling runs' constant by about 1 ps
-  more than the transistor window's level (lock bench at ss_hot, outside
-  CI): the same extraction with the ring nfets written as five 32 um
-  fingers read 5.67 ps, and without the outputs' 36 um met4 runs to the
-  top edge 5.55 ps. The ring now sits against the top edge, with 2.5 um of
-  met4 to its output pins: 6.40 ps. The goal stays open in
-  ``signoff/pending``.
 
 Spur bench
 ----------

@@ -13,31 +13,31 @@ ref ─► PFD ─up/dn─► pump ──vctl──┬── filter (n legs of R
 
 ## Results
 
-The command benches print the figures, and the sign-off tool judges them against the specification at tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, resistors and capacitors high) and ff_cold (ff, 1.89 V, -40 C, low). Every figure below comes from the sign-off run of commit 6c82b04 on a clean clone (`.ci/run` with an empty HOME). A figure marked extracted is a transistor simulation in which the drawn oscillator block (converter, mirror and ring) is its layout's extraction and the other blocks are their committed netlists with junction areas and estimated wire loads. A figure marked model of the extracted loop comes from the sampled loop model with parameters that the same bench measured on those circuits at that corner.
+The command benches print the figures, and the sign-off tool judges them against the specification at tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, resistors and capacitors high) and ff_cold (ff, 1.89 V, -40 C, low). Every figure below comes from the sign-off run of commit b6f4323 on a clean clone (`.ci/run` with an empty HOME). A figure marked extracted is a transistor simulation in which the drawn oscillator block (converter, mirror and ring) is its layout's extraction and the other blocks are their committed netlists with junction areas and estimated wire loads. A figure marked model of the extracted loop comes from the sampled loop model with parameters that the same bench measured on those circuits at that corner.
 
 | row | limit | tt | ss_hot | ff_cold | bench, run, source |
 |---|---|---|---|---|---|
-| lowest frequency, band 0 at code 0 | 400 MHz or less | 132.5 MHz | 150.5 MHz | 150.5 MHz | vco, extracted |
-| highest frequency, band 7 at code 31 | 800 MHz or more | 1631 MHz | 1437 MHz | 2032 MHz | vco, extracted |
+| lowest frequency, band 0 at code 0 | 400 MHz or less | 131.6 MHz | 149.6 MHz | 150.2 MHz | vco, extracted |
+| highest frequency, band 7 at code 31 | 800 MHz or more | 1626 MHz | 1430 MHz | 2025 MHz | vco, extracted |
 | ring start-ups that fail (both latch states, band 0 code 0 and band 7 code 31, and every sweep point) | 0 | 0 | 0 | 0 | vco, extracted |
-| least overlap of adjacent bands | 10 % or more | 346 % | 254 % | 406 % | vco, extracted |
-| reference spur at 800 MHz | -35 dBc or lower | -85.2 dBc | -83.6 dBc | -83.5 dBc | spur, extracted |
-| reference spur, eight mismatch samples at tt | -35 dBc or lower | -89.1 to -75.6 dBc | | | spur, extracted |
+| least overlap of adjacent bands | 10 % or more | 347 % | 254 % | 403 % | vco, extracted |
+| reference spur at 800 MHz | -35 dBc or lower | -83.5 dBc | -82.1 dBc | -83.9 dBc | spur, extracted |
+| reference spur, eight mismatch samples at tt | -35 dBc or lower | -89.7 to -75.8 dBc | | | spur, extracted |
 | lock at N = 16: both settling runs settle, the window holds within 1 ns with 16 clock edges in every cycle, corrections of the right sign from 2 ns and from a 20 ps kick | locks | yes | yes | yes | lock, settling runs and window run, extracted |
-| deterministic jitter, peak-to-peak TIE at 800 MHz | 20 ps or less | 7.2 ps | 9.9 ps | 5.6 ps | lock, window run, extracted |
-| static phase error | 150 ps or less | 7.7 ps | 5.9 ps | 6.4 ps | lock, window run, extracted |
-| static phase error, four mismatch samples at tt | 150 ps or less | 8.3 to 32.3 ps | | | lock, settling runs, extracted |
-| power in lock at 800 MHz | 14 mW or less | 4.95 mW | | | lock, window run, extracted |
-| random jitter, 10 kHz to 25 MHz, worst of N = 8 and 16 (estimate) | 12 ps rms or less | 8.35 ps | 9.70 ps | 8.33 ps | model, model of the extracted loop |
-| bandwidth at N = 8, worst over the bands calibration can pick | 1.875 to 3.125 MHz | 2.16 MHz | 2.19 MHz | 2.13 MHz | model, model of the extracted loop |
-| bandwidth at N = 16, worst over the bands calibration can pick | 1.875 to 3.125 MHz | 2.68 MHz | 2.35 MHz | 2.34 MHz | model, model of the extracted loop |
-| peaking at N = 8 | 2 dB or less | 1.24 dB | 1.00 dB | 1.57 dB | model, model of the extracted loop |
-| peaking at N = 16 | 2 dB or less | 1.17 dB | 0.94 dB | 1.54 dB | model, model of the extracted loop |
+| deterministic jitter, peak-to-peak TIE at 800 MHz | 20 ps or less | 6.8 ps | 10.7 ps | 5.3 ps | lock, window run, extracted |
+| static phase error | 150 ps or less | 7.3 ps | 6.4 ps | 6.8 ps | lock, window run, extracted |
+| static phase error, four mismatch samples at tt | 150 ps or less | 9.5 to 33.7 ps | | | lock, settling runs, extracted |
+| power in lock at 800 MHz | 14 mW or less | 4.96 mW | | | lock, window run, extracted |
+| random jitter, 10 kHz to 25 MHz, worst of N = 8 and 16 (estimate) | 12 ps rms or less | 8.39 ps | 9.74 ps | 8.37 ps | model, model of the extracted loop |
+| bandwidth at N = 8, worst over the bands calibration can pick | 1.875 to 3.125 MHz | 2.16 MHz | 2.83 MHz | 2.14 MHz | model, model of the extracted loop |
+| bandwidth at N = 16, worst over the bands calibration can pick | 1.875 to 3.125 MHz | 2.69 MHz | 2.37 MHz | 2.34 MHz | model, model of the extracted loop |
+| peaking at N = 8 | 2 dB or less | 1.27 dB | 1.03 dB | 1.58 dB | model, model of the extracted loop |
+| peaking at N = 16 | 2 dB or less | 1.18 dB | 0.94 dB | 1.57 dB | model, model of the extracted loop |
 | relock from hold and deep standby, worst of N = 8, 12, 16 and of a wake after 10 ms of hold standby | 2 us or less | 1.68 us | 1.80 us | 1.66 us | model, model of the extracted loop and RTL |
 | relock, stretch | 1 us or less (missed) | 1.68 us | 1.80 us | 1.66 us | model, model of the extracted loop and RTL |
-| cold lock with calibration, worst of N = 8, 12, 16 | 20 us or less | 15.2 us | 15.7 us | 15.8 us | model, model of the extracted loop and RTL |
-| model against transistors, phase step at N = 8 | 20 % or less | 2.9 % | 9.5 % | 6.3 % | compare, model against extracted loop |
-| model against transistors, frequency step at N = 8 | 20 % or less | 2.5 % | 3.6 % | 3.3 % | compare, model against extracted loop |
+| cold lock with calibration, worst of N = 8, 12, 16 | 20 us or less | 15.5 us | 15.8 us | 15.8 us | model, model of the extracted loop and RTL |
+| model against transistors, phase step at N = 8 | 20 % or less | 4.1 % | 10.7 % | 5.3 % | compare, model against extracted loop |
+| model against transistors, frequency step at N = 8 | 20 % or less | 2.4 % | 3.8 % | 3.5 % | compare, model against extracted loop |
 | logic cases run | 8 or more | 33 | | | logic, RTL around the model |
 | logic case failures | 0 | 0 | | | logic, RTL around the model |
 | a target outside every band ends in cal_fail | flagged | yes | | | logic, RTL around the model |
@@ -48,7 +48,7 @@ The command benches print the figures, and the sign-off tool judges them against
 
 A row marked open is listed in `signoff/pending` with its reason, and so is every row of the specification whose part is not built yet (the logic's stock flow and the supply ripple). Random jitter is an estimate from `.noise` and the ring's impulse sensitivity, not a simulated jitter. Relock is judged on the DAC's measured hold: the model bench runs the hold deck at its corner for vint's drift rate, and its logic cases relock from hold and deep standby and after 10 ms of hold standby.
 
-Five goals of `signoff/pll.toml` hold figures that no row of the specification judges: the window run's drift at 5 ps or less (2.35, 4.29 and 1.68 ps at tt, ss_hot and ff_cold), `divider_counts_ok` at 1 (1 at every corner), and the three hold figures in the table above, of which the drift is missed at ff_cold and listed in `signoff/pending`.
+Five goals of `signoff/pll.toml` hold figures that no row of the specification judges: the window run's drift at 5 ps or less (1.19, 6.40 and 1.04 ps at tt, ss_hot and ff_cold, missed at ss_hot since the drawn block's redraw), `divider_counts_ok` at 1 (1 at every corner), and the three hold figures in the table above, of which the drift is missed at ff_cold. Both misses are listed in `signoff/pending` with their reasons. At ss_hot the N = 8 bandwidth is band 0's, where calibration locks (2.83 MHz); bands 1 to 7 read 2.23 to 2.75 MHz there.
 
 ## Use
 
@@ -57,7 +57,7 @@ make signoff    # every configuration in signoff/, then the pending list
 make test       # the measurement, model, logic and netlist tests, the logic's synthesis check, the drawn block's supply and antenna tests
 ```
 
-`make signoff` builds the drawn block's layout and its extraction first (`make extraction`), and both commands install the Python packages they need. The sign-off command is `signoff`, a tool that the project needs on the machine: its last line is the verdict, and only `SIGNOFF PASS` is signed off. `make lock CORNER=tt`, `make vco CORNER=tt` and `make logic` run one bench outside the sign-off tool, with their outputs in `build/`, and `make plots` draws the tuning curves and the lock transient from those runs. `make params` rewrites the logic bench's tt parameter file and the closed-loop plot from the model bench's measurement of the drawn block's extraction and the other blocks' schematics.
+`make signoff` builds the drawn block's layout and its extraction first (`make extraction`), and both commands install the Python packages they need. The sign-off command is `signoff`, a tool that the project needs on the machine: its last line is the verdict, and only `SIGNOFF PASS` is signed off. `make lock CORNER=tt`, `make vco CORNER=tt` and `make logic` run one bench outside the sign-off tool, with their outputs in `build/`, and `make plots` draws the tuning curves and the lock transient from those runs. `make params` rewrites the logic bench's tt parameter file and the closed-loop plot from the model bench's measurement of the drawn block's extraction and the other blocks' schematics. `make stress` prints B over the control window with the drawn diffusion lengths at tt, and `make currents CORNER=ff_cold` the drawn block's supply currents at band 7, code 31, which the supply path test takes.
 
 ## The lock bench
 
@@ -67,56 +67,56 @@ The settling runs close the loop from the preset code with the CLOSE state's ord
 
 The window run is the whole transistor loop, extracted block included, started with vctl and vint at the lock voltage that calibration measured and its first comparison at the mean of the two settled constants. One lead cycle is followed by ten reference cycles at 200 steps a VCO cycle with no device bypassed and no restart, and then by one comparison whose reference edge comes 20 ps late. It gives the static phase error, the deterministic jitter, the drift, the power and the clock edges in every reference cycle from the ten cycles, and the sign of the pump's answer to the late edge: the PFD's up time less its dn time, read from both outputs of each steering pair, must move against the kick, both taken against the window's median. Started at its settled error the loop's first comparison sits at the PFD's zero of charge, where a sign is only noise, so the window's correction is read on the kick. `locked` is 1 only when both settling runs settle, the window holds within 1 ns, every cycle holds 16 clock edges, and the first corrections of the settling runs and the answer to the kick have the right sign.
 
-| figure | tt | ss_hot | ff_cold | run |
+| figure, sign-off run of commit b6f4323 | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|
 | band and code that calibration picks | 4, 16 | 5, 15 | 2, 16 | calibration |
-| settled phase error from +2 ns and from -2 ns | 9.1 and 9.0 ps | 7.8 and 11.0 ps | 8.6 and 6.4 ps | settling runs |
-| settle time, worse of the two | 2.11 us | 2.39 us | 1.45 us | settling runs |
-| window's first phase error | 10.2 ps | 11.0 ps | 8.3 ps | window run |
-| window's drift, last three cycles less the first three | -2.35 ps | -4.29 ps | -1.68 ps | window run |
-| kicked comparison: error and up-less-dn steering time against the window's median | -20.6 and -21.5 ps | -20.6 and -22.3 ps | -20.7 and -21.4 ps | window run |
-| CPU-s: calibration, settling, window | 86, 151, 210 | 74, 155, 201 | 79, 139, 225 | all |
+| settled phase error from +2 ns and from -2 ns | 6.7 and 8.5 ps | 11.6 and 12.5 ps | 3.5 and 6.2 ps | settling runs |
+| settle time, worse of the two | 2.15 us | 2.43 us | 1.43 us | settling runs |
+| window's first phase error | 8.8 ps | 13.6 ps | 7.9 ps | window run |
+| window's drift, last three cycles less the first three | -1.19 ps | -6.40 ps | -1.04 ps | window run |
+| kicked comparison: error and up-less-dn steering time against the window's median | -20.2 and -21.1 ps | -21.0 and -22.8 ps | -20.4 and -21.1 ps | window run |
+| CPU-s: calibration, settling, window | 69, 152, 203 | 65, 147, 195 | 78, 119, 216 | all |
 
-In a mismatch sample the bench runs its calibration (with 50 steps a cycle in the open-loop points) and the two settling runs only, whose PFD, pump, filter, DAC and converter carry the sample's mismatch, and the mismatch row reads the settled phase error. The four samples settled in 1.91 to 2.17 us.
+In a mismatch sample the bench runs its calibration (with 50 steps a cycle in the open-loop points) and the two settling runs only, whose PFD, pump, filter, DAC and converter carry the sample's mismatch, and the mismatch row reads the settled phase error. The four samples settled in 1.73 to 2.15 us.
 
 Once, outside CI, at tt on the schematic block, the window was also started from aligned edges: it read 21.45 ps of deterministic jitter and 25.01 ps of drift, against 6.72 and 0.67 ps from the settled error (`python3 benches/lock.py --aligned`).
 
 ![lock at tt](doc/lock_tt.png)
 
-The lock plot is the tt lock bench of the sign-off run of commit c1d266b (extracted block), drawn by `doc/plots.py --only lock` from that run's `lock_waves.npz` and `lock_errors.npz`. It shows vctl and the phase error at the PFD's inputs, once a reference cycle, over both settling runs, and the window run's phase error cycle by cycle.
+The lock plot is the tt lock bench of the sign-off run of commit b6f4323 (extracted block), drawn by `doc/plots.py --only lock` from that run's `lock_waves.npz` and `lock_errors.npz`. It shows vctl and the phase error at the PFD's inputs, once a reference cycle, over both settling runs, and the window run's phase error cycle by cycle.
 
 ## Comparison with the model
 
 The compare bench runs the transistor loop at N = 8 in the band that calibration picks, started at the model's lock point, with a 1 ns phase step of the reference and then a 0.5 % frequency step in one run, at 100 steps a ring cycle with no device bypassed. The model runs the same steps from the jump that the transistor loop made. Both records are cut at the same cycles after each step (1.15 times the model's own settling time plus five cycles) and read by one function (`ragwort.steps.read_steps`): the final level is the constant of a fit of a constant and one slow pole to the later half of both windows, and the frequency step's baseline is that fitted tail carried on. Each figure is the worse relative error of the peak and of the settling time.
 
-| figure, sign-off run of commit 6c82b04 | tt | ss_hot | ff_cold |
+| figure, sign-off run of commit b6f4323 | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| band and code | 0, 14 | 0, 15 | 0, 9 |
-| phase step: peak, model and transistors | 145.7 and 148.5 ps | 137.4 and 138.0 ps | 166.6 and 164.4 ps |
-| phase step: settling, model and transistors | 805 and 782 ns | 892 and 815 ns | 757 and 712 ns |
-| frequency step: peak, model and transistors | 417.3 and 426.2 ps | 442.9 and 459.6 ps | 393.9 and 402.8 ps |
-| frequency step: settling, model and transistors | 868 and 847 ns | 1145 and 1121 ns | 661 and 640 ns |
-| cycles cut after each step | 52 and 56 | 54 and 70 | 51 and 45 |
+| band and code | 0, 14 | 0, 15 | 0, 10 |
+| phase step: peak, model and transistors | 149.4 and 155.5 ps | 146.2 and 152.1 ps | 168.2 and 169.4 ps |
+| phase step: settling, model and transistors | 804 and 773 ns | 896 and 809 ns | 744 and 707 ns |
+| frequency step: peak, model and transistors | 422.1 and 432.2 ps | 451.7 and 469.6 ps | 396.7 and 410.9 ps |
+| frequency step: settling, model and transistors | 862 and 844 ns | 1135 and 1108 ns | 650 and 631 ns |
+| cycles cut after each step | 52 and 55 | 54 and 70 | 50 and 44 |
 
 The model takes the charge per comparison that its bench measured at the N = 8 lock point and the ring mirror's pole in each band. Before it did (charge taken as I_pump times the offset, no mirror pole, the PFD not yet linear), the same bench read 29.5, 75.8 and 19.5 % on the phase step and 15.7, 18.3 and 13.0 % on the frequency step (sign-off run of commit 7daebbe).
 
 ## Faults and CPU
 
-The planted faults each fail their row: the filter's base capacitor written with one leg's plates (peaking_n8, model bench) and `late` read on the reference edge (logic_failures) in `signoff/pll.toml`, and in `signoff/vco.toml` the deep n-well left out (LVS) and the ring mirror at 1:1, drawn in the layout with the schematic to match so that LVS still passes (vco_range_high on the block alone, whose tune deck then gives no value because band 0 at code 0 is too slow for its window).
+The planted faults each fail their row: the filter's base capacitor written with one leg's plates (peaking_n8, model bench) and `late` read on the reference edge (logic_failures) in `signoff/pll.toml`, and in `signoff/vco.toml` the deep n-well left out (LVS) and the ring mirror at 1:1, drawn in the layout with the schematic to match so that LVS still passes (vco_range_high on the block alone, whose tune deck then gives no value because band 0 at code 0 is too slow for its window). Two more are planted by project tests in `make test`, since the sign-off tool checks neither current nor antennas: the ring strap's via2 array drawn as one cut fails the supply path test, and the band inputs drawn as one met4 run fail the antenna test.
 
-| bench | budget, CPU-s a run | CPU-s a run, sign-off run of commit 6c82b04 |
+| bench | budget, CPU-s a run | CPU-s a run, sign-off run of commit b6f4323 |
 |---|---|---|
-| compare | 1200 | 655, 678 and 692 at tt, ss_hot and ff_cold |
-| lock, corners | 900 | 448, 430 and 443 at tt, ss_hot and ff_cold |
-| lock, mismatch samples | 360 | 181 to 210 |
-| vco | 720 | 481, 434 and 622 at tt, ss_hot and ff_cold |
-| model | 600 | 163 to 234 |
-| spur | 120 | 26 to 33 |
-| logic | 120 | 21 |
-| hold | none in the architecture's table; 600 here | 456 to 462 |
-| tune (`signoff/vco.toml`) | 240 | 38 to 44 |
+| compare | 1200 | 599, 646 and 641 at tt, ss_hot and ff_cold |
+| lock, corners | 900 | 424, 407 and 413 at tt, ss_hot and ff_cold |
+| lock, mismatch samples | 360 | 167 to 213 |
+| vco | 720 | 476, 410 and 577 at tt, ss_hot and ff_cold |
+| model | 600 | 152 to 216 |
+| spur | 120 | 23 to 28 |
+| logic | 120 | 19 |
+| hold | none in the architecture's table; 600 here | 427 to 446 |
+| tune (`signoff/vco.toml`) | 240 | 50 to 58 |
 
-That run on a clean clone passed `.ci/run`: `signoff/pll.toml` SIGNOFF OPEN (its open items all in `signoff/pending`), `signoff/vco.toml` SIGNOFF PASS, 7930 CPU-s of the benches of `signoff/pll.toml` and 1535 s of sign-off wall time with the faults of both configurations (1206 s for the rows of `signoff/pll.toml`, 231 s for its faults). A lock run took 423 to 448 CPU-s and a compare run 641 to 692 in both sign-off runs of the switch-tree DAC (commits f8cde2d and 6c82b04), against 847 to 885 and 1116 to 1266 in the run of commit c1d266b with the decoder DAC. The tree takes 21 MOSFETs, 38 resistors and 48 capacitors out of each loop deck, which alone does not account for half the time, so part of the difference is the machine's load. The oscillator bench gives each code 80 ns for the tree to settle, and costs about twice what it did.
+That run on a clean clone passed `.ci/run`: `signoff/pll.toml` SIGNOFF OPEN (its open items all in `signoff/pending`), `signoff/vco.toml` SIGNOFF PASS, 7458 CPU-s of the benches of `signoff/pll.toml` and 1484 s of sign-off wall time with the faults of both configurations (1126 s for the rows of `signoff/pll.toml`, 230 s for its faults, 59 s for those of `signoff/vco.toml`). A lock run took 407 to 448 CPU-s and a compare run 599 to 692 in the sign-off runs of the switch-tree DAC (commits f8cde2d, 6c82b04 and b6f4323), against 847 to 885 and 1116 to 1266 in the run of commit c1d266b with the decoder DAC. The tree takes 21 MOSFETs, 38 resistors and 48 capacitors out of each loop deck, which alone does not account for half the time, so part of the difference is the machine's load. The oscillator bench gives each code 80 ns for the tree to settle, and costs about twice what it did.
 
 ## Blocks and model
 
@@ -128,27 +128,27 @@ The tuning curves come from `make tuning` at tt (every other code, schematic) on
 
 The model (`ragwort/model.py`) is sampled once per reference cycle. Each comparison at offset e delivers the charge I_pump(vctl) · q(e) to a filter of R_F, C and C2, where q(e) is the charge per comparison over I_pump that the model bench measured, the oscillator's frequency follows vctl through f(vctl) and the ring mirror's pole, and the divider samples the oscillator's phase at the next reference edge. Its frequency response is the exact z-domain form of that loop, with the slope of q at its zero as the charge gain and the divider's delay, and its time-domain loop steps the same blocks between the edges of a cycle for the logic's testbench, adding at each PFD reset the charge that brings the comparison's total onto q(e). The model bench measures every parameter at its corner: the DAC's levels and Thevenin resistance, vint's drift in hold standby from the hold deck over six refresh periods, the converter's I_ring(vctl) and I_pump(vctl) in every band with the ring's f(I_ring) from two transients, the filter's R_F, C and C2 from its impedance on vctl with the converter's gates, the pump's mismatch and leakage, the PFD's reset delay, late threshold and divider delay, the charge per comparison from the PFD driving the pump into vctl held at the lock point over +-600 ps of offset, and the mirror's pole in each band from the ring current's answer to a 15 mV step of vctl.
 
-The parameters that the model bench measured in the sign-off run of commit 6c82b04 (extracted oscillator block, other blocks schematic):
+The parameters that the model bench measured in the sign-off run of commit b6f4323 (extracted oscillator block, other blocks schematic):
 
 | parameter | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| band 0, codes 0 to 31 | 132.5 to 716.8 MHz | 150.9 to 659.4 MHz | 150.8 to 928.1 MHz |
-| band 7, codes 0 to 31 | 316.0 to 1634.0 MHz | 366.9 to 1443.2 MHz | 358.8 to 2030.0 MHz |
+| band 0, codes 0 to 31 | 131.8 to 713.8 MHz | 150.1 to 656.6 MHz | 150.3 to 924.5 MHz |
+| band 7, codes 0 to 31 | 314.6 to 1628.5 MHz | 364.5 to 1439.1 MHz | 357.3 to 2024.1 MHz |
 | I_pump, band 0 at code 0 to band 7 at code 31 | 3.6 to 66.6 uA | 3.9 to 54.6 uA | 3.7 to 83.0 uA |
-| R_F, band 0 and band 7 | 9.05 and 3.31 kohm | 10.83 and 3.97 kohm | 7.55 and 2.75 kohm |
-| C, band 0 and band 7 | 55.3 and 152.3 pF | 62.4 and 170.8 pF | 48.9 and 134.7 pF |
-| C2 with the converter's gates, band 0 and band 7 | 2.59 and 3.80 pF | 2.87 and 4.14 pF | 2.39 and 3.51 pF |
-| N = 8 lock: band, K_vco, I_pump | 0, 728 MHz/V, 12.8 uA | 0, 684 MHz/V, 11.7 uA | 0, 942 MHz/V, 11.5 uA |
-| N = 16 lock: band, K_vco, I_pump | 4, 1330 MHz/V, 28.0 uA | 4, 1176 MHz/V, 25.4 uA | 2, 1258 MHz/V, 25.8 uA |
-| pump mismatch at the N = 16 lock point, worst over the window | -0.77 %, 2.16 % | -0.64 %, 2.10 % | -1.54 %, 2.65 % |
-| charge per comparison at the N = 16 lock point: slope over +-150 ps, slope at the lock offset, zero (aim) | 1.045, 1.066, +0.23 ps (11.8) | 1.048, 1.071, -0.78 ps (11.9) | 1.050, 1.067, -1.06 ps (13.2) |
-| ring mirror's pole, band 0 and band 7 | 3.44 and 2.26 ns | 4.43 and 2.67 ns | 2.36 and 2.15 ns |
-| leakage into vint in hold standby | 0.07 nA | -4.19 nA | 0.07 nA |
+| R_F, band 0 and band 7 | 9.04 and 3.31 kohm | 10.80 and 3.98 kohm | 7.54 and 2.76 kohm |
+| C, band 0 and band 7 | 55.3 and 152.3 pF | 62.5 and 170.8 pF | 48.9 and 134.7 pF |
+| C2 with the converter's gates, band 0 and band 7 | 2.77 and 3.83 pF | 3.12 and 4.17 pF | 2.58 and 3.54 pF |
+| N = 8 lock: band, K_vco, I_pump | 0, 725 MHz/V, 12.9 uA | 0, 680 MHz/V, 11.8 uA | 0, 939 MHz/V, 11.6 uA |
+| N = 16 lock: band, K_vco, I_pump | 4, 1324 MHz/V, 28.2 uA | 5, 1305 MHz/V, 25.5 uA | 2, 1253 MHz/V, 25.9 uA |
+| pump mismatch at the N = 16 lock point, worst over the window | -0.77 %, 2.16 % | -0.49 %, 2.10 % | -1.54 %, 2.65 % |
+| charge per comparison at the N = 16 lock point: slope over +-150 ps, slope at the lock offset, zero (aim) | 1.045, 1.066, +0.33 ps (11.8) | 1.060, 1.085, -1.67 ps (11.4) | 1.050, 1.067, -0.96 ps (13.2) |
+| ring mirror's pole, band 0 and band 7 | 3.50 and 2.09 ns | 4.62 and 2.45 ns | 2.41 and 2.03 ns |
+| leakage into vint in hold standby | 0.07 nA | -4.18 nA | 0.07 nA |
 | PFD reset delay, late threshold, divider delay | 238, 910, 190 ps | 295, 991, 255 ps | 210, 869, 142 ps |
 | DAC Thevenin resistance at code 16 | 282 ohm | 351 ohm | 225 ohm |
-| vint's drift rate in hold between refreshes, band 0 at code 0 and band 7 at code 31 (six refresh periods) | 1.64 and -0.78 V/s | -89.9 and -125.8 V/s | 1.94 and -0.23 V/s |
+| vint's drift rate in hold between refreshes, band 0 at code 0 and band 7 at code 31 (six refresh periods) | 1.64 and -0.78 V/s | -89.91 and -125.81 V/s | 1.94 and -0.23 V/s |
 
-Bands 0 and 7 give the ring the same frequency at the same current within 0.03 %, which is what lets f(vctl) in every band come from I_ring(vctl) and one f(I_ring). The filter's fit to R_F, C and C2 is within 3.8 % up to 25 MHz. In hold standby the model moves vint and vctl at the drift rate that its bench's own hold deck measured over six refresh periods, the faster of band 0 at code 0 and band 7 at code 31 for every band, and the DAC's refreshes drive them to the code through its Thevenin resistance.
+Bands 0 and 7 give the ring the same frequency at the same current within 0.08 %, which is what lets f(vctl) in every band come from I_ring(vctl) and one f(I_ring). The filter's fit to R_F, C and C2 is within 4.9 % up to 25 MHz. In hold standby the model moves vint and vctl at the drift rate that its bench's own hold deck measured over six refresh periods, the faster of band 0 at code 0 and band 7 at code 31 for every band, and the DAC's refreshes drive them to the code through its Thevenin resistance.
 
 The pump's bias diode has 36 fingers against its legs' 32, so I_pump is 8/9 of the converter's pump branch: with the linear PFD and the mirror's pole the loop's bandwidth had reached 3.16 MHz at N = 8 in band 0 at ss_hot, and this re-centres it on 2.5 MHz (`doc/failures.rst`). The late threshold is in the model's terms, the inputs' offset at which `late` rises plus the reset delay.
 
@@ -159,7 +159,7 @@ The closed-loop plot is drawn by `doc/closed_loop.py` from the committed tt para
 
 ![phase noise by source at tt](doc/phase_noise_tt.png)
 
-The phase noise by source is drawn by `doc/phase_noise.py` from the noise estimate (`phase_noise.json`) of the model bench's tt run in the sign-off run of commit c1d266b, on the extracted block. It is an estimate from `.noise` at the ring's bias points weighted by its impulse sensitivity, plus the converter's, pump's and filter resistor's noise, shaped by the loop model. The pump's and filter's noise reach the ring through the mirror's pole. The converter's share (6.2 to 7.5 ps at N = 8 over the corners) is three times its 2 ps target, mostly the channel noise of the 1:5 ring mirror's diode.
+The phase noise by source is drawn by `doc/phase_noise.py` from the noise estimate (`phase_noise.json`) of the model bench's tt run in the sign-off run of commit b6f4323, on the extracted block. It is an estimate from `.noise` at the ring's bias points weighted by its impulse sensitivity, plus the converter's, pump's and filter resistor's noise, shaped by the loop model. The pump's and filter's noise reach the ring through the mirror's pole. The converter's share (6.23 to 7.60 ps at N = 8 over the corners in that run) is three times its 2 ps target, mostly the channel noise of the 1:5 ring mirror's diode; no quieter mirror tried so far kept band 7's top (`signoff/pending`, `converter_noise`).
 
 ### Standby and the DAC's hold
 
@@ -222,6 +222,8 @@ Each block has its own decks under `benches/<block>/`. The figures below come fr
 | dac | Thevenin resistance at code 16, and worst over the codes | 0.5 kohm or less | 282 and 303 ohm | 351 and 370 ohm | 225 and 242 ohm | `dac/transfer.sp` |
 | dac | supply power when on | about 2 mW | 3.29 mW | 2.49 mW | 4.33 mW | `dac/transfer.sp` |
 | dac | out's current into a held node with en low, worst over codes 0, 16, 31 and the window | | 0.21 nA | 18.8 nA | 0.17 nA | `dac/leakage.sp` |
+| converter | B with the drawn diffusion lengths over B with none, codes 0 to 31: ten copies of the pump's finger (first drawing's five 32 um fingers) | | 0.9994 to 1.0000 (1.020 to 1.121) | not run | not run | `vco/stress.sp` |
+| drawn block | supply currents at band 7, code 31: vdd, vss, I_ring (merged extraction) | | not run | not run | 5.31, 5.40, 4.42 mA | `vco/currents.sp` |
 | d2s | duty cycle, 400 MHz to 1.2 GHz | 50 +- 5 % | 48.6 to 49.4 % | 48.3 to 48.9 % | 48.9 to 49.1 % | `vco/tune.sp` |
 | divider | highest input frequency counted exactly | 1.1 times the ring's top | 2.9 GHz | 2.3 GHz | 3.7 GHz | `divider/count.sp` |
 | clkbuf | 10-90 % rise and fall into the tile load | 100 ps or less | 73 and 63 ps | 89 and 88 ps | 61 and 48 ps | `clkbuf/clkbuf.sp` |
@@ -261,7 +263,7 @@ The converter, the ring's supply mirror with the band enables, and the ring are 
 | mirror and enables, 42 x 63 um | the 1:5 mirror as one row of 24 fingers of 50 um in two ringed halves, the dmir pairs at positions 3 and 8 of 12 so that both devices share the row's centroid, with a dummy at each end of each half; the off switch and the three band AND gates |
 | ring, 21 x 33 um | four half stages side by side, mirror-symmetric about the centre, pfets in an nwell at vring above the nfets, the four ring nodes on equal-length tracks between them; vss leaves on a 2.75 um met2 source band and vring arrives on a 2.6 um met2 strap, each through a via2 array to met3 and met4 |
 
-The block is 172.3 by 181 um (31,186 um2) inside its outline, drawn on the boundary layer, with one substrate tap ring round it, and every device keeps its generator's guard ring. Every pin is a met4 shape at the outline: vctl, ipump, en and vss at the left edge, vdd, band0 to band2, outp and outn at the top. The ring sits against the top edge, so that outp and outn reach their pins through 2.5 um of met4. `make layout` also writes Magic's LEF abstract of the block (`build/layout/vco.lef`, pins and obstructions), never committed. `signoff run signoff/vco.toml` passes: DRC in the kit's KLayout deck and in Magic's full rules, LVS with {LVS} and 10 ports matched, {WIRING} pF of extracted wiring, the LEF check (size, each pin on its own net's metal, all metal covered), and the row below on the extracted block at each corner. Its layout fault, the deep n-well left out (`tests/faults/vco_deep_nwell_dropped.patch`), fails LVS.
+The block is 172.3 by 181 um (31,186 um2) inside its outline, drawn on the boundary layer, with one substrate tap ring round it, and every device keeps its generator's guard ring. Every pin is a met4 shape at the outline: vctl, ipump, en and vss at the left edge, vdd, band0 to band2, outp and outn at the top. The ring sits against the top edge, so that outp and outn reach their pins through 2.5 um of met4. `make layout` also writes Magic's LEF abstract of the block (`build/layout/vco.lef`, pins and obstructions), never committed. `signoff run signoff/vco.toml` passes: DRC in the kit's KLayout deck and in Magic's full rules, LVS with 202 devices and 10 ports matched, 3.34 pF of extracted wiring, the LEF check (size, each pin on its own net's metal, all metal covered), and the row below on the extracted block at each corner. Its layout fault, the deep n-well left out (`tests/faults/vco_deep_nwell_dropped.patch`), fails LVS.
 
 Two project tests read the drawn block, each built by `make layout` in a copy of the sources, since the sign-off tool checks neither current nor antennas:
 
@@ -274,14 +276,14 @@ The `tune` deck drives the block alone at band 7 with vctl at the DAC's code-31 
 
 | figure | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| band 7, code 31, extracted | 800 MHz or more | 1637 MHz | 1448 MHz | 2032 MHz |
-| band 7, code 31, schematic | | 1773 MHz | 1560 MHz | 2136 MHz |
-| band 0, code 0, extracted | | 132.8 MHz | 148.1 MHz | 155.2 MHz |
+| band 7, code 31, extracted | 800 MHz or more | 1632 MHz | 1443 MHz | 2026 MHz |
+| band 7, code 31, schematic | | 1774 MHz | 1560 MHz | 2137 MHz |
+| band 0, code 0, extracted | | 132.1 MHz | 147.3 MHz | 154.6 MHz |
 | band 0, code 0, schematic | | 142.3 MHz | 160.5 MHz | 160.9 MHz |
-| extraction factor at band 7, code 31 | | 0.923 | 0.928 | 0.951 |
-| extraction factor at band 0, code 0 | | 0.933 | 0.923 | 0.965 |
+| extraction factor at band 7, code 31 | | 0.920 | 0.925 | 0.948 |
+| extraction factor at band 0, code 0 | | 0.928 | 0.917 | 0.961 |
 
-The extracted figures come from the CI run of commit cad672d on a clean clone (`signoff run signoff/vco.toml`), and the schematic ones from the same deck run alone. The ring keeps 0.92 to 0.97 of its schematic frequency, well above the 0.45 to 0.8 that the plan allowed for, because its own wiring (31 to 33 fF to ground on each ring node in the ring cell's own extraction) is small beside the gates of its wide devices. The tune deck took 237 to 275 s of ngspice analysis time a corner in that run. The CI run of commit abfc159 gave the same band 7 figures to the MHz (1637, 1448 and 2032 MHz) in 169 to 200 s a corner.
+The extracted figures come from the sign-off run of commit b6f4323 on a clean clone (`signoff run signoff/vco.toml`), and the schematic ones from the same deck run alone (`signoff sim signoff/vco.toml tune --schematic`, outside CI, with the mirror written in the drawn 50 um fingers; its former 10 um fingers gave 1773, 1560 and 2136 MHz and 142.3, 160.5 and 160.9 MHz). The ring keeps 0.92 to 0.96 of its schematic frequency, well above the 0.45 to 0.8 that the plan allowed for, because its own wiring is small beside the gates of its wide devices. The tune deck took 50 to 58 CPU-s a corner in that run.
 
 ![layout of the vco block](doc/layout_vco.png)
 
@@ -291,15 +293,15 @@ The picture is drawn from `build/layout/vco.gds` by `doc/layout.py` (`make layou
 
 `signoff/pll.toml` lists `vco` with its layout, so every loop bench simulates the drawn block as extracted, with the other blocks' schematics. `make extraction` takes Magic's extraction through `signoff extract` and merges each transistor's parallel fingers into one device with m (`tools/merge_fingers.py`). Magic writes each finger and each copy as a device, 249 transistors against the schematic's 81 (194 in the first drawing); merged, the `tune` deck at tt took 81.8 CPU-s against 160.6 on Magic's netlist of the first drawing and gave the same f_max and f_min to seven digits at tt and ss_hot (one paired run, outside CI). Benches that hold the ring's supply apart (the converter sweeps of the model bench, the noise estimate and the spur bench) use a copy of the block whose mirror output and ring supply are separate ports, and the noise estimate takes the ring's own devices and wiring from the same netlist.
 
-B (I_ring over I_pump) over the DAC's window in every band, and kappa (the change of the voltage across a pump cell's string per volt of vctl) at mid-window, from the model bench's converter sweeps run alone outside CI on the merged extraction and on `spice/vco.spice`:
+B (I_ring over I_pump) over the DAC's window in every band, and kappa (the change of the voltage across a pump cell's string per volt of vctl) at mid-window, from the model bench's converter sweeps, on the merged extraction in the sign-off run of commit b6f4323 and on `spice/vco.spice` run alone outside CI (`--blocks-only`):
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| B over the window, extracted | 48.76 to 51.00 | 48.87 to 51.45 | 48.82 to 50.95 |
-| B over the window, schematic | 48.72 to 50.90 | 48.77 to 51.26 | 48.79 to 50.92 |
+| B over the window, extracted | 48.59 to 51.03 | 48.61 to 51.41 | 48.72 to 51.07 |
+| B over the window, schematic | 48.56 to 51.01 | 48.55 to 51.36 | 48.69 to 51.05 |
 | kappa at mid-window, extracted and schematic | 0.896 | 0.876 | 0.909 |
 
-The extraction carries capacitance only, so in DC it differs from the schematic only where the drawn devices differ: kappa is the same to seven digits, because each pump nfet is drawn as the schematic writes it, and B moves by up to 0.4 %, because the mirror and ring nfets are drawn as fewer, wider fingers (50 and 32 um) than the schematic's (10 and 16 um with m), which the models bin apart. The model bench prints both figures at every corner (`b_window_min`, `b_window_max`, `kappa_mid`).
+The extraction carries capacitance only, so in DC it differs from the schematic only where the drawn devices differ: kappa is the same to seven digits, because each pump nfet is drawn as the schematic writes it, and B moves by 0.13 % at most, since the drawn ring nfets and mirror now have the schematic's finger widths (16 and 50 um); the first drawing's 32 um ring fingers, which the models bin apart from 16 um ones, moved it by up to 0.4 %. The model bench prints both figures at every corner (`b_window_min`, `b_window_max`, `kappa_mid`).
 
 ## Tools
 
@@ -325,8 +327,8 @@ The extraction carries capacitance only, so in DC it differs from the schematic 
 | `benches/logic/` | the cocotb cases, the testbenches and the tt parameter file |
 | `benches/<block>/` | each block's own decks |
 | `benches/behav/` | behavioural stand-ins with the blocks' ports, for debugging the loop a block at a time |
-| `ragwort/` | loop model, measurements, noise estimate, netlist assembly and ngspice runs |
+| `ragwort/` | loop model, measurements, noise estimate, netlist assembly, ngspice runs, and the drawn block's supply path check |
 | `signoff/` | the sign-off configurations (`pll.toml` of kind models, `vco.toml` of kind analog), the locked limits and the pending list |
-| `tests/` | tests of the measurements, the model and the benches, and the planted faults in `tests/faults/` |
+| `tests/` | tests of the measurements, the model and the benches, the drawn block's supply path and antenna tests with their path file in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `tools/` | the CPU summary that CI prints, and the merge of the drawn block's extracted fingers |
 | `doc/` | design review, design failures, plots and their generators |
