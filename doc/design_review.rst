@@ -487,7 +487,7 @@ sign-off ran on a clean clone.
      - Built. The ring's vring and vss leave it on met2 straps 2.6 and
        2.75 um wide through via2 arrays of 60 and 44 cuts and meet the
        mirror and the block's vss pin on met4 through via3 arrays of 48 to
-       176 cuts. ``tests/test_supply.py`` reads the GDS and holds 29 hops of
+       176 cuts. ``tests/test_supply.py`` reads the GDS and holds 31 hops of
        the vring, vss and vdd paths (``tests/cases/vco_supply_paths.toml``)
        to the kit's limits at I_ring = 4.4 mA, the block's vdd current of
        5.31 mA and the converter's 1.0 mA at band 7, code 31, ff_cold

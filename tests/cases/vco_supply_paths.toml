@@ -6,6 +6,9 @@
 # outside CI): the block's vdd draws 5.31 mA and its vss returns 5.40 mA, 0.095 mA of it the pump
 # branch fed through ipump. The mirror gives the ring five sixths of its vdd current:
 # I_ring = 4.4 mA, and the converter returns 1.0 mA. share is the part of a path's current on a hop.
+# Each of the ring's four half stages takes a quarter of I_ring, and an inner source column of
+# its six-finger devices two sixths of that (share 0.09); the mirror's fingers and the mcon
+# cuts under the ring's via1 columns are not listed.
 
 # vring: mirror's drain pin, met4 over to the ring, up its strap to the top rail
 [[path]]
@@ -18,6 +21,7 @@ hops = [
   {via = "via2", at = [49.9, 148.0]},
   {layer = "met2", from = [49.9, 148.0], to = [49.9, 174.0]},
   {layer = "met2", from = [49.9, 174.0], to = [31.5, 174.0]},
+  {via = "via", at = [32.73, 173.35], share = 0.09},
 ]
 
 # vring: the mirror's two drain straps into its pin, half the current each
@@ -48,6 +52,7 @@ hops = [
   {via = "via3", at = [39.0, 143.6]},
   {via = "via2", at = [39.0, 143.5]},
   {layer = "met2", from = [39.0, 143.5], to = [31.0, 143.5]},
+  {via = "via", at = [32.84, 144.85], share = 0.09},
 ]
 
 # vss: the converter's return, a fifth of I_ring and the pump branch

@@ -267,7 +267,7 @@ The block is 172.3 by 181 um (31,186 um2) inside its outline, drawn on the bound
 
 Two project tests read the drawn block, each built by `make layout` in a copy of the sources, since the sign-off tool checks neither current nor antennas:
 
-- `tests/test_supply.py` holds each hop of the block's supply paths (`tests/cases/vco_supply_paths.toml`: vring from the mirror over met4 to the ring and up its strap, the ring's and the converter's vss to the pin, vdd from the pin onto the mirror's straps) to the kit's technology LEF, 0.29 to 0.48 mA a cut and 2.8 to 6.8 mA/um, with `ragwort/supply.py`. The currents are those at band 7, code 31 at ff_cold on the merged extraction (`make currents CORNER=ff_cold`, `benches/vco/currents.sp`, run outside CI): I_ring 4.4 mA, the block's vdd 5.31 mA and the converter's return 1.0 mA. All 29 hops pass; the narrowest is the ring's 2.1 um top rail at 5.88 mA. A planted patch that draws the ring strap's via2 array as one cut fails it.
+- `tests/test_supply.py` holds each hop of the block's supply paths (`tests/cases/vco_supply_paths.toml`: vring from the mirror over met4 to the ring and up its strap, the ring's and the converter's vss to the pin, vdd from the pin onto the mirror's straps) to the kit's technology LEF, 0.29 to 0.48 mA a cut and 2.8 to 6.8 mA/um, with `ragwort/supply.py`. The currents are those at band 7, code 31 at ff_cold on the merged extraction (`make currents CORNER=ff_cold`, `benches/vco/currents.sp`, run outside CI): I_ring 4.4 mA, the block's vdd 5.31 mA and the converter's return 1.0 mA. All 31 hops pass. The paths end at one inner source column of the ring's first half stage, on each supply, whose two via1 cuts carry 0.40 mA against 0.58; the mirror's fingers and the mcon cuts under the ring's columns are not listed. A planted patch that draws the ring strap's via2 array as one cut fails it.
 - `tests/test_antenna.py` runs Magic's antenna check on the block, which finds nothing. Each band input comes down from its pin in met3 and joins its gates through a 2 um met4 jumper, so no long wire reaches a gate before the last metal; drawn as one met4 run instead (a planted patch), the three band gates stand at 429 against 400 and the test catches them.
 
 The ring nfet is ten copies of the pump's finger because Magic writes no diffusion lengths (sa, sb), so the kit's stress terms never act on the extraction. `make stress` runs `benches/vco/stress.sp`, the kit's devices with the drawn sa and sb at tt: with the first drawing's five 32 um fingers B stood 12.1 % high at code 0 and 3.4 % high at the lock point, unseen; with the ten copies it stays within 0.06 % of its value without stress from code 0 to code 31.
