@@ -1,17 +1,15 @@
 import json
-from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from layout_copy import build_layout
+from layout_copy import ROOT, build_layout
 from ragwort import supply
 
-ROOT = Path(__file__).resolve().parents[1]
 NUMBERS = supply.read_layer_numbers()
 
 
-# band 7, code 31
+# a path's current in the small layouts below: 1 cut of 0.48 mA is short of it, 3 x 3 cuts are not
 CURRENT_MA = 3.3
 
 
