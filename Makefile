@@ -26,16 +26,23 @@ extraction: layout
 	signoff extract signoff/vco.toml vco
 	$(PYTHON) tools/merge_fingers.py build/extracted/vco.spice build/layout/vco.merged.spice
 
-# the logic bench's tt parameters and the closed-loop plot, from the model bench's own
-# measurement of the drawn block's extraction and the other blocks' schematics
+# the logic bench's parameters and the closed-loop plot, from the model bench's own
+# measurement of the drawn block's extraction and the other blocks' schematics: tt, and a
+# typical die at each end of the supply and temperature ranges for the drift case
 PARAM_CELLS := $(filter-out vco,pfd pump filter dac vco d2s clkbuf divcell divlogic wires)
-params: install extraction
-	rm -rf build/params && mkdir -p build/params
-	{ echo "* the drawn block's merged extraction and the other blocks' schematics"; \
-	  cat build/layout/vco.merged.spice $(PARAM_CELLS:%=spice/%.spice); } > build/params/cells.spice
-	SIGNOFF_NETLIST=$(CURDIR)/build/params/cells.spice $(PYTHON) benches/model.py --corner tt --blocks-only \
-	  --folder build/params/tt --write-params benches/logic/params_tt.json
+PARAM_CORNERS := tt tt_cold_1v89 tt_hot_1v71
+params: $(PARAM_CORNERS:%=params-%)
 	$(PYTHON) doc/closed_loop.py
+
+build/params/cells.spice: install extraction
+	mkdir -p build/params
+	{ echo "* the drawn block's merged extraction and the other blocks' schematics"; \
+	  cat build/layout/vco.merged.spice $(PARAM_CELLS:%=spice/%.spice); } > $@
+
+params-%: build/params/cells.spice
+	rm -rf build/params/$*
+	SIGNOFF_NETLIST=$(CURDIR)/build/params/cells.spice $(PYTHON) benches/model.py --corner $* --blocks-only \
+	  --folder build/params/$* --write-params benches/logic/params_$*.json
 
 rtl:
 	bash rtl/check.sh

@@ -16,7 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from ragwort import logic  # noqa: E402
 
 FIGURES = ("cases", "failures", "out_of_band_flagged", "unknown_outputs", "cold_lock_us",
-           "relock_us", "cpu_s")
+           "relock_us", "drift_relock_us", "cpu_s")
 
 
 def main():

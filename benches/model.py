@@ -20,7 +20,7 @@ from scipy.interpolate import PchipInterpolator  # noqa: E402
 from scipy.optimize import least_squares  # noqa: E402
 
 from ragwort import measure, netlist, oscillator, spice  # noqa: E402
-from ragwort.corners import corners  # noqa: E402
+from ragwort.corners import settings  # noqa: E402
 
 F_REF = 50e6
 BANDS = oscillator.BANDS
@@ -1106,7 +1106,7 @@ def main():
 
     from ragwort import compare, model
 
-    corner = corners()[args.corner]
+    corner = settings(args.corner)
     folder = Path(args.folder or netlist.ROOT / f"build/model/{args.corner}").resolve()
     folder.mkdir(parents=True, exist_ok=True)
     vdd = float(os.environ.get("SIGNOFF_VDD", corner["vdd"]))

@@ -7,6 +7,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff/pll.limits.toml"
 RESCAP = {"nom": "typical", "high": "high", "low": "low"}
+# a typical die at the two ends of the supply and temperature ranges, for the
+# logic's case of a drift since calibration (make params)
+CROSSINGS = {
+    "tt_cold_1v89": {"name": "tt_cold_1v89", "process": "tt", "vdd": 1.89, "temp": -40},
+    "tt_hot_1v71": {"name": "tt_hot_1v71", "process": "tt", "vdd": 1.71, "temp": 125},
+}
 
 
 def corners():
@@ -16,10 +22,16 @@ def corners():
     return {c["name"]: c for c in table["corner"]}
 
 
-def header_text(name):
-    corner = corners().get(name)
+def settings(name):
+    """A corner of the specification, or one of the project's crossings."""
+    corner = corners().get(name) or CROSSINGS.get(name)
     if corner is None:
         raise KeyError(f"unknown corner {name}")
+    return corner
+
+
+def header_text(name):
+    corner = settings(name)
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
     process = corner["process"]
     res = corner.get("res", "nom")

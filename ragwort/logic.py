@@ -20,6 +20,7 @@ COLD_START = ["cold_start_n8", "cold_start_n12", "cold_start_n16"]
 RELOCK = ["relock_n8", "relock_n12", "relock_n16"]
 HOLD_TEN_MS = "hold_standby_ten_ms_relocks"
 OUT_OF_BAND = ["target_below", "target_above"]
+DRIFT = "relock_after_drift_since_calibration"
 # the reset test's register reads, counted as one case
 RESET_READ = "reset_values_read_back"
 
@@ -94,12 +95,14 @@ def figures_from(outcomes, records):
     relock_names = [n for n in RELOCK + [HOLD_TEN_MS] if n in outcomes]
     relock = worst(relock_names, "relock_us") if relock_names else float("nan")
     flagged = all(records.get(n, {}).get("flagged") == 1 for n in OUT_OF_BAND)
+    drift = records.get("relock_after_drift", {}).get("relock_us", float("nan"))
     return {
         "cases": len(outcomes),
         "failures": sum(1 for passed in outcomes.values() if not passed),
         "out_of_band_flagged": int(flagged),
         "cold_lock_us": cold,
         "relock_us": relock,
+        "drift_relock_us": drift if DRIFT in outcomes else float("nan"),
     }
 
 

@@ -35,7 +35,7 @@ module ragwort_ctrl
   logic [CountWidth-1:0] edges, count;
   logic                  count_start, count_settle, count_done;
   logic                  late_seen, judge, judge_clear, clean, late_run;
-  logic                  stale;
+  logic                  stale, deep_in_force;
   logic [Flags-1:0]      flag_set;
   state_e                state;
 
@@ -52,6 +52,7 @@ module ragwort_ctrl
     .pslverr_o   (pslverr),
     .lock_i      (lock),
     .stale_i     (stale),
+    .deep_i      (deep_in_force),
     .state_i     (state),
     .band_i      (band),
     .code_i      (code),
@@ -129,6 +130,7 @@ module ragwort_ctrl
     .pfd_rst_o      (pfd_rst),
     .lock_o         (lock),
     .stale_o        (stale),
+    .deep_o         (deep_in_force),
     .flag_set_o     (flag_set)
   );
 

@@ -9,7 +9,8 @@ module ragwort_edge_sync
 
   logic [CountWidth-1:0] binary_q, binary_d;
   logic [CountWidth-1:0] gray_q;
-  logic [CountWidth-1:0] first_q, second_q;
+  logic [CountWidth-1:0] first_q, second_q, held_q;
+  logic [CountWidth-1:0] decoded, edges_q;
 
   // divider edge count, gray coded in the div_clk domain
   assign binary_d = binary_q + 1'b1;
@@ -39,8 +40,24 @@ module ragwort_edge_sync
   // gray to binary
   always_comb begin
     for (int i = 0; i < CountWidth; i++) begin
-      edges_o[i] = ^(second_q >> i);
+      decoded[i] = ^(held_q >> i);
     end
   end
+
+  // Two rising-edge stages, one before the decode and one after it, so the
+  // decode and then the window's subtraction and compares each get a whole
+  // reference cycle at the slow corner. Both ends of a count move by the
+  // same cycles, so the counts do not change.
+  always_ff @(posedge ref_clk or negedge rst_ni) begin
+    if (!rst_ni) begin
+      held_q  <= '0;
+      edges_q <= '0;
+    end else begin
+      held_q  <= second_q;
+      edges_q <= decoded;
+    end
+  end
+
+  assign edges_o = edges_q;
 
 endmodule

@@ -15,6 +15,7 @@ module ragwort_regs
 
   input  logic             lock_i,
   input  logic             stale_i,
+  input  logic             deep_i,
   input  state_e           state_i,
   input  logic [2:0]       band_i,
   input  logic [4:0]       code_i,
@@ -78,6 +79,7 @@ module ragwort_regs
         prdata_o[Flags-1:0] = flags_q;
         prdata_o[8]         = lock_i;
         prdata_o[12]        = stale_i;
+        prdata_o[13]        = deep_i;
         prdata_o[18:16]     = state_i;
       end
       AddrCal:    begin

@@ -34,6 +34,7 @@ module ragwort_sequencer
   output logic                  pfd_rst_o,
   output logic                  lock_o,
   output logic                  stale_o,
+  output logic                  deep_o,
   output logic [Flags-1:0]      flag_set_o
 );
 
@@ -52,7 +53,7 @@ module ragwort_sequencer
   localparam logic [RefreshBits-1:0] RefreshEntry = RefreshBits'(RefreshLead + RefreshWidth);
   localparam int unsigned LeadBits = $clog2(RefreshLead + 1);
   localparam logic [4:0] StoreCycles = 5'(StoreSettle);
-  localparam logic [LeadBits-1:0] WakeLead = LeadBits'(RefreshLead);
+  localparam logic [LeadBits-1:0] StringLead = LeadBits'(RefreshLead);
 
   localparam logic [7:0] CloseTimeout = 8'd255;
   localparam logic [7:0] JudgeFrom    = 8'd3;
@@ -93,11 +94,13 @@ module ragwort_sequencer
   logic                  div_rst_q, div_rst_d;
   logic [RefreshBits-1:0] refresh_q, refresh_d;
   logic [4:0]            store_q, store_d;
-  logic [LeadBits-1:0]   wake_q, wake_d;
+  logic                  wake_q, wake_d;
+  logic [LeadBits-1:0]   string_q, string_d;
 
   logic                  fast, rises, falls, dropped, up, crossed;
   logic                  begin_calibration, restart, enter_refresh;
-  logic                  refresh_on, refresh_drive;
+  logic                  refresh_on, refresh_drive, closed, parked, lead_wait;
+  logic                  osc_en_d, cp_en_d, preset_d, dac_en_d, dac_hold_d, pfd_rst_d;
   logic [2:0]            band_bit, band_next;
   logic [4:0]            code_bit, code_next;
 
@@ -110,6 +113,44 @@ module ragwort_sequencer
   assign refresh_on    = store_q != '0 || refresh_q < RefreshLead + RefreshWidth + RefreshTrail;
   assign refresh_drive = store_q != '0
                          || ((refresh_q >= RefreshLead) && (refresh_q < RefreshLead + RefreshWidth));
+
+  // A failed calibration or a CLOSE time-out parks the ring, pump and DAC as
+  // deep standby does, until recal, a new N or enable.
+  assign parked = (state_q == CalCode && failed_q) || (state_q == Close && timed_out_q);
+
+  // analog enables of the state in force, taken by the falling-edge stage below
+  assign closed = (state_q == Locked) || (state_q == Close && released_q);
+
+  always_comb begin
+    osc_en_d   = 1'b1;
+    cp_en_d    = closed;
+    preset_d   = !closed;
+    dac_en_d   = !closed;
+    dac_hold_d = 1'b0;
+    pfd_rst_d  = !closed;
+    if (state_q == Reset) osc_en_d = 1'b0;
+    if (state_q == Standby || parked) begin
+      osc_en_d = 1'b0;
+      cp_en_d  = 1'b0;
+      preset_d  = 1'b0;
+      dac_en_d  = 1'b0;
+      pfd_rst_d = 1'b1;
+    end
+    if (state_q == Standby && !deep_q) begin
+      preset_d   = 1'b1;
+      dac_en_d   = refresh_on || wake_q;
+      dac_hold_d = !refresh_drive;
+    end
+  end
+
+  // cycles that the dac's string has been on, up to the lead
+  assign string_d = !dac_en_d ? '0 : (string_q == StringLead) ? StringLead : string_q + 1'b1;
+
+  // An exit from hold standby (a wake or a cleared enable) keeps the output
+  // path open in STANDBY until the string has been on for the lead, whatever
+  // the phase of the refresh schedule.
+  assign lead_wait = (state_q == Standby) && !deep_q && (!standby_i || !enable_i)
+                     && (string_d != StringLead);
 
   // a count that falls as band or code rises means the divider dropped edges
   always_comb begin
@@ -234,6 +275,7 @@ module ragwort_sequencer
             final_d = 1'b0;
             if ((code_q == '0 && fast) || (code_q == EndCode && count_i < CountTarget)) begin
               failed_d                 = 1'b1;
+              stale_d                  = 1'b1;
               flag_set_o[FlagCalFail] = 1'b1;
             end else begin
               // the last trial that read fast was the code above
@@ -241,6 +283,7 @@ module ragwort_sequencer
                 code_d = code_q + 5'd1;
               end
               state_d     = Close;
+              stale_d     = 1'b0;
               hold_d      = CalibratedHold;
               released_d  = 1'b0;
               timer_d     = '0;
@@ -269,6 +312,7 @@ module ragwort_sequencer
             count_settle_o = 1'b0;
           end else if (timer_q == CloseTimeout) begin
             timed_out_d                   = 1'b1;
+            stale_d                       = 1'b1;
             flag_set_o[FlagCloseTimeout] = 1'b1;
           end else begin
             timer_d = timer_q + 8'd1;
@@ -325,11 +369,9 @@ module ragwort_sequencer
       Standby: begin
         if (store_q != '0) store_d = store_q - 1'b1;
         else refresh_d = (refresh_q == RefreshLast) ? '0 : refresh_q + 1'b1;
-        if (standby_i) begin
-          wake_d = '0;
-        end else if (!deep_q && wake_q != WakeLead && (wake_q != '0 || !refresh_on)) begin
-          // from hold the string is on RefreshLead cycles before the output path closes
-          wake_d = wake_q + 1'b1;
+        wake_d = lead_wait;
+        if (standby_i || lead_wait || !enable_i) begin
+          // stays
         end else if (n_i != n_q || stale_q) begin
           begin_calibration = 1'b1;
         end else begin
@@ -354,10 +396,9 @@ module ragwort_sequencer
       count_start_o = 1'b1;
     end
 
-    // restarts
-    restart = recal_i && (state_q != Reset) && !standby_i;
-    // recal with standby set keeps the ring off, and the stale code recalibrates on the wake
-    if (recal_i && standby_i && (state_q != Reset)) stale_d = 1'b1;
+    // restarts: recal in standby keeps the ring off, and the stale code recalibrates on the wake
+    restart = recal_i && (state_q != Reset) && (state_q != Standby);
+    if (recal_i && (state_q == Standby)) stale_d = 1'b1;
     if (div_write_i && (state_q == CalBand || state_q == CalCode || state_q == Close
                         || state_q == Locked || state_q == Refresh)) begin
       restart = 1'b1;
@@ -374,14 +415,15 @@ module ragwort_sequencer
       above_valid_d  = 1'b0;
       below_valid_d  = 1'b0;
       prev_valid_d   = 1'b0;
-      stale_d        = 1'b0;
+      stale_d        = 1'b1;
       lock_d         = 1'b0;
       released_d     = 1'b0;
+      timed_out_d    = 1'b0;
       count_start_o  = 1'b1;
       count_settle_o = 1'b1;
     end
 
-    if (!enable_i) begin
+    if (!enable_i && !lead_wait) begin
       state_d       = Reset;
       band_d        = ResetBand;
       code_d        = ResetCode;
@@ -398,7 +440,7 @@ module ragwort_sequencer
       deep_d    = deep_i;
       refresh_d = RefreshEntry;
       store_d   = (state_q == Refresh) ? StoreCycles : '0;
-      wake_d    = '0;
+      wake_d    = 1'b0;
     end
   end
 
@@ -406,9 +448,10 @@ module ragwort_sequencer
   always_comb begin
     div_rst_d = 1'b1;
     unique case (state_d)
-      CalBand, CalCode, Refresh, Locked: div_rst_d = 1'b0;
-      Close:                             div_rst_d = !released_d;
-      default:                           div_rst_d = 1'b1;
+      CalBand, Refresh, Locked: div_rst_d = 1'b0;
+      CalCode:                  div_rst_d = failed_d;
+      Close:                    div_rst_d = !released_d || timed_out_d;
+      default:                  div_rst_d = 1'b1;
     endcase
   end
 
@@ -442,7 +485,8 @@ module ragwort_sequencer
       div_rst_q     <= 1'b1;
       refresh_q     <= '0;
       store_q       <= '0;
-      wake_q        <= '0;
+      wake_q        <= 1'b0;
+      string_q      <= '0;
     end else begin
       state_q       <= state_d;
       band_q        <= band_d;
@@ -473,40 +517,12 @@ module ragwort_sequencer
       refresh_q     <= refresh_d;
       store_q       <= store_d;
       wake_q        <= wake_d;
+      string_q      <= string_d;
     end
   end
 
   // analog enables, retimed to the falling edge of ref
-  logic osc_en_d, cp_en_d, preset_d, dac_en_d, dac_hold_d, pfd_rst_d;
   logic osc_en_q, cp_en_q, preset_q, dac_en_q, dac_hold_q, pfd_rst_q;
-  // falling edges that dac_en has stood high, up to RefreshLead
-  logic [LeadBits-1:0] string_on_q, string_on_d;
-  logic closed;
-
-  always_comb begin
-    closed     = (state_q == Locked) || (state_q == Close && released_q);
-    osc_en_d   = 1'b1;
-    cp_en_d    = closed;
-    preset_d   = !closed;
-    dac_en_d   = !closed;
-    dac_hold_d = 1'b0;
-    pfd_rst_d  = !closed;
-    unique case (state_q)
-      Reset: osc_en_d = 1'b0;
-      Standby: begin
-        osc_en_d   = 1'b0;
-        dac_en_d   = !deep_q && (refresh_on || wake_q != '0);
-        dac_hold_d = !deep_q && !refresh_drive;
-        preset_d   = !deep_q;
-      end
-      default: ;
-    endcase
-
-    // Any other exit from hold standby (a cleared enable, a recal) keeps the
-    // dac's output path open until its string has been on RefreshLead cycles.
-    string_on_d = !dac_en_q ? '0 : (string_on_q == WakeLead) ? WakeLead : string_on_q + 1'b1;
-    if (dac_hold_q && string_on_d != WakeLead) dac_hold_d = 1'b1;
-  end
 
   always_ff @(negedge ref_clk or negedge rst_ni) begin
     if (!rst_ni) begin
@@ -516,7 +532,6 @@ module ragwort_sequencer
       dac_en_q   <= 1'b1;
       dac_hold_q <= 1'b0;
       pfd_rst_q  <= 1'b1;
-      string_on_q <= WakeLead;
     end else begin
       osc_en_q   <= osc_en_d;
       cp_en_q    <= cp_en_d;
@@ -524,7 +539,6 @@ module ragwort_sequencer
       dac_en_q   <= dac_en_d;
       dac_hold_q <= dac_hold_d;
       pfd_rst_q  <= pfd_rst_d;
-      string_on_q <= string_on_d;
     end
   end
 
@@ -543,5 +557,6 @@ module ragwort_sequencer
   assign pfd_rst_o  = pfd_rst_q;
   assign lock_o     = lock_q;
   assign stale_o    = stale_q;
+  assign deep_o     = (state_q == Standby) && deep_q;
 
 endmodule

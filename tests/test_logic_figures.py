@@ -160,9 +160,20 @@ def test_synthesis_check_fails_on_an_asynchronous_load(tmp_path):
     root = copy_logic(tmp_path)
     catch = root / "rtl/ragwort_late_catch.sv"
     text = catch.read_text()
-    flop = ("  always_ff @(posedge ref_clk or posedge set) begin\n"
+    flop = ("  always_ff @(negedge ref_clk or posedge set) begin\n"
             "    if (set) caught_q <= 1'b1;\n")
     assert flop in text
     catch.write_text(text.replace("assign set = late_i && rst_ni;", "assign set = late_i || !rst_ni;")
                      .replace(flop, flop.replace("caught_q <= 1'b1", "caught_q <= rst_ni")))
     assert synthesis_check(root).returncode != 0
+
+
+def test_drift_relock_read_from_its_own_case():
+    outcomes = {logic.DRIFT: True, "relock_n8": True}
+    records = {"relock_after_drift": {"relock_us": 1.3}, "relock_n8": {"relock_us": 0.9}}
+    figures = logic.figures_from(outcomes, records)
+    assert figures["drift_relock_us"] == pytest.approx(1.3)
+    assert figures["relock_us"] == pytest.approx(0.9)
+    del records["relock_after_drift"]
+    assert math.isnan(logic.figures_from(outcomes, records)["drift_relock_us"])
+    assert math.isnan(logic.figures_from({"relock_n8": True}, {"relock_n8": {"relock_us": 0.9}})["drift_relock_us"])

@@ -69,7 +69,8 @@ def scaled(params, factor):
 FIELDS = [("band", 3), ("code", 5), ("n", 5), ("osc_en", 1), ("cp_en", 1), ("preset", 1),
           ("dac_en", 1), ("dac_hold", 1), ("div_rst", 1), ("pfd_rst", 1), ("lock", 1), ("irq", 1),
           ("state", 3), ("released", 1), ("deep", 1), ("failed", 1), ("stale", 1), ("flags", 4),
-          ("done", 1), ("count", 10)]
+          ("done", 1), ("count", 10), ("late_seen", 1), ("timed_out", 1), ("standby", 1),
+          ("refresh", 9)]
 DIV_SLOTS, LATE_SLOTS = 8, 2
 SLOT_BITS = 16
 
@@ -110,6 +111,10 @@ class Bench:
         self.on_cycle = []
         self.late_muted = False
         self.late_open = False
+        # pulses on late for the coming cycles, a list a cycle, and the fall of one
+        # that spans the next ref edge
+        self.late_queue = []
+        self.late_carry_s = None
         self.stamp = 0
         self.previous = None
         # cycles that dac_en has stood high, up to REFRESH_LEAD
@@ -133,42 +138,47 @@ class Bench:
         self.release_ps = get_sim_time("ps")
 
     def _check_enables(self, entry):
-        """The enables of the state table, decoded from the state of the cycle before."""
+        """The enables of the architecture's state table, against the state of the cycle before.
+
+        The enables change on the falling edge after the state does, so an
+        entry's enables belong to the state of the entry before it, and its
+        div_rst, which changes with the state, to its own.
+        """
         previous = self.previous
-        state = entry["state"]
         if previous is None:
             return
         before = previous["state"]
-        expect = {}
-        if before in (CAL_BAND, CAL_CODE, REFRESH):
-            expect = dict(osc_en=1, dac_en=1, preset=1, cp_en=0, pfd_rst=1, dac_hold=0)
-        elif before == RESET:
-            expect = dict(osc_en=0, preset=1, cp_en=0, pfd_rst=1, dac_hold=0)
-        elif before == LOCKED or (before == CLOSE and previous["released"]):
-            expect = dict(osc_en=1, dac_en=0, preset=0, cp_en=1, pfd_rst=0, dac_hold=0)
-        elif before == CLOSE:
-            expect = dict(osc_en=1, dac_en=1, preset=1, cp_en=0, pfd_rst=1, dac_hold=0)
-        elif before == STANDBY and previous["deep"]:
-            expect = dict(osc_en=0, cp_en=0, pfd_rst=1, dac_en=0, preset=0, dac_hold=0)
+        state = entry["state"]
+        parked_before = ((before == CAL_CODE and previous["failed"])
+                         or (before == CLOSE and previous["timed_out"]))
+        if parked_before or (before == STANDBY and previous["deep"]):
+            expect = dict(osc_en=0, cp_en=0, dac_en=0, preset=0, dac_hold=0, pfd_rst=1)
         elif before == STANDBY:
-            # dac_en and dac_hold follow the refresh pulses, checked below
-            expect = dict(osc_en=0, cp_en=0, pfd_rst=1, preset=1)
-        if state in (CAL_BAND, CAL_CODE, REFRESH, LOCKED):
-            expect["div_rst"] = 0
-        elif state in (RESET, STANDBY):
+            # dac_en and dac_hold follow the refresh pulses and the wake's lead, checked below
+            expect = dict(osc_en=0, cp_en=0, preset=1, pfd_rst=1)
+        elif before == LOCKED or (before == CLOSE and previous["released"]):
+            expect = dict(osc_en=1, cp_en=1, dac_en=0, preset=0, dac_hold=0, pfd_rst=0)
+        elif before == RESET:
+            expect = dict(osc_en=0, cp_en=0, dac_en=1, preset=1, dac_hold=0, pfd_rst=1)
+        else:
+            # CAL_BAND, CAL_CODE, REFRESH and CLOSE before the release: the loop open on the preset
+            expect = dict(osc_en=1, cp_en=0, dac_en=1, preset=1, dac_hold=0, pfd_rst=1)
+
+        parked = (state == CAL_CODE and entry["failed"]) or (state == CLOSE and entry["timed_out"])
+        if state in (RESET, STANDBY) or parked:
             expect["div_rst"] = 1
+        elif state == CLOSE:
+            expect["div_rst"] = 0 if entry["released"] else 1
+        else:
+            expect["div_rst"] = 0
         if state == RESET and before == RESET:
             expect.update(band=4, code=16)
-        string_on = min(self.string_on + 1, REFRESH_LEAD) if previous["dac_en"] else 0
-        if expect.get("dac_hold") == 0 and previous["dac_hold"] and string_on < REFRESH_LEAD:
-            # out of hold standby other than by a wake, the path stays open until the
-            # string has been on for the lead
-            expect["dac_hold"] = 1
         wrong = {k: entry[k] for k, v in expect.items() if entry[k] != v}
         if wrong:
             self.enable_errors.append((self.cycle, STATES[before], STATES[state], wrong))
 
         # the dac's output path closes only once its string is on, and opens before it turns off
+        string_on = min(self.string_on + 1, REFRESH_LEAD) if previous["dac_en"] else 0
         order = []
         if entry["preset"] and not entry["dac_en"] and not entry["dac_hold"]:
             order.append("preset on a dac that is off")
@@ -243,6 +253,15 @@ class Bench:
                 self.late_open = True
             else:
                 late_falls.append(max(delay(stop), delay(start) + 1))
+        if self.late_carry_s is not None:
+            late_falls.append(delay(self.late_carry_s))
+            self.late_carry_s = None
+        for start, stop in (self.late_queue.pop(0) if self.late_queue else []):
+            late_rises.append(delay(start))
+            if stop >= self.loop.ref_period_s:
+                self.late_carry_s = stop - self.loop.ref_period_s
+            else:
+                late_falls.append(delay(stop))
         if len(late_rises) > LATE_SLOTS or len(late_falls) > LATE_SLOTS:
             raise RuntimeError("more late pulses in one cycle than the testbench takes")
 
@@ -422,13 +441,27 @@ async def target_case(dut, name, factor_of, fail_expected):
     if fail_expected:
         assert flagged, "target out of reach not flagged"
         assert bench.last["irq"] == 1, "cal_fail raised no irq"
+        start = len(bench.history)
         await bench.cycles(300)
         assert bench.last["lock"] == 0
         assert bench.last["state"] == CAL_CODE, "left CAL_CODE after cal_fail"
+        assert_parked(bench.history[start:], "after cal_fail")
+        assert stale(await bench.status()), "code not marked stale after cal_fail"
     else:
         assert not flagged, "reachable target flagged"
         assert await bench.until(bench.locked, 300), "reachable target did not lock"
         assert band == 0 and code in (0, 1), f"band {band} code {code}"
+
+
+def stale(status):
+    return (status >> 12) & 1
+
+
+def assert_parked(entries, when):
+    """Ring, pump and DAC parked as in deep standby, the divider held."""
+    awake = [h["cycle"] for h in entries
+             if (h["osc_en"], h["cp_en"], h["dac_en"], h["preset"], h["div_rst"]) != (0, 0, 0, 0, 1)]
+    assert not awake, f"not parked {when} in cycles {awake[:4]}"
 
 
 def below_band0(params, target):
@@ -806,8 +839,11 @@ async def close_timeout_flags_and_recal_leaves(dut):
     assert flagged, "CLOSE did not time out"
     await bench.cycles(2)
     assert bench.last["irq"] == 1, "time-out raised no irq"
+    start = len(bench.history)
     await bench.cycles(100)
     assert bench.last["state"] == CLOSE and not bench.last["lock"]
+    assert_parked(bench.history[start:], "after a CLOSE time-out")
+    assert stale(await bench.status()), "code not marked stale after a time-out"
     bench.loop.fb_jitter_s = 0.0
     await bench.write(ADDR_CTRL, CTRL_ENABLE | CTRL_RECAL)
     assert await bench.until(bench.in_state(CAL_BAND), 5), "recal did not leave CLOSE"
@@ -868,7 +904,7 @@ async def disable_in_hold_standby_keeps_the_dac_order(dut):
     await bench.cycles(40)
     start = len(bench.history)
     await bench.write(ADDR_CTRL, 0)
-    assert await bench.until(bench.in_state(RESET), 5), "clearing enable did not reset"
+    assert await bench.until(bench.in_state(RESET), REFRESH_LEAD + 5), "clearing enable did not reset"
     await bench.cycles(REFRESH_LEAD + 2)
     seen = bench.history[start:]
     assert any(h["dac_en"] and h["dac_hold"] for h in seen), "no cycle with the string on and the path open"
@@ -891,10 +927,6 @@ async def lock_low_through_refresh(dut):
     dut._log.info(f"REFRESH for {len(refresh)} cycles, lock low from its first")
 
 
-def stale(status):
-    return (status >> 12) & 1
-
-
 async def wake_recalibrates(bench):
     """Wake from standby with a stale code: calibration runs again, then the loop locks."""
     restart = len(bench.history)
@@ -912,7 +944,7 @@ async def standby_after_cal_fail_quiets_the_tile(dut):
     await bench.cold_start(n)
     assert await bench.until(bench.flagged(CAL_FAIL), 900), "target out of reach not flagged"
     await bench.cycles(20)
-    assert bench.last["state"] == CAL_CODE and bench.last["osc_en"] == 1
+    assert bench.last["state"] == CAL_CODE and bench.last["osc_en"] == 0, "not parked after cal_fail"
     await bench.write(ADDR_CTRL, CTRL_ENABLE | CTRL_STANDBY)
     assert await bench.until(bench.in_state(STANDBY), 5), "standby after cal_fail not reached"
     start = len(bench.history)
@@ -1089,3 +1121,201 @@ async def register_writes(dut):
     assert not (await bench.status()) & CAL_FAIL, "cal_fail not cleared by writing 1"
     await bench.cycles(2)
     assert bench.last["irq"] == 0, "irq stayed high after the clear"
+
+
+# late pulses near lock (H2)
+
+async def late_pulses_case(dut, name, pulse_s):
+    """1, 2 and 3 late pulses in a row must read as 1, 2 and 3 late cycles, and lock stays."""
+    bench = await locked_bench(dut, 16)
+    read = []
+    for count in (1, 2, 3):
+        await bench.cycles(30)
+        start = len(bench.history)
+        bench.late_queue = [[pulse_s] for _ in range(count)]
+        await bench.cycles(30)
+        seen = bench.history[start:]
+        read.append(sum(h["late_seen"] for h in seen))
+        assert all(h["lock"] for h in seen), f"{count} late pulses dropped lock"
+    status = await bench.status()
+    dut._log.info(f"{name}: 1, 2 and 3 pulses read as {read} late cycles")
+    assert read == [1, 2, 3], f"1, 2 and 3 late pulses read as {read} late cycles"
+    assert not status & LOSS_OF_LOCK, "late pulses under the loss-of-lock run flagged loss of lock"
+
+
+@cocotb.test()
+async def late_pulses_ref_leading_count_once(dut):
+    # ref leads fb by 3 ns: late from 1 ns after the ref edge to fb's edge and the reset
+    await late_pulses_case(dut, "ref leading", (1.0e-9, 3.3e-9))
+
+
+@cocotb.test()
+async def late_pulses_fb_leading_count_once(dut):
+    # fb leads by 3 ns: late from 1 ns after fb's edge, across the ref edge, to the reset
+    await late_pulses_case(dut, "fb leading", (T_REF_S - 2.0e-9, T_REF_S + 0.3e-9))
+
+
+# a wake at each phase of a refresh pulse (H4)
+
+# cycles from the entry at which a register write starts to the entry that shows it
+WRITE_LATENCY = 3
+
+
+@cocotb.test()
+async def wake_at_each_phase_of_a_refresh(dut):
+    """A wake at each of the first 17 phases of a refresh pulse gets the string's lead and the
+    whole wake preset, and dac_hold is low once the loop is closed."""
+    bench = await locked_bench(dut, 16)
+    phases = REFRESH_LEAD + REFRESH_WIDTH + REFRESH_TRAIL
+    results = []
+    for phase in range(phases):
+        await standby(bench, deep=False)
+        before = (phase - WRITE_LATENCY) % REFRESH_PERIOD
+        assert await bench.until(lambda entry: entry["state"] == STANDBY and entry["refresh"] == before,
+                                 REFRESH_PERIOD + 40), "refresh phase not reached"
+        start = len(bench.history)
+        locked, us = await wake(bench)
+        seen = bench.history[start:]
+        woke = next(k for k, h in enumerate(seen) if not h["standby"])
+        assert seen[woke]["refresh"] == phase, f"woke at phase {seen[woke]['refresh']}, not {phase}"
+        closed = next(k for k in range(woke, len(seen)) if not seen[k]["preset"])
+        # enables belong to the state of the entry before
+        full = sum(1 for k in range(woke + 1, closed)
+                   if seen[k - 1]["state"] == CLOSE and not seen[k - 1]["released"]
+                   and (seen[k]["preset"], seen[k]["dac_en"], seen[k]["dac_hold"]) == (1, 1, 0))
+        # the string's cycles before the path closed for good, in the whole record
+        first = start + closed
+        while (bench.history[first - 1]["preset"], bench.history[first - 1]["dac_en"],
+               bench.history[first - 1]["dac_hold"]) == (1, 1, 0):
+            first -= 1
+        lead = 0
+        while bench.history[first - 1 - lead]["dac_en"]:
+            lead += 1
+        hold_in_lock = [h["cycle"] for h in seen if h["state"] == LOCKED and h["dac_hold"]]
+        results.append((phase, lead, full, us))
+        assert locked and us <= RELOCK_LIMIT_US, f"phase {phase}: no relock within 2 us"
+        assert full == HOLD_WAKE_HOLD, f"phase {phase}: {full} cycles of the wake preset"
+        assert lead >= REFRESH_LEAD, f"phase {phase}: path closed with the string on {lead} cycles"
+        assert not hold_in_lock, f"phase {phase}: dac_hold high in LOCKED"
+    dut._log.info("phase, string lead, preset cycles, relock us: "
+                  + ", ".join(f"({p}, {lead}, {full}, {us:.3f})" for p, lead, full, us in results))
+    assert not bench.enable_errors, f"enables wrong: {bench.enable_errors[:4]}"
+
+
+# stale and the standby mode (H5)
+
+@cocotb.test()
+async def recal_with_standby_in_calibration_clears_stale(dut):
+    params = Params.load(params_path())
+    bench = Bench(dut, params)
+    await bench.cold_start(12)
+    assert await bench.until(bench.in_state(CAL_CODE), 1000)
+    await bench.cycles(40)
+    await bench.write(ADDR_CTRL, CTRL_ENABLE | CTRL_STANDBY | CTRL_RECAL)
+    assert await bench.until(bench.in_state(CAL_BAND), 3), "recal in calibration did not restart it"
+    await bench.cycles(50)
+    await bench.write(ADDR_CTRL, CTRL_ENABLE)
+    assert await bench.until(bench.locked, 1200), "no lock after the restarted calibration"
+    assert not stale(await bench.status()), "stale after a calibration with no recal since it began"
+    await standby(bench, deep=False)
+    await bench.cycles(20)
+    start = len(bench.history)
+    locked, us = await wake(bench)
+    dut._log.info(f"recal with standby restarted the calibration; relock {us:.3f} us")
+    assert locked and us <= RELOCK_LIMIT_US
+    assert CAL_BAND not in {h["state"] for h in bench.history[start:]}, "the wake recalibrated"
+    assert not bench.enable_errors, f"enables wrong: {bench.enable_errors[:4]}"
+
+
+def deep_in_force(status):
+    return (status >> 13) & 1
+
+
+@cocotb.test()
+async def status_shows_the_standby_mode_in_force(dut):
+    bench = await locked_bench(dut, 16)
+    await standby(bench, deep=False)
+    assert not deep_in_force(await bench.status())
+    # deep written in hold standby is taken at the next entry
+    await bench.write(ADDR_CTRL, CTRL_ENABLE | CTRL_STANDBY | CTRL_DEEP)
+    await bench.cycles(5)
+    assert (await bench.read(ADDR_CTRL)) & CTRL_DEEP, "deep did not read back"
+    assert not deep_in_force(await bench.status()), "STATUS shows deep while hold is in force"
+    locked, _ = await wake(bench)
+    assert locked
+    assert not deep_in_force(await bench.status()), "STATUS shows deep in lock"
+    await standby(bench, deep=True)
+    assert deep_in_force(await bench.status()), "STATUS does not show deep standby"
+    assert bench.last["dac_en"] == 0 and bench.last["preset"] == 0
+    locked, us = await wake(bench)
+    assert locked and us <= RELOCK_LIMIT_US
+    assert not bench.enable_errors, f"enables wrong: {bench.enable_errors[:4]}"
+
+
+# parking after a failure (J3)
+
+@cocotb.test()
+async def parked_tile_leaves_on_recal_new_n_or_enable(dut):
+    """A target outside every band parks the tile; recal, a new N and enable each restart it."""
+    base = Params.load(params_path())
+    n = 8
+    bench = Bench(dut, scaled(base, above_band7(base, n * base.f_ref_hz)))
+    await bench.cold_start(n)
+    leave = {"recal": (ADDR_CTRL, CTRL_ENABLE | CTRL_RECAL), "new N": (ADDR_DIV, 8),
+             "enable": (ADDR_CTRL, 0)}
+    for way, (address, value) in leave.items():
+        assert await bench.until(bench.flagged(CAL_FAIL), 1000), f"not flagged before {way}"
+        await bench.cycles(3)
+        start = len(bench.history)
+        await bench.cycles(200)
+        assert_parked(bench.history[start:], f"before {way}")
+        assert stale(await bench.status())
+        await bench.write(ADDR_STATUS, CAL_FAIL)
+        await bench.write(address, value)
+        if way == "enable":
+            assert await bench.until(bench.in_state(RESET), 3), "clearing enable did not reset"
+            await bench.write(ADDR_CTRL, CTRL_ENABLE)
+        assert await bench.until(bench.in_state(CAL_BAND), 5), f"{way} did not restart calibration"
+        assert bench.last["osc_en"] == 1 or bench.history[-2]["state"] != CAL_BAND
+    assert await bench.until(bench.flagged(CAL_FAIL), 1000)
+    assert not bench.enable_errors, f"enables wrong: {bench.enable_errors[:4]}"
+
+
+# drift since calibration (S3)
+
+CROSSING_PARAMS = Path(__file__).resolve().parent
+
+
+@cocotb.test()
+async def relock_after_drift_since_calibration(dut):
+    """Calibrated on a typical die at 1.89 V and -40 C, it relocks at 1.71 V and 125 C within
+    2 us from the code that REFRESH counted on the drifted oscillator."""
+    cold = Params.load(CROSSING_PARAMS / "params_tt_cold_1v89.json")
+    hot = Params.load(CROSSING_PARAMS / "params_tt_hot_1v71.json")
+    n = 16
+    bench = Bench(dut, cold)
+    locked, _ = await bench.lock_from_cold(n)
+    assert locked, "no cold lock at 1.89 V and -40 C"
+    band, code = await bench.cal()
+
+    # the die swings to 1.71 V and 125 C with the loop closed
+    bench.params = bench.loop.params = hot
+    bench.loop.leakage_a = hot.leakage_a
+    assert await bench.until(bench.locked, 2000), "no lock after the swing"
+    await bench.cycles(100)
+    await bench.write(ADDR_STATUS, ALL_FLAGS)
+    await standby(bench, deep=False)
+    stored_band, stored = await bench.cal()
+    assert not stale(await bench.status()), "REFRESH marked the drifted code stale"
+    await bench.cycles(40)
+    start = len(bench.history)
+    locked, us = await wake(bench)
+    drift_lsb = lock_vctl(hot, band, n * hot.f_ref_hz)
+    drift_lsb = (drift_lsb - hot.dac_v[code]) / hot.lsb_v if drift_lsb is not None else float("nan")
+    dut._log.info(f"band {band}: code {code} at calibration, {stored} stored by REFRESH; the lock point "
+                  f"after the swing is {drift_lsb:+.2f} LSB from the calibrated code; relock {us:.3f} us")
+    record("relock_after_drift", relock_us=us, drift_lsb=drift_lsb, code=code, stored=stored)
+    assert stored_band == band
+    assert CAL_BAND not in {h["state"] for h in bench.history[start:]}, "the wake recalibrated"
+    assert locked and us <= RELOCK_LIMIT_US, f"relock {us:.3f} us after the drift"
+    assert not bench.enable_errors, f"enables wrong: {bench.enable_errors[:4]}"

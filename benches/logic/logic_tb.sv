@@ -52,7 +52,9 @@ module logic_tb (
     count_fall = dut.u_window.count_o;
   end
 
-  assign observed = {20'd0, count_fall, done_fall, dut.u_regs.flags_q, dut.u_sequencer.stale_q,
+  assign observed = {8'd0, dut.u_sequencer.refresh_q, dut.u_regs.standby_q,
+                     dut.u_sequencer.timed_out_q, dut.u_late_catch.late_seen_o,
+                     count_fall, done_fall, dut.u_regs.flags_q, dut.u_sequencer.stale_q,
                      dut.u_sequencer.failed_q, dut.u_sequencer.deep_q,
                      dut.u_sequencer.released_q, dut.u_sequencer.state_q, irq, lock, pfd_rst,
                      div_rst, dac_hold, dac_en, preset, cp_en, osc_en, n, code, band};
