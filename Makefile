@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all install test signoff layout extraction params layout-plot rtl logic lock vco tuning stress currents plots clean
+.PHONY: all install test signoff layout extraction params layout-plot rtl logic flow lock vco tuning stress currents plots clean
 
 all: signoff
 
@@ -49,6 +49,10 @@ rtl:
 
 logic: install
 	$(PYTHON) benches/logic.py --folder build/logic/bench
+
+# the logic through the stock OpenROAD flow, on two threads
+flow:
+	$(PYTHON) benches/flow.py --cores 2
 
 lock:
 	$(PYTHON) benches/lock.py --corner $(CORNER)
