@@ -183,9 +183,14 @@ through again by hand against the plan and holds for it.
      - REFRESH counts before every standby and stores the nearer code
        (V1 below replaced the comparator).
      - Logic bench ``refresh_stores_nearer_code`` shows the count on a moved
-       oscillator curve. The case with the blocks measured at a drifted
-       supply and temperature is not built, and stands in
-       ``signoff/pending``.
+       oscillator curve, and ``relock_after_drift_since_calibration`` runs
+       a typical die calibrated with the model's parameters at 1.89 V and
+       -40 C and relocked with those at 1.71 V and 125 C (both files from
+       ``make params`` on the drawn block's extraction): at N = 16 band 4
+       is calibrated at code 17, the lock point moves 4.37 LSB down, REFRESH
+       stores code 13, and the wake relocks in 1.30 us without calibrating
+       (``make logic``, outside CI; the logic bench in the sign-off runs the
+       same case).
 
 Review of the first transistor loop
 -----------------------------------
@@ -637,3 +642,225 @@ Review of the plan revised after the extracted loop
        run several LSB off until standby.
      - The logic case ``lock_low_through_refresh`` holds lock low from the
        entry to REFRESH through STANDBY. The datasheet is not written yet.
+
+Review of the standby circuits and the redrawn block
+----------------------------------------------------
+
+The loop with the linear PFD, the DAC's switch tree and hold, the standby
+logic and the redrawn block was read in four parts side by side: the analog
+netlists with small decks at tt and 125 C, the lock, compare and hold benches
+against the records of a whole sign-off on a clean clone, the logic with
+Icarus cases and static timing of its synthesis netlist on the kit's slow
+Liberty, and the layout with its GDS, LEF and extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - H1
+     - The Gray count, captured on the falling edge of ref, had to be
+       decoded, subtracted and compared before the next rising edge: 21
+       cells, -10.93 ns of slack at ss_n40C_1v60 on the synthesis netlist.
+     - serious
+     - One rising-edge stage after the second falling-edge stage, before
+       the decode. Both ends of a count move alike, so the counts do not
+       change.
+     - Built, with J1's second stage (``rtl/ragwort_edge_sync.sv``).
+       ``flow`` bench, ``slow_setup_slack_ns``: 0.297 ns (``signoff sim`` of commit df3be6a, outside CI); the count path through the two stages keeps about 14 ns. The logic
+       bench's cold starts still take nine counts and pick the model's
+       bands: cold lock 15.63 us at N = 8, 12 and 16 worst, against 15.65
+       us before (``make logic``, outside CI).
+   * - H2
+     - With fb leading, ``late`` spans the rising edge of ref, so the catch,
+       sampled and cleared on that edge, counts one pulse twice, and its set
+       releases inside the flop's removal window.
+     - serious
+     - The catch sampled and cleared on the falling edge of ref, and
+       ``late`` a false path in the flow, with that reason.
+     - Built. Logic cases ``late_pulses_ref_leading_count_once`` and
+       ``late_pulses_fb_leading_count_once``: 1, 2 and 3 pulses read as 1,
+       2 and 3 late cycles, lock held. On the logic before the repair the
+       fb-leading case fails (three pulses dropped lock). The logic fault
+       now reads ``late`` on the falling edge and fails the late cases.
+   * - H3
+     - With ref_clk alone declared, 29 endpoints were unconstrained, the
+       Gray crossing among them, and the stock platform held only the tt
+       Liberty.
+     - serious
+     - div_clk declared asynchronous to ref_clk, the Gray crossing bounded
+       by a data-path-only maximum delay, and the kit's ss and ff Liberty as
+       the flow's slow and fast corners.
+     - Built (``flow/``). ``flow`` bench, ``unconstrained_endpoints``:
+       0 in the same run, held at 0 by a goal.
+   * - H4
+     - A wake while the refresh counter was at 0 to 6 cut the 4-cycle wake
+       preset to 0 to 3 cycles, and at 0 to 2 left dac_hold high in LOCKED
+       for good. The bench's enable check copied the RTL's override.
+     - serious
+     - A wake or a cleared enable in hold standby waits in STANDBY until
+       the string has been on for the lead, whatever the refresh phase, and
+       the wake preset then runs whole. dac_hold is high in STANDBY alone.
+       The bench checks the enables of the architecture's state table.
+     - Built. Logic case ``wake_at_each_phase_of_a_refresh``: at each of
+       the 17 phases of a refresh pulse the string is on 8 cycles or more
+       before the path closes, the full-DAC preset lasts 4 cycles, dac_hold
+       stays low in LOCKED, and relock takes 0.56 to 0.70 us. On the logic
+       before the repair it fails at phase 0 (no preset cycle), and the
+       state-table check fails the 10 ms hold case there.
+   * - H5
+     - standby and recal written together during CAL_CODE, then standby
+       cleared, reached LOCKED with stale set, so the next wake
+       recalibrated. No register showed the standby mode in force.
+     - moderate
+     - recal restarts calibration in every state but RESET and STANDBY, and
+       a calibration that completes clears stale. STATUS bit 13 shows deep
+       while deep standby is in force.
+     - Built. Logic cases ``recal_with_standby_in_calibration_clears_stale``
+       (stale clear at lock, then a relock of 1.20 us with no calibration)
+       and ``status_shows_the_standby_mode_in_force``.
+   * - H6
+     - At a wake the converter's enable draws charge from vctl and leaves
+       vint 0.109 LSB off at the end of the wake preset in band 7; the hold
+       deck has no converter.
+     - serious
+     - The converter and osc_en in the hold deck's wake, and an order or a
+       preset length that leaves vint within 1/8 LSB.
+     - Not built yet.
+   * - H7
+     - The model's relock starts from an assumed vint of the lock voltage
+       plus or minus 0.5 LSB, and its preset is 1.2 to 1.6 times faster
+       than the transistor deck's.
+     - serious
+     - The model takes the measured preset step per band, and every wake
+       case closes from the model's own preset result and wake step.
+     - Not built yet.
+   * - H8
+     - The model continues the charge curve past 600 ps with a slope of 1,
+       so its first correction after a 1 ns step is 1.5 to 2 times the
+       transistor loop's.
+     - moderate
+     - The charge deck over 5 ns each side at every corner.
+     - Not built yet.
+   * - H9
+     - In lock the filter's lvt nfets on dac leak 3 to 8 nA out of vctl and
+       vint at 125 C.
+     - moderate
+     - Standard-Vt nfets on dac, the preset settle checked again, and the
+       model on the measured leakage.
+     - Not built yet.
+   * - H10
+     - The D2S draws 0.81 mW in standby at the balance of its latch.
+     - moderate
+     - An en pin that parks one node of its level shifter low.
+     - Not built yet; ``d2s_standby`` stands in ``signoff/pending``.
+   * - H11
+     - The pump's mismatch and pulsed decks divide by the branch current,
+       so every mismatch figure reads 8/9 of its value.
+     - low
+     - Normalise by the mean of I_up and I_dn.
+     - Not built yet.
+   * - H12
+     - Each settling run alone trades its constant against its time
+       constant by several ps, and the window's static phase error is the
+       mean of a window still moving.
+     - moderate
+     - Both runs fitted together, and the window's figure from its own fit.
+     - Not built yet.
+   * - H13
+     - The settling run's integrator follows vctl with no mirror pole.
+     - low
+     - The measured pole ahead of the integrator.
+     - Not built yet.
+   * - H14
+     - The logic's 10 ms hold case asserts 1/8 LSB on a model with no
+       refresh kick.
+     - low
+     - The model takes the hold deck's kick.
+     - Not built yet.
+   * - H15
+     - The supply paths are judged at the technology LEF's 90 C limits with
+       the current at -40 C; derated to 125 C, eight or more hops fail.
+     - serious
+     - Every hop at 125 C against the limits times 0.37 at the hot lock
+       current, and against the limits as given at band 7, code 31.
+     - Not built yet.
+   * - H16
+     - The supply test lists one column in sixteen and never adds currents
+       on shared metal, and passes a layout with 30 column via pairs cut to
+       one.
+     - serious
+     - Hops generated for every column, with currents added where paths
+       share a shape, and a planted fault on a column no path file names.
+     - Not built yet.
+   * - H17
+     - The LEF gives no pin a USE or a DIRECTION.
+     - moderate
+     - Each pin's use and direction in the layout script, and a test.
+     - Not built yet.
+   * - H18
+     - The schematic writes the ring in other finger widths than the
+       drawing, so schematic and extraction use other model bins.
+     - moderate
+     - The schematic in the drawn fingers, and the tune table run again.
+     - Not built yet.
+
+Review of the plan revised after the standby review
+---------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - J1
+     - One rising-edge stage ahead of the decode still left 20.93 ns of
+       path at ss_n40C_1v60, about -2 ns of slack with the 5 % derate.
+     - serious
+     - A second rising-edge stage registers the decoded count before the
+       subtraction and compares.
+     - Built. ``flow`` bench, ``slow_setup_slack_ns``: 0.297 ns (``signoff sim`` of commit df3be6a, outside CI); the count path through the two stages keeps about 14 ns at
+       the slow corner with the derate.
+   * - J2
+     - Standard-Vt switches on dac still leave 0.7 to 2.3 nA at 125 C, and
+       the off legs' lvt series switches were not counted; 1 nA cannot be
+       met.
+     - moderate
+     - The off legs' series switches count as devices on dac, the aim in
+       lock is 3 nA at 125 C, and the model takes the measured figure.
+     - Not built yet.
+   * - J3
+     - After cal_fail at the top end the ring ran on at band 7, code 31,
+       and after a CLOSE time-out the loop stayed closed, until software
+       acted.
+     - serious
+     - cal_fail and a CLOSE time-out park the ring, pump and DAC as deep
+       standby does, with the code stale, until recal, a new N or enable.
+     - Built in the logic. Logic cases ``target_below_band0_code0_fails``
+       and ``target_above_band7_code31_fails``, ``close_timeout_flags_and_recal_leaves``
+       and ``parked_tile_leaves_on_recal_new_n_or_enable`` check the parked
+       enables over 100 to 300 cycles, stale, and each way out. The
+       supply test's judgement of this case at 125 C is not built yet.
+   * - J4
+     - div_clk at the ring's top frequency over 8 left the overshoot to 1.1
+       times the top untimed.
+     - low
+     - div_clk at 1.1 times the top over 8, about 3.6 ns.
+     - Built: ``flow/ragwort_ctrl.sdc`` declares div_clk at 3.59 ns
+       from the highest extracted frequency, 2025 MHz at ff_cold.
+   * - J5
+     - The relock budget left out the string's 8-cycle lead before the wake
+       preset.
+     - low
+     - Budget restated with the lead.
+     - The logic's relock cases time the wake from the write that clears
+       standby, so the lead is inside every relock figure. Relock from the
+       model's own wake is not built yet.

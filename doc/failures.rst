@@ -719,6 +719,49 @@ Slips won back before a count sees them
   lock case uses two slips two cycles apart in the middle of a count; that
   loss catches slips that stack up or a lasting frequency error.
 
+Count path too long for the slow corner (design review H1, J1)
+  The Gray count was captured on the falling edge of ref and decoded,
+  subtracted and compared before the next rising edge, 21 cells in 10 ns, which
+  a synthesis netlist missed by 10.93 ns at ss_n40C_1v60. Two rising-edge
+  stages now follow the falling-edge pair, one before the decode and one
+  after it. In the flow bench that path has 13.9 ns of slack at the slow
+  corner with the derate (flow bench outside CI, on the RTL of commit
+  d1729c7), and the cold starts take the same nine counts.
+
+A late pulse counted twice (H2)
+  With fb leading, ``late`` spans the rising edge of ref, and the catch was
+  sampled and cleared on that edge while its set was still active, so one
+  pulse read as two late cycles and three pulses a cycle apart dropped lock.
+  The catch is now sampled and cleared on the falling edge, far from every
+  pulse of a loop near lock.
+
+Wake preset cut short inside a refresh pulse (H4)
+  A wake while the string was already on for a refresh went straight to CLOSE,
+  and the output stage held dac_hold high until the string had been on for
+  the lead, which ate into the 4-cycle preset, or, when dac_en fell first,
+  left dac_hold high in LOCKED. The bench's enable check copied that override
+  and passed it. A wake or a cleared enable now waits in STANDBY until the
+  string has been on for the lead, the override is gone, and the bench checks
+  the state table's enables.
+
+Stale after a recal that never recalibrated (H5)
+  recal written with standby during CAL_CODE only marked the code stale, and
+  the calibration already running then reached LOCKED with stale set, so the
+  next wake recalibrated. recal now restarts calibration in every state but
+  RESET and STANDBY, and a calibration that completes clears stale.
+
+Ring running after a failed calibration (J3)
+  After cal_fail the logic stayed in CAL_CODE with the ring at the end code and
+  the DAC on, and after a CLOSE time-out the loop stayed closed, both until
+  software acted, which left the drawn block at band 7, code 31 for as long as
+  nobody did. Both now park the ring, pump and DAC as deep standby does.
+
+Divider counter as a ripple chain
+  The stock platform maps every adder to a chain of half and full adders, which
+  made the div_clk counter miss its 3.59 ns period by 1.04 ns at the slow
+  corner (flow run outside CI). The flow configuration turns that map off
+  (``ADDER_MAP_FILE``), and the counter has 0.30 ns of slack there.
+
 Loop model
 ----------
 

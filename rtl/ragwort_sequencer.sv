@@ -130,8 +130,8 @@ module ragwort_sequencer
     pfd_rst_d  = !closed;
     if (state_q == Reset) osc_en_d = 1'b0;
     if (state_q == Standby || parked) begin
-      osc_en_d = 1'b0;
-      cp_en_d  = 1'b0;
+      osc_en_d  = 1'b0;
+      cp_en_d   = 1'b0;
       preset_d  = 1'b0;
       dac_en_d  = 1'b0;
       pfd_rst_d = 1'b1;

@@ -57,7 +57,7 @@ make signoff    # every configuration in signoff/, then the pending list
 make test       # the measurement, model, logic and netlist tests, the logic's synthesis check, the drawn block's supply and antenna tests
 ```
 
-`make signoff` builds the drawn block's layout and its extraction first (`make extraction`), and both commands install the Python packages they need. The sign-off command is `signoff`, a tool that the project needs on the machine: its last line is the verdict, and only `SIGNOFF PASS` is signed off. `make lock CORNER=tt`, `make vco CORNER=tt` and `make logic` run one bench outside the sign-off tool, with their outputs in `build/`, and `make plots` draws the tuning curves and the lock transient from those runs. `make params` rewrites the logic bench's tt parameter file and the closed-loop plot from the model bench's measurement of the drawn block's extraction and the other blocks' schematics. `make stress` prints B over the control window with the drawn diffusion lengths at tt, and `make currents CORNER=ff_cold` the drawn block's supply currents at band 7, code 31, which the supply path test takes.
+`make signoff` builds the drawn block's layout and its extraction first (`make extraction`), and both commands install the Python packages they need. The sign-off command is `signoff`, a tool that the project needs on the machine: its last line is the verdict, and only `SIGNOFF PASS` is signed off. `make lock CORNER=tt`, `make vco CORNER=tt`, `make logic` and `make flow` run one bench outside the sign-off tool, with their outputs in `build/`, and `make plots` draws the tuning curves and the lock transient from those runs. `make params` rewrites the logic bench's parameter files and the closed-loop plot from the model bench's measurement of the drawn block's extraction and the other blocks' schematics, at tt and, for the drift case, on a typical die at 1.89 V, -40 C and at 1.71 V, 125 C. `make stress` prints B over the control window with the drawn diffusion lengths at tt, and `make currents CORNER=ff_cold` the drawn block's supply currents at band 7, code 31, which the supply path test takes.
 
 ## The lock bench
 
@@ -102,7 +102,7 @@ The model takes the charge per comparison that its bench measured at the N = 8 l
 
 ## Faults and CPU
 
-The planted faults each fail their row: the filter's base capacitor written with one leg's plates (peaking_n8, model bench) and `late` read on the reference edge (logic_failures) in `signoff/pll.toml`, and in `signoff/vco.toml` the deep n-well left out (LVS) and the ring mirror at 1:1, drawn in the layout with the schematic to match so that LVS still passes (vco_range_high on the block alone, whose tune deck then gives no value because band 0 at code 0 is too slow for its window). Two more are planted by project tests in `make test`, since the sign-off tool checks neither current nor antennas: the ring strap's via2 array drawn as one cut fails the supply path test, and the band inputs drawn as one met4 run fail the antenna test.
+The planted faults each fail their row: the filter's base capacitor written with one leg's plates (peaking_n8, model bench) and `late` read on the falling edge of the reference instead of caught (logic_failures) in `signoff/pll.toml`, and in `signoff/vco.toml` the deep n-well left out (LVS) and the ring mirror at 1:1, drawn in the layout with the schematic to match so that LVS still passes (vco_range_high on the block alone, whose tune deck then gives no value because band 0 at code 0 is too slow for its window). Two more are planted by project tests in `make test`, since the sign-off tool checks neither current nor antennas: the ring strap's via2 array drawn as one cut fails the supply path test, and the band inputs drawn as one met4 run fail the antenna test.
 
 | bench | budget, CPU-s a run | CPU-s a run, sign-off run of commit b6f4323 |
 |---|---|---|
@@ -112,7 +112,8 @@ The planted faults each fail their row: the filter's base capacitor written with
 | vco | 720 | 476, 410 and 577 at tt, ss_hot and ff_cold |
 | model | 600 | 152 to 216 |
 | spur | 120 | 23 to 28 |
-| logic | 120 | 19 |
+| logic | 120 | 35 (`make logic` outside CI, commit d1729c7) |
+| flow | 900 | 468 (`signoff sim` outside CI, commit df3be6a) |
 | hold | none in the architecture's table; 600 here | 427 to 446 |
 | tune (`signoff/vco.toml`) | 240 | 50 to 58 |
 
@@ -180,7 +181,7 @@ The worst departure is the kick as a refresh closes the output path; between ref
 
 ### Control logic
 
-`ragwort_ctrl` (`rtl/`) sequences the loop from reset through calibration to lock, and through REFRESH and standby back to lock. Calibration is a SAR over three band steps at code 16 and five code steps, each a count of divider edges over 64 reference cycles after 16 cycles of settling, then a final count that picks the nearer code. A target below band 0, code 0 or above band 7, code 31 ends in `cal_fail`. Lock is 16 reference cycles in a row with the PFD's `late` not seen, caught by a flip-flop that `late` sets asynchronously and each reference edge clears synchronously. Loss of lock is a count off by 2 or more over 64 cycles, or `late` in 4 cycles in a row. A DIV write during calibration, CLOSE or REFRESH restarts calibration with the new N, and a wake after N changed recalibrates. Standby set after `cal_fail` or a CLOSE time-out quiets the tile with its code stale; standby set in CLOSE goes to REFRESH without raising lock; lock is low from the entry to REFRESH on, so the clock may run several LSB off its target until standby; recal in standby marks the code stale and keeps the ring off. In hold standby the logic refreshes the DAC: every 512 cycles the string turns on, 8 cycles later the output path closes for 8 cycles, and it opens a cycle before the string turns off; the wake and every other exit from hold keep the same 8-cycle lead, and the entry from REFRESH first drives the stored code for 16 cycles (`rtl/ragwort_pkg.sv`). The logic synthesises in yosys (`rtl/check.sh`: `read_slang`, `synth`, then `dfflibmap` and `abc` on the kit's sky130hd Liberty as the stock flow maps it) to 1281 cells with no latch, no warning and no cell left unmapped.
+`ragwort_ctrl` (`rtl/`) sequences the loop from reset through calibration to lock, and through REFRESH and standby back to lock. Calibration is a SAR over three band steps at code 16 and five code steps, each a count of divider edges over 64 reference cycles after 16 cycles of settling, then a final count that picks the nearer code. A target below band 0, code 0 or above band 7, code 31 ends in `cal_fail`. The divider's edge count crosses into the reference domain Gray-coded through two flip-flops on the falling edge of ref, then through two rising-edge stages, one before the decode and one after it, so the decode and then the subtraction and compares each have a whole reference cycle. Lock is 16 reference cycles in a row with the PFD's `late` not seen, caught by a flip-flop that `late` sets asynchronously and that the falling edge of ref samples and clears: near lock a `late` pulse starts after a rising edge or spans one and ends within the PFD's reset delay, so each pulse counts in exactly one cycle. Loss of lock is a count off by 2 or more over 64 cycles, or `late` in 4 cycles in a row. A DIV write during calibration, CLOSE or REFRESH restarts calibration with the new N, and a wake after N changed recalibrates. A `cal_fail` or a CLOSE time-out parks the ring, pump and DAC as deep standby does, with the divider held and the code stale, until recal, a new N or a cleared and set enable; standby set then quiets the tile in STANDBY. Standby set in CLOSE goes to REFRESH without raising lock, and lock is low from the entry to REFRESH on, so the clock may run several LSB off its target until standby. recal restarts calibration in every state but RESET and STANDBY; in standby it marks the code stale and keeps the ring off. A calibration that completes clears stale. In hold standby the logic refreshes the DAC: every 512 cycles the string turns on, 8 cycles later the output path closes for 8 cycles, and it opens a cycle before the string turns off, and the entry from REFRESH first drives the stored code for 16 cycles (`rtl/ragwort_pkg.sv`). A wake or a cleared enable in hold standby waits in STANDBY, with the output path open, until the string has been on for 8 cycles, whatever the phase of the refresh schedule, and the wake then presets with the full DAC for its whole 4 cycles. dac_hold is high in STANDBY alone. STATUS shows the standby mode in force, since deep is taken on entry to STANDBY. The logic synthesises in yosys (`rtl/check.sh`: `read_slang`, `synth`, then `dfflibmap` and `abc` on the kit's sky130hd Liberty as the stock flow maps it) to 1269 cells with no latch, no warning and no cell left unmapped.
 
 | address | register | field | bits | access |
 |---|---|---|---|---|
@@ -195,6 +196,7 @@ The worst departure is the kick as a refresh closes the output path; between ref
 | | | dropped_edges | 3 | sticky, write 1 to clear |
 | | | lock | 8 | read only |
 | | | stale (the next wake recalibrates) | 12 | read only |
+| | | deep, the standby mode in force (1 in deep standby) | 13 | read only |
 | | | state | 18:16 | read only: 0 RESET, 1 CAL_BAND, 2 CAL_CODE, 3 CLOSE, 4 LOCKED, 5 REFRESH, 6 STANDBY |
 | 0x0C | CAL | band | 2:0 | read only |
 | | | code | 12:8 | read only |
@@ -202,7 +204,24 @@ The worst departure is the kick as a refresh closes the output path; between ref
 
 Any other address answers with PSLVERR. `irq` is the registered OR of the enabled sticky flags.
 
-The logic bench (`benches/logic.py`) runs the RTL in Icarus under cocotb and closes its loops around the model with the tt parameter file. Its 33 self-checking cases cover cold start at N = 8, 12 and 16, targets below, between and above the bands' reach, closing 5 % off, 10,000 locked cycles with ±100 ps on the feedback, a forced cycle slip, a loss of lock from the count alone (late held low, two slips), `late` pulses from either side, hold and deep standby, 10 ms of hold standby on the hold deck's drift (two refresh periods live, the rest with the logic's recorded period replayed in the model), the refresh pattern and the wake's lead, REFRESH, lock low through REFRESH, standby after `cal_fail` and after a CLOSE time-out, standby set in CLOSE, recal and a cleared enable in standby, a wake after N changed, the CLOSE time-out, a divider that drops edges, DIV writes during calibration and CLOSE, register writes, and irq with its enable clear. Every case checks the DAC's order each cycle. The reset test fails on any unknown output and reads every register and the reserved addresses after release against their reset values.
+The logic bench (`benches/logic.py`) runs the RTL in Icarus under cocotb and closes its loops around the model with the tt parameter file. Its 40 self-checking cases cover cold start at N = 8, 12 and 16, targets below, between and above the bands' reach, closing 5 % off, 10,000 locked cycles with ±100 ps on the feedback, a forced cycle slip, a loss of lock from the count alone (late held low, two slips), `late` pulses from either side, hold and deep standby, 10 ms of hold standby on the hold deck's drift (two refresh periods live, the rest with the logic's recorded period replayed in the model), the refresh pattern and the wake's lead, REFRESH, lock low through REFRESH, standby after `cal_fail` and after a CLOSE time-out, standby set in CLOSE, recal and a cleared enable in standby, a wake after N changed, the CLOSE time-out, a divider that drops edges, DIV writes during calibration and CLOSE, register writes, irq with its enable clear, 1, 2 and 3 `late` pulses of each sign (each read as one late cycle, no loss of lock), a wake at each of the 17 phases of a refresh pulse, recal with standby during calibration, the standby mode in STATUS, a parked tile left by recal, a new N and enable, and a drift since calibration: a typical die calibrated with the model's parameters at 1.89 V and -40 C relocks with those at 1.71 V and 125 C from the code that REFRESH counted, without recalibrating (`make params` writes both files and each names what it was made on). Every case checks each cycle the enables that the architecture's state table gives the state of the cycle before, and the DAC's order. The reset test fails on any unknown output and reads every register and the reserved addresses after release against their reset values.
+
+### Stock flow
+
+The flow bench (`benches/flow.py`) takes `ragwort_ctrl` through the kit's stock OpenROAD flow on sky130hd, unchanged, with the project's configuration, constraints and three small hooks in `flow/`. The flow repairs and times two corners, the kit's ss_n40C_1v60 Liberty as slow (slower than ss_100C_1v60 on this kit) and ff_n40C_1v95 as fast, with a 5 % derate early and late on cells and nets. ref_clk is declared at 20 ns and div_clk at 3.59 ns, the divider's output at N = 8 with the ring 10 % over its highest extracted frequency (2025 MHz at ff_cold). The two clocks are asynchronous, and the Gray count, their one crossing, is bounded by a data-path-only maximum delay of one div_clk period with no hold check. `late` is a false path, because it only sets the catch flop asynchronously and a synchroniser samples it. The APB port and `lock` and `irq` have 6 ns of the cycle outside the block, the analog enables must reach their pins 5 ns after the falling edge that retimes them, and band, code, N and div_rst 5 ns after the rising edge. A hook in the flow's final report writes each corner's worst setup and hold paths and the count of unconstrained endpoints (`6_finish_corners.rpt`), since the flow's own report gives the worst of both corners together. The bench reads that report and the flow's route and final metrics, and fails on a missing report, a missing section or an unreadable line. It runs the flow on one thread in the sign-off; `make flow` runs it on two.
+
+| figure | limit | value |
+|---|---|---|
+| detailed-route DRC and antenna violations | 0 | 0 |
+| worst setup slack, slow corner | 0 ns or more | 0.297 ns |
+| worst hold slack, slow corner | 0 ns or more | 0.526 ns |
+| worst setup slack, fast corner | 0 ns or more | 2.631 ns |
+| worst hold slack, fast corner | 0 ns or more | 0.153 ns |
+| unconstrained endpoints (goal) | 0 | 0 |
+| standard cells, tap cells included, fill left out | reported | 2559 |
+| their area | reported | 17912 um^2 |
+
+The figures come from `signoff sim signoff/pll.toml flow` on commit df3be6a, outside CI (468 CPU-s). The narrowest setup path is the div_clk counter at the slow corner, and the count path through the two rising-edge stages keeps about 14 ns. The flow's `make lvs` fails as installed, and the bench does not run it.
 
 ### Blocks
 
@@ -312,6 +331,7 @@ The extraction carries capacitance only, so in DC it differs from the schematic 
 | Magic 8.3, netgen, KLayout | the drawn block's layout, its checks inside the sign-off tool, and its picture |
 | SKY130 (`$PDK_ROOT/sky130A`) | device models and the standard cells that drive and load the benches |
 | Icarus Verilog 13, cocotb | the logic bench |
+| OpenROAD flow scripts (`$FLOW_HOME`), OpenROAD, yosys | the flow bench, on sky130hd |
 | yosys with `read_slang` | the logic's synthesis check |
 | Python 3.11 with numpy, scipy, matplotlib, pytest | benches, model, measurements and tests |
 
@@ -322,9 +342,10 @@ The extraction carries capacitance only, so in DC it differs from the schematic 
 | `spice/` | one block a file, and `pll.spice`, which only instantiates them. `spice/gen/` holds the generators of the netlists that are written by script |
 | `layout/` | the drawn block's Magic script |
 | `rtl/` | the control logic and its synthesis check |
-| `benches/*.py` | command benches of the sign-off configuration: lock, vco, spur, model (also compare) and logic |
+| `flow/` | the stock flow's configuration, constraints and hooks for the logic |
+| `benches/*.py` | command benches of the sign-off configuration: lock, vco, spur, model (also compare), hold, logic and flow |
 | `benches/tune.sp` | the drawn block's deck in `signoff/vco.toml` |
-| `benches/logic/` | the cocotb cases, the testbenches and the tt parameter file |
+| `benches/logic/` | the cocotb cases, the testbenches and the parameter files (tt, and a typical die at 1.89 V, -40 C and at 1.71 V, 125 C) |
 | `benches/<block>/` | each block's own decks |
 | `benches/behav/` | behavioural stand-ins with the blocks' ports, for debugging the loop a block at a time |
 | `ragwort/` | loop model, measurements, noise estimate, netlist assembly, ngspice runs, and the drawn block's supply path check |
