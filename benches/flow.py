@@ -21,7 +21,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "flow/config.mk"
 # cells and area_um2 count tap cells and antenna diodes, and leave fill cells out
 FIGURES = ("route_violations", "slow_setup_slack_ns", "slow_hold_slack_ns", "fast_setup_slack_ns",
-           "fast_hold_slack_ns", "unconstrained_endpoints", "cells", "area_um2", "cpu_s")
+           "fast_hold_slack_ns", "unconstrained_endpoints", "check_setup_warnings", "cells", "area_um2",
+           "cpu_s")
 
 
 def run_flow(work, cores):

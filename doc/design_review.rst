@@ -188,7 +188,7 @@ through again by hand against the plan and holds for it.
        -40 C and relocked with those at 1.71 V and 125 C (both files from
        ``make params`` on the drawn block's extraction): at N = 16 band 4
        is calibrated at code 17, the lock point moves 4.37 LSB down, REFRESH
-       stores code 13, and the wake relocks in 1.30 us without calibrating
+       stores code 13, and the wake relocks in 1.28 us without calibrating
        (``make logic``, outside CI; the logic bench in the sign-off runs the
        same case).
 
@@ -721,7 +721,7 @@ Liberty, and the layout with its GDS, LEF and extraction.
        a calibration that completes clears stale. STATUS bit 13 shows deep
        while deep standby is in force.
      - Built. Logic cases ``recal_with_standby_in_calibration_clears_stale``
-       (stale clear at lock, then a relock of 1.20 us with no calibration)
+       (stale clear at lock, then a relock of 1.18 us with no calibration)
        and ``status_shows_the_standby_mode_in_force``.
    * - H6
      - At a wake the converter's enable draws charge from vctl and leaves

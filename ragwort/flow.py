@@ -117,6 +117,11 @@ def unconstrained_endpoints(text):
     return count
 
 
+def check_setup_warnings(text):
+    """Lines that check_setup printed: clocks, delays or loops missing, or unconstrained endpoints."""
+    return sum(1 for line in _section(sections(text), "finish check_setup") if line.strip())
+
+
 def metric(metrics, key, whole=False):
     if key not in metrics:
         raise FlowError(f"no metric {key}")
@@ -161,6 +166,7 @@ def timing(text):
             paths[name] = worst_path(text, corner, check)
             result[name] = paths[name]["slack_ns"]
     result["unconstrained_endpoints"] = unconstrained_endpoints(text)
+    result["check_setup_warnings"] = check_setup_warnings(text)
     return result, paths
 
 

@@ -94,12 +94,11 @@ module ragwort_sequencer
   logic                  div_rst_q, div_rst_d;
   logic [RefreshBits-1:0] refresh_q, refresh_d;
   logic [4:0]            store_q, store_d;
-  logic                  wake_q, wake_d;
   logic [LeadBits-1:0]   string_q, string_d;
 
   logic                  fast, rises, falls, dropped, up, crossed;
   logic                  begin_calibration, restart, enter_refresh;
-  logic                  refresh_on, refresh_drive, closed, parked, lead_wait;
+  logic                  refresh_on, refresh_drive, closed, parked, leaving, lead_wait;
   logic                  osc_en_d, cp_en_d, preset_d, dac_en_d, dac_hold_d, pfd_rst_d;
   logic [2:0]            band_bit, band_next;
   logic [4:0]            code_bit, code_next;
@@ -119,7 +118,8 @@ module ragwort_sequencer
   assign parked = (state_q == CalCode && failed_q) || (state_q == Close && timed_out_q);
 
   // analog enables of the state in force, taken by the falling-edge stage below
-  assign closed = (state_q == Locked) || (state_q == Close && released_q);
+  assign closed  = (state_q == Locked) || (state_q == Close && released_q);
+  assign leaving = !standby_i || !enable_i;
 
   always_comb begin
     osc_en_d   = 1'b1;
@@ -138,7 +138,7 @@ module ragwort_sequencer
     end
     if (state_q == Standby && !deep_q) begin
       preset_d   = 1'b1;
-      dac_en_d   = refresh_on || wake_q;
+      dac_en_d   = refresh_on || leaving;
       dac_hold_d = !refresh_drive;
     end
   end
@@ -146,11 +146,10 @@ module ragwort_sequencer
   // cycles that the dac's string has been on, up to the lead
   assign string_d = !dac_en_d ? '0 : (string_q == StringLead) ? StringLead : string_q + 1'b1;
 
-  // An exit from hold standby (a wake or a cleared enable) keeps the output
-  // path open in STANDBY until the string has been on for the lead, whatever
-  // the phase of the refresh schedule.
-  assign lead_wait = (state_q == Standby) && !deep_q && (!standby_i || !enable_i)
-                     && (string_d != StringLead);
+  // An exit from hold standby (a wake or a cleared enable) turns the string
+  // on and keeps the output path open in STANDBY until the string has been on
+  // for the lead, whatever the phase of the refresh schedule.
+  assign lead_wait = (state_q == Standby) && !deep_q && leaving && (string_d != StringLead);
 
   // a count that falls as band or code rises means the divider dropped edges
   always_comb begin
@@ -190,7 +189,6 @@ module ragwort_sequencer
     lock_d        = lock_q;
     refresh_d     = refresh_q;
     store_d       = store_q;
-    wake_d        = wake_q;
 
     count_start_o     = 1'b0;
     count_settle_o    = 1'b1;
@@ -369,7 +367,6 @@ module ragwort_sequencer
       Standby: begin
         if (store_q != '0) store_d = store_q - 1'b1;
         else refresh_d = (refresh_q == RefreshLast) ? '0 : refresh_q + 1'b1;
-        wake_d = lead_wait;
         if (standby_i || lead_wait || !enable_i) begin
           // stays
         end else if (n_i != n_q || stale_q) begin
@@ -440,7 +437,6 @@ module ragwort_sequencer
       deep_d    = deep_i;
       refresh_d = RefreshEntry;
       store_d   = (state_q == Refresh) ? StoreCycles : '0;
-      wake_d    = 1'b0;
     end
   end
 
@@ -485,7 +481,6 @@ module ragwort_sequencer
       div_rst_q     <= 1'b1;
       refresh_q     <= '0;
       store_q       <= '0;
-      wake_q        <= 1'b0;
       string_q      <= '0;
     end else begin
       state_q       <= state_d;
@@ -516,7 +511,6 @@ module ragwort_sequencer
       div_rst_q     <= div_rst_d;
       refresh_q     <= refresh_d;
       store_q       <= store_d;
-      wake_q        <= wake_d;
       string_q      <= string_d;
     end
   end

@@ -58,7 +58,8 @@ def test_figures_from_a_folder():
     figures, paths = flow.figures(CASES, CASES)
     assert figures == {"route_violations": 5, "slow_setup_slack_ns": 0.304, "slow_hold_slack_ns": 0.452,
                        "fast_setup_slack_ns": -0.125, "fast_hold_slack_ns": 0.160,
-                       "unconstrained_endpoints": 2, "cells": 2389, "area_um2": 17569.4}
+                       "unconstrained_endpoints": 2, "check_setup_warnings": 1, "cells": 2389,
+                       "area_um2": 17569.4}
     assert paths["slow_setup_slack_ns"]["end"] == "u_window.start_q[7]$_DFFE_PN0P_"
 
 
@@ -121,3 +122,19 @@ def test_truncated_metrics_raise(tmp_path):
     (tmp_path / flow.ROUTE_METRICS).write_text('{"detailedroute__route__drc_errors": 0,')
     with pytest.raises(FlowError):
         flow.read_metrics(tmp_path / flow.ROUTE_METRICS)
+
+
+def test_check_setup_lines_counted():
+    assert flow.check_setup_warnings(REPORT) == 1
+    clean = REPORT.replace("Warning: There are 2 unconstrained endpoints.\n", "", 1)
+    assert clean != REPORT
+    assert flow.check_setup_warnings(clean) == 0
+    looped = REPORT.replace("Warning: There are 2 unconstrained endpoints.",
+                            "Warning: There are 2 unconstrained endpoints.\nWarning: There is 1 combinational loop.", 1)
+    assert flow.check_setup_warnings(looped) == 2
+
+
+def test_missing_check_setup_section_raises():
+    cut = REPORT[:REPORT.index("finish check_setup")].rstrip().rsplit("\n", 1)[0]
+    with pytest.raises(FlowError):
+        flow.check_setup_warnings(cut)

@@ -181,7 +181,7 @@ The worst departure is the kick as a refresh closes the output path; between ref
 
 ### Control logic
 
-`ragwort_ctrl` (`rtl/`) sequences the loop from reset through calibration to lock, and through REFRESH and standby back to lock. Calibration is a SAR over three band steps at code 16 and five code steps, each a count of divider edges over 64 reference cycles after 16 cycles of settling, then a final count that picks the nearer code. A target below band 0, code 0 or above band 7, code 31 ends in `cal_fail`. The divider's edge count crosses into the reference domain Gray-coded through two flip-flops on the falling edge of ref, then through two rising-edge stages, one before the decode and one after it, so the decode and then the subtraction and compares each have a whole reference cycle. Lock is 16 reference cycles in a row with the PFD's `late` not seen, caught by a flip-flop that `late` sets asynchronously and that the falling edge of ref samples and clears: near lock a `late` pulse starts after a rising edge or spans one and ends within the PFD's reset delay, so each pulse counts in exactly one cycle. Loss of lock is a count off by 2 or more over 64 cycles, or `late` in 4 cycles in a row. A DIV write during calibration, CLOSE or REFRESH restarts calibration with the new N, and a wake after N changed recalibrates. A `cal_fail` or a CLOSE time-out parks the ring, pump and DAC as deep standby does, with the divider held and the code stale, until recal, a new N or a cleared and set enable; standby set then quiets the tile in STANDBY. Standby set in CLOSE goes to REFRESH without raising lock, and lock is low from the entry to REFRESH on, so the clock may run several LSB off its target until standby. recal restarts calibration in every state but RESET and STANDBY; in standby it marks the code stale and keeps the ring off. A calibration that completes clears stale. In hold standby the logic refreshes the DAC: every 512 cycles the string turns on, 8 cycles later the output path closes for 8 cycles, and it opens a cycle before the string turns off, and the entry from REFRESH first drives the stored code for 16 cycles (`rtl/ragwort_pkg.sv`). A wake or a cleared enable in hold standby waits in STANDBY, with the output path open, until the string has been on for 8 cycles, whatever the phase of the refresh schedule, and the wake then presets with the full DAC for its whole 4 cycles. dac_hold is high in STANDBY alone. STATUS shows the standby mode in force, since deep is taken on entry to STANDBY. The logic synthesises in yosys (`rtl/check.sh`: `read_slang`, `synth`, then `dfflibmap` and `abc` on the kit's sky130hd Liberty as the stock flow maps it) to 1269 cells with no latch, no warning and no cell left unmapped.
+`ragwort_ctrl` (`rtl/`) sequences the loop from reset through calibration to lock, and through REFRESH and standby back to lock. Calibration is a SAR over three band steps at code 16 and five code steps, each a count of divider edges over 64 reference cycles after 16 cycles of settling, then a final count that picks the nearer code. A target below band 0, code 0 or above band 7, code 31 ends in `cal_fail`. The divider's edge count crosses into the reference domain Gray-coded through two flip-flops on the falling edge of ref, then through two rising-edge stages, one before the decode and one after it, so the decode and then the subtraction and compares each have a whole reference cycle. Lock is 16 reference cycles in a row with the PFD's `late` not seen, caught by a flip-flop that `late` sets asynchronously and that the falling edge of ref samples and clears: near lock a `late` pulse starts after a rising edge or spans one and ends within the PFD's reset delay, so each pulse counts in exactly one cycle. Loss of lock is a count off by 2 or more over 64 cycles, or `late` in 4 cycles in a row. A DIV write during calibration, CLOSE or REFRESH restarts calibration with the new N, and a wake after N changed recalibrates. A `cal_fail` or a CLOSE time-out parks the ring, pump and DAC as deep standby does, with the divider held and the code stale, until recal, a new N or a cleared and set enable; standby set then quiets the tile in STANDBY. Standby set in CLOSE goes to REFRESH without raising lock, and lock is low from the entry to REFRESH on, so the clock may run several LSB off its target until standby. recal restarts calibration in every state but RESET and STANDBY; in standby it marks the code stale and keeps the ring off. A calibration that completes clears stale. In hold standby the logic refreshes the DAC: every 512 cycles the string turns on, 8 cycles later the output path closes for 8 cycles, and it opens a cycle before the string turns off, and the entry from REFRESH first drives the stored code for 16 cycles (`rtl/ragwort_pkg.sv`). A wake or a cleared enable in hold standby waits in STANDBY, with the output path open, until the string has been on for 8 cycles, whatever the phase of the refresh schedule, and the wake then presets with the full DAC for its whole 4 cycles. dac_hold is high in STANDBY alone. STATUS shows the standby mode in force, since deep is taken on entry to STANDBY. The logic synthesises in yosys (`rtl/check.sh`: `read_slang`, `synth`, then `dfflibmap` and `abc` on the kit's sky130hd Liberty as the stock flow maps it) to 1251 cells with no latch, no warning and no cell left unmapped.
 
 | address | register | field | bits | access |
 |---|---|---|---|---|
