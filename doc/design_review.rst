@@ -671,7 +671,10 @@ Liberty, and the layout with its GDS, LEF and extraction.
        the decode. Both ends of a count move alike, so the counts do not
        change.
      - Built, with J1's second stage (``rtl/ragwort_edge_sync.sv``).
-       ``flow`` bench, ``slow_setup_slack_ns``: 0.297 ns (``signoff sim`` of commit df3be6a, outside CI); the count path through the two stages keeps about 14 ns. The logic
+       ``flow`` bench, ``slow_setup_slack_ns``: 0.317 ns, on the div_clk
+       counter (sign-off run of commit 0188c6e); the count path through the
+       two stages kept 13.9 ns in a flow run outside CI on the RTL of commit
+       d1729c7. The logic
        bench's cold starts still take nine counts and pick the model's
        bands: cold lock 15.63 us at N = 8, 12 and 16 worst, against 15.65
        us before (``make logic``, outside CI).
@@ -696,7 +699,8 @@ Liberty, and the layout with its GDS, LEF and extraction.
        by a data-path-only maximum delay, and the kit's ss and ff Liberty as
        the flow's slow and fast corners.
      - Built (``flow/``). ``flow`` bench, ``unconstrained_endpoints``:
-       0 in the same run, held at 0 by a goal.
+       0 in the sign-off run of commit 0188c6e, held at 0 by a goal, and
+       so are the lines that check_setup prints.
    * - H4
      - A wake while the refresh counter was at 0 to 6 cut the 4-cycle wake
        preset to 0 to 3 cycles, and at 0 to 2 left dac_hold high in LOCKED
@@ -827,8 +831,10 @@ Review of the plan revised after the standby review
      - serious
      - A second rising-edge stage registers the decoded count before the
        subtraction and compares.
-     - Built. ``flow`` bench, ``slow_setup_slack_ns``: 0.297 ns (``signoff sim`` of commit df3be6a, outside CI); the count path through the two stages keeps about 14 ns at
-       the slow corner with the derate.
+     - Built. ``flow`` bench, ``slow_setup_slack_ns``: 0.317 ns at the slow
+       corner with the derate (sign-off run of commit 0188c6e), on the
+       div_clk counter; the count path through both stages kept 13.9 ns
+       in a flow run outside CI on the RTL of commit d1729c7.
    * - J2
      - Standard-Vt switches on dac still leave 0.7 to 2.3 nA at 125 C, and
        the off legs' lvt series switches were not counted; 1 nA cannot be

@@ -760,7 +760,8 @@ Divider counter as a ripple chain
   The stock platform maps every adder to a chain of half and full adders, which
   made the div_clk counter miss its 3.59 ns period by 1.04 ns at the slow
   corner (flow run outside CI). The flow configuration turns that map off
-  (``ADDER_MAP_FILE``), and the counter has 0.30 ns of slack there.
+  (``ADDER_MAP_FILE``), and the counter has 0.32 ns of slack there (sign-off
+  run of commit 0188c6e).
 
 Loop model
 ----------

@@ -13,7 +13,7 @@ ref ─► PFD ─up/dn─► pump ──vctl──┬── filter (n legs of R
 
 ## Results
 
-The command benches print the figures, and the sign-off tool judges them against the specification at tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, resistors and capacitors high) and ff_cold (ff, 1.89 V, -40 C, low). Every figure below comes from the sign-off run of commit b6f4323 on a clean clone (`.ci/run` with an empty HOME). A figure marked extracted is a transistor simulation in which the drawn oscillator block (converter, mirror and ring) is its layout's extraction and the other blocks are their committed netlists with junction areas and estimated wire loads. A figure marked model of the extracted loop comes from the sampled loop model with parameters that the same bench measured on those circuits at that corner.
+The command benches print the figures, and the sign-off tool judges them against the specification at tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, resistors and capacitors high) and ff_cold (ff, 1.89 V, -40 C, low). Every figure below comes from the sign-off run of commit 0188c6e on a clean clone (`.ci/run` with an empty HOME); the analog figures are the same as in the run of commit b6f4323, whose circuits it shares. A figure marked extracted is a transistor simulation in which the drawn oscillator block (converter, mirror and ring) is its layout's extraction and the other blocks are their committed netlists with junction areas and estimated wire loads. A figure marked model of the extracted loop comes from the sampled loop model with parameters that the same bench measured on those circuits at that corner.
 
 | row | limit | tt | ss_hot | ff_cold | bench, run, source |
 |---|---|---|---|---|---|
@@ -33,22 +33,28 @@ The command benches print the figures, and the sign-off tool judges them against
 | bandwidth at N = 16, worst over the bands calibration can pick | 1.875 to 3.125 MHz | 2.69 MHz | 2.37 MHz | 2.34 MHz | model, model of the extracted loop |
 | peaking at N = 8 | 2 dB or less | 1.27 dB | 1.03 dB | 1.58 dB | model, model of the extracted loop |
 | peaking at N = 16 | 2 dB or less | 1.18 dB | 0.94 dB | 1.57 dB | model, model of the extracted loop |
-| relock from hold and deep standby, worst of N = 8, 12, 16 and of a wake after 10 ms of hold standby | 2 us or less | 1.68 us | 1.80 us | 1.66 us | model, model of the extracted loop and RTL |
-| relock, stretch | 1 us or less (missed) | 1.68 us | 1.80 us | 1.66 us | model, model of the extracted loop and RTL |
-| cold lock with calibration, worst of N = 8, 12, 16 | 20 us or less | 15.5 us | 15.8 us | 15.8 us | model, model of the extracted loop and RTL |
+| relock from hold and deep standby, worst of N = 8, 12, 16 and of a wake after 10 ms of hold standby | 2 us or less | 1.66 us | 1.78 us | 1.64 us | model, model of the extracted loop and RTL |
+| relock, stretch | 1 us or less (missed) | 1.66 us | 1.78 us | 1.64 us | model, model of the extracted loop and RTL |
+| cold lock with calibration, worst of N = 8, 12, 16 | 20 us or less | 15.51 us | 15.95 us | 15.75 us | model, model of the extracted loop and RTL |
 | model against transistors, phase step at N = 8 | 20 % or less | 4.1 % | 10.7 % | 5.3 % | compare, model against extracted loop |
 | model against transistors, frequency step at N = 8 | 20 % or less | 2.4 % | 3.8 % | 3.5 % | compare, model against extracted loop |
-| logic cases run | 8 or more | 33 | | | logic, RTL around the model |
+| logic cases run | 8 or more | 40 | | | logic, RTL around the model |
 | logic case failures | 0 | 0 | | | logic, RTL around the model |
 | a target outside every band ends in cal_fail | flagged | yes | | | logic, RTL around the model |
 | unknown outputs after reset | 0 | 0 | | | logic, Icarus |
+| stock flow: detailed-route DRC and antenna violations | 0 | 0 | | | flow, sky130hd |
+| stock flow: worst setup slack at the slow corner (ss_n40C_1v60), 5 % derate | 0 ns or more | 0.317 ns | | | flow, sky130hd |
+| stock flow: worst hold slack at the slow corner, 5 % derate | 0 ns or more | 0.522 ns | | | flow, sky130hd |
+| stock flow: worst setup slack at the fast corner (ff_n40C_1v95), 5 % derate | 0 ns or more | 2.644 ns | | | flow, sky130hd |
+| stock flow: worst hold slack at the fast corner, 5 % derate | 0 ns or more | 0.154 ns | | | flow, sky130hd |
+| stock flow: unconstrained endpoints and check_setup lines (goals) | 0 | 0 and 0 | | | flow, sky130hd |
 | vint's worst departure from its code over 10 ms of hold standby, bands 0 and 7 (goal) | 1/8 LSB or less | 0.106 LSB | 0.097 LSB | 0.140 LSB (missed) | hold, schematic |
 | vint's worst departure from its code after the wake from hold (goal) | 1/4 LSB or less | 0.105 LSB | 0.082 LSB | 0.140 LSB | hold, schematic |
 | supply power of the pump, filter and DAC in hold standby, refreshes included (goal) | 0.3 mW or less | 0.120 mW | | | hold, schematic |
 
-A row marked open is listed in `signoff/pending` with its reason, and so is every row of the specification whose part is not built yet (the logic's stock flow and the supply ripple). Random jitter is an estimate from `.noise` and the ring's impulse sensitivity, not a simulated jitter. Relock is judged on the DAC's measured hold: the model bench runs the hold deck at its corner for vint's drift rate, and its logic cases relock from hold and deep standby and after 10 ms of hold standby.
+A row marked open is listed in `signoff/pending` with its reason, and so is every row of the specification whose part is not built yet (the supply ripple). Random jitter is an estimate from `.noise` and the ring's impulse sensitivity, not a simulated jitter. Relock is judged on the DAC's measured hold: the model bench runs the hold deck at its corner for vint's drift rate, and its logic cases relock from hold and deep standby and after 10 ms of hold standby.
 
-Five goals of `signoff/pll.toml` hold figures that no row of the specification judges: the window run's drift at 5 ps or less (1.19, 6.40 and 1.04 ps at tt, ss_hot and ff_cold, missed at ss_hot since the drawn block's redraw), `divider_counts_ok` at 1 (1 at every corner), and the three hold figures in the table above, of which the drift is missed at ff_cold. Both misses are listed in `signoff/pending` with their reasons. At ss_hot the N = 8 bandwidth is band 0's, where calibration locks (2.83 MHz); bands 1 to 7 read 2.23 to 2.75 MHz there.
+Seven goals of `signoff/pll.toml` hold figures that no row of the specification judges: the window run's drift at 5 ps or less (1.19, 6.40 and 1.04 ps at tt, ss_hot and ff_cold, missed at ss_hot since the drawn block's redraw), `divider_counts_ok` at 1 (1 at every corner), the three hold figures in the table above, of which the drift is missed at ff_cold, and the flow's unconstrained endpoints and check_setup lines at 0. Both misses are listed in `signoff/pending` with their reasons. At ss_hot the N = 8 bandwidth is band 0's, where calibration locks (2.83 MHz); bands 1 to 7 read 2.23 to 2.75 MHz there.
 
 ## Use
 
@@ -104,20 +110,20 @@ The model takes the charge per comparison that its bench measured at the N = 8 l
 
 The planted faults each fail their row: the filter's base capacitor written with one leg's plates (peaking_n8, model bench) and `late` read on the falling edge of the reference instead of caught (logic_failures) in `signoff/pll.toml`, and in `signoff/vco.toml` the deep n-well left out (LVS) and the ring mirror at 1:1, drawn in the layout with the schematic to match so that LVS still passes (vco_range_high on the block alone, whose tune deck then gives no value because band 0 at code 0 is too slow for its window). Two more are planted by project tests in `make test`, since the sign-off tool checks neither current nor antennas: the ring strap's via2 array drawn as one cut fails the supply path test, and the band inputs drawn as one met4 run fail the antenna test.
 
-| bench | budget, CPU-s a run | CPU-s a run, sign-off run of commit b6f4323 |
+| bench | budget, CPU-s a run | CPU-s a run, sign-off run of commit 0188c6e |
 |---|---|---|
-| compare | 1200 | 599, 646 and 641 at tt, ss_hot and ff_cold |
-| lock, corners | 900 | 424, 407 and 413 at tt, ss_hot and ff_cold |
-| lock, mismatch samples | 360 | 167 to 213 |
-| vco | 720 | 476, 410 and 577 at tt, ss_hot and ff_cold |
-| model | 600 | 152 to 216 |
-| spur | 120 | 23 to 28 |
-| logic | 120 | 35 (`make logic` outside CI, commit d1729c7) |
-| flow | 900 | 468 (`signoff sim` outside CI, commit df3be6a) |
-| hold | none in the architecture's table; 600 here | 427 to 446 |
-| tune (`signoff/vco.toml`) | 240 | 50 to 58 |
+| compare | 1200 | 799, 938 and 929 at tt, ss_hot and ff_cold |
+| lock, corners | 900 | 643, 610 and 665 at tt, ss_hot and ff_cold |
+| lock, mismatch samples | 360 | 230 to 290 |
+| vco | 720 | 620, 533 and 762 (over) at tt, ss_hot and ff_cold |
+| model | 600 | 177 to 229 |
+| spur | 120 | 28 to 40 |
+| logic | 120 | 25 |
+| flow | 900 | 373 |
+| hold | 480 | 462, 487 (over) and 507 (over) at tt, ss_hot and ff_cold |
+| tune (`signoff/vco.toml`) | 240 | 76 to 103 |
 
-That run on a clean clone passed `.ci/run`: `signoff/pll.toml` SIGNOFF OPEN (its open items all in `signoff/pending`), `signoff/vco.toml` SIGNOFF PASS, 7458 CPU-s of the benches of `signoff/pll.toml` and 1484 s of sign-off wall time with the faults of both configurations (1126 s for the rows of `signoff/pll.toml`, 230 s for its faults, 59 s for those of `signoff/vco.toml`). A lock run took 407 to 448 CPU-s and a compare run 599 to 692 in the sign-off runs of the switch-tree DAC (commits f8cde2d, 6c82b04 and b6f4323), against 847 to 885 and 1116 to 1266 in the run of commit c1d266b with the decoder DAC. The tree takes 21 MOSFETs, 38 resistors and 48 capacitors out of each loop deck, which alone does not account for half the time, so part of the difference is the machine's load. The oscillator bench gives each code 80 ns for the tree to settle, and costs about twice what it did.
+That run on a clean clone passed `.ci/run`: `signoff/pll.toml` SIGNOFF OPEN (its open items all in `signoff/pending`), `signoff/vco.toml` SIGNOFF PASS, 10575 CPU-s of benches (the tune deck's 258 among them) and 2149 s of sign-off wall time with the faults of both configurations (1647 s for the rows of `signoff/pll.toml` and 297 s for its faults). The analog benches ran the same decks as in the run of commit b6f4323, which took 7618 CPU-s with the tune deck and 1484 s: there a lock run took 407 to 424 CPU-s, a compare run 599 to 646 and the vco bench 410 to 577, so every analog run took about 1.4 to 1.5 times as long in this one. The flow bench adds 373 CPU-s on one core, not enough to explain that, so most of the difference is the machine's load; the vco bench at ff_cold and the hold bench at ss_hot and ff_cold are over their budgets in this run, and `signoff/pending` lists them (`cpu_budget`).
 
 ## Blocks and model
 
@@ -213,15 +219,16 @@ The flow bench (`benches/flow.py`) takes `ragwort_ctrl` through the kit's stock 
 | figure | limit | value |
 |---|---|---|
 | detailed-route DRC and antenna violations | 0 | 0 |
-| worst setup slack, slow corner | 0 ns or more | 0.297 ns |
-| worst hold slack, slow corner | 0 ns or more | 0.526 ns |
-| worst setup slack, fast corner | 0 ns or more | 2.631 ns |
-| worst hold slack, fast corner | 0 ns or more | 0.153 ns |
+| worst setup slack, slow corner | 0 ns or more | 0.317 ns |
+| worst hold slack, slow corner | 0 ns or more | 0.522 ns |
+| worst setup slack, fast corner | 0 ns or more | 2.644 ns |
+| worst hold slack, fast corner | 0 ns or more | 0.154 ns |
 | unconstrained endpoints (goal) | 0 | 0 |
-| standard cells, tap cells included, fill left out | reported | 2559 |
-| their area | reported | 17912 um^2 |
+| lines that check_setup prints (goal) | 0 | 0 |
+| standard cells, tap cells included, fill left out | reported | 2394 |
+| their area | reported | 16976 um^2 |
 
-The figures come from `signoff sim signoff/pll.toml flow` on commit df3be6a, outside CI (468 CPU-s). The narrowest setup path is the div_clk counter at the slow corner, and the count path through the two rising-edge stages keeps about 14 ns. The flow's `make lvs` fails as installed, and the bench does not run it.
+The figures come from the sign-off run of commit 0188c6e on a clean clone (373 CPU-s on one thread). The narrowest setup path is the div_clk counter at the slow corner; in the ref_clk domain it is the reset's release into a falling-edge flop, with 1.35 ns, and the count path through the two rising-edge stages kept 13.9 ns in a flow run outside CI on the RTL of commit d1729c7. The flow's `make lvs` fails as installed, and the bench does not run it.
 
 ### Blocks
 
