@@ -15,36 +15,25 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from ragwort import hold, loopdeck, measure, netlist, oscillator, spice  # noqa: E402
-from ragwort.corners import corners, header_text  # noqa: E402
+from ragwort.corners import HOT, corners, settings, write_header  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 # band and code of each run: code 0 in band 0 and code 31 in band 7, the ends of the window
 RUNS = ((0, 0), (7, 31))
-# crossings at 125 c, where the dac leaks most, made from a corner of the specification
-CROSSINGS = {"tt_hot": ("tt", 125), "ff_hot": ("ff_cold", 125)}
 PINS = ("ref", "band0", "band1", "band2", "code0", "code1", "code2", "code3", "code4",
         "n0", "n1", "n2", "n3", "n4", "osc_en", "cp_en", "preset", "dac_en", "dac_hold",
         "div_rst", "pfd_rst")
 
 
 def corner_header(name, folder):
-    """Header file and vdd of a corner: the sign-off tool's, or one written here with a crossing."""
+    """Header file and vdd of a corner: the sign-off tool's, or one written here."""
     if os.environ.get("SIGNOFF_HEADER"):
-        return spice.corner_header(), float(os.environ.get("SIGNOFF_VDD", corners()[name]["vdd"]))
-    base, temp = CROSSINGS.get(name, (name, None))
-    table = corners()
-    if base not in table:
-        raise SystemExit(f"unknown corner {name}")
-    text = header_text(base)
-    if temp is not None:
-        lines = text.splitlines()
-        lines[0] = f"* {name}, {base} at {temp} c"
-        lines = [f".temp {temp}" if line.startswith(".temp ") else line for line in lines]
-        text = "\n".join(lines) + "\n"
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{name}.spice"
-    path.write_text(text)
-    return path, float(table[base]["vdd"])
+        return spice.corner_header(), float(os.environ.get("SIGNOFF_VDD", settings(name)["vdd"]))
+    try:
+        corner = settings(name)
+    except KeyError:
+        raise SystemExit(f"unknown corner {name}") from None
+    return write_header(name, folder), float(corner["vdd"])
 
 
 def standby_deck(header, cells, vdd, band, code):
@@ -81,7 +70,7 @@ def standby_deck(header, cells, vdd, band, code):
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"),
-                        choices=sorted(corners()) + sorted(CROSSINGS))
+                        choices=sorted(corners()) + sorted(HOT))
     parser.add_argument("--folder", type=Path, default=os.environ.get("SIGNOFF_DIR"),
                         help="run folder, build/hold/CORNER unless given")
     parser.add_argument("--package", type=Path, default=hold.PACKAGE,

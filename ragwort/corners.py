@@ -13,6 +13,8 @@ CROSSINGS = {
     "tt_cold_1v89": {"name": "tt_cold_1v89", "process": "tt", "vdd": 1.89, "temp": -40},
     "tt_hot_1v71": {"name": "tt_hot_1v71", "process": "tt", "vdd": 1.71, "temp": 125},
 }
+# a corner of the specification taken to 125 C, where the DAC leaks most (hold bench)
+HOT = {"tt_hot": "tt", "ff_hot": "ff_cold"}
 
 
 def corners():
@@ -24,7 +26,10 @@ def corners():
 
 def settings(name):
     """A corner of the specification, or one of the project's crossings."""
-    corner = corners().get(name) or CROSSINGS.get(name)
+    table = corners()
+    if name in HOT:
+        return dict(table[HOT[name]], name=name, temp=125)
+    corner = table.get(name) or CROSSINGS.get(name)
     if corner is None:
         raise KeyError(f"unknown corner {name}")
     return corner
