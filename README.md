@@ -123,7 +123,7 @@ The planted faults each fail their row: the filter's base capacitor written with
 | hold | 480 | 462, 487 (over) and 507 (over) at tt, ss_hot and ff_cold |
 | tune (`signoff/vco.toml`) | 240 | 76 to 103 |
 
-That run on a clean clone passed `.ci/run`: `signoff/pll.toml` SIGNOFF OPEN (its open items all in `signoff/pending`), `signoff/vco.toml` SIGNOFF PASS, 10575 CPU-s of benches (the tune deck's 258 among them) and 2149 s of sign-off wall time with the faults of both configurations (1647 s for the rows of `signoff/pll.toml` and 297 s for its faults). The analog benches ran the same decks as in the run of commit b6f4323, which took 7618 CPU-s with the tune deck and 1484 s: there a lock run took 407 to 424 CPU-s, a compare run 599 to 646 and the vco bench 410 to 577, so every analog run took about 1.4 to 1.5 times as long in this one. The flow bench adds 373 CPU-s on one core, not enough to explain that, so most of the difference is the machine's load; the vco bench at ff_cold and the hold bench at ss_hot and ff_cold are over their budgets in this run, and `signoff/pending` lists them (`cpu_budget`).
+That run on a clean clone passed `.ci/run`: `signoff/pll.toml` SIGNOFF OPEN (its open items all in `signoff/pending`), `signoff/vco.toml` SIGNOFF PASS, 10575 CPU-s of benches (the tune deck's 258 among them) and 2149 s of sign-off wall time with the faults of both configurations (1647 s for the rows of `signoff/pll.toml` and 297 s for its faults). The analog benches ran the same decks as in the run of commit b6f4323, which took 7618 CPU-s with the tune deck and 1484 s: there a lock run took 407 to 424 CPU-s, a compare run 599 to 646 and the vco bench 410 to 577, so every analog run took about 1.4 to 1.5 times as long in this one. The flow bench adds 373 CPU-s on one core, not enough to explain that, so most of the difference is the machine's load; the vco bench at ff_cold and the hold bench at ss_hot and ff_cold are over their budgets in this run. The sign-off run of commit 0e88d9e on a clean clone, with the same circuits and logic and the same figures, took 9158 CPU-s and 1713 s, with every run within its budget (vco 491 to 666, hold 462 to 475, lock 498 to 553 and its samples 201 to 226, compare 659 to 729, flow 361 CPU-s).
 
 ## Blocks and model
 
