@@ -5,9 +5,8 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
-import model as bench  # noqa: E402
+from ragwort import blocks as bench  # noqa: E402
 from ragwort import measure, spice  # noqa: E402
 
 VDD = 1.8
