@@ -58,8 +58,6 @@ def standby_deck(header, cells, vdd, band, code):
         lines += loopdeck.static_pin(pin, levels[pin], vdd)
     lines += ["xpll ref clk_out div_clk late " + " ".join(PINS[1:]) + " vdd 0 pll",
               "cload clk_out 0 150f",
-              ".nodeset v(xpll.xd2s.a)=0 v(xpll.xd2s.b)={vdd} v(xpll.xd2s.ia)={vdd} v(xpll.xd2s.ib)=0"
-              .format(vdd=vdd),
               ".control", "op",
               f"let p_hold = -i(vdd)*{vdd}", 'echo "static_hold_w = $&p_hold"',
               "alter v_preset dc=0", "alter v_dac_hold dc=0", "op",

@@ -8,12 +8,12 @@ vdd vdd 0 {vdd}
 * top: band 7, vctl at the dac's code-31 level
 vctl_top vctl_top 0 {0.74*vdd}
 xtop vctl_top vdd vdd vdd vdd ipump_top outp outn vdd 0 vco
-xd2s_top outp outn clk vdd 0 d2s
+xd2s_top outp outn vdd clk vdd 0 d2s
 
 * bottom: band 0, vctl at the dac's code-0 level
 vctl_bottom vctl_bottom 0 {0.29*vdd}
 xbottom vctl_bottom 0 0 0 vdd ipump_bottom outp_low outn_low vdd 0 vco
-xd2s_bottom outp_low outn_low clk_low vdd 0 d2s
+xd2s_bottom outp_low outn_low vdd clk_low vdd 0 d2s
 
 * pump branches straight to the supply; the ring branch never sees them
 vipump_top vdd ipump_top 0

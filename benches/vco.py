@@ -57,7 +57,7 @@ def divider_deck(header, f_in, modulus, vdd, behavioural):
         f"v_div_rst src_div_rst 0 pwl(0 0 2n 0 2.1n {vdd})",
         netlist.driven("div_rst", "src_div_rst"),
         "* dut with its loads",
-        "xd2s outp outn clk vdd 0 d2s",
+        "xd2s outp outn vdd clk vdd 0 d2s",
         "xdivider clk div_clk n0 n1 n2 n3 n4 div_rst vdd 0 divider",
         "xclkbuf clk clk_out vdd 0 clkbuf",
         "xload clk_out 0 0 vdd vdd tile_clk sky130_fd_sc_hd__clkbuf_16",

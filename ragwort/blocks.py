@@ -280,7 +280,7 @@ def ring_deck(header, cells, vdd, band, vctl_points, windows, f_top_hz):
         "* dut, the pump's bias diode loads the pump branch",
         "xpump up upb dn dnb cp_en vctl ipump vdd 0 pump",
         "xvco vctl band0 band1 band2 osc_en ipump outp outn vdd_osc 0 vco",
-        "xd2s outp outn clk vdd 0 d2s",
+        "xd2s outp outn osc_en clk vdd 0 d2s",
         "* divider input and wire",
         "xload clk 0 0 vdd vdd clk_seen sky130_fd_sc_hd__inv_2",
         "cwire clk 0 5f",

@@ -252,7 +252,7 @@ def oscillator_deck(header, cells_text, probe, vdd, points, stop_s, step_s, kick
             f"xring{o} vring{o} outp{o} outn{o} 0 an{o} ap{o} ring_probe",
             f"cw_outp{o} outp{o} 0 5f",
             f"cw_outn{o} outn{o} 0 5f",
-            f"xd2s{o} outp{o} outn{o} clk{o} vdd 0 d2s",
+            f"xd2s{o} outp{o} outn{o} osc_en clk{o} vdd 0 d2s",
             f"cload{o} clk{o} 0 25f",
         ]
         if kicks:

@@ -55,7 +55,7 @@ def deck(header, band, code=None, vctl=None, vdd=1.8, cycles=24, f_guess=800e6, 
         drive,
         "xpump up upb dn dnb cp_en vctl ipump vdd 0 pump",
         "xvco vctl band0 band1 band2 osc_en ipump outp outn vdd 0 vco",
-        "xd2s outp outn clk vdd 0 d2s",
+        "xd2s outp outn osc_en clk vdd 0 d2s",
         "* next stages",
         "xdivider clk div_clk n0 n1 n2 n3 n4 div_rst vdd 0 divider",
         "xclkbuf clk clk_out vdd 0 clkbuf",
@@ -242,7 +242,7 @@ def path_deck(header, band, vdd, stop, f_top, codes=(0,), starts=(0.0,), vctl=No
     lines += [
         "xpump up upb dn dnb cp_en vctl ipump vdd 0 pump",
         "xvco vctl band0 band1 band2 osc_en ipump outp outn vdd_osc 0 vco",
-        "xd2s outp outn clk vdd 0 d2s",
+        "xd2s outp outn osc_en clk vdd 0 d2s",
         "* next stages",
     ]
     if divider:

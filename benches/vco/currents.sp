@@ -11,7 +11,7 @@ vblk vdd vdd_blk 0
 vss_blk vss_blk 0 0
 vctl vctl 0 {0.74*vdd}
 xtop vctl vdd vdd vdd vdd ipump outp outn vdd_blk vss_blk vco
-xd2s outp outn clk vdd 0 d2s
+xd2s outp outn vdd clk vdd 0 d2s
 * the pump branch fed from the supply, as in the tune deck
 vipump vdd ipump 0
 cclk clk 0 20f

@@ -23,7 +23,7 @@ rb2 b2_src band2 50
 .subckt startup_osc vctl band0 band1 band2 en outp outn clk vdd vss
 xmpump ipump ipump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xvco vctl band0 band1 band2 en ipump outp outn vdd vss vco
-xd2s outp outn clk vdd vss d2s
+xd2s outp outn en clk vdd vss d2s
 cwp outp vss 5f
 cwn outn vss 5f
 cclk clk vss 25f

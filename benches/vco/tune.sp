@@ -35,7 +35,7 @@ xconv vctl ipump dmir en on0 on1 on2 vddc 0 vco_conv
 xbias dmir vring_c en band0 band1 band2 on0 on1 on2 vddc 0 vco_bias
 viring vring_c vring 0
 xring vring outp outn 0 vco_ring
-xd2s outp outn clk vddd 0 d2s
+xd2s outp outn en clk vddd 0 d2s
 
 * load: divider and clock buffer inputs, wire
 xl1 clk 0 0 vddl vddl y1 sky130_fd_sc_hd__inv_4
