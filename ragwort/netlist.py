@@ -18,11 +18,41 @@ def leaf_cells():
         return list(tomllib.load(f)["library"]["cells"])
 
 
+def replaced(behavioural):
+    """Leaf cells that the named behavioural stand-ins replace (the divider takes its cells)."""
+    return {cell for cell in leaf_cells()
+            if cell in behavioural or (cell.startswith("div") and "divider" in behavioural)}
+
+
+def without_subckts(text, names):
+    """The netlist text with the top-level subcircuits of the given names taken out."""
+    names = {n.lower() for n in names}
+    kept = []
+    dropping = None
+    for line in text.splitlines():
+        words = line.split()
+        if dropping is None and len(words) > 1 and words[0].lower() == ".subckt" \
+                and words[1].lower() in names:
+            dropping = words[1].lower()
+            continue
+        if dropping is not None:
+            if words and words[0].lower() == ".ends":
+                dropping = None
+            continue
+        kept.append(line)
+    if dropping is not None:
+        raise ValueError(f"subcircuit {dropping} has no .ends")
+    return "\n".join(kept)
+
+
 def cells_text(behavioural=()):
     """SPICE lines that bring in every block, the named ones as behavioural stand-ins.
 
-    Under the sign-off tool the leaves come from SIGNOFF_NETLIST. The levels
-    above the leaves (divider, pll) are always the project's own files.
+    Under the sign-off tool the leaves come from SIGNOFF_NETLIST, and a cell
+    with a stand-in is taken out of that file's text, so every other cell
+    stays as the sign-off gave it (the drawn block's extraction among them).
+    The levels above the leaves (divider, pll) are always the project's own
+    files.
     """
     behavioural = set(behavioural)
     unknown = {name for name in behavioural if not (BEHAVIOURAL / f"{name}.spice").exists()}
@@ -30,13 +60,16 @@ def cells_text(behavioural=()):
         raise ValueError(f"no behavioural stand-in for {', '.join(sorted(unknown))}")
     lines = []
     signoff_cells = os.environ.get("SIGNOFF_NETLIST")
-    if signoff_cells and not behavioural:
+    gone = replaced(behavioural)
+    if signoff_cells and not gone:
         lines.append(f".include {signoff_cells}")
+    elif signoff_cells:
+        lines.append(f"* {signoff_cells} without {', '.join(sorted(gone))}")
+        lines.append(without_subckts(Path(signoff_cells).read_text(), gone))
     else:
         for cell in leaf_cells():
-            if cell in behavioural or (cell.startswith("div") and "divider" in behavioural):
-                continue
-            lines.append(f".include {ROOT / 'spice' / cell}.spice")
+            if cell not in gone:
+                lines.append(f".include {ROOT / 'spice' / cell}.spice")
     if behavioural:
         lines.append(f".include {BEHAVIOURAL / 'bridges.spice'}")
         lines += [f".include {BEHAVIOURAL / name}.spice" for name in sorted(behavioural)]

@@ -84,3 +84,52 @@ def test_ring_probe_maps_each_device_to_ring_nets():
 def test_ring_probe_without_a_ring_raises():
     with pytest.raises(ValueError):
         netlist.ring_probe(".subckt vco a vss\nr1 a vss 1k\n.ends\n")
+
+
+# the sign-off's cells with behavioural stand-ins
+
+SIGNOFF_CELLS = """* the cells
+* vco, extracted
+.subckt vco vctl band0 band1 band2 en ipump outp outn vdd vss
+x1 a b c d sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends vco
+.subckt pfd ref fb rst up upb dn dnb late vdd vss
+x2 a b c d sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends pfd
+.subckt divcell fin fout foutb modb_in modb_out prog rst rstb vdd vss
+x3 a b c d sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends divcell
+"""
+
+
+def test_stand_in_keeps_the_signoff_cells_of_the_others(tmp_path, monkeypatch):
+    given = tmp_path / "cells.spice"
+    given.write_text(SIGNOFF_CELLS)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(given))
+    text = netlist.cells_text(["pfd"])
+    assert ".subckt vco " in text and "x1 a b c d" in text
+    assert ".subckt divcell " in text
+    assert "x2 a b c d" not in text
+    assert "benches/behav/pfd.spice" in text
+    assert "spice/vco.spice" not in text and "spice/pfd.spice" not in text
+
+
+def test_divider_stand_in_takes_its_cells_out(tmp_path, monkeypatch):
+    given = tmp_path / "cells.spice"
+    given.write_text(SIGNOFF_CELLS)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(given))
+    text = netlist.cells_text(["divider"])
+    assert "x3 a b c d" not in text and "x1 a b c d" in text
+    assert "spice/divider.spice" not in text
+
+
+def test_without_stand_ins_the_signoff_file_is_included(tmp_path, monkeypatch):
+    given = tmp_path / "cells.spice"
+    given.write_text(SIGNOFF_CELLS)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(given))
+    assert f".include {given}" in netlist.cells_text()
+
+
+def test_unclosed_subckt_is_refused():
+    with pytest.raises(ValueError):
+        netlist.without_subckts(".subckt pfd a b\nx1 a b\n", {"pfd"})
