@@ -641,6 +641,16 @@ Stopped ring measured again alone
   stands. A point that still runs without a steady oscillation is measured
   alone as before.
 
+Clock edges between steps
+  The sign-off run of commit ae611f4 on a clean clone read one start failure
+  at ff_cold: band 0, code 0 from outp high ran from 5.5 ns on, but its
+  period "drifted" 1.5 % across its window, against 1 %. The run took 50
+  steps of a 6.7 ns period, so the D2S's 50 ps edges fell between steps and
+  their interpolated crossings moved each period by up to 1.5 %; at 30 ps
+  steps the same deck gave periods within 0.15 %. Every held-code run now
+  steps 25 ps or less, which costs more only where the band's top is under
+  800 MHz.
+
 Spur bench
 ----------
 
@@ -810,6 +820,13 @@ Converter over its share
   times in power, then on the output device and the ring cell's resistor. A
   mirror with a lower g_m / I (longer channel or source degeneration) is the
   lever. Not changed yet.
+
+Kick run stopped at its end
+  At ss_hot the model bench's kick transient failed with a time step of
+  3e-23 s exactly at its stop time (sign-off run of commit ae611f4 on a clean
+  clone, and again alone). Its stop, printed to six digits, was no whole
+  number of its written step. The stop is now rounded up to one, and the
+  same deck then ran to its end.
 
 Crossings
 ---------

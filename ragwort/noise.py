@@ -241,6 +241,10 @@ def oscillator_deck(header, cells_text, probe, vdd, points, stop_s, step_s, kick
     branch does not feed the ring, so its drain goes to vdd rather than to a
     pump, and the D2S drives its own design load; both keep the run short.
     """
+    # a stop that is no whole number of written steps ended the ss_hot kick run with a
+    # step of 3e-23 s at the stop time, so the stop is rounded up to one
+    step = float(f"{step_s:.4g}")
+    stop = np.ceil(stop_s / step - 1e-6) * step
     lines = ["ring and converter at the lock points", f".include {header}", cells_text, probe,
              "vdd vdd 0 {vdd}", "* control pins", *_pins(points, vdd)]
     for o, point in enumerate(points):
@@ -263,7 +267,7 @@ def oscillator_deck(header, cells_text, probe, vdd, points, stop_s, step_s, kick
               ".ic " + " ".join(f"v(outp{o})=0" for o in range(len(points))),
               ".options method=trap",
               ".control",
-              f"tran {step_s:.4g} {stop_s:.6g} 0 {step_s:.4g}"]
+              f"tran {step:.4g} {stop:.9g} 0 {step:.4g}"]
     for o in range(len(points)):
         lines.append(f"wrdata ring{o}.txt v(outp{o}) v(outn{o}) v(ap{o}) v(an{o}) v(vring{o}) i(vsense{o})")
     lines += [".endc", ".end"]

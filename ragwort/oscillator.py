@@ -120,6 +120,10 @@ STEADY_SPREAD = 0.05
 STEADY_DRIFT = 0.01
 STEADY_GAP = 1.5
 LATCH_STATES = ("outp_low", "outp_high")
+# steps no longer than the clock's edge: at 50 steps of a 6.7 ns period the 50 ps edges fell
+# between steps, and their interpolated crossings moved the period by up to 1.5 %, past
+# STEADY_DRIFT (vco bench at ff_cold, band 0 from outp high)
+CLOCK_EDGE_STEP = 25e-12
 
 
 def steady_frequency(rises, falls, lo, hi):
@@ -199,7 +203,7 @@ def code_waveform(pin_bit, codes, vdd, starts=None):
 
 
 def path_deck(header, band, vdd, stop, f_top, codes=(0,), starts=(0.0,), vctl=None, latch="outp_low",
-              behavioural=(), divider=True):
+              behavioural=(), divider=True, max_step=None):
     """Converter, ring and D2S at one band, vctl from the DAC stepping through codes or from a source.
 
     The D2S drives the clock buffer with its kit load and, with divider, the
@@ -255,7 +259,7 @@ def path_deck(header, band, vdd, stop, f_top, codes=(0,), starts=(0.0,), vctl=No
         ".ic v(outp)=0" if latch == "outp_low" else ".ic v(outn)=0",
         ".options method=trap klu bypass=1",
         ".control",
-        f"tran {1 / f_top / 50:.4g} {stop:.4g}",
+        f"tran {1 / f_top / 50:.4g} {stop:.4g}" + (f" 0 {max_step:.4g}" if max_step else ""),
         "wrdata path.txt v(clk) v(vctl) i(vosc)",
         ".endc",
         ".end",
@@ -307,8 +311,9 @@ def hold_points(folder, name, header, band, vdd, periods, f_top, codes=(0,), vct
     converter current of its window.
     """
     schedule = hold_schedule(periods, start_cycles)
+    max_step = CLOCK_EDGE_STEP if 1 / f_top / 50 > CLOCK_EDGE_STEP else None
     text = path_deck(header, band, vdd, schedule[-1][2], f_top, codes, [s[0] for s in schedule], vctl,
-                     latch, behavioural, divider=False)
+                     latch, behavioural, divider=False, max_step=max_step)
     _, cpu = spice.run(text.replace("path.txt", f"{name}.txt"), folder, name)
     data = spice.read_wrdata(folder / f"{name}.txt", ["clk", "vctl", "iosc"])
     t = data["time"]
