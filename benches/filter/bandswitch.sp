@@ -41,6 +41,7 @@ xgates 0 vctl 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1.2 m=10 mult=10 ad=2.9 as=2.9 
 
 .options method=trap
 .control
+set num_threads=1
 tran 0.2n 4.4u
 meas tran vctl_0 find v(vctl) at=0.95u
 meas tran vctl_1 find v(vctl) at=1.45u

@@ -28,6 +28,7 @@ vprobe vctl 0 dc {vmid} ac 1
 xfilter vctl vint dac band0 band1 band2 preset vdd 0 filter
 
 .control
+set num_threads=1
 foreach b 0 4 7
   alterparam band = $b
   reset

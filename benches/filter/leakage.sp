@@ -28,6 +28,7 @@ rb2 nb2 band2 50
 xfilter vctl vint dac band0 band1 band2 preset vdd 0 filter
 
 .control
+set num_threads=1
 * current into each node from the filter in na, window in thousandths of vdd
 let worst_vctl = 0
 let worst_vint = 0

@@ -35,6 +35,7 @@ xfilter vctl vint dac band0 band1 band2 preset vdd 0 filter
 xdac code0 code1 code2 code3 code4 en 0 dac vdd 0 dac
 
 .control
+set num_threads=1
 * current into each node from the filter in na, window in thousandths of vdd
 let worst_vctl = 0
 let worst_vint = 0

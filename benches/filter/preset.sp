@@ -50,6 +50,7 @@ xgates 0 vctl 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1.2 m=10 mult=10 ad=2.9 as=2.9 
 
 .options method=trap
 .control
+set num_threads=1
 * steps of 8 codes up and back, in the lower, middle and upper window
 * band 7 holds the largest c, band 0 hangs the off legs on the dac node
 compose starts values 4 12 20

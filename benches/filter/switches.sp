@@ -23,6 +23,7 @@ rb2 nhigh band2 50
 xfilter vctl vint dac band0 band1 band2 preset vdd 0 filter
 
 .control
+set num_threads=1
 * window in thousandths of vdd
 let worst_vint = 0
 let worst_vctl = 0
