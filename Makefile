@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all install test signoff layout extraction params layout-plot rtl logic flow lock vco tuning stress currents plots clean
+.PHONY: all install test signoff layout extraction params layout-plot rtl logic flow lock vco tuning stress currents pump d2s plots clean
 
 all: signoff
 
@@ -80,6 +80,47 @@ currents: extraction
 	cat build/layout/vco.merged.spice spice/d2s.spice > build/currents/cells.spice
 	echo "set num_threads=1" > build/currents/.spiceinit
 	cd build/currents && ngspice -b ../../benches/vco/currents.sp | grep -E "^(i_|Total)"
+
+# the pump's decks (schematic) at the specification's corners and at the crossings of
+# ragwort.corners; pulsed takes about 11 minutes a corner (PUMP_DECKS=mismatch for the dc deck)
+PUMP_CORNERS := tt ss_hot ff_cold ss_cold_1v71 ff_hot_1v71 ss_hot_rc_low ff_cold_rc_high
+PUMP_DECKS ?= mismatch pulsed
+PUMP_FOLDER ?= build/pump
+pump:
+	@for c in $(PUMP_CORNERS); do \
+	  rm -rf $(PUMP_FOLDER)/$$c && mkdir -p $(PUMP_FOLDER)/$$c || exit 1; \
+	  $(PYTHON) -c "from ragwort.corners import write_header; write_header('$$c', '$(PUMP_FOLDER)/$$c')" || exit 1; \
+	  cp $(PUMP_FOLDER)/$$c/$$c.spice $(PUMP_FOLDER)/$$c/corner.spice; \
+	  echo "set num_threads=1" > $(PUMP_FOLDER)/$$c/.spiceinit; \
+	  for d in $(PUMP_DECKS); do \
+	    (cd $(PUMP_FOLDER)/$$c && ngspice -b $(CURDIR)/benches/pump/$$d.sp > $$d.log 2>&1) \
+	      || { tail -5 $(PUMP_FOLDER)/$$c/$$d.log; echo "pump: $$d failed at $$c"; exit 1; }; \
+	    grep -E "^(mismatch_pct_worst|mismatch_pct_max|spe_ps_max) = [-0-9]" $(PUMP_FOLDER)/$$c/$$d.log \
+	      | sed "s/^/$$c $$d /" | grep . || { echo "pump: no figure from $$d at $$c"; exit 1; }; \
+	  done; \
+	done
+
+# the D2S's duty cycle and delay at 800 MHz and its standby current (schematic), band 4 with
+# vctl for 800 MHz at each corner as the duty deck's f_mhz reads it
+D2S_CORNERS := tt ss_hot ff_cold
+D2S_VCTL_tt := 0.9
+D2S_VCTL_ss_hot := 0.8793
+D2S_VCTL_ff_cold := 0.8424
+D2S_FOLDER ?= build/d2s
+d2s: $(D2S_CORNERS:%=d2s-%)
+
+d2s-%:
+	rm -rf $(D2S_FOLDER)/$* && mkdir -p $(D2S_FOLDER)/$*
+	$(PYTHON) -c "from ragwort.corners import write_header; write_header('$*', '$(D2S_FOLDER)/$*')"
+	cp $(D2S_FOLDER)/$*/$*.spice $(D2S_FOLDER)/$*/corner.spice
+	echo "set num_threads=1" > $(D2S_FOLDER)/$*/.spiceinit
+	printf '.param band=4\n.param vctl_set=%s\n' $(D2S_VCTL_$*) > $(D2S_FOLDER)/$*/point.spice
+	@for d in duty standby; do \
+	  (cd $(D2S_FOLDER)/$* && ngspice -b $(CURDIR)/benches/d2s/$$d.sp > $$d.log 2>&1) \
+	    || { tail -5 $(D2S_FOLDER)/$*/$$d.log; echo "d2s: $$d failed at $*"; exit 1; }; \
+	  grep -E "^(f_mhz|duty_pct|delay_ps|parked|standby_na) = [-0-9]" $(D2S_FOLDER)/$*/$$d.log \
+	    | sed "s/^/$* /" | grep . || { echo "d2s: no figure from $$d at $*"; exit 1; }; \
+	done
 
 plots:
 	$(PYTHON) doc/plots.py

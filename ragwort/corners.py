@@ -12,6 +12,13 @@ RESCAP = {"nom": "typical", "high": "high", "low": "low"}
 CROSSINGS = {
     "tt_cold_1v89": {"name": "tt_cold_1v89", "process": "tt", "vdd": 1.89, "temp": -40},
     "tt_hot_1v71": {"name": "tt_hot_1v71", "process": "tt", "vdd": 1.71, "temp": 125},
+    # the blocks' crossings of process, supply, temperature and passives (make pump)
+    "ss_cold_1v71": {"name": "ss_cold_1v71", "process": "ss", "vdd": 1.71, "temp": -40},
+    "ff_hot_1v71": {"name": "ff_hot_1v71", "process": "ff", "vdd": 1.71, "temp": 125},
+    "ss_hot_rc_low": {"name": "ss_hot_rc_low", "process": "ss", "vdd": 1.71, "temp": 125,
+                      "res": "low", "cap": "low"},
+    "ff_cold_rc_high": {"name": "ff_cold_rc_high", "process": "ff", "vdd": 1.89, "temp": -40,
+                        "res": "high", "cap": "high"},
 }
 # a corner of the specification taken to 125 C, where the DAC leaks most (hold bench)
 HOT = {"tt_hot": "tt", "ff_hot": "ff_cold"}

@@ -46,8 +46,10 @@ foreach ipv 15u 30u 80u
   let idn = -i(vsb)
   let ipn = $ipv
   let ipu = ipn * 1e6
-  echo "ipump_ua = $&ipu"
-  let mis = 100 * abs(iup - idn) / ipn
+  echo "branch_ua = $&ipu"
+  * i_pump is the mean of the two legs, 32/36 of the branch
+  let ipump = (iup + idn) / 2
+  let mis = 100 * abs(iup - idn) / ipump
   let n = 0
   while n < length(mis)
     let pv = v(ctl)[n]

@@ -42,6 +42,23 @@ cwi ipump 0 5f
 xdut up upb dn dnb en vctl ipump vddp 0 pump
 vq vctl vf 0
 
+* dc copies for i_up and i_dn
+vhold hold 0 {v0}
+ibu ipu 0 {ip}
+ibd ipd 0 {ip}
+rupa vdd upa 50
+rupba 0 upba 50
+rdna 0 dna 50
+rdnba vdd dnba 50
+rupb 0 upb_b 50
+rupbb vdd upbb_b 50
+rdnb vdd dnb_b 50
+rdnbb 0 dnbb_b 50
+xcu upa upba dna dnba en vctlu ipu vdd 0 pump
+vsu hold vctlu 0
+xcd upb_b upbb_b dnb_b dnbb_b en vctld ipd vdd 0 pump
+vsd vctld hold 0
+
 * loop filter stand-in, 4.5 kohm and 110 pF, 2.8 pF on vctl
 xr vf fm 0 sky130_fd_pr__res_high_po w=1.41 l=18.4
 xc fm 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=61
@@ -73,14 +90,20 @@ foreach ipv 15u 30u 80u
     meas tran qub integ aub from=81.9n to=83n
     meas tran qd integ ad from=81.9n to=83n
     meas tran qdb integ adb from=81.9n to=83n
+    meas tran iup avg i(vsu) from=82n to=242n
+    meas tran idn avg i(vsd) from=82n to=242n
     let ipn = $ipv
-    let spe = 1e12 * (q / 8) / ipn
+    * i_pump is the mean of the two legs, 32/36 of the branch
+    let ipump = -(iup + idn) / 2
+    let spe = 1e12 * (q / 8) / ipump
     let qfc = 1e15 * q / 8
     let ipu = ipn * 1e6
+    let ipp = ipump * 1e6
     let pw = -1e6 * ivdd * vh
     let wu = 1e12 * wup
     let wd = 1e12 * wdn
-    echo "ipump_ua = $&ipu"
+    echo "branch_ua = $&ipu"
+    echo "i_pump_ua = $&ipp"
     echo "vctl = $&vstart"
     echo "up_width_ps = $&wu"
     echo "dn_width_ps = $&wd"
