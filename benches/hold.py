@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
-"""Hold bench: vint through 10 ms of hold standby in bands 0 and 7, and standby power.
+"""Hold bench: vint through 10 ms of hold standby in bands 0 and 7, the wake, and standby power.
 
 The hold deck (ragwort/hold.py) runs the pump, filter and DAC on the logic's
-refresh schedule for 10 ms and wakes them; an operating point of the whole
-block gives its static power in each standby mode. Prints figures as
-`name = number` and exits non-zero when a simulation or a reading fails.
+refresh schedule for 10 ms; the wake deck takes their state from it and
+wakes them with the converter, ring and D2S as osc_en rises. An operating
+point of the whole block gives its static power in each standby mode.
+Prints figures as `name = number` and exits non-zero when a simulation or a
+reading fails.
 """
 
 import argparse
@@ -41,11 +43,8 @@ def standby_deck(header, cells, vdd, band, code):
 
     The pins are the STANDBY state's: ring and pump off, divider and PFD in
     reset, the reference low. Hold has preset on with the DAC's output path
-    open between refreshes; deep has preset and the DAC off. With the ring
-    stopped both of the D2S's inputs are low, and a .nodeset puts its latch
-    on one side, as a settled latch would sit; in the sign-off runs the
-    operating point still came out at the latch's balance, so the figures
-    carry the D2S's current there.
+    open between refreshes; deep has preset and the DAC off. osc_en low
+    parks the D2S's level shifter, so it draws leakage alone.
     """
     levels = {**{f"band{k}": b for k, b in enumerate(oscillator.bits(band, 3))},
               **{f"code{k}": b for k, b in enumerate(oscillator.bits(code, 5))},
@@ -73,19 +72,32 @@ def main():
                         help="run folder, build/hold/CORNER unless given")
     parser.add_argument("--package", type=Path, default=hold.PACKAGE,
                         help="the logic's package with the refresh schedule")
+    parser.add_argument("--preset-cycles", type=int,
+                        help="wake preset cycles in place of the package's HoldWakeHold, for trials")
     args = parser.parse_args()
     folder = Path(args.folder or ROOT / "build/hold" / args.corner).resolve()
     header, vdd = corner_header(args.corner, folder)
     cells = netlist.cells_text()
+    constants = hold.read_constants(args.package)
+    if args.preset_cycles is not None:
+        constants["HoldWakeHold"] = args.preset_cycles
 
     figures = {}
     runs = {}
     cpu = 0.0
     for band, code in RUNS:
-        runs[band] = r = hold.run(folder, header, cells, vdd, band, code, package=args.package)
+        runs[band] = r = hold.run(folder, header, cells, vdd, band, code, constants=constants)
         cpu += r["cpu_s"]
-        for name in ("drift_lsb", "settled_drift_lsb", "wake_step_lsb", "wake_residue_lsb"):
+        lsb = hold.lsb_v(vdd)
+        for name in ("drift_lsb", "settled_drift_lsb", "wake_step_lsb", "wake_residue_lsb",
+                     "vctl_dip_lsb"):
             figures[f"{name}_b{band}"] = r[name]
+        # signed, for the model
+        for name in ("kick", "wake_step", "wake_residue"):
+            figures[f"{name}_signed_lsb_b{band}"] = r[f"{name}_v"] / lsb
+        figures[f"ring_edges_b{band}"] = r["ring_edges"]
+        figures[f"converter_ma_b{band}"] = r["converter_a"] * 1e3
+        figures[f"wake_cpu_s_b{band}"] = r["wake_cpu_s"]
         figures[f"rate_b{band}_uv_per_us"] = r["drift_rate_v_per_s"]
         figures[f"deck_power_b{band}_mw"] = r["hold_power_w"] * 1e3
         figures[f"refresh_power_b{band}_mw"] = (r["hold_power_w"] - r["quiet_power_w"]) * 1e3
@@ -106,9 +118,11 @@ def main():
     refresh_mw = max(figures[f"refresh_power_b{band}_mw"] for band, _ in RUNS)
     figures["hold_power_mw"] = max(r["hold_power_w"] for r in values) * 1e3
     figures["refresh_power_mw"] = refresh_mw
-    figures["static_hold_mw"] = max(s["static_hold_w"] for s in statics) * 1e3
-    figures["standby_hold_mw"] = figures["static_hold_mw"] + refresh_mw
-    figures["standby_deep_mw"] = max(s["static_deep_w"] for s in statics) * 1e3
+    figures["static_hold_uw"] = max(s["static_hold_w"] for s in statics) * 1e6
+    figures["standby_hold_uw"] = figures["static_hold_uw"] + refresh_mw * 1e3
+    figures["standby_deep_uw"] = max(s["static_deep_w"] for s in statics) * 1e6
+    figures["lead_cycles"] = constants["RefreshLead"]
+    figures["preset_cycles"] = constants["HoldWakeHold"]
     figures["cpu_s"] = cpu
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
