@@ -1,24 +1,30 @@
 #!/usr/bin/env python3
-"""Lock bench: the loop at N = 16 closed from its preset code, and the whole transistor loop in lock.
+"""Lock bench: the loop at N = 16 (or --n) closed from its preset code, and in lock.
 
 The settling runs close the loop from the preset code with about 2 ns of
 phase error, once with each sign. Their PFD, pump, filter, DAC and converter
 are transistors, and the ring and dividers are one behavioural phase
 integrator fitted to this bench's own open-loop points, so they step at the
-reference's rate. Each halts every ten cycles from its fortieth and stops
-at the first halt after its settle point, or at its cycle limit, and the
-settle point, the settled phase error and its remainder are read from the
-record (ragwort.settle). The window run is the whole transistor loop started with
-its first comparison at the settled error and vctl at the lock voltage: one
-lead cycle, then ten reference cycles at 200 steps a VCO cycle with no
-device bypassed, then one comparison whose reference edge comes 20 ps late.
-It gives the edge counts, spe_ps, dj_pp_ps, window_drift_ps, the powers and
-the sign of the pump's answer to that kick. A mismatch sample (SIGNOFF_SEED set) runs
+reference's rate; it follows vctl through the ring mirror's pole, measured
+here at the lock band and voltage. The two runs go on in turn, halting every
+ten cycles from their fortieth, and stop at the first halt where the last 30
+errors of both, fitted together with one constant and one time constant
+(ragwort.settle), leave each run a remainder under 10 ps, or at their cycle
+limit. The window run is the whole transistor loop started with its first
+comparison at that constant and vctl at the lock voltage: one lead cycle,
+then ten reference cycles at 200 steps a VCO cycle with no device bypassed,
+then one comparison whose reference edge comes 20 ps late. A short run of
+the same deck first reads where the first comparison lands, and the
+reference moves by the difference. The window gives the edge counts, spe_ps
+(the level of a decay with the settling runs' time constant fitted to its
+errors), window_mean_ps, dj_pp_ps, window_drift_ps, the powers and the sign
+of the pump's answer to the kick. A mismatch sample (SIGNOFF_SEED set) runs
 the calibration and the settling runs alone.
 
 Prints figures as `name = number` for the sign-off tool and exits non-zero
-when a simulation or a measurement fails, or when a mismatch sample does
-not settle.
+when a simulation or a measurement fails, when a mismatch sample does not
+settle, or when the window's first comparison lands more than 3 ps off its
+start.
 """
 
 import argparse
@@ -33,7 +39,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np  # noqa: E402
 
-from ragwort import loopdeck, measure, netlist, oscillator, settle, spice  # noqa: E402
+from ragwort import blocks, loopdeck, measure, netlist, oscillator, settle, spice  # noqa: E402
 from ragwort.corners import corners  # noqa: E402
 
 F_REF = 50e6
@@ -62,6 +68,8 @@ WINDOW_CYCLES = 10
 # the sign is the noise's
 KICK = 20e-12
 DRIFT_CYCLES = 3
+# the window's first comparison lands this close to the settled constant it starts at
+START_ALLOWANCE = 3e-12
 COARSE_STEPS = 50
 FINE_STEPS = 200
 LOCK_WINDOW = 1e-9
@@ -155,12 +163,12 @@ def dac_levels(folder, header, vdd, behavioural):
     return np.asarray(levels), cpu
 
 
-def band_point(folder, header, band, vdd, behavioural):
+def band_point(folder, header, band, vdd, behavioural, n=N):
     """Ring frequency at one band with the preset at code 16, loop open."""
-    lines, _ = loopdeck.loop_deck(header, band, 16, N, vdd,
+    lines, _ = loopdeck.loop_deck(header, band, 16, n, vdd,
                                   loopdeck.pulse_reference(vdd, REF_DELAY, T_REF), band_waveforms(),
                                   options=BYPASS, behavioural=behavioural)
-    data, cpu = run_deck(folder, f"band{band}", lines, T_VCO / COARSE_STEPS, BAND_STOP,
+    data, cpu = run_deck(folder, f"band{band}", lines, T_REF / n / COARSE_STEPS, BAND_STOP,
                          ["v(clk_out)"], ["clk"])
     edges = rising(data, "clk", vdd)
     edges = edges[edges > BAND_STOP / 2]
@@ -169,25 +177,26 @@ def band_point(folder, header, band, vdd, behavioural):
     return measure.frequency(edges), cpu
 
 
-def rise_time(t, v, vdd, after):
-    """10-90 % time of the first rising edge after a given time."""
+def rise_time(t, v, vdd, after, longest=T_VCO):
+    """10-90 % time of the first rising edge after a given time, longest at most."""
     low = measure.crossings(t, v, 0.1 * vdd, True, 0.05 * vdd)
     high = measure.crossings(t, v, 0.9 * vdd, True, 0.05 * vdd)
     low = low[low > after]
     if low.size == 0:
         raise measure.MeasureError("no rising edge to time")
     high = high[high > low[0]]
-    if high.size == 0 or high[0] - low[0] > T_VCO:
+    if high.size == 0 or high[0] - low[0] > longest:
         raise measure.MeasureError("rising edge does not reach 90 %")
     return float(high[0] - low[0])
 
 
-def open_point(folder, header, band, code, vctl, vdd, behavioural, name, steps=FINE_STEPS):
+def open_point(folder, header, band, code, vctl, vdd, behavioural, name, steps=FINE_STEPS, n=N):
     """Ring frequency, divider edge and its rise time with the loop open at vctl."""
-    lines, _ = loopdeck.loop_deck(header, band, code, N, vdd,
+    t_vco = T_REF / n
+    lines, _ = loopdeck.loop_deck(header, band, code, n, vdd,
                                   loopdeck.pulse_reference(vdd, REF_DELAY, T_REF), open_waveforms(),
                                   initial=lock_voltage(vctl), options=NO_BYPASS, behavioural=behavioural)
-    data, cpu = run_deck(folder, name, lines, T_VCO / steps, POINT_STOP,
+    data, cpu = run_deck(folder, name, lines, t_vco / steps, POINT_STOP,
                          ["v(ref)", "v(div_clk)", "v(clk_out)", "v(xpll.vctl)"],
                          ["ref", "fb", "clk", "vctl"])
     clk = rising(data, "clk", vdd)
@@ -195,11 +204,11 @@ def open_point(folder, header, band, code, vctl, vdd, behavioural, name, steps=F
     fb = rising(data, "fb", vdd)
     fb = fb[fb > DIVIDER_FREE]
     ref = rising(data, "ref", vdd)
-    if clk.size < N + 1 or fb.size < 1 or ref.size < 1:
+    if clk.size < n + 1 or fb.size < 1 or ref.size < 1:
         raise measure.MeasureError(f"open-loop point at {vctl:.4f} V gave too few edges")
     # one whole divider cycle, as the loop averages its periods over one
-    return {"vctl": vctl, "f_hz": measure.frequency(clk[-N - 1:]), "fb": fb[0],
-            "fb_rise": rise_time(data["time"], data["fb"], vdd, DIVIDER_FREE),
+    return {"vctl": vctl, "f_hz": measure.frequency(clk[-n - 1:]), "fb": fb[0],
+            "fb_rise": rise_time(data["time"], data["fb"], vdd, DIVIDER_FREE, t_vco),
             "ref_lag": ref[0] - REF_DELAY, "cpu_s": cpu}
 
 
@@ -265,6 +274,18 @@ def secant(first, second, target=F_TARGET):
     return first["vctl"] + (target - first["f_hz"]) * (second["vctl"] - first["vctl"]) / df
 
 
+def outside(vctl, first, second):
+    """How far vctl lies outside the span of two points, zero within it."""
+    low, high = sorted((first["vctl"], second["vctl"]))
+    return max(low - vctl, vctl - high, 0.0)
+
+
+def nearest_pair(points, target):
+    """The two points whose frequencies lie nearest the target, nearer first."""
+    ranked = sorted(points, key=lambda point: abs(point["f_hz"] - target))
+    return ranked[0], ranked[1]
+
+
 def slew_factor(rise_s, f_divided):
     """Slew factor a of the phase integrator's output for a 10-90 % rise time.
 
@@ -276,40 +297,51 @@ def slew_factor(rise_s, f_divided):
     return 2 * np.arctanh(0.8) / (2 * np.pi * f_divided * rise_s)
 
 
-def calibrate(folder, header, vdd, behavioural, steps=FINE_STEPS):
+def calibrate(folder, header, vdd, behavioural, steps=FINE_STEPS, n=N):
     """Band, code, the preset's frequency, the lock point and the tuning line there.
 
     The band comes from the SAR at code 16 with the loop open. The lock
-    voltage comes from two open-loop points near 800 MHz, and the code is the
-    SAR's pick on that tuning line. The line is straight within 0.1 MHz over
-    one LSB either side at tt (four points at 200 steps a cycle), so it also
-    serves the settling runs' phase integrator.
+    voltage comes from two open-loop points near the target, and the code is
+    the SAR's pick on that tuning line. The line is straight within 0.1 MHz
+    over one LSB either side at tt (four points at 200 steps a cycle), so it
+    also serves the settling runs' phase integrator. Where the line's lock
+    voltage lies more than LOCK_POINT_SPAN outside both points (the gain
+    guess suits N = 16; at N = 8 it reached 12 to 40 mV out), a third point
+    is taken there and the line runs through the two points nearest it.
     """
     folder = Path(folder)
+    target = n * F_REF
     levels, cpu = dac_levels(folder, header, vdd, behavioural)
     cache = {}
 
     def f_band(band):
         if band not in cache:
-            cache[band] = band_point(folder, header, band, vdd, behavioural)
+            cache[band] = band_point(folder, header, band, vdd, behavioural, n)
         return cache[band][0]
 
-    band = search_band(f_band)
+    band = search_band(f_band, target)
     cpu += sum(c for _, c in cache.values())
-    guess = levels[16] + float(np.clip((F_TARGET - cache[band][0]) / GAIN_GUESS, -0.15, 0.15))
-    first = open_point(folder, header, band, 16, guess, vdd, behavioural, "lock_point_a", steps)
-    step = (F_TARGET - first["f_hz"]) / GAIN_GUESS
+    guess = levels[16] + float(np.clip((target - cache[band][0]) / GAIN_GUESS, -0.15, 0.15))
+    first = open_point(folder, header, band, 16, guess, vdd, behavioural, "lock_point_a", steps, n)
+    step = (target - first["f_hz"]) / GAIN_GUESS
     step = np.copysign(max(abs(step), LOCK_POINT_SPAN), step)
     second = open_point(folder, header, band, 16, guess + step, vdd, behavioural, "lock_point_b",
-                        steps)
+                        steps, n)
     cpu += first["cpu_s"] + second["cpu_s"]
+    v_lock = secant(first, second, target)
+    if outside(v_lock, first, second) > LOCK_POINT_SPAN:
+        third = open_point(folder, header, band, 16, v_lock, vdd, behavioural, "lock_point_c",
+                           steps, n)
+        cpu += third["cpu_s"]
+        first, second = nearest_pair([first, second, third], target)
+        v_lock = secant(first, second, target)
     lag, used = reference_lag(folder, header, vdd, behavioural)
     cpu += used
-    v_lock = secant(first, second)
     code = search_code(levels, v_lock)
     slope = (second["f_hz"] - first["f_hz"]) / (second["vctl"] - first["vctl"])
     share = (v_lock - first["vctl"]) / (second["vctl"] - first["vctl"])
-    return {"band": band, "code": code, "v_lock": v_lock, "v_preset": levels[code],
+    return {"band": band, "code": code, "n": n, "v_lock": v_lock, "v_preset": levels[code],
+            "v_mid": levels[oscillator.CODES // 2],
             "f_preset_hz": first["f_hz"] + (levels[code] - first["vctl"]) * slope,
             "f_hz": first["f_hz"], "vctl": first["vctl"], "gain_hz_v": slope,
             "fb": first["fb"] + share * (second["fb"] - first["fb"]),
@@ -317,89 +349,129 @@ def calibrate(folder, header, vdd, behavioural, steps=FINE_STEPS):
             "ref_lag": lag, "ref_lag_held": first["ref_lag"], "cpu_s": cpu}
 
 
-def settle_run(folder, header, point, vdd, behavioural, start_error, name):
+def settle_deck(header, point, vdd, behavioural, start_error, mirror_tau):
     """The loop closed from the preset code, its first comparison start_error late.
 
     The integrator holds its phase while div_rst is high and starts as the
     divider is released, at the preset's frequency, so its start phase places
-    the first compared feedback edge.
+    the first compared feedback edge. It follows vctl through the mirror's
+    pole. Returns the deck's lines and the PFD's release.
     """
+    n = point["n"]
     waves = control_waveforms()
     divider_free = waves["div_rst"][-1][0] + loopdeck.EDGE / 2
-    pfd_free = waves["pfd_rst"][-1][0]
     first_ref = REF_DELAY + (RELEASE_CYCLE + 1) * T_REF + point["ref_lag"]
-    f_divided = point["f_preset_hz"] / N
-    params = {"f0": point["f_hz"], "v0": point["vctl"], "k1": point["gain_hz_v"], "k2": 0, "n": N,
+    f_divided = point["f_preset_hz"] / n
+    params = {"f0": point["f_hz"], "v0": point["vctl"], "k1": point["gain_hz_v"], "k2": 0, "n": n,
               "slew": slew_factor(point["fb_rise"], F_REF)}
     start_phase = -(first_ref + start_error - divider_free) * f_divided
     lines = loopdeck.phase_loop_deck(header, point["band"], point["code"], vdd,
                                      loopdeck.pulse_reference(vdd, REF_DELAY, T_REF), waves, params,
-                                     start_phase, options=SETTLE_OPTIONS, behavioural=behavioural)
+                                     start_phase, options=SETTLE_OPTIONS, behavioural=behavioural,
+                                     mirror_tau=mirror_tau)
+    return lines, waves["pfd_rst"][-1][0]
+
+
+def settle_runs(folder, header, point, vdd, behavioural, mirror_tau, signs=SIGNS):
+    """The settling runs of every sign, run in turn to each check and fitted together.
+
+    They stop at the first check where the joint fit settles
+    (settle.joint_settling), or at the cycle limit. Returns the records by
+    sign, the joint settling, the CPU seconds and the PFD's release.
+    """
+    decks = {}
+    for name, sign in signs.items():
+        decks[name], pfd_free = settle_deck(header, point, vdd, behavioural, sign * START_ERROR,
+                                            mirror_tau)
     checks = [pfd_free + (cycles + 0.25) * T_REF
               for cycles in range(FIRST_CHECK, SETTLE_CYCLES, CHECK_EVERY)]
     checks.append(pfd_free + (SETTLE_CYCLES + 0.25) * T_REF)
 
-    def settled(data):
-        ref = rising(data, "ref", vdd)
-        ref = ref[ref < data["time"][-1] - T_REF / 4]
-        return settle.settling(ref, rising(data, "fb", vdd), T_REF, pfd_free)["settled"]
+    def joint(records):
+        edges = []
+        for data in records.values():
+            ref = rising(data, "ref", vdd)
+            edges.append((ref[ref < data["time"][-1] - T_REF / 4], rising(data, "fb", vdd)))
+        return settle.joint_settling(edges, T_REF, pfd_free)
 
-    data, cpu = run_in_stretches(folder, name, lines, T_REF / SETTLE_STEPS, checks, SETTLE_PROBES,
-                                 SETTLE_COLUMNS, settled)
-    return data, cpu, pfd_free
+    records, cpu = run_together(folder, {f"settle_{name}": lines for name, lines in decks.items()},
+                                T_REF / SETTLE_STEPS, checks, SETTLE_PROBES, SETTLE_COLUMNS,
+                                lambda records: joint(records)["settled"])
+    records = {name: records[f"settle_{name}"] for name in decks}
+    return records, joint(records), cpu, pfd_free
 
 
 def run_in_stretches(folder, name, lines, step, checks, probes, columns, done):
-    """A transient to checks[-1] that halts at each check time and ends once done(data).
+    """One run of run_together: its data and CPU seconds, done(data) ending it."""
+    records, cpu = run_together(folder, {name: lines}, step, checks, probes, columns,
+                                lambda records: done(records[name]))
+    return records[name], cpu
 
-    ngspice runs in pipe mode, so the bench reads the record at each halt
-    and either resumes the run or quits. Returns the data to the last halt
-    and the CPU seconds that ngspice used.
+
+def run_together(folder, decks, step, checks, probes, columns, done):
+    """Transients to checks[-1] that halt at each check time and end once done(records).
+
+    Each deck is an ngspice process in pipe mode; at each check every run
+    goes on to that time in turn, one at a time, and the bench reads the
+    records by name and either resumes them or quits. Returns the records
+    to the last halt and the CPU seconds that ngspice used.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spice.SPICEINIT)
-    deck = folder / f"{name}.sp"
-    deck.write_text("\n".join(lines + [".end"]) + "\n")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    proc = subprocess.Popen(["ngspice", "-p", deck.name], cwd=folder, stdin=subprocess.PIPE,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    log = []
+    runs = {}
 
-    def send(commands, mark):
+    def send(name, commands, mark):
+        proc, log = runs[name]["proc"], runs[name]["log"]
         proc.stdin.write("\n".join(commands + [f"echo {mark}"]) + "\n")
         proc.stdin.flush()
         for line in proc.stdout:
             if line.strip() == mark:
                 return
             log.append(line)
-        raise spice.SpiceError(f"ngspice ended before {mark} on {deck}")
+        raise spice.SpiceError(f"ngspice ended before {mark} on {runs[name]['deck']}")
 
-    output = f"{name}.txt"
-    record = ["wrdata " + output + " " + " ".join(probes)]
+    def read():
+        return {name: spice.read_wrdata(folder / f"{name}.txt", columns) for name in decks}
+
     try:
-        send(["save " + " ".join(probes), f"stop when time > {checks[0]:.6g}",
-              f"tran {step:.4g} {checks[-1]:.6g}"] + record, "halt_0")
+        for name, lines in decks.items():
+            deck = folder / f"{name}.sp"
+            deck.write_text("\n".join(lines + [".end"]) + "\n")
+            proc = subprocess.Popen(["ngspice", "-p", deck.name], cwd=folder, stdin=subprocess.PIPE,
+                                    stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+            runs[name] = {"proc": proc, "log": [], "deck": deck,
+                          "record": [f"wrdata {name}.txt " + " ".join(probes)]}
+        for name, run in runs.items():
+            send(name, ["save " + " ".join(probes), f"stop when time > {checks[0]:.6g}",
+                        f"tran {step:.4g} {checks[-1]:.6g}"] + run["record"], "halt_0")
         for k, when in enumerate(checks[1:], 1):
-            data = spice.read_wrdata(folder / output, columns)
-            if done(data):
+            records = read()
+            if done(records):
                 break
-            send(["delete all", f"stop when time > {when:.6g}", "resume"] + record, f"halt_{k}")
+            for name, run in runs.items():
+                send(name, ["delete all", f"stop when time > {when:.6g}", "resume"] + run["record"],
+                     f"halt_{k}")
         else:
-            data = spice.read_wrdata(folder / output, columns)
-        proc.stdin.write("quit\n")
-        proc.stdin.close()
-        log += proc.stdout.readlines()
-        proc.wait()
+            records = read()
+        for run in runs.values():
+            run["proc"].stdin.write("quit\n")
+            run["proc"].stdin.close()
+            run["log"] += run["proc"].stdout.readlines()
+            run["proc"].wait()
     finally:
-        if proc.poll() is None:
-            proc.kill()
-            proc.wait()
-        (folder / f"{name}.log").write_text("".join(log))
+        for run in runs.values():
+            if run["proc"].poll() is None:
+                run["proc"].kill()
+                run["proc"].wait()
+            run["deck"].with_suffix(".log").write_text("".join(run["log"]))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    spice.check_log(drop_own_halts("".join(log), len(checks)), proc.returncode, deck)
-    return data, cpu
+    for run in runs.values():
+        spice.check_log(drop_own_halts("".join(run["log"]), len(checks)), run["proc"].returncode,
+                        run["deck"])
+    return records, cpu
 
 
 def drop_own_halts(text, asked):
@@ -422,19 +494,16 @@ def drop_own_halts(text, asked):
     return "\n".join(kept) + "\n"
 
 
-def settle_figures(data, vdd, pfd_free):
-    ref = rising(data, "ref", vdd)
-    fb = rising(data, "fb", vdd)
-    found = settle.settling(ref, fb, T_REF, pfd_free)
+def settle_figures(records, found, vdd, pfd_free):
+    """Each settling run's own figures, with its share of the joint settling."""
     if not np.isfinite(found["constant"]):
         raise measure.MeasureError("a settling run ended without a feedback edge in its last cycles")
-    sign, start = first_correction_sign(data, vdd, pfd_free)
-    return {"settled": int(found["settled"]), "constant": found["constant"],
-            "remainder": found["remainder"], "tau_cycles": found["tau_cycles"],
-            "residual": found["residual"],
-            "lock_time": found["time"] if found["settled"] else None,
-            "start_error": start, "sign": sign, "errors": found["errors"],
-            "ref": ref[ref > pfd_free]}
+    runs = {}
+    for (name, data), run, remainder in zip(records.items(), found["runs"], found["remainders"]):
+        sign, start = first_correction_sign(data, vdd, pfd_free)
+        runs[name] = {"remainder": remainder, "lock_time": run["time"], "start_error": start,
+                      "sign": sign, "errors": run["errors"], "ref": run["ref"]}
+    return runs
 
 
 def kicked_reference(vdd, delay, period, count, kicked, kick, edge=loopdeck.EDGE):
@@ -451,32 +520,64 @@ def kicked_reference(vdd, delay, period, count, kicked, kick, edge=loopdeck.EDGE
     return ["vref ref_src 0 pwl(" + " ".join(f"{t:.6g} {v:.4g}" for t, v in points) + ")"]
 
 
+def window_deck(header, point, vdd, behavioural, delay, pfd_free, kicked):
+    """The whole loop at its lock point, its reference edges from delay and edge `kicked` late."""
+    return loopdeck.loop_deck(header, point["band"], point["code"], point["n"], vdd,
+                              kicked_reference(vdd, delay, T_REF, kicked + 2, kicked, KICK),
+                              window_waveforms(pfd_free), initial=lock_voltage(point["v_lock"]),
+                              options=NO_BYPASS, behavioural=behavioural)
+
+
+def centred(offset):
+    """An offset less its whole reference cycles, within half a cycle of zero."""
+    return (offset + T_REF / 2) % T_REF - T_REF / 2
+
+
 def window_run(folder, header, point, vdd, behavioural, start_error, steps=FINE_STEPS):
     """The loop closed at its lock point, at 200 steps a cycle and no bypass from the start.
 
-    The reference is placed so that its first compared edge comes start_error
-    before the divider's first edge, which the open-loop points at the lock
-    voltage give. One more comparison follows the window, its reference edge
-    KICK late.
+    The reference is first placed so that its first compared edge comes
+    start_error before the divider's first edge as the open-loop points give
+    it. A short run of the same deck to just past that comparison reads
+    where it landed, and the reference moves by the difference, so the
+    window starts at start_error whatever the divider's first edge does.
+    One more comparison follows the window, its reference edge KICK late.
     """
+    t_vco = T_REF / point["n"]
     fb_first = point["fb"]
     delay = (fb_first - start_error - point["ref_lag"]) % T_REF
     pfd_free = fb_first - T_REF / 2 + 0.3e-9
     if pfd_free <= DIVIDER_FREE:
         pfd_free += T_REF
-    stop = pfd_free + (LEAD_CYCLES + WINDOW_CYCLES + 1.5) * T_REF + 1e-9
     # the first reference edge at the PFD after its release, then the lead, the window, the kick
     first = int(np.ceil((pfd_free - point["ref_lag"] - delay) / T_REF))
+    compared = delay + first * T_REF + point["ref_lag"]
+
+    # where the first comparison lands
+    lines, _ = window_deck(header, point, vdd, behavioural, delay, pfd_free,
+                           first + LEAD_CYCLES + WINDOW_CYCLES + 1)
+    aim, cpu_start = run_deck(folder, "window_start", lines, t_vco / steps,
+                        compared + abs(start_error) + 1e-9, ["v(ref)", "v(div_clk)"], ["ref", "fb"])
+    ref = rising(aim, "ref", vdd)
+    ref = ref[ref > pfd_free]
+    if ref.size == 0:
+        raise measure.MeasureError("the window's start run ends before its first comparison")
+    landed = measure.phase_errors(ref[:1], rising(aim, "fb", vdd), T_REF)[0]
+    if not np.isfinite(landed):
+        raise measure.MeasureError("the window's first comparison has no paired feedback edge")
+    placement = {"window_start_shift_ps": (landed - start_error) * 1e12,
+                 "window_fb_offset_ps": centred(ref[0] + landed - fb_first) * 1e12,
+                 "window_ref_offset_ps": (ref[0] - compared) * 1e12}
+    delay = (delay + landed - start_error) % T_REF
+    first = int(np.ceil((pfd_free - point["ref_lag"] - delay) / T_REF))
     kicked = first + LEAD_CYCLES + WINDOW_CYCLES + 1
-    lines, rails = loopdeck.loop_deck(header, point["band"], point["code"], N, vdd,
-                                      kicked_reference(vdd, delay, T_REF, kicked + 2, kicked, KICK),
-                                      window_waveforms(pfd_free),
-                                      initial=lock_voltage(point["v_lock"]), options=NO_BYPASS,
-                                      behavioural=behavioural)
+    stop = pfd_free + (LEAD_CYCLES + WINDOW_CYCLES + 1.5) * T_REF + 1e-9
+    lines, rails = window_deck(header, point, vdd, behavioural, delay, pfd_free, kicked)
     currents = [f"i(v{rail})" for rail in rails]
-    data, cpu = run_deck(folder, "window", lines, T_VCO / steps, stop, PROBES + currents,
-                         COLUMNS + rails)
-    return data, cpu, pfd_free, rails
+    data, used = run_deck(folder, "window", lines, t_vco / steps, stop, PROBES + currents,
+                          COLUMNS + rails)
+    placement["cpu_window_start_s"] = cpu_start
+    return data, used, pfd_free, rails, placement
 
 
 def first_correction_sign(data, vdd, after):
@@ -557,7 +658,15 @@ def edges_per_cycle(ref_edges, clk_edges, period):
     return np.array([np.count_nonzero((clk >= a) & (clk < b)) for a, b in zip(bounds[:-1], bounds[1:])])
 
 
-def window_figures(data, vdd, pfd_free, rails):
+def window_figures(data, vdd, pfd_free, rails, tau_cycles, start_error, n=N):
+    """Edge counts, phase errors, jitter and power of the window run.
+
+    The static phase error is the level of a decay fitted to the window's
+    errors, since the window may still move toward it; the decay's time
+    constant lies between one cycle and the settling runs' own, because a
+    window started off its level moves first with the loop's fast mode. The
+    level with the settling runs' time constant itself is printed beside it.
+    """
     t = data["time"]
     ref = rising(data, "ref", vdd)
     fb = rising(data, "fb", vdd)
@@ -571,9 +680,11 @@ def window_figures(data, vdd, pfd_free, rails):
     window_errors = errors[inside]
     window = (ref[inside][0], ref[inside][-1])
     every = rising(data, "clk", vdd)
-    counts = edges_per_cycle(ref[inside], every, T_VCO)
+    counts = edges_per_cycle(ref[inside], every, T_REF / n)
     clk = every[(every >= window[0]) & (every <= window[1])]
     drift = window_drift(window_errors)
+    level = settle.bounded_level_fit(window_errors, tau_cycles)
+    slow = settle.level_fit(window_errors, tau_cycles)
     after = np.nonzero(ref > ref[inside][-1] + T_REF / 2)[0]
     if after.size == 0:
         raise measure.MeasureError("the run ends before the kicked comparison")
@@ -587,8 +698,15 @@ def window_figures(data, vdd, pfd_free, rails):
         "kick_error_ps": kick_error * 1e12,
         "kick_steering_ps": kick_width * 1e12,
         "window_start_error_ps": errors[0] * 1e12,
-        "spe_ps": abs(measure.static_phase_error(window_errors)) * 1e12,
-        "spe_signed_ps": measure.static_phase_error(window_errors) * 1e12,
+        "window_start_offset_ps": (errors[0] - start_error) * 1e12,
+        "spe_ps": abs(level["level"]) * 1e12,
+        "spe_signed_ps": level["level"] * 1e12,
+        "window_fit_remainder_ps": level["remainder"] * 1e12,
+        "window_fit_tau_cycles": level["tau_cycles"],
+        "window_fit_residual_ps": level["residual"] * 1e12,
+        "window_level_joint_tau_ps": slow["level"] * 1e12,
+        "window_level_joint_tau_residual_ps": slow["residual"] * 1e12,
+        "window_mean_ps": float(np.mean(window_errors)) * 1e12,
         "dj_pp_ps": measure.tie_peak_to_peak(clk) * 1e12,
         "window_drift_ps": abs(drift) * 1e12,
         "window_drift_signed_ps": drift * 1e12,
@@ -604,29 +722,50 @@ def window_figures(data, vdd, pfd_free, rails):
     return result, {"time": ref, "error": errors}
 
 
-def settle_summary(runs):
-    """Figures of the two settling runs: each sign's own and the worse of the two."""
-    result = {"settled": int(all(run["settled"] for run in runs.values()))}
+def settle_summary(found, runs):
+    """Figures of the settling runs: the joint fit's, each sign's own and the worse of them."""
+    settled = bool(found["settled"])
+    result = {"settled": int(settled), "settled_spe_ps": abs(found["constant"]) * 1e12,
+              "settled_spe_signed_ps": found["constant"] * 1e12,
+              "settle_tau_cycles": found["tau_cycles"], "settle_residual_ps": found["residual"] * 1e12}
     for name, run in runs.items():
-        result[f"settled_spe_{name}_ps"] = run["constant"] * 1e12
         result[f"settle_remainder_{name}_ps"] = run["remainder"] * 1e12
-        result[f"settle_tau_{name}_cycles"] = run["tau_cycles"]
         result[f"settle_start_{name}_ns"] = run["start_error"] * 1e9
-        result[f"lock_time_{name}_us"] = run["lock_time"] * 1e6 if run["settled"] else -1
-    result["settled_spe_ps"] = abs(settle.worst([r["constant"] for r in runs.values()])) * 1e12
+        result[f"lock_time_{name}_us"] = run["lock_time"] * 1e6 if settled else -1
     result["settle_remainder_ps"] = abs(settle.worst([r["remainder"] for r in runs.values()])) * 1e12
-    if result["settled"]:
-        result["lock_time_us"] = max(r["lock_time"] for r in runs.values()) * 1e6
-    else:
-        result["lock_time_us"] = -1
+    result["lock_time_us"] = max(r["lock_time"] for r in runs.values()) * 1e6 if settled else -1
     result["settle_correction_sign"] = min(run["sign"] for run in runs.values())
     return result
+
+
+def division(text):
+    """A division ratio from text such as '8' or '8.0', whole and within 8 to 16."""
+    value = float(text)
+    if value != int(value) or not 8 <= value <= 16:
+        raise argparse.ArgumentTypeError(f"N = {text} is not a whole number from 8 to 16")
+    return int(value)
+
+
+def mirror_tau(folder, header, vdd, behavioural, point):
+    """The ring mirror's pole at the lock band and voltage, and the CPU seconds.
+
+    blocks.mirror_taus steps one point a band from band 0, so the bands
+    below the lock band take the DAC's mid level and are not read.
+    """
+    if "vco" in behavioural:
+        raise ValueError("the mirror's pole needs the drawn block on transistors, not a stand-in")
+    band = point["band"]
+    points = [point["v_mid"]] * band + [point["v_lock"]]
+    taus, cpu = blocks.mirror_taus(folder, header, netlist.cells_text(behavioural), vdd, points)
+    return taus[band], cpu
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--n", type=division, default=os.environ.get("SIGNOFF_N", str(N)),
+                        help="division ratio, 8 to 16 (signoff's --at n=8 sets SIGNOFF_N)")
     parser.add_argument("--behavioural", default="", help="blocks to stand in, comma separated")
     parser.add_argument("--fine-steps", type=int, default=FINE_STEPS,
                         help="steps a VCO cycle of the lock point and the window run")
@@ -641,39 +780,44 @@ def main():
 
     # calibration, coarser in a mismatch sample
     steps = COARSE_STEPS if sample else args.fine_steps
-    point = calibrate(folder / "calibration", header, vdd, behavioural, steps)
+    point = calibrate(folder / "calibration", header, vdd, behavioural, steps, args.n)
+    tau, cpu_mirror = mirror_tau(folder / "mirror", header, vdd, behavioural, point)
 
-    # settling from either side
-    runs, waves, cpu_settle = {}, {}, 0.0
-    for name, sign in SIGNS.items():
-        data, cpu, free = settle_run(folder, header, point, vdd, behavioural, sign * START_ERROR,
-                                     f"settle_{name}")
-        runs[name] = settle_figures(data, vdd, free)
-        waves[name] = data
-        cpu_settle += cpu
-    result = settle_summary(runs)
-    result.update({"band": point["band"], "code": point["code"],
+    # settling from either side, fitted together
+    records, found, cpu_settle, free = settle_runs(folder, header, point, vdd, behavioural, tau)
+    runs = settle_figures(records, found, vdd, free)
+    result = settle_summary(found, runs)
+    result.update({"n": args.n, "band": point["band"], "code": point["code"],
                    "f_preset_mhz": point["f_preset_hz"] / 1e6, "v_lock_v": point["v_lock"],
                    "v_preset_v": point["v_preset"], "gain_mhz_v": point["gain_hz_v"] / 1e6,
+                   "mirror_tau_ns": tau * 1e9,
                    "divider_rise_ps": point["fb_rise"] * 1e12,
                    "reference_lag_ps": point["ref_lag"] * 1e12,
                    "reference_lag_held_ps": point["ref_lag_held"] * 1e12})
-    cpu = {"cpu_calibration_s": point["cpu_s"], "cpu_settle_s": cpu_settle}
+    cpu = {"cpu_calibration_s": point["cpu_s"], "cpu_mirror_s": cpu_mirror,
+           "cpu_settle_s": cpu_settle}
     traces = {f"{name}_time": run["ref"] for name, run in runs.items()}
     traces.update({f"{name}_error": run["errors"] for name, run in runs.items()})
-    stored = {f"settle_{k}": v for k, v in waves["plus"].items()}
-    stored.update({f"settle_minus_{k}": v for k, v in waves["minus"].items()})
+    stored = {f"settle_{k}": v for k, v in records["plus"].items()}
+    stored.update({f"settle_minus_{k}": v for k, v in records["minus"].items()})
 
     # the whole transistor loop in lock, at a corner
+    offset = 0.0
     if not sample:
-        # mean of the two signs, whose leftover tails lie on either side
-        constant = 0.0 if args.aligned else float(np.mean([r["constant"] for r in runs.values()]))
-        held, cpu["cpu_window_s"], free, rails = window_run(folder, header, point, vdd, behavioural,
-                                                            constant, args.fine_steps)
-        in_lock, window_trace = window_figures(held, vdd, free, rails)
+        constant = 0.0 if args.aligned else found["constant"]
+        if not np.isfinite(found["tau_cycles"]):
+            raise measure.MeasureError("the settling runs gave no time constant for the window's fit")
+        held, cpu["cpu_window_s"], free, rails, placement = window_run(
+            folder, header, point, vdd, behavioural, constant, args.fine_steps)
+        in_lock, window_trace = window_figures(held, vdd, free, rails, found["tau_cycles"], constant,
+                                               args.n)
+        cpu["cpu_window_start_s"] = placement.pop("cpu_window_start_s")
+        result.update(placement)
         result.update(in_lock)
+        offset = in_lock["window_start_offset_ps"] * 1e-12
         result["locked"] = int(result["settled"] and result["held"]
-                               and in_lock["window_edges_min"] == N == in_lock["window_edges_max"]
+                               and in_lock["window_edges_min"] == args.n
+                               == in_lock["window_edges_max"]
                                and in_lock["correction_sign"] == 1
                                and result["settle_correction_sign"] == 1)
         traces.update({"window_time": window_trace["time"], "window_error": window_trace["error"]})
@@ -684,7 +828,7 @@ def main():
     # the plot puts the window run after the settling run from +2 ns on one time axis
     time, error = traces["plus_time"], traces["plus_error"]
     if "window_time" in traces:
-        time = np.r_[time, traces["window_time"] + waves["plus"]["time"][-1]]
+        time = np.r_[time, traces["window_time"] + records["plus"]["time"][-1]]
         error = np.r_[error, traces["window_error"]]
     np.savez(folder / "lock_errors.npz", time=time, error=error, **traces)
     np.savez_compressed(folder / "lock_waves.npz", **stored)
@@ -692,6 +836,9 @@ def main():
         print(f"{name} = {value:.6g}")
     if sample and not result["settled"]:
         raise measure.MeasureError("the sample's loop did not settle, so it has no settled phase error")
+    if abs(offset) > START_ALLOWANCE:
+        raise measure.MeasureError(f"the window's first comparison is {offset * 1e12:.2f} ps off its "
+                                   f"start, over {START_ALLOWANCE * 1e12:.0f} ps")
 
 
 if __name__ == "__main__":

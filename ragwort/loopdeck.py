@@ -162,7 +162,7 @@ PHASE_VCO = netlist.BEHAVIOURAL / "phase_vco.spice"
 
 
 def phase_loop_deck(header, band, code, vdd, reference_lines, control_waves, oscillator_params,
-                    start_phase, options=OPTIONS, behavioural=()):
+                    start_phase, options=OPTIONS, behavioural=(), mirror_tau=None):
     """Deck lines of the loop with the ring and dividers as one phase integrator.
 
     The PFD, pump, filter, DAC and the drawn block's converter are the
@@ -174,6 +174,10 @@ def phase_loop_deck(header, band, code, vdd, reference_lines, control_waves, osc
     comes at the next whole cycle. Nodes are named as in pll.spice at the
     top of the deck (vctl, vint, up, dn), with the phase in cycles at
     xphase.phi. Pins and reference are driven as in loop_deck.
+
+    With mirror_tau (seconds) the integrator follows vctl through a
+    first-order pole of that time constant, the ring mirror's, at node
+    vmirror; its operating point starts it at vctl.
     """
     missing = set(CONTROL_PINS) - set(control_waves)
     if missing:
@@ -203,8 +207,10 @@ def phase_loop_deck(header, band, code, vdd, reference_lines, control_waves, osc
         "xdac code0 code1 code2 code3 code4 dac_en dac_hold dac_out vdd 0 dac",
         "* converter with the ring parked and the mirror into a node of its own",
         *converter,
+        *mirror_pole(mirror_tau),
         "* ring and dividers",
-        f"xphase vctl div_rst div_clk vdd 0 phase_vco {params}",
+        f"xphase {'vctl' if mirror_tau is None else 'vmirror'} div_rst div_clk vdd 0 phase_vco "
+        f"{params}",
         "xwires up upb dn dnb vctl vint dac_out ipump 0 0 0 div_clk 0 wires",
         "* loads: logic inputs",
         "xlogic_div div_clk 0 0 vdd vdd div_seen sky130_fd_sc_hd__inv_1",
@@ -213,3 +219,14 @@ def phase_loop_deck(header, band, code, vdd, reference_lines, control_waves, osc
         options,
     ]
     return lines
+
+
+def mirror_pole(tau):
+    """Lines of a first-order pole from vctl to vmirror: a current (vctl - vmirror) / tau into 1 F."""
+    if tau is None:
+        return []
+    if not tau > 0:
+        raise ValueError(f"the mirror's time constant must be positive, not {tau}")
+    return ["* the ring mirror's pole",
+            f"bmirror 0 vmirror i = (v(vctl) - v(vmirror)) / {tau:.6g}",
+            "cmirror vmirror 0 1"]

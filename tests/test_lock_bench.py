@@ -81,20 +81,20 @@ def test_window_drift_needs_six_paired_errors():
         lock.window_drift(np.r_[np.zeros(8), np.nan])
 
 
-def window_data(errors, tie_pp, lead=lock.LEAD_CYCLES, clock_shift=0.0, reset=250e-12):
+def window_data(errors, tie_pp, lead=lock.LEAD_CYCLES, clock_shift=0.0, reset=250e-12, n=lock.N):
     """A closed-loop run: reference every T_REF, feedback lagging by errors, PFD pulses, and a
-    clock at N times the reference whose edge in each cycle's middle is late by tie_pp."""
+    clock at n times the reference whose edge in each cycle's middle is late by tie_pp."""
     first = 30e-9
     count = len(errors)
     t = np.arange(0, first + count * lock.T_REF + 2e-9, 5e-12)
     ref = first + np.arange(count) * lock.T_REF
     fb = ref + np.asarray(errors)
-    k = np.arange(count * lock.N)
-    clk = first + clock_shift + k * lock.T_VCO + np.where(k % lock.N == lock.N // 2, tie_pp, 0.0)
+    k = np.arange(count * n)
+    clk = first + clock_shift + k * lock.T_REF / n + np.where(k % n == n // 2, tie_pp, 0.0)
     up = sum(pulse(t, r, max(r, f) + reset - r) for r, f in zip(ref, fb))
     dn = sum(pulse(t, f, max(r, f) + reset - f) for r, f in zip(ref, fb))
     data = {"time": t, "ref": clock(t, ref, 8e-9), "fb": clock(t, fb, 8e-9),
-            "clk": clock(t, clk, lock.T_VCO / 2), "vctl": np.full_like(t, 0.9),
+            "clk": clock(t, clk, lock.T_REF / n / 2), "vctl": np.full_like(t, 0.9),
             "up": up, "dn": dn, "upb": VDD - up, "dnb": VDD - dn, "vdd_ring": np.full_like(t, -1e-3)}
     return data, first - lock.T_REF / 2
 
@@ -103,8 +103,8 @@ def test_window_figures_read_the_last_ten_cycles():
     lead = lock.LEAD_CYCLES
     errors = np.r_[np.full(lead, 400e-12), 50e-12 + np.arange(11) * 1e-12, 35e-12]
     data, pfd_free = window_data(errors, 12e-12)
-    result, trace = lock.window_figures(data, VDD, pfd_free, ["vdd_ring"])
-    assert result["spe_ps"] == pytest.approx(55, abs=0.2)
+    result, trace = lock.window_figures(data, VDD, pfd_free, ["vdd_ring"], 18.0, 397e-12)
+    assert result["window_mean_ps"] == pytest.approx(55, abs=0.2)
     assert result["window_drift_ps"] == pytest.approx(8, abs=0.2)
     assert result["window_drift_signed_ps"] == pytest.approx(8, abs=0.2)
     assert result["dj_pp_ps"] == pytest.approx(12, abs=1.5)
@@ -114,17 +114,57 @@ def test_window_figures_read_the_last_ten_cycles():
     assert result["kick_error_ps"] == pytest.approx(-20, abs=0.2)
     assert result["kick_steering_ps"] == pytest.approx(-20, abs=0.5)
     assert result["window_start_error_ps"] == pytest.approx(400, abs=1)
+    assert result["window_start_offset_ps"] == pytest.approx(3, abs=1)
     assert result["power_ring_mw"] == pytest.approx(1.8, rel=1e-6)
     assert result["power_mw"] == pytest.approx(1.8, rel=1e-6)
     assert result["f_out_mhz"] == pytest.approx(800, rel=1e-3)
 
 
-def test_window_figures_sign_of_a_leading_feedback():
-    errors = np.r_[np.full(lock.LEAD_CYCLES, -60e-12), -70e-12 - np.arange(11) * 1e-12, -95e-12]
+def test_window_figures_read_the_level_a_moving_window_heads_for():
+    # the window starts 5 ps off its level and decays toward it with the settling runs' time
+    # constant; its mean stands 2 ps off the level, its fit does not
+    k = np.arange(11)
+    window = 10e-12 + 5e-12 * np.exp(-k / 20.0)
+    errors = np.r_[np.full(lock.LEAD_CYCLES, 15.2e-12), window, -10e-12]
     data, pfd_free = window_data(errors, 0.0)
-    result, _ = lock.window_figures(data, VDD, pfd_free, ["vdd_ring"])
-    assert result["spe_ps"] == pytest.approx(75, abs=0.2)
-    assert result["spe_signed_ps"] == pytest.approx(-75, abs=0.2)
+    result, _ = lock.window_figures(data, VDD, pfd_free, ["vdd_ring"], 20.0, 15.2e-12)
+    assert result["spe_ps"] == pytest.approx(10, abs=0.1)
+    assert result["spe_signed_ps"] == pytest.approx(10, abs=0.1)
+    assert result["window_fit_tau_cycles"] == pytest.approx(20, rel=0.01)
+    assert result["window_level_joint_tau_ps"] == pytest.approx(10, abs=0.1)
+    assert result["window_fit_remainder_ps"] == pytest.approx(5 * np.exp(-0.5), abs=0.1)
+    assert result["window_mean_ps"] == pytest.approx(np.mean(window) * 1e12, abs=0.1)
+    assert result["window_mean_ps"] - result["spe_ps"] > 1.5
+    assert result["window_start_offset_ps"] == pytest.approx(0, abs=0.1)
+
+
+def test_window_figures_fit_a_fast_start_within_the_slow_time_constant():
+    # the window falls with the fast mode, 3.5 cycles, to its level; a fit held at the slow
+    # time constant would read a level far beyond the window's flat end
+    k = np.arange(11)
+    window = 4e-12 + 6e-12 * np.exp(-k / 3.5)
+    errors = np.r_[np.full(lock.LEAD_CYCLES, 11.5e-12), window, -16e-12]
+    data, pfd_free = window_data(errors, 0.0)
+    result, _ = lock.window_figures(data, VDD, pfd_free, ["vdd_ring"], 27.0, 11.5e-12)
+    assert result["spe_signed_ps"] == pytest.approx(4, abs=0.1)
+    assert result["window_fit_tau_cycles"] == pytest.approx(3.5, rel=0.02)
+    assert result["window_level_joint_tau_ps"] < 0
+
+
+def test_window_figures_count_eight_edges_at_n_8():
+    errors = np.r_[np.full(lock.LEAD_CYCLES, 20e-12), np.full(11, 20e-12), 0.0]
+    data, pfd_free = window_data(errors, 0.0, n=8)
+    result, _ = lock.window_figures(data, VDD, pfd_free, ["vdd_ring"], 18.0, 20e-12, n=8)
+    assert result["window_edges_min"] == result["window_edges_max"] == 8
+    assert result["f_out_mhz"] == pytest.approx(400, rel=1e-3)
+
+
+def test_window_figures_sign_of_a_leading_feedback():
+    errors = np.r_[np.full(lock.LEAD_CYCLES, -60e-12), np.full(11, -75e-12), -95e-12]
+    errors[-4:-1] -= 8e-12
+    data, pfd_free = window_data(errors, 0.0)
+    result, _ = lock.window_figures(data, VDD, pfd_free, ["vdd_ring"], 18.0, errors[0])
+    assert result["spe_signed_ps"] < -70 and result["spe_ps"] == -result["spe_signed_ps"]
     assert result["window_drift_ps"] == pytest.approx(8, abs=0.2)
     assert result["window_drift_signed_ps"] == pytest.approx(-8, abs=0.2)
     assert result["correction_sign"] == 1
@@ -135,7 +175,7 @@ def test_window_figures_wrong_correction():
     data, pfd_free = window_data(errors, 0.0)
     data["up"], data["dn"] = data["dn"], data["up"]
     data["upb"], data["dnb"] = data["dnb"], data["upb"]
-    result, _ = lock.window_figures(data, VDD, pfd_free, ["vdd_ring"])
+    result, _ = lock.window_figures(data, VDD, pfd_free, ["vdd_ring"], 18.0, errors[0])
     assert result["correction_sign"] == -1
 
 
@@ -150,7 +190,7 @@ def test_correction_sign_reads_both_outputs_of_a_skewed_pair():
     data["up"] = sum(pulse(t, r + 90e-12, max(r, f) + 250e-12 - r - 180e-12) for r, f in zip(ref, fb))
     data["upb"] = VDD - sum(pulse(t, r - 90e-12, max(r, f) + 250e-12 - r + 180e-12)
                             for r, f in zip(ref, fb))
-    result, _ = lock.window_figures(data, VDD, pfd_free, ["vdd_ring"])
+    result, _ = lock.window_figures(data, VDD, pfd_free, ["vdd_ring"], 18.0, errors[0])
     assert result["correction_sign"] == 1
     assert result["kick_steering_ps"] == pytest.approx(-20, abs=0.5)
 
@@ -159,7 +199,7 @@ def test_a_kick_that_does_not_reach_the_pfd_fails():
     errors = np.r_[np.full(lock.LEAD_CYCLES, 50e-12), np.full(11, 50e-12), 48e-12]
     data, pfd_free = window_data(errors, 0.0)
     with pytest.raises(measure.MeasureError):
-        lock.window_figures(data, VDD, pfd_free, ["vdd_ring"])
+        lock.window_figures(data, VDD, pfd_free, ["vdd_ring"], 18.0, errors[0])
 
 
 def test_kicked_reference_moves_one_edge():
@@ -174,14 +214,14 @@ def test_window_figures_fail_on_a_short_run():
     errors = np.r_[np.full(lock.LEAD_CYCLES, 50e-12), np.full(6, 50e-12)]
     data, pfd_free = window_data(errors, 0.0)
     with pytest.raises(measure.MeasureError):
-        lock.window_figures(data, VDD, pfd_free, ["vdd_ring"])
+        lock.window_figures(data, VDD, pfd_free, ["vdd_ring"], 18.0, errors[0])
 
 
 def test_lost_lock_in_the_window_is_not_held():
     errors = np.r_[np.full(lock.LEAD_CYCLES, 50e-12), np.full(11, 50e-12), 30e-12]
     errors[lock.LEAD_CYCLES + 5] = 1.5e-9
     data, pfd_free = window_data(errors, 0.0)
-    result, _ = lock.window_figures(data, VDD, pfd_free, ["vdd_ring"])
+    result, _ = lock.window_figures(data, VDD, pfd_free, ["vdd_ring"], 18.0, errors[0])
     assert result["held"] == 0
 
 
@@ -220,30 +260,36 @@ def test_slew_factor_gives_the_rise_time():
         lock.slew_factor(0.0, lock.F_REF)
 
 
-def settle_run_result(constant, remainder, lock_time, settled=True, sign=1):
-    return {"settled": settled, "constant": constant, "remainder": remainder, "tau_cycles": 18.0,
-            "residual": 0.5e-12, "lock_time": lock_time if settled else None,
-            "start_error": 2e-9, "sign": sign}
+def settle_run_result(remainder, lock_time, sign=1):
+    return {"remainder": remainder, "lock_time": lock_time, "start_error": 2e-9, "sign": sign}
 
 
-def test_settle_summary_takes_the_worse_sign_in_either_order():
-    plus = settle_run_result(42e-12, 4e-12, 1.6e-6)
-    minus = settle_run_result(-47e-12, -8e-12, 1.9e-6)
+def joint_result(constant, remainders, settled=True):
+    return {"settled": settled, "constant": constant, "remainders": remainders, "tau_cycles": 18.0,
+            "residual": 0.5e-12}
+
+
+def test_settle_summary_takes_the_joint_constant_and_the_worse_sign_in_either_order():
+    plus = settle_run_result(4e-12, 1.6e-6)
+    minus = settle_run_result(-8e-12, 1.9e-6)
     for runs in ({"plus": plus, "minus": minus}, {"minus": minus, "plus": plus}):
-        result = lock.settle_summary(runs)
+        found = joint_result(-45e-12, [r["remainder"] for r in runs.values()])
+        result = lock.settle_summary(found, runs)
         assert result["settled"] == 1
-        assert result["settled_spe_ps"] == pytest.approx(47)
+        assert result["settled_spe_ps"] == pytest.approx(45)
+        assert result["settled_spe_signed_ps"] == pytest.approx(-45)
+        assert result["settle_tau_cycles"] == pytest.approx(18)
         assert result["settle_remainder_ps"] == pytest.approx(8)
+        assert result["settle_remainder_minus_ps"] == pytest.approx(-8)
         assert result["lock_time_us"] == pytest.approx(1.9)
-        assert result["settled_spe_plus_ps"] == pytest.approx(42)
-        assert result["settled_spe_minus_ps"] == pytest.approx(-47)
+        assert result["lock_time_plus_us"] == pytest.approx(1.6)
         assert result["settle_correction_sign"] == 1
 
 
-def test_settle_summary_of_one_run_not_settled():
-    runs = {"plus": settle_run_result(42e-12, 4e-12, 1.6e-6),
-            "minus": settle_run_result(-30e-12, 60e-12, None, settled=False, sign=-1)}
-    result = lock.settle_summary(runs)
+def test_settle_summary_of_runs_not_settled():
+    runs = {"plus": settle_run_result(4e-12, None),
+            "minus": settle_run_result(60e-12, None, sign=-1)}
+    result = lock.settle_summary(joint_result(-30e-12, [4e-12, 60e-12], settled=False), runs)
     assert result["settled"] == 0
     assert result["lock_time_us"] == -1 and result["lock_time_minus_us"] == -1
     assert result["settle_remainder_ps"] == pytest.approx(60)
@@ -274,6 +320,15 @@ def test_secant_finds_the_target_on_a_line():
     assert lock.secant(second, first, 800e6) == pytest.approx(0.925)
     with pytest.raises(measure.MeasureError):
         lock.secant(first, dict(first), 800e6)
+
+
+def test_a_third_lock_point_only_far_outside_the_two():
+    first = {"vctl": 0.914, "f_hz": 496e6}
+    second = {"vctl": 0.850, "f_hz": 437e6}
+    assert lock.outside(0.8095, first, second) == pytest.approx(0.0405)
+    assert lock.outside(0.87, first, second) == 0
+    third = {"vctl": 0.8095, "f_hz": 400.3e6}
+    assert lock.nearest_pair([first, second, third], 400e6) == (third, second)
 
 
 def test_control_sequence_follows_close_state():
@@ -341,6 +396,33 @@ def test_phase_loop_deck_wires_the_blocks_as_the_loop(tmp_path):
     assert ".ic v(xphase.phi)=-0.9" in text
     assert "pll_probe" not in text and "xdivider" not in text
     assert "bypass=0" in lines[-1]
+
+
+def test_phase_loop_deck_follows_vctl_through_the_mirror_pole(tmp_path):
+    header = tmp_path / "corner.spice"
+    header.write_text("* corner\n")
+    params = {"f0": 794e6, "v0": 0.965, "k1": 1.27e9, "k2": 0, "n": 16, "slew": 150}
+    lines = loopdeck.phase_loop_deck(header, 3, 17, VDD,
+                                     loopdeck.pulse_reference(VDD, 5e-9, lock.T_REF),
+                                     lock.control_waveforms(), params, -0.9, mirror_tau=2.5e-9)
+    text = "\n".join(lines)
+    assert "bmirror 0 vmirror i = (v(vctl) - v(vmirror)) / 2.5e-09" in text
+    assert "cmirror vmirror 0 1" in text
+    assert "xphase vmirror div_rst div_clk vdd 0 phase_vco" in text
+    with pytest.raises(ValueError):
+        loopdeck.mirror_pole(0.0)
+
+
+def test_division_ratio_from_the_sign_off():
+    assert lock.division("8.0") == 8 and lock.division("16") == 16
+    for text in ("8.5", "7", "17"):
+        with pytest.raises(lock.argparse.ArgumentTypeError):
+            lock.division(text)
+
+
+def test_centred_takes_whole_cycles_off():
+    assert lock.centred(3 * lock.T_REF + 4e-12) == pytest.approx(4e-12, abs=1e-18)
+    assert lock.centred(-lock.T_REF - 4e-12) == pytest.approx(-4e-12, abs=1e-18)
 
 
 def test_phase_loop_deck_with_the_behavioural_converter(tmp_path):

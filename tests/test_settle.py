@@ -172,3 +172,98 @@ def test_settle_point_is_where_it_passes_for_good():
     found = settle.settling(*record(errors), T_REF, START)
     for last in range(found["index"], 150):
         assert settle.settling(*record(errors[:last + 1]), T_REF, START)["index"] == found["index"]
+
+
+def pair(constants=(40e-12, 40e-12), tau=18.0, cycles=(150, 130), ripple=0.3e-12):
+    """Plus and minus runs of one loop, each with its own start and length."""
+    plus = loop_record(cycles[0], constant=constants[0], slow=1.5e-9, tau=tau, fast=0.6e-9,
+                       ripple=ripple)
+    minus = loop_record(cycles[1], constant=constants[1], slow=-1.4e-9, tau=tau, fast=-0.5e-9,
+                        ripple=ripple)
+    return [record(plus), record(minus)]
+
+
+def test_joint_fit_recovers_one_constant_and_time_constant():
+    k = np.arange(30)
+    plus = 12e-12 + 9e-12 * np.exp(-(k - 29) / 22.0)
+    minus = 12e-12 - 6e-12 * np.exp(-(k - 29) / 22.0)
+    fit = settle.joint_fit([plus, minus])
+    assert fit["constant"] == pytest.approx(12e-12, abs=0.01e-12)
+    assert fit["tau_cycles"] == pytest.approx(22.0, rel=1e-3)
+    assert fit["remainders"] == pytest.approx([9e-12, -6e-12], abs=0.01e-12)
+    assert fit["residual"] < 0.01e-12
+
+
+def test_joint_settling_of_two_runs_of_one_loop():
+    found = settle.joint_settling(pair(), T_REF, START)
+    assert found["settled"]
+    assert found["constant"] == pytest.approx(40e-12, abs=0.5e-12)
+    assert found["tau_cycles"] == pytest.approx(18.0, rel=0.05)
+    assert all(abs(a) < 10e-12 for a in found["remainders"])
+    for run in found["runs"]:
+        # 1.5 ns down to 10 ps takes about 5 time constants
+        assert 80 <= run["index"] <= 100
+        assert np.all(np.abs(run["errors"][run["index"]:] - 40e-12) < 10e-12)
+        assert run["time"] == pytest.approx((run["index"] + 0.5) * T_REF)
+
+
+def test_runs_of_different_constants_show_in_the_residual():
+    same = settle.joint_settling(pair(), T_REF, START)
+    apart = settle.joint_settling(pair(constants=(30e-12, 50e-12)), T_REF, START)
+    assert same["residual"] < 1e-12
+    assert apart["residual"] > 4e-12
+    assert not apart["settled"]
+
+
+def test_joint_settling_waits_for_the_slower_run():
+    records = pair(cycles=(150, 60))
+    found = settle.joint_settling(records, T_REF, START)
+    assert not found["settled"]
+    assert abs(found["remainders"][1]) > 10e-12
+    assert found["runs"][1]["index"] is None
+
+
+def test_joint_settling_of_a_run_with_a_missing_edge():
+    ref, fb = pair()[0]
+    records = [(ref, np.delete(fb, 40)), pair()[1]]
+    assert not settle.joint_settling(records, T_REF, START)["settled"]
+
+
+def test_level_fit_with_the_time_constant_given():
+    k = np.arange(11)
+    errors = 10e-12 + 3.6e-12 * np.exp(-k / 20.0)
+    fit = settle.level_fit(errors, 20.0)
+    assert fit["level"] == pytest.approx(10e-12, abs=1e-15)
+    assert fit["amplitude"] == pytest.approx(3.6e-12, abs=1e-15)
+    with pytest.raises(MeasureError):
+        settle.level_fit(errors, 0.0)
+
+
+def test_bounded_level_fit_finds_a_fast_decay():
+    k = np.arange(11)
+    errors = 4e-12 + 6e-12 * np.exp(-k / 3.5)
+    fit = settle.bounded_level_fit(errors, 27.0)
+    assert fit["level"] == pytest.approx(4e-12, abs=0.01e-12)
+    assert fit["tau_cycles"] == pytest.approx(3.5, rel=1e-3)
+    assert fit["remainder"] == pytest.approx(6e-12 * np.exp(-10 / 3.5), abs=0.01e-12)
+    with pytest.raises(MeasureError):
+        settle.bounded_level_fit(errors, 0.5)
+
+
+def test_joint_settling_of_a_run_at_its_turning_point():
+    k = np.arange(70)
+    errors = 40e-12 + 815e-12 * np.cos(2 * np.pi * (k - 45) / 90.0) * np.exp(-np.abs(k - 45) / 200.0)
+    errors[:20] = np.linspace(-2e-9, errors[20], 20)
+    assert not settle.joint_settling([record(errors), pair()[1]], T_REF, START)["settled"]
+
+
+@pytest.mark.parametrize("garble", [
+    lambda ref, fb: (np.r_[ref[:-1], np.nan], fb),
+    lambda ref, fb: (ref[:20], fb[:20]),
+    lambda ref, fb: (ref[::-1], fb),
+])
+def test_joint_settling_of_a_garbled_run_fails(garble):
+    with pytest.raises(MeasureError):
+        settle.joint_settling([garble(*pair()[0]), pair()[1]], T_REF, START)
+    with pytest.raises(MeasureError):
+        settle.joint_settling(pair(), 0.0, START)
