@@ -6,6 +6,7 @@ parameter file. A simulation or a reading that fails raises.
 """
 
 import json
+import math
 import os
 import shlex
 import sys
@@ -62,6 +63,10 @@ FILTER_SWEEP = "ac dec 3 1k 25meg"
 # near 25 mhz, which the model's two-branch filter leaves out
 FILTER_MISFIT = 0.1
 LEAKAGE_CODES = (0, 8, 16, 24, 31)
+LOCK_LEAKAGE_CODES = (0, 16, 31)
+# the leakage grows by the same step with each band's leg (tt, every band run), so the bands
+# between take a line through the two ends
+LOCK_LEAKAGE_BANDS = (0, 7)
 
 # cycles of 8 ns rather than the reference's 20 ns save steps; every comparison is over within 2 ns
 PFD_PERIOD = 8e-9
@@ -71,10 +76,15 @@ PFD_FIRST_EDGE = 4e-9
 PFD_OFFSETS = (0.0, 0.0, 0.6e-9, 0.75e-9, 0.9e-9, -0.75e-9, -0.9e-9)
 
 # charge per comparison, one a reference period as in lock; the first repeats the first offset
-# and only wakes the flops, and rising offsets keep what one comparison leaves in the next small
+# and only wakes the flops, and rising offsets keep what one comparison leaves in the next small.
+# A comparison's window opens CHARGE_LEAD before the earlier of its two edges and lasts a
+# period and CHARGE_TAIL_SPAN times its offset, because the pump's slow tail grows with the
+# pulse: with a period and one offset, the 5 ns comparisons of a tt die at 125 C and 1.71 V
+# still carried 374 and 499 na of 23.5 ua at their window's end
 CHARGE_PERIOD = 1 / F_REF
-CHARGE_FIRST_EDGE = 4e-9
+CHARGE_FIRST_EDGE = 8e-9
 CHARGE_LEAD = 2e-9
+CHARGE_TAIL_SPAN = 3
 # a 50 ps step moved the offsets at the inputs by up to 3 ps and the charges by up to 40 ps, and
 # 30 ps stopped on a time step too small
 CHARGE_MAX_STEP = 20e-12
@@ -83,8 +93,11 @@ CHARGE_MAX_STEP = 20e-12
 # next moved the zero there by 0.6 ps, so a comparison counts as settled under 10 ps
 CHARGE_TAIL = 1e-9
 CHARGE_SETTLED = 0.01
-CHARGE_OFFSETS = tuple(1e-12 * np.r_[-600, -500, -400, -300, -250, np.arange(-200, 201, 25),
-                                     250, 300, 400, 500, 600])
+# finely within 600 ps of zero, coarsely out to 5 ns, where acquisition and relock start
+CHARGE_COARSE = (800, 1000, 1500, 2000, 3000, 4000, 5000)
+CHARGE_FINE = (0, 25, 50, 75, 100, 150, 200, 300, 400, 600)
+CHARGE_OFFSETS = tuple(1e-12 * np.r_[[-x for x in (CHARGE_FINE + CHARGE_COARSE)[:0:-1]],
+                                     CHARGE_FINE, CHARGE_COARSE])
 CHARGE_SLOPE_SPAN = 150e-12
 CHARGE_NEAR_SPAN = 60e-12
 CHARGE_ZERO_ALLOWANCE = 10e-12
@@ -478,6 +491,180 @@ def filter_and_leakage(folder, header, cells, vdd, bands, bias_v, leakage_levels
     return elements, leakage, cpu
 
 
+# leakage of vctl and vint with the preset off
+
+def leakage_deck(header, cells, vdd, bands, levels):
+    """Currents into vctl and vint, each held by a source, with the preset off and the dac's
+    path open: in lock (pump and converter on, their switches still) and in deep standby
+    (pump, converter and dac off)."""
+    lines = ["vctl and vint leakage in lock and in deep standby", f".include {header}", cells,
+             netlist.vco_open(cells), f"vdd vdd 0 {vdd}", "* static pins through 1 kohm"]
+    code = {f"code{k}": b for k, b in enumerate(oscillator.bits(CODES // 2, 5))}
+    for pin, level in {**band_levels(0), **code, "osc_en": 1, "cp_en": 1, "up": 0, "upb": 1,
+                       "dn": 0, "dnb": 1, "preset": 0, "en": 0, "hold": 0}.items():
+        lines += static_pin(pin, level, vdd)
+    lines += [
+        "* vctl and vint held, ring load",
+        f"vctl vctl 0 {levels[0]:.5g}",
+        f"vint vint 0 {levels[0]:.5g}",
+        f"vring vring 0 {RING_LOAD * vdd:.5g}",
+        "* dut: filter, dac with its path open, pump and converter",
+        "xfilter vctl vint dac band0 band1 band2 preset vdd 0 filter",
+        "xdac code0 code1 code2 code3 code4 en hold dac vdd 0 dac",
+        "xpump up upb dn dnb cp_en vctl ipump vdd 0 pump",
+        "xconverter vctl band0 band1 band2 osc_en ipump 0 0 vdd 0 vring 0 vco_open",
+        "cwire_dac dac 0 5f",
+        ".control",
+    ]
+    for mode, enables in (("lock", {"osc_en": 1, "cp_en": 1}), ("deep", {"osc_en": 0, "cp_en": 0})):
+        lines += alter_pins(enables, vdd)
+        for band in bands:
+            lines += alter_pins(band_levels(band), vdd)
+            for k, level in enumerate(levels):
+                lines += [f"alter vctl dc={level:.6g}", f"alter vint dc={level:.6g}", "op",
+                          f'echo "{mode}_vctl_b{band}_{k} = $&i(vctl)"',
+                          f'echo "{mode}_vint_b{band}_{k} = $&i(vint)"']
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def leakages(folder, header, cells, vdd, bands, levels):
+    """Per mode and node, a row of currents over the levels for every band, on a line in the
+    band through the bands run."""
+    log, cpu = spice.run(leakage_deck(header, cells, vdd, bands, levels), folder, "leakage")
+    names = [f"{mode}_{node}_b{band}_{k}" for mode in ("lock", "deep") for node in ("vctl", "vint")
+             for band in bands for k in range(len(levels))]
+    values = spice.figures(log, names)
+    found = {}
+    for mode in ("lock", "deep"):
+        for node in ("vctl", "vint"):
+            rows = np.array([[values[f"{mode}_{node}_b{band}_{k}"] for k in range(len(levels))]
+                             for band in bands])
+            found[f"{mode}_leakage_{node}_a"] = [
+                [float(np.interp(band, list(bands), rows[:, k])) for k in range(len(levels))]
+                for band in range(BANDS)]
+    return found, cpu
+
+
+# the preset's step: the dac driving the filter with the preset on
+
+# an 8 LSB step up at PRESET_STEP_AT and back a span later, mid-window
+PRESET_CODES = (12, 20)
+PRESET_STEP_AT = 20e-9
+PRESET_SPAN = 600e-9
+# every leg hangs on the dac in every band, so the step moves little with the band (60.9, 61.5
+# and 62.9 ns in bands 0, 3 and 7 at tt); the bands between take a line through their capacitance
+PRESET_BANDS = (0, 7)
+PRESET_MAX_STEP = 2e-9
+# the fit takes vint's error from the step down to this fraction of an LSB
+PRESET_FIT_FLOOR_LSB = 1 / 8
+PRESET_SETTLE_LSB = 1 / 4
+# the level a step settles to, from the end of its span
+PRESET_FINAL_S = 10e-9
+
+
+def preset_deck(header, cells, vdd, bands):
+    """The dac driving vctl and vint through the preset, an 8 LSB code step up and back,
+    with the off legs on the dac, the pump off and the converter's gates on vctl."""
+    low, high = PRESET_CODES
+    t_up = PRESET_STEP_AT
+    t_down = PRESET_STEP_AT + PRESET_SPAN
+    lines = ["preset step of the dac into the filter", f".include {header}", cells,
+             netlist.vco_open(cells), f"vdd vdd 0 {vdd}", "* static pins through 1 kohm"]
+    for pin, level in {**band_levels(0), "osc_en": 1, "cp_en": 0, "up": 0, "upb": 1, "dn": 0,
+                       "dnb": 1, "preset": 1, "en": 1, "hold": 0}.items():
+        lines += static_pin(pin, level, vdd)
+    lines += ["* code steps through 1 kohm, 100 ps edges"]
+    for k, (a, b) in enumerate(zip(oscillator.bits(low, 5), oscillator.bits(high, 5))):
+        va, vb = vdd * a, vdd * b
+        lines += [f"v_code{k} src_code{k} 0 pwl(0 {va} {t_up:.6g} {va} {t_up + 100e-12:.6g} {vb} "
+                  f"{t_down:.6g} {vb} {t_down + 100e-12:.6g} {va})",
+                  f"r_code{k} src_code{k} code{k} {R_STATIC:g}"]
+    lines += [
+        f"vring vring 0 {RING_LOAD * vdd:.5g}",
+        "* dut",
+        "xdac code0 code1 code2 code3 code4 en hold dac vdd 0 dac",
+        "xfilter vctl vint dac band0 band1 band2 preset vdd 0 filter",
+        "xpump up upb dn dnb cp_en vctl ipump vdd 0 pump",
+        "xconverter vctl band0 band1 band2 osc_en ipump 0 0 vdd 0 vring 0 vco_open",
+        "cwire vctl 0 5f", "cwire_int vint 0 5f", "cwire_dac dac 0 5f",
+        ".options method=trap",
+        ".control",
+    ]
+    for band in bands:
+        lines += alter_pins(band_levels(band), vdd)
+        lines += [f"tran 1n {t_down + PRESET_SPAN:.6g} 0 {PRESET_MAX_STEP:.3g}",
+                  f"wrdata preset_b{band}.txt v(vint) v(vctl)"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def step_settling(t, v, t_step, t_end, lsb_v):
+    """Time constant and settling time of one preset step.
+
+    The time constant is the least-squares slope of the log of the error, as
+    a fraction of the step, through zero at the step, over the samples whose
+    error lies between the step and PRESET_FIT_FLOOR_LSB. The level reached
+    is the mean over the span's last PRESET_FINAL_S, less what an exponential
+    of that time constant still has to go there, found in a few rounds. The
+    settling time is the last time the error exceeds PRESET_SETTLE_LSB.
+    """
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    if t.ndim != 1 or t.shape != v.shape or not np.all(np.isfinite(v)):
+        raise measure.MeasureError("preset record vectors differ or are not finite")
+    if t[0] > t_step or t[-1] < t_end * (1 - 1e-9):
+        raise measure.MeasureError("preset record does not cover the step")
+    start = float(np.interp(t_step, t, v))
+    tail = (t >= t_end - PRESET_FINAL_S) & (t <= t_end)
+    reached = float(np.mean(v[tail]))
+    if abs(reached - start) < 4 * lsb_v:
+        raise measure.MeasureError(f"preset step of {(reached - start) / lsb_v:.2f} LSB, under 4")
+    span = (t > t_step) & (t <= t_end)
+    ts = t[span] - t_step
+    final = reached
+    for _ in range(4):
+        step = final - start
+        error = (final - v[span]) / step
+        fit = (error > PRESET_FIT_FLOOR_LSB * lsb_v / abs(step)) & (error <= 1)
+        if np.count_nonzero(fit) < 10:
+            raise measure.MeasureError("preset step has fewer than ten points to fit")
+        tau = float(-np.sum(ts[fit] ** 2) / np.sum(ts[fit] * np.log(error[fit])))
+        if not 0 < tau < (t_end - t_step) / 4:
+            raise measure.MeasureError(f"preset step did not settle within its span (tau {tau:.3g} s)")
+        left = math.exp(-(t_end - PRESET_FINAL_S / 2 - t_step) / tau)
+        final = reached + (reached - start) * left / (1 - left)
+    outside = np.nonzero(np.abs(error * step) > PRESET_SETTLE_LSB * lsb_v)[0]
+    settle = float(ts[outside[-1]]) if outside.size else 0.0
+    return tau, settle
+
+
+def preset_steps(folder, header, cells, vdd, bands, lsb_v):
+    """Per band, the slower of the up and down steps' time constants for vctl and vint, and
+    vint's slower settling time."""
+    _, cpu = spice.run(preset_deck(header, cells, vdd, bands), folder, "preset")
+    found = {}
+    spans = [(PRESET_STEP_AT, PRESET_STEP_AT + PRESET_SPAN),
+             (PRESET_STEP_AT + PRESET_SPAN, PRESET_STEP_AT + 2 * PRESET_SPAN)]
+    for band in bands:
+        data = spice.read_wrdata(Path(folder) / f"preset_b{band}.txt", ["vint", "vctl"])
+        entry = {}
+        for node in ("vint", "vctl"):
+            fits = [step_settling(data["time"], data[node], a, b, lsb_v) for a, b in spans]
+            entry[f"tau_{node}_s"] = max(f[0] for f in fits)
+            entry[f"settle_{node}_s"] = max(f[1] for f in fits)
+        found[band] = entry
+    return found, cpu
+
+
+def preset_taus(presets, capacitance_f, node):
+    """Every band's preset time constant on a line through the measured bands' capacitance."""
+    measured = sorted(presets, key=lambda band: capacitance_f[band])
+    return [float(np.interp(capacitance_f[band], [capacitance_f[b] for b in measured],
+                            [presets[b][f"tau_{node}_s"] for b in measured]))
+            for band in range(BANDS)]
+
+
 # pfd and divider
 
 def falling_pwl(edges, high_s, vdd):
@@ -647,21 +834,42 @@ def pfd_and_divider(folder, header, cells, vdd):
 
 # charge per comparison
 
+def charge_windows(offsets, first_edge=CHARGE_FIRST_EDGE, period=CHARGE_PERIOD,
+                   lead=CHARGE_LEAD, tail_span=CHARGE_TAIL_SPAN):
+    """Reference edges and reading windows of the comparisons at the offsets given.
+
+    A first comparison at the first offset only wakes the flops. Returns
+    every reference edge, that one's included, and each read comparison's
+    window (start, end).
+    """
+    offsets = [offsets[0], *offsets]
+    refs, windows = [], []
+    start = first_edge - lead - max(-offsets[0], 0.0)
+    for offset in offsets:
+        ref = start + lead + max(-offset, 0.0)
+        end = start + period + tail_span * abs(offset)
+        refs.append(ref)
+        windows.append((start, end))
+        start = end
+    return refs, windows[1:]
+
+
 def charge_deck(header, cells, vdd, vctl_v, i_branch_a, offsets=CHARGE_OFFSETS):
     """The PFD into the pump at a held vctl, one comparison per reference period.
 
     The pump's bias comes from a source at the pump branch's current at that
-    vctl, and i(vctl) is the current the pump delivers into vctl.
+    vctl, and i(vctl) is the current the pump delivers into vctl. Returns the
+    deck and the read comparisons' windows.
     """
-    count = len(offsets) + 1
-    ref_edges = [CHARGE_FIRST_EDGE + k * CHARGE_PERIOD for k in range(count)]
-    fb_edges = [e + o for e, o in zip(ref_edges, (offsets[0], *offsets))]
-    stop = ref_edges[-1] - CHARGE_LEAD + CHARGE_PERIOD
+    refs, windows = charge_windows(offsets)
+    fb_edges = [r + o for r, o in zip(refs, (offsets[0], *offsets))]
+    # past the last window's end, which the record must hold
+    stop = windows[-1][1] + CHARGE_LEAD
     lines = pfd_run_lines("charge per comparison against offset", header, cells, vdd,
-                          pfd_drive(vdd, ref_edges, fb_edges, CHARGE_PERIOD / 2, vctl_v, i_branch_a),
+                          pfd_drive(vdd, refs, fb_edges, CHARGE_PERIOD / 2, vctl_v, i_branch_a),
                           f"tran 10p {stop:.6g} 0 {CHARGE_MAX_STEP:.3g}",
                           "charge.txt v(ref) v(fb) v(up) v(dn) i(vctl)")
-    return "\n".join(lines) + "\n", ref_edges[1:]
+    return "\n".join(lines) + "\n", windows
 
 
 def window_integral(t, y, lo, hi):
@@ -672,13 +880,12 @@ def window_integral(t, y, lo, hi):
     return float(np.sum(0.5 * (yk[1:] + yk[:-1]) * np.diff(tk)))
 
 
-def comparison_charges(data, vdd, ref_edges, i_pump_a, period=CHARGE_PERIOD, lead=CHARGE_LEAD):
+def comparison_charges(data, vdd, windows, i_pump_a):
     """Offset at the PFD's inputs and charge into vctl of each comparison.
 
-    A comparison's window opens lead before its reference edge and lasts one
-    period. It must hold one reference edge, one feedback edge and one pulse
-    on each of up and dn, and end with the current settled; the charge is
-    i(vctl) integrated over it.
+    Each window must hold one reference edge, one feedback edge and one
+    pulse on each of up and dn, and end with the current settled; the
+    charge is i(vctl) integrated over it.
     """
     t = data["time"]
     ref = measure.crossings(t, data["ref"], vdd / 2, True, 0.1 * vdd)
@@ -686,8 +893,7 @@ def comparison_charges(data, vdd, ref_edges, i_pump_a, period=CHARGE_PERIOD, lea
     up = [p[0] for p in pulse_widths(t, data["up"], vdd)]
     dn = [p[0] for p in pulse_widths(t, data["dn"], vdd)]
     offsets, charges = [], []
-    for k, edge in enumerate(ref_edges):
-        lo, hi = edge - lead, edge - lead + period
+    for k, (lo, hi) in enumerate(windows):
         if lo < t[0] or hi > t[-1]:
             raise measure.MeasureError(f"comparison {k} lies outside the record")
         counts = [int(np.count_nonzero((np.asarray(x) >= lo) & (np.asarray(x) < hi)))
@@ -731,10 +937,10 @@ def charge_slope(offsets_s, per_pump_s, centre_s, span_s=CHARGE_SLOPE_SPAN):
 
 
 def charge_curve(folder, header, cells, vdd, vctl_v, i_branch_a, i_pump_a):
-    text, ref_edges = charge_deck(header, cells, vdd, vctl_v, i_branch_a)
+    text, windows = charge_deck(header, cells, vdd, vctl_v, i_branch_a)
     _, cpu = spice.run(text, folder, "charge")
     data = spice.read_wrdata(Path(folder) / "charge.txt", ["ref", "fb", "up", "dn", "i_vctl"])
-    offsets, charges = comparison_charges(data, vdd, ref_edges, i_pump_a)
+    offsets, charges = comparison_charges(data, vdd, windows, i_pump_a)
     order = np.argsort(offsets)
     return offsets[order], charges[order] / i_pump_a, cpu
 
@@ -860,12 +1066,13 @@ HOLD_PERIODS = 6
 
 
 def hold_runs(folder, header, cells, vdd):
-    """The hold deck in band 0 at code 0 and band 7 at code 31, for the drift the model takes.
+    """The hold deck in band 0 at code 0 and band 7 at code 31, for the hold the model takes.
 
     The runs are the hold bench's deck over HOLD_PERIODS refresh periods, not
-    its 10 ms. Every band takes the faster of the two measured drift rates,
-    with its sign, because the two runs bound the window and no band was run
-    between them.
+    its 10 ms, each with its wake. Every band takes the faster of the two
+    measured drift rates, with its sign, because the two runs bound the
+    window and no band was run between them. The refresh kick and the wake
+    step are taken in each band on a line through the two runs' values.
     """
     from ragwort import hold
 
@@ -877,8 +1084,18 @@ def hold_runs(folder, header, cells, vdd):
                               hold_cycles=HOLD_PERIODS * period)
         cpu += runs[band]["cpu_s"]
     rate = max((r["drift_rate_v_per_s"] for r in runs.values()), key=abs)
-    figures = {f"hold_rate_b{band}_uv_per_us": r["drift_rate_v_per_s"] for band, r in runs.items()}
-    return [float(rate)] * BANDS, figures, cpu
+    measured = sorted(runs)
+    per_band = {}
+    for key in ("kick_v", "wake_step_v"):
+        per_band[key] = list(map(float, np.interp(range(BANDS), measured,
+                                                  [runs[b][key] for b in measured])))
+    figures = {}
+    for band, r in runs.items():
+        figures[f"hold_rate_b{band}_uv_per_us"] = r["drift_rate_v_per_s"]
+        figures[f"refresh_kick_b{band}_lsb"] = r["kick_v"] / hold.lsb_v(vdd)
+        figures[f"wake_step_b{band}_lsb"] = r["wake_step_v"] / hold.lsb_v(vdd)
+    return {"hold_drift_v_s": [float(rate)] * BANDS, "refresh_kick_v": per_band["kick_v"],
+            "wake_step_v": per_band["wake_step_v"]}, figures, cpu
 
 
 # the whole measurement
@@ -888,8 +1105,9 @@ def measure_blocks(folder, header, cells, vdd, corner, temp_c, lock_n=16, standb
 
     The pump's mismatch and the charge per comparison are read at the lock
     point of lock_n, and the mirror's pole at each band's lock point for it.
-    Without standby the hold deck is not run and the file's hold drift is
-    null, so a model run that enters hold standby stops.
+    Without standby the hold deck is not run and the file's hold drift,
+    refresh kick and wake step are null, so a model run that enters hold
+    standby or enables the converter under the preset stops.
     """
     from ragwort import model
 
@@ -917,10 +1135,15 @@ def measure_blocks(folder, header, cells, vdd, corner, temp_c, lock_n=16, standb
     elements, leakage, cpu["filter"] = filter_and_leakage(folder, header, cells, vdd, range(BANDS),
                                                           bias, levels)
     t_reset, late, t_div, cpu["pfd_divider"] = pfd_and_divider(folder, header, cells, vdd)
-    hold_drift = None
+    capacitance = [elements[band]["c_f"] for band in range(BANDS)]
+    leakage_levels = [float(dac_v[c]) for c in LOCK_LEAKAGE_CODES]
+    leaks, cpu["leakage"] = leakages(folder, header, cells, vdd, LOCK_LEAKAGE_BANDS, leakage_levels)
+    lsb = float((dac_v[-1] - dac_v[0]) / (CODES - 1))
+    presets, cpu["preset"] = preset_steps(folder, header, cells, vdd, PRESET_BANDS, lsb)
+    hold = {"hold_drift_v_s": None, "refresh_kick_v": None, "wake_step_v": None}
     standby_figures = {}
     if standby:
-        hold_drift, standby_figures, cpu["hold"] = hold_runs(folder, header, cells, vdd)
+        hold, standby_figures, cpu["hold"] = hold_runs(folder, header, cells, vdd)
 
     d = {
         "generator": "",
@@ -930,7 +1153,9 @@ def measure_blocks(folder, header, cells, vdd, corner, temp_c, lock_n=16, standb
         "pump_mismatch": 0.0,
         "leakage_a": float(max((v for b in leakage.values() for v in b), key=abs)),
         "t_reset_s": t_reset, "divider_delay_s": t_div, "late_threshold_s": late,
-        "hold_drift_v_s": hold_drift,
+        "preset_tau_vctl_s": preset_taus(presets, capacitance, "vctl"),
+        "preset_tau_vint_s": preset_taus(presets, capacitance, "vint"),
+        "leakage_levels_v": leakage_levels, **leaks, **hold,
     }
     for band, b in enumerate(bands):
         e = elements[band]
@@ -966,7 +1191,8 @@ def measure_blocks(folder, header, cells, vdd, corner, temp_c, lock_n=16, standb
     d["extra"] = extra
     summary = {"meeting_pct": meeting_pct, "ring_drift_pct": 100 * float(np.max(np.abs(curve["drift"]))),
                "bands": bands, "elements": elements, "leakage": leakage, "lock_band": lock_band,
-               "lock_vctl": lock_vctl, "window": window, "f_span": span, "standby": standby_figures}
+               "lock_vctl": lock_vctl, "window": window, "f_span": span, "standby": standby_figures,
+               "presets": presets}
     return d, summary, cpu
 
 
@@ -1053,6 +1279,14 @@ def parameter_figures(params_dict, summary, model):
     result["mismatch_window_max_pct"] = 100 * worst
     result["pump_mismatch_pct"] = 100 * params.pump_mismatch
     result["leakage_na"] = params.leakage_a * 1e9
+    for mode in ("lock", "deep"):
+        for node in ("vctl", "vint"):
+            values = np.asarray(params_dict[f"{mode}_leakage_{node}_a"], float)
+            result[f"{mode}_leakage_{node}_na"] = float(values.flat[np.argmax(np.abs(values))]) * 1e9
+    for band, preset in summary["presets"].items():
+        result[f"preset_tau_vint_b{band}_ns"] = preset["tau_vint_s"] * 1e9
+        result[f"preset_tau_vctl_b{band}_ns"] = preset["tau_vctl_s"] * 1e9
+        result[f"preset_settle_b{band}_ns"] = preset["settle_vint_s"] * 1e9
     result["t_reset_ps"] = params.t_reset_s * 1e12
     result["late_threshold_ps"] = params.late_threshold_s * 1e12
     result["divider_delay_ps"] = params.divider_delay_s * 1e12

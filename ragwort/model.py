@@ -21,6 +21,8 @@ BANDS = 8
 LEGS = 11
 BASE_LEGS = 4
 CHARGE_POINTS = 10
+LEAKAGES = ("lock_leakage_vctl_a", "lock_leakage_vint_a", "deep_leakage_vctl_a",
+            "deep_leakage_vint_a")
 # the charge gain is the slope of a line fitted to the curve within this span of its zero
 LOCK_SPAN_S = 60e-12
 
@@ -84,6 +86,14 @@ class Charge:
                 "vctl_v": self.vctl_v, "i_pump_a": self.i_pump_a, "band": self.band}
 
 
+def optional_array(value):
+    return None if value is None else np.asarray(value, float)
+
+
+def optional_list(values):
+    return None if values is None else list(map(float, values))
+
+
 @dataclass
 class Params:
     corner: str
@@ -101,10 +111,24 @@ class Params:
     charge: Charge
     # the ring mirror's time constant in each band
     mirror_tau_s: np.ndarray
-    # vint's drift in hold standby with the dac's output path open, in each band;
-    # None where the file's run measured no hold (the compare bench's), so
-    # that a loop that enters hold standby stops
+    # the preset's time constants from an 8 LSB code step, vctl's and vint's, in each band
+    preset_tau_vctl_s: np.ndarray
+    preset_tau_vint_s: np.ndarray
+    # current into vctl and into vint with the preset off and the dac's path open, in each
+    # band (rows) at the levels of leakage_levels_v (columns): in lock, with the pump and
+    # converter on, and in deep standby, with them and the dac off
+    leakage_levels_v: np.ndarray
+    lock_leakage_vctl_a: np.ndarray
+    lock_leakage_vint_a: np.ndarray
+    deep_leakage_vctl_a: np.ndarray
+    deep_leakage_vint_a: np.ndarray
+    # vint's drift in hold standby with the dac's output path open, its step as a refresh
+    # opens the path, and its step as the converter's enable rises, in each band; None
+    # where the file's run measured no hold (the compare bench's), so that a loop that
+    # enters hold standby or enables the converter under the preset stops
     hold_drift_v_s: np.ndarray | None
+    refresh_kick_v: np.ndarray | None
+    wake_step_v: np.ndarray | None
     generator: str = ""
     extra: dict = field(default_factory=dict)
 
@@ -134,8 +158,16 @@ class Params:
                          late_threshold_s=float(d["late_threshold_s"]),
                          charge=Charge.from_dict(d["charge"]),
                          mirror_tau_s=np.asarray(d["mirror_tau_s"], float),
-                         hold_drift_v_s=(None if d["hold_drift_v_s"] is None
-                                         else np.asarray(d["hold_drift_v_s"], float)),
+                         preset_tau_vctl_s=np.asarray(d["preset_tau_vctl_s"], float),
+                         preset_tau_vint_s=np.asarray(d["preset_tau_vint_s"], float),
+                         leakage_levels_v=np.asarray(d["leakage_levels_v"], float),
+                         lock_leakage_vctl_a=np.asarray(d["lock_leakage_vctl_a"], float),
+                         lock_leakage_vint_a=np.asarray(d["lock_leakage_vint_a"], float),
+                         deep_leakage_vctl_a=np.asarray(d["deep_leakage_vctl_a"], float),
+                         deep_leakage_vint_a=np.asarray(d["deep_leakage_vint_a"], float),
+                         hold_drift_v_s=optional_array(d["hold_drift_v_s"]),
+                         refresh_kick_v=optional_array(d["refresh_kick_v"]),
+                         wake_step_v=optional_array(d["wake_step_v"]),
                          generator=str(d.get("generator", "")), extra=dict(d.get("extra", {})))
         except KeyError as missing:
             raise ModelError(f"parameter {missing} missing") from None
@@ -150,9 +182,23 @@ class Params:
         tau = params.mirror_tau_s
         if tau.shape != (BANDS,) or not np.all(np.isfinite(tau)) or np.any(tau <= 0):
             raise ModelError(f"need {BANDS} positive, finite mirror time constants")
-        drift = params.hold_drift_v_s
-        if drift is not None and (drift.shape != (BANDS,) or not np.all(np.isfinite(drift))):
-            raise ModelError(f"need {BANDS} finite hold drift rates")
+        for name in ("preset_tau_vctl_s", "preset_tau_vint_s"):
+            tau = getattr(params, name)
+            if tau.shape != (BANDS,) or not np.all(np.isfinite(tau)) or np.any(tau <= 0):
+                raise ModelError(f"need {BANDS} positive, finite preset time constants ({name})")
+        levels = params.leakage_levels_v
+        if levels.ndim != 1 or levels.size < 1 or np.any(np.diff(levels) <= 0):
+            raise ModelError("leakage levels must rise")
+        for name in LEAKAGES:
+            leak = getattr(params, name)
+            if leak.shape != (BANDS, levels.size) or not np.all(np.isfinite(leak)):
+                raise ModelError(f"need {BANDS} finite rows of leakage, one a level ({name})")
+        standby = [params.hold_drift_v_s, params.refresh_kick_v, params.wake_step_v]
+        if any(x is None for x in standby) and not all(x is None for x in standby):
+            raise ModelError("hold drift, refresh kick and wake step come from one hold run")
+        for x in standby:
+            if x is not None and (x.shape != (BANDS,) or not np.all(np.isfinite(x))):
+                raise ModelError(f"need {BANDS} finite hold drift rates, refresh kicks and wake steps")
         return params
 
     @classmethod
@@ -172,8 +218,13 @@ class Params:
             "t_reset_s": self.t_reset_s, "divider_delay_s": self.divider_delay_s,
             "late_threshold_s": self.late_threshold_s, "charge": self.charge.to_dict(),
             "mirror_tau_s": list(map(float, self.mirror_tau_s)),
-            "hold_drift_v_s": (None if self.hold_drift_v_s is None
-                               else list(map(float, self.hold_drift_v_s))),
+            "preset_tau_vctl_s": list(map(float, self.preset_tau_vctl_s)),
+            "preset_tau_vint_s": list(map(float, self.preset_tau_vint_s)),
+            "leakage_levels_v": list(map(float, self.leakage_levels_v)),
+            **{name: [list(map(float, row)) for row in getattr(self, name)] for name in LEAKAGES},
+            "hold_drift_v_s": optional_list(self.hold_drift_v_s),
+            "refresh_kick_v": optional_list(self.refresh_kick_v),
+            "wake_step_v": optional_list(self.wake_step_v),
             "extra": self.extra,
         }
 
@@ -215,11 +266,22 @@ def pump_current(params, band, vctl_v):
 
 
 def charge_per_pump(params, offset_s):
-    """Measured charge of a comparison over I_pump, with slope 1 beyond the curve's ends."""
+    """Measured charge of a comparison over I_pump, interpolated over the measured offsets
+    (± 5 ns from the model bench), with slope 1 beyond the curve's ends."""
     c = params.charge
     e = np.asarray(offset_s, float)
     q = np.interp(e, c.offset_s, c.per_pump_s)
     return q + np.minimum(e - c.offset_s[0], 0.0) + np.maximum(e - c.offset_s[-1], 0.0)
+
+
+def leakage(params, band, vctl_v, deep=False):
+    """Currents into vctl and into vint with the preset off and the dac's path open, in
+    lock or in deep standby, held at the end values beyond the levels measured."""
+    levels = params.leakage_levels_v
+    into_vctl, into_vint = ((params.deep_leakage_vctl_a, params.deep_leakage_vint_a) if deep
+                            else (params.lock_leakage_vctl_a, params.lock_leakage_vint_a))
+    return (float(np.interp(vctl_v, levels, into_vctl[band])),
+            float(np.interp(vctl_v, levels, into_vint[band])))
 
 
 def lock_offset(params):
@@ -457,14 +519,18 @@ class Loop:
         self.reset_at = None
         self.pfd_held = True
         self.slips = 0
+        self.previous_controls = None
 
     def slip(self):
         self.slips += 1
 
     # filter pieces
 
-    def _filter(self, band, current, dt, preset, leak):
-        """Move vctl and vint over dt; return vctl's path a + b s + g exp(-s / theta) on it."""
+    def _filter(self, band, currents, dt, preset, leak):
+        """Move vctl and vint over dt; return vctl's path a + b s + g exp(-s / theta) on it.
+
+        currents are those into vctl and into vint with the preset off.
+        """
         b = self.params.bands[band]
         c, c2, r = b.c_f, b.c2_f, b.r_f_ohm
         if preset is not None and preset[0] == "drift":
@@ -476,24 +542,22 @@ class Loop:
             self.vint += rate * dt
             return path
         if preset is not None:
-            _, preset_r, preset_v = preset
-            # preset drives both nodes toward the dac through one resistance;
-            # the off legs hang on the dac too, so it sees every leg's capacitance
+            _, tau_vctl, tau_vint, preset_v = preset
+            # the off legs hang on the dac too, so the leakage sees every leg's capacitance
             load = (c + c2) * LEGS / (BASE_LEGS + band)
-            theta = preset_r * load
-            path = (preset_v, leak / load, self.vctl - preset_v, theta)
-            settle = -math.expm1(-dt / theta)
-            self.vctl += (preset_v - self.vctl) * settle
-            self.vint += (preset_v - self.vint) * settle
+            path = (preset_v, leak / load, self.vctl - preset_v, tau_vctl)
+            self.vctl += (preset_v - self.vctl) * -math.expm1(-dt / tau_vctl)
+            self.vint += (preset_v - self.vint) * -math.expm1(-dt / tau_vint)
             self.vctl += leak * dt / load
             self.vint += leak * dt / load
             return path
+        i_vctl, i_vint = currents
         total = c + c2
-        charge = c2 * self.vctl + c * self.vint + current * dt
+        charge = c2 * self.vctl + c * self.vint + (i_vctl + i_vint) * dt
         tp = r * c * c2 / total
-        diff_end = current * tp / c2
+        diff_end = tp * (i_vctl / c2 - i_vint / c)
         g = c * (self.vctl - self.vint - diff_end) / total
-        path = (self.vctl - g, current / total, g, tp)
+        path = (self.vctl - g, (i_vctl + i_vint) / total, g, tp)
         diff = diff_end + (self.vctl - self.vint - diff_end) * math.exp(-dt / tp)
         self.vctl = (charge + c * diff) / total
         self.vint = (charge - c2 * diff) / total
@@ -527,24 +591,52 @@ class Loop:
         self.vmirror = self.vctl - lag
         return (vctl_area - lag_area) / dt
 
-    def _advance(self, controls, current, dt, preset, leak, tau):
+    def _advance(self, controls, currents, dt, preset, leak, tau):
         """Filter and mirror over dt; return the oscillator's cycles that the divider sees."""
-        path = self._filter(controls["band"], current, dt, preset, leak)
+        path = self._filter(controls["band"], currents, dt, preset, leak)
         mean_v = self._mirror(path, dt, tau)
         return self._seen(self._frequency(controls, mean_v)) * dt
 
     def _preset(self, controls):
-        """What preset ties vctl and vint to: the dac driving through its resistance, the
-        dac's open output path with the hold's measured drift, or nothing."""
+        """What preset ties vctl and vint to: the dac driving them with the measured preset
+        step's time constants, the dac's open output path with the hold's measured drift,
+        or nothing."""
         if not controls["preset"]:
             return None
+        p = self.params
+        band = controls["band"]
         if controls["dac_hold"]:
-            if self.params.hold_drift_v_s is None:
+            if p.hold_drift_v_s is None:
                 raise ModelError("hold standby asked of a parameter file with no measured hold")
-            return ("drift", float(self.params.hold_drift_v_s[controls["band"]]))
+            return ("drift", float(p.hold_drift_v_s[band]))
         if controls["dac_en"]:
-            return ("drive", self.params.dac_r_ohm, float(self.params.dac_v[controls["code"]]))
+            return ("drive", float(p.preset_tau_vctl_s[band]), float(p.preset_tau_vint_s[band]),
+                    float(p.dac_v[controls["code"]]))
         return None
+
+    def _steps(self, controls):
+        """The measured steps that a change of the controls puts on vctl and vint.
+
+        A refresh kicks vint as the dac's output path opens (hold rises with the
+        preset on after the dac drove), and the converter's enable draws its
+        source nodes' charge from vctl as osc_en rises with the preset on.
+        """
+        before = self.previous_controls
+        if before is None or not controls["preset"]:
+            return 0.0
+        p = self.params
+        band = controls["band"]
+        step = 0.0
+        drove = before["preset"] and before["dac_en"] and not before["dac_hold"]
+        if drove and controls["dac_hold"]:
+            if p.refresh_kick_v is None:
+                raise ModelError("hold standby asked of a parameter file with no measured hold")
+            step += float(p.refresh_kick_v[band])
+        if controls["osc_en"] and not before["osc_en"]:
+            if p.wake_step_v is None:
+                raise ModelError("a converter enabled under the preset, with no measured wake step")
+            step += float(p.wake_step_v[band])
+        return step
 
     def _current(self, controls):
         if not controls["cp_en"]:
@@ -644,7 +736,15 @@ class Loop:
         if pfd_on:
             self._pfd_edge("ref", 0.0)
         preset = self._preset(controls)
-        leak = self.leakage_a if not controls["cp_en"] else 0.0
+        step = self._steps(controls)
+        self.vctl += step
+        self.vint += step
+        self.previous_controls = controls
+        # standby leakage with the preset on; with it off, deep standby's with the pump and
+        # converter off, and lock's otherwise
+        leak = self.leakage_a
+        deep = not (controls["cp_en"] or controls["osc_en"])
+        leak_vctl, leak_vint = leakage(p, controls["band"], self.vctl, deep)
         pumping = bool(controls["cp_en"]) and preset is None
         tau = float(p.mirror_tau_s[controls["band"]])
         grid = period * np.arange(1, self.PIECES + 1) / self.PIECES
@@ -656,14 +756,14 @@ class Loop:
                 stop = min(stop, max(self.reset_at, t))
             if self.pending_fb:
                 stop = min(stop, max(self.pending_fb[0], t))
-            current = self._current(controls) + (leak if preset is None else 0.0)
+            currents = (self._current(controls) + leak_vctl, leak_vint)
             saved = (self.vctl, self.vint, self.vmirror)
-            cycles = self._advance(controls, current, stop - t, preset, leak, tau)
+            cycles = self._advance(controls, currents, stop - t, preset, leak, tau)
             if self.divider_left is not None and cycles >= self.divider_left > 0:
                 # cut the piece at the divider's edge
                 cross = t + self.divider_left / cycles * (stop - t)
                 self.vctl, self.vint, self.vmirror = saved
-                self._advance(controls, current, cross - t, preset, leak, tau)
+                self._advance(controls, currents, cross - t, preset, leak, tau)
                 self.divider_left = float(controls["n"]) * (1 + self.slips)
                 self.slips = 0
                 jitter = self.rng.uniform(-1, 1) * self.fb_jitter_s if self.fb_jitter_s else 0.0

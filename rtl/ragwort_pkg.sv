@@ -24,12 +24,14 @@ package ragwort_pkg;
   // cycles with the full dac on a wake from hold. The lead is the cycles
   // that the string is on before the output path closes: the taps and the
   // tree charge from vss in about 25 ns, and at one cycle a refresh pulled
-  // vint 1.7 to 2.1 LSB (the hold deck at tt)
+  // vint 1.7 to 2.1 LSB (the hold deck at tt). The wake preset is 8 cycles:
+  // with the converter's enable in the hold deck's wake, vint was 0.09 LSB
+  // from its code after 4 cycles and 0.03 LSB after 8 (tt, band 7)
   localparam int unsigned RefreshPeriod = 512;
   localparam int unsigned RefreshLead   = 8;
   localparam int unsigned RefreshWidth  = 8;
   localparam int unsigned RefreshTrail  = 1;
-  localparam int unsigned HoldWakeHold  = 4;
+  localparam int unsigned HoldWakeHold  = 8;
   // cycles that the dac drives the stored code on entry to hold standby from
   // REFRESH, before the pulse's trail: REFRESH may store the code before the
   // one it last drove, a step of one LSB, which the preset takes to under

@@ -11,7 +11,9 @@ OFFSETS = np.linspace(-600e-12, 600e-12, 49)
 
 
 def params_dict(k_hz_per_v=1.2e9, i_pump_a=40e-6, mismatch=0.04, r_f=4.5e3, c=110e-12, c2=2.8e-12,
-                slope=1.0, zero_s=0.0, tau_s=6e-9, per_pump_s=None, hold_drift_v_s=0.0):
+                slope=1.0, zero_s=0.0, tau_s=6e-9, per_pump_s=None, hold_drift_v_s=0.0,
+                preset_tau_s=(60e-9, 80e-9), lock_leakage_a=(0.0, 0.0), deep_leakage_a=(0.0, 0.0),
+                refresh_kick_v=0.0, wake_step_v=0.0):
     """Every band the same straight line, so the loop constants are known exactly.
 
     The charge curve is a line of slope through zero_s unless per_pump_s is given.
@@ -29,7 +31,15 @@ def params_dict(k_hz_per_v=1.2e9, i_pump_a=40e-6, mismatch=0.04, r_f=4.5e3, c=11
             "dac_r_ohm": 300.0, "bands": [band] * 8, "pump_mismatch": mismatch,
             "leakage_a": 0.0, "t_reset_s": 250e-12, "divider_delay_s": 0.0,
             "late_threshold_s": 1e-9, "charge": charge, "mirror_tau_s": [tau_s] * 8,
-            "hold_drift_v_s": list(np.broadcast_to(hold_drift_v_s, 8).astype(float))}
+            "hold_drift_v_s": list(np.broadcast_to(hold_drift_v_s, 8).astype(float)),
+            "refresh_kick_v": list(np.broadcast_to(refresh_kick_v, 8).astype(float)),
+            "wake_step_v": list(np.broadcast_to(wake_step_v, 8).astype(float)),
+            "preset_tau_vctl_s": [preset_tau_s[0]] * 8, "preset_tau_vint_s": [preset_tau_s[1]] * 8,
+            "leakage_levels_v": [0.5, 1.3],
+            "lock_leakage_vctl_a": [[lock_leakage_a[0]] * 2] * 8,
+            "lock_leakage_vint_a": [[lock_leakage_a[1]] * 2] * 8,
+            "deep_leakage_vctl_a": [[deep_leakage_a[0]] * 2] * 8,
+            "deep_leakage_vint_a": [[deep_leakage_a[1]] * 2] * 8}
 
 
 def pulse_charge(offset_s, mismatch=0.04, t_reset_s=250e-12):
@@ -258,7 +268,8 @@ def test_bad_parameters_fail(tmp_path):
 
 
 def test_charge_and_mirror_are_required_and_checked():
-    for key in ("charge", "mirror_tau_s", "hold_drift_v_s"):
+    for key in ("charge", "mirror_tau_s", "hold_drift_v_s", "refresh_kick_v", "wake_step_v",
+                "preset_tau_vint_s", "preset_tau_vctl_s", "leakage_levels_v", *model.LEAKAGES):
         d = params_dict()
         del d[key]
         with pytest.raises(model.ModelError, match=key):
@@ -297,10 +308,29 @@ def test_charge_and_mirror_are_required_and_checked():
         with pytest.raises(model.ModelError):
             model.Params.from_dict(d)
     for drifts in ([1.0] * 7, [1.0] * 7 + [np.nan], [1.0] * 9):
+        for key in ("hold_drift_v_s", "refresh_kick_v", "wake_step_v"):
+            d = params_dict()
+            d[key] = drifts
+            with pytest.raises(model.ModelError, match="hold drift"):
+                model.Params.from_dict(d)
+    # a hold run gives all three or none
+    d = params_dict()
+    d["wake_step_v"] = None
+    with pytest.raises(model.ModelError, match="one hold run"):
+        model.Params.from_dict(d)
+    for taus in ([60e-9] * 7, [60e-9] * 7 + [0.0], [60e-9] * 7 + [np.nan]):
         d = params_dict()
-        d["hold_drift_v_s"] = drifts
-        with pytest.raises(model.ModelError, match="hold drift"):
+        d["preset_tau_vint_s"] = taus
+        with pytest.raises(model.ModelError, match="preset"):
             model.Params.from_dict(d)
+    d = params_dict()
+    d["leakage_levels_v"] = [1.3, 0.5]
+    with pytest.raises(model.ModelError, match="levels"):
+        model.Params.from_dict(d)
+    d = params_dict()
+    d["lock_leakage_vint_a"] = [[0.0] * 3] * 8
+    with pytest.raises(model.ModelError, match="lock_leakage_vint_a"):
+        model.Params.from_dict(d)
 
     # round trip
     p = model.Params.from_dict(params_dict(slope=1.3, zero_s=30e-12, tau_s=7e-9))
@@ -309,6 +339,8 @@ def test_charge_and_mirror_are_required_and_checked():
     assert np.array_equal(again.charge.offset_s, p.charge.offset_s)
     assert np.array_equal(again.mirror_tau_s, p.mirror_tau_s)
     assert np.array_equal(again.hold_drift_v_s, p.hold_drift_v_s)
+    assert np.array_equal(again.preset_tau_vint_s, p.preset_tau_vint_s)
+    assert np.array_equal(again.lock_leakage_vctl_a, p.lock_leakage_vctl_a)
     assert (again.charge.vctl_v, again.charge.i_pump_a, again.charge.band) == (0.9, 40e-6, 3)
 
 
@@ -395,12 +427,95 @@ def test_hold_drift_is_the_same_in_one_step_or_many():
     assert many.vint == pytest.approx(one.vint, rel=1e-12)
 
 
-def test_dac_drives_through_its_resistance_with_the_path_closed():
-    p = model.Params.from_dict(params_dict(hold_drift_v_s=DRIFTS))
+def test_dac_drives_each_node_with_its_measured_preset_time_constant():
+    p = model.Params.from_dict(params_dict(hold_drift_v_s=DRIFTS, preset_tau_s=(60e-9, 80e-9)))
     level = p.dac_v[14]
-    # 300 ohm into every leg's capacitance, about 0.1 us, so 2 us settles it
-    loop = held(p, 0, level + 0.05, 2e-6, dac_en=1, dac_hold=0)
-    assert loop.vint == pytest.approx(level, abs=1e-6)
+    for seconds in (80e-9, 160e-9):
+        loop = held(p, 0, level + 0.05, seconds, dac_en=1, dac_hold=0)
+        assert loop.vctl - level == pytest.approx(0.05 * np.exp(-seconds / 60e-9), rel=1e-9)
+        assert loop.vint - level == pytest.approx(0.05 * np.exp(-seconds / 80e-9), rel=1e-9)
+    # in one step or many
+    many = held(p, 0, level + 0.05, 1 / F_REF, dac_en=1, dac_hold=0)
+    state = dict(band=0, code=14, n=16, osc_en=0, cp_en=0, preset=1, dac_en=1, dac_hold=0,
+                 div_rst=1, pfd_rst=1)
+    for _ in range(7):
+        many.cycle(state)
+    assert many.vint - level == pytest.approx(0.05 * np.exp(-160e-9 / 80e-9), rel=1e-9)
+
+
+def test_refresh_kick_lands_as_the_path_opens():
+    kicks = [1e-3 * (band + 1) for band in range(8)]
+    p = model.Params.from_dict(params_dict(refresh_kick_v=kicks, preset_tau_s=(1e-12, 1e-12)))
+    level = p.dac_v[14]
+    for band in (0, 5):
+        loop = held(p, band, level, 1e-6, dac_en=1, dac_hold=0)
+        hold = dict(band=band, code=14, n=16, osc_en=0, cp_en=0, preset=1, dac_en=1, dac_hold=1,
+                    div_rst=1, pfd_rst=1)
+        loop.cycle(hold)
+        assert loop.vint - level == pytest.approx(kicks[band], rel=1e-9)
+        assert loop.vctl - level == pytest.approx(kicks[band], rel=1e-9)
+        # held on: no second kick
+        loop.cycle(hold)
+        assert loop.vint - level == pytest.approx(kicks[band], rel=1e-9)
+        # the path closing drives it back, opening kicks again
+        loop.cycle(dict(hold, dac_hold=0))
+        assert loop.vint == pytest.approx(level, abs=1e-12)
+        loop.cycle(hold)
+        assert loop.vint - level == pytest.approx(kicks[band], rel=1e-9)
+
+
+def test_wake_step_lands_as_osc_en_rises_under_the_preset():
+    steps = [-2e-3 * (band + 1) for band in range(8)]
+    p = model.Params.from_dict(params_dict(wake_step_v=steps, preset_tau_s=(40e-9, 70e-9)))
+    level = p.dac_v[14]
+    loop = held(p, 6, level, 1e-6, dac_en=1, dac_hold=0)
+    loop.ref_period_s = 1 / F_REF
+    assert loop.vint == pytest.approx(level, abs=1e-12)
+    woken = dict(band=6, code=14, n=16, osc_en=1, cp_en=0, preset=1, dac_en=1, dac_hold=0,
+                 div_rst=1, pfd_rst=1)
+    loop.cycle(woken)
+    # the step, then one cycle of the preset
+    assert loop.vint - level == pytest.approx(steps[6] * np.exp(-20e-9 / 70e-9), rel=1e-9)
+    assert loop.vctl - level == pytest.approx(steps[6] * np.exp(-20e-9 / 40e-9), rel=1e-9)
+    before = loop.vint
+    loop.cycle(woken)
+    assert loop.vint - level == pytest.approx((before - level) * np.exp(-20e-9 / 70e-9), rel=1e-9)
+
+
+def test_wake_stops_without_a_measured_wake_step():
+    d = params_dict()
+    for key in ("hold_drift_v_s", "refresh_kick_v", "wake_step_v"):
+        d[key] = None
+    p = model.Params.from_dict(d)
+    loop = model.Loop(p)
+    state = dict(band=0, code=12, n=16, osc_en=0, cp_en=0, preset=1, dac_en=1, dac_hold=0,
+                 div_rst=1, pfd_rst=1)
+    loop.cycle(state)
+    with pytest.raises(model.ModelError, match="wake step"):
+        loop.cycle(dict(state, osc_en=1))
+
+
+@pytest.mark.parametrize("mode", ["lock", "deep"])
+def test_leakage_moves_vctl_and_vint_with_the_preset_off(mode):
+    # into vctl and out of vint, unequal, so a swap or a lost node shows
+    leak = (3e-9, -1e-9)
+    other = (40e-9, 40e-9)
+    p = model.Params.from_dict(params_dict(lock_leakage_a=leak if mode == "lock" else other,
+                                           deep_leakage_a=leak if mode == "deep" else other))
+    loop = model.Loop(p)
+    loop.vint = loop.vctl = loop.vmirror = 0.9
+    on = int(mode == "lock")
+    # lock with the pfd held, so that the pump's switches stay open
+    state = dict(band=2, code=14, n=16, osc_en=on, cp_en=on, preset=0, dac_en=0, dac_hold=0,
+                 div_rst=1, pfd_rst=1)
+    loop.ref_period_s = 10e-6
+    loop.cycle(state)
+    moved = 2.8e-12 * (loop.vctl - 0.9) + 110e-12 * (loop.vint - 0.9)
+    assert moved == pytest.approx((leak[0] + leak[1]) * 10e-6, rel=1e-6)
+    # the pole of r_f and c2 is 12 ns, so 10 us leaves the difference at its end value
+    tp = 4.5e3 * 110e-12 * 2.8e-12 / 112.8e-12
+    assert loop.vctl - loop.vint == pytest.approx(tp * (leak[0] / 2.8e-12 - leak[1] / 110e-12),
+                                                  rel=1e-6)
 
 
 def test_preset_off_leaves_the_hold_drift_out():
@@ -411,7 +526,8 @@ def test_preset_off_leaves_the_hold_drift_out():
 
 def test_hold_standby_stops_without_a_measured_hold():
     d = params_dict()
-    d["hold_drift_v_s"] = None
+    for key in ("hold_drift_v_s", "refresh_kick_v", "wake_step_v"):
+        d[key] = None
     p = model.Params.from_dict(d)
     assert p.hold_drift_v_s is None and p.to_dict()["hold_drift_v_s"] is None
     loop = model.Loop(p)

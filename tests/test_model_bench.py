@@ -263,14 +263,15 @@ I_PUMP = 30e-6
 
 
 def charge_record(offsets, reset=250e-12, tail_c=0.0, tail_tau=3e-9, drop=None):
-    """PFD inputs and outputs with the pump's current into vctl, one comparison a period.
+    """PFD inputs and outputs with the pump's current into vctl, on the deck's own edges.
 
     Each up or dn pulse puts I_PUMP into or out of vctl while it is high, and
     each comparison adds a decaying tail of charge tail_c.
     """
-    period, lead = bench.CHARGE_PERIOD, bench.CHARGE_LEAD
-    ref = [4e-9 + k * period for k in range(len(offsets))]
-    t = np.arange(0, ref[-1] - lead + period + 1e-12, 2e-12)
+    period = bench.CHARGE_PERIOD
+    edges, windows = bench.charge_windows(offsets)
+    ref = edges[1:]
+    t = np.linspace(0, windows[-1][1], int(round(windows[-1][1] / 2e-12)) + 1)
     fb = [r + o for r, o in zip(ref, offsets)]
     end = [max(r, f) + reset for r, f in zip(ref, fb)]
     up_edges, dn_edges = list(ref), list(fb)
@@ -285,29 +286,55 @@ def charge_record(offsets, reset=250e-12, tail_c=0.0, tail_tau=3e-9, drop=None):
         after = t >= e
         current[after] += tail_c / tail_tau * np.exp(-(t[after] - e) / tail_tau)
     data["i_vctl"] = current
-    return data, ref
+    return data, windows
 
 
-def test_comparison_charges_read_each_pulse_pair():
-    offsets = [-400e-12, -50e-12, 0.0, 30e-12, 500e-12]
-    data, ref = charge_record(offsets, tail_c=I_PUMP * 20e-12)
-    e, q = bench.comparison_charges(data, VDD, ref, I_PUMP)
+@pytest.mark.parametrize("offsets", [[-400e-12, -50e-12, 0.0, 30e-12, 500e-12],
+                                     [-5e-9, -2e-9, -600e-12, 0.0, 800e-12, 3e-9, 5e-9]])
+def test_comparison_charges_read_each_pulse_pair(offsets):
+    data, windows = charge_record(offsets, tail_c=I_PUMP * 20e-12)
+    e, q = bench.comparison_charges(data, VDD, windows, I_PUMP)
     assert e == pytest.approx(offsets, abs=0.2e-12)
     assert q / I_PUMP == pytest.approx(np.array(offsets) + 20e-12, abs=0.2e-12)
 
 
+def test_charge_windows_give_each_comparison_time_to_settle():
+    offsets = bench.CHARGE_OFFSETS
+    edges, windows = bench.charge_windows(offsets)
+    assert len(edges) == len(offsets) + 1 and len(windows) == len(offsets)
+    assert min(offsets) == pytest.approx(-5e-9) and max(offsets) == pytest.approx(5e-9)
+    # the wake comparison's feedback edge comes after rst has cleared the flops
+    assert edges[0] + offsets[0] > 1.5e-9
+    for (lo, hi), ref, offset in zip(windows, edges[1:], offsets):
+        first, last = min(ref, ref + offset), max(ref, ref + offset)
+        assert first - lo == pytest.approx(bench.CHARGE_LEAD)
+        assert hi - last == pytest.approx(bench.CHARGE_PERIOD - bench.CHARGE_LEAD
+                                          + (bench.CHARGE_TAIL_SPAN - 1) * abs(offset))
+    # windows tile the record, and the reference edges stay a period apart or more
+    assert all(a[1] == b[0] for a, b in zip(windows, windows[1:]))
+    assert np.min(np.diff(edges)) >= bench.CHARGE_PERIOD * (1 - 1e-12)
+
+
 def test_comparison_charges_refuse_a_missing_comparison():
     offsets = [-400e-12, -50e-12, 0.0, 30e-12, 500e-12]
-    data, ref = charge_record(offsets, drop=2)
+    data, windows = charge_record(offsets, drop=2)
     with pytest.raises(measure.MeasureError, match="comparison 2"):
-        bench.comparison_charges(data, VDD, ref, I_PUMP)
+        bench.comparison_charges(data, VDD, windows, I_PUMP)
 
 
 def test_comparison_charges_refuse_an_unsettled_tail():
     offsets = [-400e-12, -50e-12, 0.0, 30e-12, 500e-12]
-    data, ref = charge_record(offsets, tail_c=I_PUMP * 1e-9, tail_tau=8e-9)
+    data, windows = charge_record(offsets, tail_c=I_PUMP * 1e-9, tail_tau=8e-9)
     with pytest.raises(measure.MeasureError, match="settled"):
-        bench.comparison_charges(data, VDD, ref, I_PUMP)
+        bench.comparison_charges(data, VDD, windows, I_PUMP)
+
+
+def test_comparison_charges_refuse_a_window_beyond_the_record():
+    offsets = [-400e-12, -50e-12, 0.0, 30e-12, 500e-12]
+    data, windows = charge_record(offsets)
+    windows = windows[:-1] + [(windows[-1][0], windows[-1][1] + 5e-9)]
+    with pytest.raises(measure.MeasureError, match="outside the record"):
+        bench.comparison_charges(data, VDD, windows, I_PUMP)
 
 
 def bent_curve(zero, near, far, knee=60e-12):
@@ -361,12 +388,87 @@ def test_charge_figures_aim_at_the_pump_offset():
     assert found["pfd_slope_60ps"] == pytest.approx(1.3, rel=1e-6)
 
 
-def test_charge_deck_puts_one_comparison_a_period():
-    text, ref = bench.charge_deck("header.spice", "", VDD, 0.96, 29e-6)
-    assert len(ref) == len(bench.CHARGE_OFFSETS)
-    assert np.diff(ref) == pytest.approx(bench.CHARGE_PERIOD)
+def test_charge_deck_puts_one_comparison_a_window():
+    text, windows = bench.charge_deck("header.spice", "", VDD, 0.96, 29e-6)
+    assert len(windows) == len(bench.CHARGE_OFFSETS)
+    assert f"tran 10p {windows[-1][1] + bench.CHARGE_LEAD:.6g} " in text
     assert "vctl vctl 0 0.96" in text
     assert "ipump ipump 0 2.9e-05" in text
+
+
+# the preset's step
+
+LSB = 0.45 * VDD / 31
+
+
+def preset_record(tau, step=8 * LSB, fast=0.0, t_step=20e-9, span=600e-9):
+    """An up step at t_step and back a span later; fast is the share that settles in 2 ns."""
+    t = np.r_[np.linspace(0, t_step, 21), t_step + np.geomspace(1e-12, 2 * span, 3000)]
+    v = np.full_like(t, 0.8)
+    for at, sign in ((t_step, 1), (t_step + span, -1)):
+        x = np.maximum(t - at, 0)
+        moved = step * (1 - fast * np.exp(-x / 2e-9) - (1 - fast) * np.exp(-x / tau))
+        v += sign * np.where(t > at, moved, 0)
+    return t, v
+
+
+@pytest.mark.parametrize("tau", [40e-9, 95e-9])
+def test_step_settling_of_an_exponential(tau):
+    t, v = preset_record(tau)
+    found, settle = bench.step_settling(t, v, 20e-9, 620e-9, LSB)
+    assert found == pytest.approx(tau, rel=0.01)
+    assert settle == pytest.approx(tau * np.log(32), rel=0.01)
+    # the step back down
+    found, settle = bench.step_settling(t, v, 620e-9, 1220e-9, LSB)
+    assert found == pytest.approx(tau, rel=0.01)
+
+
+def test_step_settling_of_a_fast_share_and_a_slow_one():
+    # a third settles at once: the fit lies between, and the settle time is the slow part's
+    t, v = preset_record(70e-9, fast=1 / 3)
+    found, settle = bench.step_settling(t, v, 20e-9, 620e-9, LSB)
+    assert 40e-9 < found < 70e-9
+    assert settle == pytest.approx(70e-9 * np.log(32 * 2 / 3), rel=0.02)
+
+
+@pytest.mark.parametrize("bad", ["small", "unsettled", "nan", "short"])
+def test_step_settling_refuses_bad_records(bad):
+    t, v = preset_record(60e-9, step=2 * LSB if bad == "small" else 8 * LSB)
+    if bad == "unsettled":
+        t, v = preset_record(200e-9)
+    if bad == "nan":
+        v[100] = np.nan
+    if bad == "short":
+        t, v = t[t < 300e-9], v[t < 300e-9]
+    with pytest.raises(measure.MeasureError):
+        bench.step_settling(t, v, 20e-9, 620e-9, LSB)
+
+
+def test_preset_taus_follow_the_capacitance_between_measured_bands():
+    presets = {0: {"tau_vint_s": 60e-9}, 3: {"tau_vint_s": 66e-9}, 7: {"tau_vint_s": 62e-9}}
+    capacitance = [55e-12 + 13.75e-12 * band for band in range(8)]
+    taus = bench.preset_taus(presets, capacitance, "vint")
+    assert taus[0] == 60e-9 and taus[3] == 66e-9 and taus[7] == 62e-9
+    assert taus[1] == pytest.approx(62e-9) and taus[5] == pytest.approx(64e-9)
+
+
+def test_preset_deck_steps_eight_codes_in_each_band():
+    cells = (bench.netlist.ROOT / "spice/vco.spice").read_text()
+    text = bench.preset_deck("header.spice", cells, VDD, bench.PRESET_BANDS)
+    assert text.count("\ntran ") == len(bench.PRESET_BANDS)
+    low, high = bench.PRESET_CODES
+    assert high - low == 8
+    # code bit 2 (4) is high in 12 and 20 alike, bits 3 and 4 change
+    assert f"v_code2 src_code2 0 pwl(0 {VDD}" in text
+    assert "v_code3 src_code3 0 pwl(0 1.8 2e-08 1.8 2.01e-08 0" in text
+
+
+def test_leakage_deck_measures_lock_and_deep_in_every_band():
+    cells = (bench.netlist.ROOT / "spice/vco.spice").read_text()
+    text = bench.leakage_deck("header.spice", cells, VDD, range(8), [0.52, 0.93, 1.33])
+    assert text.count("\nop") == 2 * 8 * 3
+    assert 'echo "lock_vint_b7_2 = $&i(vint)"' in text
+    assert 'echo "deep_vctl_b0_0 = $&i(vctl)"' in text
 
 
 # ring mirror's pole
@@ -405,3 +507,51 @@ def test_mirror_deck_runs_every_band():
     text = bench.mirror_deck("header.spice", cells, VDD, [0.9 + 0.01 * b for b in range(8)])
     assert text.count("\ntran ") == 8
     assert text.count("wrdata mirror_b") == 8
+
+
+# the hold the model takes
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_hold_runs_take_the_faster_drift_and_a_line_through_kick_and_wake(monkeypatch, order):
+    from ragwort import hold
+
+    runs = {0: {"drift_rate_v_per_s": -3.0 * order, "kick_v": 1e-3, "wake_step_v": -7e-3,
+                "cpu_s": 2.0},
+            7: {"drift_rate_v_per_s": 5.0 * order, "kick_v": 3.1e-3, "wake_step_v": 0.0,
+                "cpu_s": 3.0}}
+    monkeypatch.setattr(hold, "run", lambda folder, header, cells, vdd, band, code, hold_cycles:
+                        runs[band])
+    found, figures, cpu = bench.hold_runs("folder", "header", "cells", VDD)
+    assert found["hold_drift_v_s"] == [5.0 * order] * 8
+    assert found["refresh_kick_v"] == pytest.approx(1e-3 + 0.3e-3 * np.arange(8))
+    assert found["wake_step_v"] == pytest.approx(-7e-3 + 1e-3 * np.arange(8))
+    assert cpu == 5.0
+    assert figures["wake_step_b0_lsb"] == pytest.approx(-7e-3 / (0.45 * VDD / 31))
+
+
+def test_hold_runs_fail_without_a_wake_step(monkeypatch):
+    from ragwort import hold
+
+    run = {"drift_rate_v_per_s": 1.0, "kick_v": 1e-3, "cpu_s": 1.0}
+    monkeypatch.setattr(hold, "run", lambda *args, **kwargs: run)
+    with pytest.raises(KeyError):
+        bench.hold_runs("folder", "header", "cells", VDD)
+
+
+def test_leakages_take_a_line_through_the_bands_run(monkeypatch):
+    levels = [0.52, 0.93, 1.33]
+    lines = []
+    for mode, scale in (("lock", 1.0), ("deep", -2.0)):
+        for node, sign in (("vctl", 1.0), ("vint", -1.0)):
+            for band in (0, 7):
+                for k in range(3):
+                    lines.append(f"{mode}_{node}_b{band}_{k} = {scale * sign * (band + 1) * (k + 1)}e-9")
+    monkeypatch.setattr(bench.spice, "run", lambda text, folder, name: ("\n".join(lines), 1.0))
+    cells = (bench.netlist.ROOT / "spice/vco.spice").read_text()
+    found, cpu = bench.leakages("folder", "header", cells, VDD, (0, 7), levels)
+    assert np.array(found["lock_leakage_vctl_a"]) == pytest.approx(
+        1e-9 * np.outer(np.arange(1, 9), [1, 2, 3]))
+    assert np.array(found["deep_leakage_vint_a"])[3] == pytest.approx([8e-9, 16e-9, 24e-9])
+    lines.pop()
+    with pytest.raises(spice.SpiceError):
+        bench.leakages("folder", "header", cells, VDD, (0, 7), levels)

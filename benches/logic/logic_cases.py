@@ -616,29 +616,42 @@ async def standby(bench, deep):
     assert await bench.until(bench.in_state(STANDBY), 600), "standby not reached"
 
 
-async def wake(bench, start_v=None, limit_us=RELOCK_LIMIT_US, discharge=False):
+async def wake(bench, limit_us=RELOCK_LIMIT_US):
     """Leave standby and time the relock from the write that clears the standby bit.
 
-    With start_v, vint and vctl are moved to start_v in the cycle after the
-    divider's release, so the loop closes from that error whatever code the
-    logic stored.
+    The loop closes from the state that the model reached: the hold's drift
+    and refresh kicks or deep standby's leakage, the string's lead, the
+    converter's measured wake step and the model's own preset.
     """
-    if discharge:
-        bench.loop.vint_offset_v = -bench.loop.vint
-    armed = {"done": False}
-
-    def offset_at_release(entry):
-        if not armed["done"] and entry["state"] == CLOSE and entry["released"] and not entry["preset"]:
-            if start_v is not None:
-                bench.loop.vint_offset_v = start_v - bench.loop.vint
-            armed["done"] = True
-
-    bench.on_cycle.append(offset_at_release)
     start_ps = get_sim_time("ps")
     await bench.write(ADDR_CTRL, CTRL_ENABLE)
     locked = await bench.until(bench.locked, int(3 * limit_us * 50))
-    bench.on_cycle.remove(offset_at_release)
     return locked, (bench.last["t_ps"] - start_ps) * 1e-6
+
+
+# deep standby stepped by the model alone before the wake, as long as the hold case's
+DEEP_STANDBY_S = 10e-3
+DEEP_STEP_CYCLES = 500
+
+
+def replay_deep_standby(bench, seconds=DEEP_STANDBY_S):
+    """Step the model alone through deep standby with the logic's controls of the last cycle.
+
+    Nothing in deep standby changes from cycle to cycle (no refresh, the ring,
+    pump and dac off), so steps of DEEP_STEP_CYCLES cycles stand for them, with
+    the measured leakage taken at each step's start; the logic does not move
+    meanwhile. Returns vint's move in LSB.
+    """
+    loop = bench.loop
+    controls = {k: bench.last[k] for k in CONTROLS}
+    assert bench.last["state"] == STANDBY and bench.last["deep"], "not in deep standby"
+    start = loop.vint
+    steps = int(round(seconds / (DEEP_STEP_CYCLES * T_REF_S)))
+    loop.ref_period_s = DEEP_STEP_CYCLES * T_REF_S
+    for _ in range(steps):
+        loop.cycle(controls)
+    loop.ref_period_s = T_REF_S
+    return (loop.vint - start) / bench.lsb_v()
 
 
 async def relock_case(dut, n):
@@ -651,15 +664,16 @@ async def relock_case(dut, n):
                   f"{(lock_v - params.dac_v[code]) / params.lsb_v:+.2f} LSB from the code")
     times = []
     for deep in (False, True):
-        for sign in (1, -1):
-            await standby(bench, deep)
-            await bench.cycles(5)
-            locked, us = await wake(bench, lock_v + sign * 0.5 * params.lsb_v, discharge=deep)
-            mode = "deep" if deep else "hold"
-            dut._log.info(f"N = {n}, {mode}, {sign * 0.5:+.1f} LSB: relock {us:.3f} us")
-            assert locked, f"no relock from {mode} standby"
-            times.append(us)
-            await bench.cycles(20)
+        await standby(bench, deep)
+        # past the stored code's settle, so that the hold's own kick and drift act
+        await bench.cycles(5 if deep else STORE_SETTLE + 24)
+        moved = replay_deep_standby(bench) if deep else 0.0
+        locked, us = await wake(bench)
+        mode = f"deep ({DEEP_STANDBY_S * 1e3:g} ms, vint moved {moved:+.3f} LSB)" if deep else "hold"
+        dut._log.info(f"N = {n}, {mode}: relock {us:.3f} us")
+        assert locked, f"no relock from {'deep' if deep else 'hold'} standby"
+        times.append(us)
+        await bench.cycles(20)
     assert not bench.enable_errors, f"enables wrong: {bench.enable_errors[:4]}"
     record(f"relock_n{n}", relock_us=max(times))
     assert max(times) <= RELOCK_LIMIT_US, f"relock {max(times):.3f} us"
@@ -730,7 +744,8 @@ def control_runs(entries):
 
 @cocotb.test()
 async def hold_standby_ten_ms_relocks(dut):
-    """Ten milliseconds of hold standby on the parameter file's hold drift, then relock within 2 us.
+    """Ten milliseconds of hold standby on the parameter file's hold drift and refresh kick, then
+    relock within 2 us.
 
     Run live, logic and model together, the 10 ms took 153 CPU-s at N = 16 on the tt
     parameters, so the logic runs live for two refresh periods, in which the pulse pattern
@@ -738,8 +753,8 @@ async def hold_standby_ten_ms_relocks(dut):
     the 10 ms with the controls of the last refresh period, recorded from the logic and
     replayed whole periods at a time, so the logic's pulse phase carries on where the replay
     stops. Each run of equal controls in that period takes one model step, which is exact
-    here because the ring and the pump are off and the hold drifts linearly. The wake and
-    relock run live again.
+    here because the ring and the pump are off, the hold drifts linearly and the kick lands
+    where the controls change. The wake and relock run live again.
     """
     bench = await locked_bench(dut, 16)
     await standby(bench, deep=False)
