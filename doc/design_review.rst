@@ -712,7 +712,7 @@ Liberty, and the layout with its GDS, LEF and extraction.
        The bench checks the enables of the architecture's state table.
      - Built. Logic case ``wake_at_each_phase_of_a_refresh``: at each of
        the 17 phases of a refresh pulse the string is on 8 cycles or more
-       before the path closes, the full-DAC preset lasts 4 cycles, dac_hold
+       before the path closes, the full-DAC preset runs whole (then 4 cycles, 8 since H6), dac_hold
        stays low in LOCKED, and relock takes 0.56 to 0.70 us. On the logic
        before the repair it fails at phase 0 (no preset cycle), and the
        state-table check fails the 10 ms hold case there.
@@ -734,7 +734,13 @@ Liberty, and the layout with its GDS, LEF and extraction.
      - serious
      - The converter and osc_en in the hold deck's wake, and an order or a
        preset length that leaves vint within 1/8 LSB.
-     - Not built yet.
+     - Built (``ragwort/hold.py``): the hold deck's wake holds the converter,
+       the D2S and osc_en, osc_en rising where the output path closes, and
+       the wake preset is 8 cycles. Hold bench, outside CI: vint within
+       0.028, 0.071 and 0.013 LSB of its code when the preset ends (4
+       cycles: 0.091, 0.189, 0.058), goal ``wake_residue``. The wake step
+       itself is 0.41 to 0.58 LSB against its 1/4 LSB goal, listed in
+       ``signoff/pending`` with three orders tried.
    * - H7
      - The model's relock starts from an assumed vint of the lock voltage
        plus or minus 0.5 LSB, and its preset is 1.2 to 1.6 times faster
@@ -742,50 +748,70 @@ Liberty, and the layout with its GDS, LEF and extraction.
      - serious
      - The model takes the measured preset step per band, and every wake
        case closes from the model's own preset result and wake step.
-     - Not built yet.
+     - Built. The model bench fits one preset time constant per node in
+       bands 0 and 7 (62 to 85 ns at vint across the corners, 217 to 300 ns
+       to settle 8 LSB to 1/4 LSB), and the logic's wake cases start from
+       the model's own hold or deep standby, the string's lead, the measured
+       wake step and the preset; no case sets vint or vctl. Relock 1.32,
+       1.58 and 1.58 us (model bench outside CI, model of the extracted
+       loop).
    * - H8
      - The model continues the charge curve past 600 ps with a slope of 1,
        so its first correction after a 1 ns step is 1.5 to 2 times the
        transistor loop's.
      - moderate
      - The charge deck over 5 ns each side at every corner.
-     - Not built yet.
+     - Built: the charge deck runs 33 offsets to 5 ns each side at every
+       corner, fine within 600 ps, and the model interpolates it. The
+       compare bench's first correction was not read again.
    * - H9
      - In lock the filter's lvt nfets on dac leak 3 to 8 nA out of vctl and
        vint at 125 C.
      - moderate
      - Standard-Vt nfets on dac, the preset settle checked again, and the
        model on the measured leakage.
-     - Not built yet.
+     - Built: every switch facing dac is standard-Vt, the pfets too.
+       ``filter/leakage_dac_off.sp`` at 125 C, outside CI: 0.44 and 1.28 nA
+       worst on vctl and vint; preset 318 ns at ss_hot. The model bench
+       measures the leakage in lock at its corner and the model applies it.
    * - H10
      - The D2S draws 0.81 mW in standby at the balance of its latch.
      - moderate
      - An en pin that parks one node of its level shifter low.
-     - Not built yet; ``d2s_standby`` stands in ``signoff/pending``.
+     - Built (``spice/d2s.spice``): 2.86, 39.0 and 1.27 nA with en low
+       (``make d2s``, schematic), duty at 800 MHz 48.99, 48.79 and 49.24 %.
+       The hold bench prints the whole block's standby power with the D2S
+       parked: 0.110, 1.83 and 0.047 uW in deep standby.
    * - H11
      - The pump's mismatch and pulsed decks divide by the branch current,
        so every mismatch figure reads 8/9 of its value.
      - low
      - Normalise by the mean of I_up and I_dn.
-     - Not built yet.
+     - Built: 3.25, 2.78 and 4.29 % at the corners and 3.11 to 4.29 % at
+       the crossings (``make pump``, schematic), against 5 %.
    * - H12
      - Each settling run alone trades its constant against its time
        constant by several ps, and the window's static phase error is the
        mean of a window still moving.
      - moderate
      - Both runs fitted together, and the window's figure from its own fit.
-     - Not built yet.
+     - Built (``ragwort/settle.py``, ``benches/lock.py``): joint constant
+       and time constant over both runs, and the window's level from a fit
+       whose time constant lies between one cycle and the runs' own. Lock
+       bench at N = 16, ss_hot, outside CI: window drift 1.85 ps.
    * - H13
      - The settling run's integrator follows vctl with no mirror pole.
      - low
      - The measured pole ahead of the integrator.
-     - Not built yet.
+     - Built: the lock bench measures the mirror's pole at the lock band
+       (2.62 ns at N = 16, ss_hot) and puts it ahead of the integrator.
    * - H14
      - The logic's 10 ms hold case asserts 1/8 LSB on a model with no
        refresh kick.
      - low
      - The model takes the hold deck's kick.
-     - Not built yet.
+     - Built: the model takes the hold deck's refresh kick per band, and
+       the logic's 10 ms hold case reads 0.0088 LSB worst with it.
    * - H15
      - The supply paths are judged at the technology LEF's 90 C limits with
        the current at -40 C; derated to 125 C, eight or more hops fail.
@@ -842,7 +868,8 @@ Review of the plan revised after the standby review
      - moderate
      - The off legs' series switches count as devices on dac, the aim in
        lock is 3 nA at 125 C, and the model takes the measured figure.
-     - Not built yet.
+     - Built with H9: the in-lock leakage is 1.28 nA at worst at 125 C,
+       and the model takes the figure its bench measures at the corner.
    * - J3
      - After cal_fail at the top end the ring ran on at band 7, code 31,
        and after a CLOSE time-out the loop stayed closed, until software
@@ -868,5 +895,5 @@ Review of the plan revised after the standby review
      - low
      - Budget restated with the lead.
      - The logic's relock cases time the wake from the write that clears
-       standby, so the lead is inside every relock figure. Relock from the
-       model's own wake is not built yet.
+       standby, so the lead is inside every relock figure, and the model's
+       wake runs the lead and the 8-cycle preset from its own state.

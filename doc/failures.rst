@@ -217,6 +217,13 @@ Reset delay and late over the crossings
 Pump
 ----
 
+Mismatch read on the branch current
+  The mismatch and pulsed decks divided by the pump's branch current, while
+  I_pump is 32/36 of it since the bias diode took 36 fingers, so every
+  mismatch figure read 8/9 of its value (ff_cold 3.88 % against 4.29 %).
+  Both decks now divide by the mean of I_up and I_dn, the pulsed deck
+  through two DC copies of the pump.
+
 Mirror headroom
   Long-channel pfet_01v8 mirrors needed 1.16 to 1.35 V of Vsg at 80 uA, which
   left the converter no headroom. The mirrors are pfet_01v8_lvt (0.73 V at
@@ -247,6 +254,37 @@ Series diode at the cold crossing
 
 Filter and DAC
 --------------
+
+Lvt switches leaking into dac in lock
+  In lock the DAC's open path pulls dac to 0.11 to 0.20 V, and the filter's
+  lvt nfets facing it leaked 4.4 nA out of vctl and 8.4 nA out of vint at
+  ff and 125 C (``filter/leakage_dac_off.sp``). Standard-Vt nfets at 1.5
+  times their width (attempt 1) left 3.02 and 4.57 nA, and the series
+  switches back at their old width (attempt 2) 2.27 and 3.47 nA: the
+  sense-source currents showed diffusion junction leakage, about 10.8 pA
+  per um of nfet drain at 125 C, not channel current, and the lvt pfet of
+  vint's preset switch leaking through its channel at ff in the upper
+  window. Every pfet facing dac is now standard-Vt at l = 0.15 too, whose
+  junctions feed the node about 7.5 pA per um, and the vint switches are
+  wider for the preset: 0.44 and 1.28 nA worst, with the preset settling in
+  318 ns at ss_hot. The vint figure is the difference of about 9 nA drained
+  and 10 nA fed at ff, 125 C, so a 20 % error between the kit's n and p
+  junction models would move it by about 2 nA.
+
+Converter's enable at the wake
+  With the converter and osc_en in the hold deck's wake, osc_en rising on
+  the edge where the output path closes drew the converter's source nodes'
+  charge from vctl, which dipped 6 to 7 LSB, and vint followed: 0.41 to
+  0.58 LSB of wake step, and 0.19 LSB still left when a 4-cycle preset
+  ended at ss_hot (hold bench, outside CI). osc_en at the wake, before the
+  path closes, gave -0.62 LSB in band 7 at tt, and a cycle after the close
+  -0.15 LSB in band 0 (band 7 not run). The wake preset is now 8 cycles,
+  which leaves 0.071 LSB at worst; the step itself is still over its goal.
+
+Narrow standard-Vt switches
+  Standard-Vt nfets narrower than about 7 um at l = 0.15 leaked 4 to 7
+  times more per um at ff and 125 C: vint's leg switch at w = 5 gave
+  4.63 nA. Every switch facing dac is 7.5 um wide or more.
 
 Floating DAC output
   With the DAC off, its output floated to about 1.5 V at 125 C and the
@@ -402,6 +440,24 @@ Numerical wander from device bypass
 
 Lock bench
 ----------
+
+Window start at N = 8
+  At N = 8 the window's first comparison landed 19.2 ps from its intended
+  start at tt and 2095 ps (about one ring cycle) at ff_cold. The start was
+  predicted from two open-loop points that do not bracket the lock point at
+  N = 8, whose gain guess suits N = 16, and the divider's first edge could
+  count a different ring cycle where a ring edge falls near its release. A
+  short run of the same window deck now reads where the first comparison
+  lands and moves the reference by the difference (within 1.3 ps in every
+  run), and calibration takes a third open-loop point when the lock voltage
+  lies more than 2 mV outside the first two.
+
+Window fit on the settling runs' time constant
+  With its time constant fixed at the settling runs' 27.7 cycles, a fit of
+  the window's ten errors at N = 16, ss_hot put the level at -7.2 ps, where
+  the window falls from 10.1 ps with about 3.6 cycles and ends flat at
+  4.3 ps. The window's time constant is now free between one cycle and the
+  settling runs' own: 3.8 ps, with a residual of 0.23 ps.
 
 No room for one run
   Without bypass the whole loop costs about 5 ms a Newton iteration, 16 ms a
@@ -775,6 +831,17 @@ Divider counter as a ripple chain
 
 Loop model
 ----------
+
+Charge record ending at its last window
+  With the charge deck taken to 5 ns of offset, the last comparison's window
+  ended exactly at the transient's stop, and rounding put it 0.7 fs past the
+  record. The transient now runs 2 ns past the last window.
+
+Long comparisons unsettled hot
+  At 1.71 V and 125 C on a typical die the comparisons at 5 ns had 374 and
+  499 nA left of 23.5 uA at their window's end, because the pump's slow tail
+  of about 6 ns grows with the pulse. Each window now lasts a period plus
+  three times its offset.
 
 Charge deck's time step
   In the model bench's charge deck a 50 ps maximum step moved the input

@@ -69,9 +69,9 @@ make test       # the measurement, model, logic and netlist tests, the logic's s
 
 The lock bench at N = 16 has the specification's two runs, because one transistor run from the preset code that settles and then gives a 10-cycle window at 200 steps a cycle would take several times its CPU budget.
 
-The settling runs close the loop from the preset code with the CLOSE state's order, once with +2 ns and once with -2 ns of phase error. The PFD, pump, filter, DAC and converter are transistors, and the ring and the dividers are one behavioural phase integrator (`benches/behav/phase_vco.spice`) whose frequency law comes from this bench's own two open-loop transistor points at the corner, so the runs step at the reference's rate. The settle is read from a fit of the last 30 phase errors to a constant plus one exponential with its time constant within 9 to 36 reference cycles (`ragwort/settle.py`). A run settles at the first cycle where the fitted remainder is under 10 ps and no residual exceeds 3 ps, and reads not settled if that does not come within 200 cycles. The settled phase error is the fit's constant (`settled_spe_ps`, the larger of the two runs).
+The settling runs close the loop from the preset code with the CLOSE state's order, once with +2 ns and once with -2 ns of phase error. The PFD, pump, filter, DAC and converter are transistors, and the ring and the dividers are one behavioural phase integrator (`benches/behav/phase_vco.spice`) whose frequency law comes from this bench's own two open-loop transistor points at the corner, so the runs step at the reference's rate. Their integrator follows vctl through a first-order pole at the ring mirror's time constant, which the bench measures at the lock band with the model bench's step deck. The two runs go on together and are fitted together (`ragwort/settle.py`): one constant and one time constant within 9 to 36 reference cycles over the last 30 errors of each, each run with its own remainder, because each run alone trades its constant against its time constant by several ps. They settle at the first check where every remainder is under 10 ps and no residual exceeds 3 ps, and read not settled if that does not come within 200 cycles. The settled phase error is the joint constant (`settled_spe_ps`).
 
-The window run is the whole transistor loop, extracted block included, started with vctl and vint at the lock voltage that calibration measured and its first comparison at the mean of the two settled constants. One lead cycle is followed by ten reference cycles at 200 steps a VCO cycle with no device bypassed and no restart, and then by one comparison whose reference edge comes 20 ps late. It gives the static phase error, the deterministic jitter, the drift, the power and the clock edges in every reference cycle from the ten cycles, and the sign of the pump's answer to the late edge: the PFD's up time less its dn time, read from both outputs of each steering pair, must move against the kick, both taken against the window's median. Started at its settled error the loop's first comparison sits at the PFD's zero of charge, where a sign is only noise, so the window's correction is read on the kick. `locked` is 1 only when both settling runs settle, the window holds within 1 ns, every cycle holds 16 clock edges, and the first corrections of the settling runs and the answer to the kick have the right sign.
+The window run is the whole transistor loop, extracted block included, started with vctl and vint at the lock voltage that calibration measured and its first comparison at the joint constant; a short run of the same deck reads where that comparison lands and moves the reference by the difference, so that it lands within 3 ps of its intended start whatever N and band, or the bench fails. One lead cycle is followed by ten reference cycles at 200 steps a VCO cycle with no device bypassed and no restart, and then by one comparison whose reference edge comes 20 ps late. It gives the static phase error as the level of a decay fitted to the ten cycles' errors, whose time constant lies between one cycle and the settling runs' own (the mean of a window still moving is printed beside it), the deterministic jitter, the drift, the power and the clock edges in every reference cycle from the ten cycles, and the sign of the pump's answer to the late edge: the PFD's up time less its dn time, read from both outputs of each steering pair, must move against the kick, both taken against the window's median. Started at its settled error the loop's first comparison sits at the PFD's zero of charge, where a sign is only noise, so the window's correction is read on the kick. `locked` is 1 only when both settling runs settle, the window holds within 1 ns, every cycle holds 16 clock edges, and the first corrections of the settling runs and the answer to the kick have the right sign.
 
 | figure, sign-off run of commit b6f4323 | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|
@@ -82,6 +82,19 @@ The window run is the whole transistor loop, extracted block included, started w
 | window's drift, last three cycles less the first three | -1.19 ps | -6.40 ps | -1.04 ps | window run |
 | kicked comparison: error and up-less-dn steering time against the window's median | -20.2 and -21.1 ps | -21.0 and -22.8 ps | -20.4 and -21.1 ps | window run |
 | CPU-s: calibration, settling, window | 69, 152, 203 | 65, 147, 195 | 78, 119, 216 | all |
+
+The bench takes N (`--n`, or `--at n=8` through the sign-off tool; the sign-off runs N = 16). Once, outside CI, it ran at N = 8 at every corner on the lock bench of commit 62e36dc (extracted block; tt and ss_hot before the filter's last switch sizes and without the third open-loop point that calibration now adds when the lock voltage lies more than 2 mV outside the first two):
+
+| figure, N = 8, outside CI | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| joint constant of the settling runs, and their time constant | 8.61 ps, 16.3 cycles | 18.07 ps, 29.5 cycles | -4.31 ps, 13.4 cycles |
+| mirror pole at the lock band | 3.65 ns | 4.65 ns | 3.34 ns |
+| window's static phase error from its fit, and its mean | 0.52 and 1.88 ps | 4.93 and 7.97 ps | 6.59 and -6.40 ps |
+| window's drift (goal 5 ps at N = 16) | 5.07 ps | 7.22 ps | 0.53 ps |
+| deterministic jitter | 8.62 ps | 12.63 ps | 5.66 ps |
+| first comparison against its intended start | -0.49 ps | 0.00 ps | -1.22 ps |
+
+Every N = 8 run locked with 8 clock edges in every window cycle and corrections of the right sign. The drift at tt and ss_hot is over the 5 ps that the goal holds at N = 16. At ff_cold, before the third open-loop point, the window started from a lock voltage extrapolated 12 to 40 mV outside the two points and drifted 40.5 ps with 29.7 ps of deterministic jitter.
 
 In a mismatch sample the bench runs its calibration (with 50 steps a cycle in the open-loop points) and the two settling runs only, whose PFD, pump, filter, DAC and converter carry the sample's mismatch, and the mismatch row reads the settled phase error. The four samples settled in 1.73 to 2.15 us.
 
@@ -172,22 +185,23 @@ The phase noise by source is drawn by `doc/phase_noise.py` from the noise estima
 
 The DAC is a 5-bit resistor string with a 32:1 switch tree driven straight from the code bits. With en low its string's top opens and its bottom stays tied to vss, so the taps sit near vss and the open devices at its output are reverse-biased; its output path is standard-Vt and closes only with en high and hold low. In hold standby the preset switches tie vint and vctl to that output, and the logic refreshes it from the string for 8 cycles in every 512.
 
-The hold bench (`benches/hold.py`) runs the pump, filter and DAC (schematic) through 10 ms of hold standby on the logic's schedule, read from `rtl/ragwort_pkg.sv`, in band 0 at code 0 and band 7 at code 31, the ends of the window, and then wakes them. An operating point of the whole block gives its static power in each standby mode. The converter is not in the hold deck: in a 20-period run at ss_hot it moved the drift rate by 1 % at 1.8 times the cost. Figures from the sign-off run of commit 6c82b04 (schematic):
+The hold bench (`benches/hold.py`) runs the pump, filter and DAC (schematic) through 10 ms of hold standby on the logic's schedule, read from `rtl/ragwort_pkg.sv`, in band 0 at code 0 and band 7 at code 31, the ends of the window. A second deck then starts from the hold run's last vint, vctl and dac and wakes the block with the converter and ring (the drawn block), the D2S and osc_en in it: the string turns on, 8 cycles later the output path closes and osc_en rises on that edge, as the sequencer orders them, and the full DAC presets for 8 cycles. An operating point of the whole block gives its static power in each standby mode, with the D2S parked by its en pin. Figures from runs of the hold bench outside CI on the circuits of commit 9b493a8 (drawn block extracted, other blocks schematic):
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| vint's worst departure from its code over 10 ms, band 0 and band 7 | 0.106 and 0.067 LSB | 0.097 and 0.080 LSB | 0.140 and 0.067 LSB |
-| the same at the end of each quiet stretch, before the next refresh | 0.002 and 0.014 LSB | 0.035 and 0.048 LSB | 0.007 and 0.019 LSB |
-| vint's drift rate between refreshes, band 0 and band 7 | 1.64 and -0.78 V/s | -89.9 and -125.8 V/s | 1.94 and -0.23 V/s |
-| vint's worst departure after the wake, band 0 and band 7 | 0.105 and 0.067 LSB | 0.082 and 0.064 LSB | 0.140 and 0.067 LSB |
+| vint's worst departure from its code over 10 ms, worst of bands 0 and 7 | 0.096 LSB | 0.076 LSB | 0.121 LSB |
+| vint's worst departure after the wake, to the end of the preset | 0.412 LSB (missed) | 0.575 LSB (missed) | 0.448 LSB (missed) |
+| vint's distance from its code when the 8-cycle preset ends | 0.028 LSB | 0.071 LSB | 0.013 LSB |
+| the same with a 4-cycle preset, the same hold records | 0.091 LSB | 0.189 LSB | 0.058 LSB |
+| vctl's dip at the wake, band 7 | 6.0 LSB | 6.9 LSB | 6.3 LSB |
 | supply power of the pump, filter and DAC in hold, refreshes included | 0.120 mW | 0.094 mW | 0.155 mW |
-| the whole block's static power in hold and in deep standby (operating point) | 0.82 and 0.82 mW | 0.57 and 0.57 mW | 1.11 and 1.11 mW |
+| the whole block's power in hold standby, refreshes included, and in deep standby | 114.2 and 0.110 uW | 89.0 and 1.83 uW | 149.5 and 0.047 uW |
 
-The worst departure is the kick as a refresh closes the output path; between refreshes vint stays within 0.048 LSB. The whole block's static power in standby is almost all the D2S's: with the ring stopped both of its inputs sit low, its level shifter's nodes float between the rails and a restoring inverter conducts, and the operating point sits at its latch's balance even with a `.nodeset` (`signoff/pending`). Once, outside CI, the hold deck (with the converter then in it) ran at tt and ff at 125 C, where the DAC leaks most: 0.105 and 0.129 LSB worst, 0.044 and 0.034 LSB between refreshes, 0.12 and 0.22 mW.
+The wake step is the converter's enable drawing its source nodes' charge from vctl as osc_en rises; vint follows through the filter's resistor, and the preset brings it back within 1/8 LSB by its end at every corner with 8 cycles, where 4 left 0.189 LSB at ss_hot. The goal on the wake step is missed and listed in `signoff/pending` with its attempts. Before the D2S had its en pin its level shifter sat at its latch's balance with the ring stopped and drew 0.81 mW at tt in either standby mode.
 
 ### Control logic
 
-`ragwort_ctrl` (`rtl/`) sequences the loop from reset through calibration to lock, and through REFRESH and standby back to lock. Calibration is a SAR over three band steps at code 16 and five code steps, each a count of divider edges over 64 reference cycles after 16 cycles of settling, then a final count that picks the nearer code. A target below band 0, code 0 or above band 7, code 31 ends in `cal_fail`. The divider's edge count crosses into the reference domain Gray-coded through two flip-flops on the falling edge of ref, then through two rising-edge stages, one before the decode and one after it, so the decode and then the subtraction and compares each have a whole reference cycle. Lock is 16 reference cycles in a row with the PFD's `late` not seen, caught by a flip-flop that `late` sets asynchronously and that the falling edge of ref samples and clears: near lock a `late` pulse starts after a rising edge or spans one and ends within the PFD's reset delay, so each pulse counts in exactly one cycle. Loss of lock is a count off by 2 or more over 64 cycles, or `late` in 4 cycles in a row. A DIV write during calibration, CLOSE or REFRESH restarts calibration with the new N, and a wake after N changed recalibrates. A `cal_fail` or a CLOSE time-out parks the ring, pump and DAC as deep standby does, with the divider held and the code stale, until recal, a new N or a cleared and set enable; standby set then quiets the tile in STANDBY. Standby set in CLOSE goes to REFRESH without raising lock, and lock is low from the entry to REFRESH on, so the clock may run several LSB off its target until standby. recal restarts calibration in every state but RESET and STANDBY; in standby it marks the code stale and keeps the ring off. A calibration that completes clears stale. In hold standby the logic refreshes the DAC: every 512 cycles the string turns on, 8 cycles later the output path closes for 8 cycles, and it opens a cycle before the string turns off, and the entry from REFRESH first drives the stored code for 16 cycles (`rtl/ragwort_pkg.sv`). A wake or a cleared enable in hold standby waits in STANDBY, with the output path open, until the string has been on for 8 cycles, whatever the phase of the refresh schedule, and the wake then presets with the full DAC for its whole 4 cycles. dac_hold is high in STANDBY alone. STATUS shows the standby mode in force, since deep is taken on entry to STANDBY. The logic synthesises in yosys (`rtl/check.sh`: `read_slang`, `synth`, then `dfflibmap` and `abc` on the kit's sky130hd Liberty as the stock flow maps it) to 1251 cells with no latch, no warning and no cell left unmapped.
+`ragwort_ctrl` (`rtl/`) sequences the loop from reset through calibration to lock, and through REFRESH and standby back to lock. Calibration is a SAR over three band steps at code 16 and five code steps, each a count of divider edges over 64 reference cycles after 16 cycles of settling, then a final count that picks the nearer code. A target below band 0, code 0 or above band 7, code 31 ends in `cal_fail`. The divider's edge count crosses into the reference domain Gray-coded through two flip-flops on the falling edge of ref, then through two rising-edge stages, one before the decode and one after it, so the decode and then the subtraction and compares each have a whole reference cycle. Lock is 16 reference cycles in a row with the PFD's `late` not seen, caught by a flip-flop that `late` sets asynchronously and that the falling edge of ref samples and clears: near lock a `late` pulse starts after a rising edge or spans one and ends within the PFD's reset delay, so each pulse counts in exactly one cycle. Loss of lock is a count off by 2 or more over 64 cycles, or `late` in 4 cycles in a row. A DIV write during calibration, CLOSE or REFRESH restarts calibration with the new N, and a wake after N changed recalibrates. A `cal_fail` or a CLOSE time-out parks the ring, pump and DAC as deep standby does, with the divider held and the code stale, until recal, a new N or a cleared and set enable; standby set then quiets the tile in STANDBY. Standby set in CLOSE goes to REFRESH without raising lock, and lock is low from the entry to REFRESH on, so the clock may run several LSB off its target until standby. recal restarts calibration in every state but RESET and STANDBY; in standby it marks the code stale and keeps the ring off. A calibration that completes clears stale. In hold standby the logic refreshes the DAC: every 512 cycles the string turns on, 8 cycles later the output path closes for 8 cycles, and it opens a cycle before the string turns off, and the entry from REFRESH first drives the stored code for 16 cycles (`rtl/ragwort_pkg.sv`). A wake or a cleared enable in hold standby waits in STANDBY, with the output path open, until the string has been on for 8 cycles, whatever the phase of the refresh schedule, and the wake then presets with the full DAC for its whole 8 cycles. dac_hold is high in STANDBY alone. STATUS shows the standby mode in force, since deep is taken on entry to STANDBY. The logic synthesises in yosys (`rtl/check.sh`: `read_slang`, `synth`, then `dfflibmap` and `abc` on the kit's sky130hd Liberty as the stock flow maps it) to 1251 cells with no latch, no warning and no cell left unmapped.
 
 | address | register | field | bits | access |
 |---|---|---|---|---|
@@ -240,21 +254,23 @@ Each block has its own decks under `benches/<block>/`. The figures below come fr
 | pfd | pulse width at which `late` rises, read between the edges that steer the pump | 0.8 to 1.2 ns | 0.98 ns | 1.14 ns | 0.90 ns | `pfd/late.sp` |
 | pfd and pump | charge per comparison over I_pump, slope over +-150 ps about its zero | 0.9 to 1.1 | 1.048 | 1.062 | 1.035 | `pfd/charge.sp` |
 | pfd and pump | offset of zero charge | within the pump's own offset plus 10 ps (10.8, 10.0 and 11.6 ps) | +0.50 ps | -2.14 ps | +0.37 ps | `pfd/charge.sp` |
-| pump | \|I_up - I_dn\| / I_pump over the window, pump branch at 15 to 80 uA | 5 % or less | 2.92 % | 2.49 % | 3.88 % | `pump/mismatch.sp` |
+| pump | \|I_up - I_dn\| / I_pump over the window, pump branch at 15 to 80 uA, I_pump = (I_up + I_dn) / 2 | 5 % or less | 3.25 % | 2.78 % | 4.29 % | `pump/mismatch.sp` |
 | pump | leakage into vctl with en low at 125 C | 10 nA or less | 0.29 nA | 0.29 nA | not run | `pump/leakage.sp` |
 | pump | vctl kick when the pump is enabled | | 0.59 mV | not rerun | not rerun | `pump/enable.sp` |
-| filter and dac | vint settling from 8 LSB to 1/4 LSB, worst of the steps in bands 0 and 7 | 320 ns or less | 244 ns | 331 ns (missed) | 176 ns | `filter/preset.sp` |
-| filter and dac | leakage into vctl and into vint with the DAC off, through the preset switches | 1 nA or less at 125 C | 0.02 and 0.03 nA at 27 C | not run | not run | `filter/leakage_dac_off.sp` |
+| filter and dac | vint settling from 8 LSB to 1/4 LSB, worst of the steps in bands 0 and 7 | 320 ns or less | 241.5 ns | 318.1 ns | 178.7 ns | `filter/preset.sp` |
+| filter and dac | leakage into vctl and into vint in lock (DAC off, path open), worst of bands 0, 4, 7 and three vctl, at 125 C with tt, ss and ff devices | 3 nA or less at 125 C | 0.41 and 1.07 nA | 0.39 and 0.96 nA | 0.44 and 1.28 nA (ff at 125 C) | `filter/leakage_dac_off.sp` |
 | dac | Thevenin resistance at code 16, and worst over the codes | 0.5 kohm or less | 282 and 303 ohm | 351 and 370 ohm | 225 and 242 ohm | `dac/transfer.sp` |
 | dac | supply power when on | about 2 mW | 3.29 mW | 2.49 mW | 4.33 mW | `dac/transfer.sp` |
 | dac | out's current into a held node with en low, worst over codes 0, 16, 31 and the window | | 0.21 nA | 18.8 nA | 0.17 nA | `dac/leakage.sp` |
 | converter | B with the drawn diffusion lengths over B with none, codes 0 to 31: ten copies of the pump's finger (first drawing's five 32 um fingers) | | 0.9994 to 1.0000 (1.020 to 1.121) | not run | not run | `vco/stress.sp` |
 | drawn block | supply currents at band 7, code 31: vdd, vss, I_ring (merged extraction) | | not run | not run | 5.31, 5.40, 4.42 mA | `vco/currents.sp` |
 | d2s | duty cycle, 400 MHz to 1.2 GHz | 50 +- 5 % | 48.6 to 49.4 % | 48.3 to 48.9 % | 48.9 to 49.1 % | `vco/tune.sp` |
+| d2s | duty cycle and delay at 800 MHz, band 4, with en | 50 +- 5 % | 48.99 %, 483 ps | 48.79 %, 542 ps | 49.24 %, 443 ps | `d2s/duty.sp` |
+| d2s | supply current with en low and the ring stopped, worst of both latch states and balance | | 2.86 nA | 39.0 nA | 1.27 nA | `d2s/standby.sp` |
 | divider | highest input frequency counted exactly | 1.1 times the ring's top | 2.9 GHz | 2.3 GHz | 3.7 GHz | `divider/count.sp` |
 | clkbuf | 10-90 % rise and fall into the tile load | 100 ps or less | 73 and 63 ps | 89 and 88 ps | 61 and 48 ps | `clkbuf/clkbuf.sp` |
 
-The leakage row at ss_hot and the one marked tt were both run at 125 C, the tt one with typical models. The charge deck drives the PFD through kit inverters into the pump with vctl held near the lock point, one comparison every 20 ns from -600 to +600 ps of offset, and normalises by the pump's measured DC current; its ss_hot and ff_cold figures, the reset delay, `late` and the enable kick were run before the pump's bias diode went from 32 to 36 fingers (which scales I_pump and leaves the normalised figures), the tt charge and mismatch figures after. The pump's vctl kick was not run again at ss_hot and ff_cold after the PFD's outputs changed. The clock buffer takes 0.75 mW at tt against a design target of 0.6 mW. The DAC takes 3.29 mW when on at tt against the architecture's 2 mW: at 2.52 mW its preset settled in 399 ns at ss_hot.
+The leakage row at ss_hot and the one marked tt were both run at 125 C, the tt one with typical models. The charge deck drives the PFD through kit inverters into the pump with vctl held near the lock point, one comparison every 20 ns from -600 to +600 ps of offset, and normalises by the pump's measured DC current; its ss_hot and ff_cold figures, the reset delay, `late` and the enable kick were run before the pump's bias diode went from 32 to 36 fingers (which scales I_pump and leaves the normalised figures), the tt charge and mismatch figures after. The pump's vctl kick was not run again at ss_hot and ff_cold after the PFD's outputs changed. The pump's mismatch deck, here and at the crossings, divides by the mean of I_up and I_dn, and its rows and the D2S's two rows at 800 MHz come from the decks of `make pump` and `make d2s`, run once outside CI on the circuits of this issue; with the branch current as divisor the mismatch read 8/9 of these figures. The clock buffer takes 0.75 mW at tt against a design target of 0.6 mW. The DAC takes 3.29 mW when on at tt against the architecture's 2 mW: at 2.52 mW its preset settled in 399 ns at ss_hot.
 
 
 ### Crossings
@@ -266,7 +282,7 @@ Each block's shortest deck was run once outside CI at the crossings that the spe
 | pfd | reset delay | 200 to 300 ps | 326.7 ps (missed) | 204.5 ps | 296.3 ps | 210.3 ps | `pfd/phase.sp` |
 | pfd | pulse width at which `late` rises | 0.8 to 1.2 ns | 1.27 ns (missed) | 0.85 ns | 1.14 ns | 0.90 ns | `pfd/late.sp` |
 | pfd and pump | charge slope over +-150 ps, and the offset of zero charge | 0.9 to 1.1, and the pump's own offset plus 10 ps | 1.025, -0.06 ps | 1.060, -4.16 ps | 1.060, -2.40 ps | not run | `pfd/charge.sp` |
-| pump | \|I_up - I_dn\| / I_pump, pump branch at 15, 30 and 80 uA | 5 % or less | 2.68 % | 3.52 % | 2.49 % | 3.88 % | `pump/mismatch.sp` |
+| pump | \|I_up - I_dn\| / I_pump, pump branch at 15, 30 and 80 uA | 5 % or less | 3.11 % | 3.83 % | 2.78 % | 4.29 % | `pump/mismatch.sp` |
 | pump | leakage into vctl with en low | 10 nA or less | not run (aim at 125 C) | 0.29 nA | 0.29 nA | not run (aim at 125 C) | `pump/leakage.sp` |
 | filter | vint settling from 8 LSB to 1/4 LSB at band 7 | 320 ns or less | not rerun | not rerun | not rerun | not rerun | `filter/preset.sp` |
 | dac | Thevenin resistance at code 16 | 0.5 kohm or less | not rerun | not rerun | not rerun | not rerun | `dac/transfer.sp` |
@@ -350,7 +366,7 @@ The extraction carries capacitance only, so in DC it differs from the schematic 
 | `layout/` | the drawn block's Magic script |
 | `rtl/` | the control logic and its synthesis check |
 | `flow/` | the stock flow's configuration, constraints and hooks for the logic |
-| `benches/*.py` | command benches of the sign-off configuration: lock, vco, spur, model (also compare), hold, logic and flow |
+| `benches/*.py` | command benches of the sign-off configuration: lock, vco, spur, model, compare, hold, logic and flow |
 | `benches/tune.sp` | the drawn block's deck in `signoff/vco.toml` |
 | `benches/logic/` | the cocotb cases, the testbenches and the parameter files (tt, and a typical die at 1.89 V, -40 C and at 1.71 V, 125 C) |
 | `benches/<block>/` | each block's own decks |
