@@ -80,11 +80,12 @@ PFD_OFFSETS = (0.0, 0.0, 0.6e-9, 0.75e-9, 0.9e-9, -0.75e-9, -0.9e-9)
 # A comparison's window opens CHARGE_LEAD before the earlier of its two edges and lasts a
 # period and CHARGE_TAIL_SPAN times its offset, because the pump's slow tail grows with the
 # pulse: with a period and one offset, the 5 ns comparisons of a tt die at 125 C and 1.71 V
-# still carried 374 and 499 na of 23.5 ua at their window's end
+# still carried 374 and 499 na of 23.5 ua at their window's end, and with three offsets the
+# -5 ns comparison at ss_hot's N = 8 lock point 152 na, just over its 1 %
 CHARGE_PERIOD = 1 / F_REF
 CHARGE_FIRST_EDGE = 8e-9
 CHARGE_LEAD = 2e-9
-CHARGE_TAIL_SPAN = 3
+CHARGE_TAIL_SPAN = 5
 # a 50 ps step moved the offsets at the inputs by up to 3 ps and the charges by up to 40 ps, and
 # 30 ps stopped on a time step too small
 CHARGE_MAX_STEP = 20e-12
