@@ -13,48 +13,49 @@ ref ─► PFD ─up/dn─► pump ──vctl──┬── filter (n legs of R
 
 ## Results
 
-The command benches print the figures, and the sign-off tool judges them against the specification at tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, resistors and capacitors high) and ff_cold (ff, 1.89 V, -40 C, low). Every figure below comes from the sign-off run of commit 0188c6e on a clean clone (`.ci/run` with an empty HOME); the analog figures are the same as in the run of commit b6f4323, whose circuits it shares. A figure marked extracted is a transistor simulation in which the drawn oscillator block (converter, mirror and ring) is its layout's extraction and the other blocks are their committed netlists with junction areas and estimated wire loads. A figure marked model of the extracted loop comes from the sampled loop model with parameters that the same bench measured on those circuits at that corner.
+The command benches print the figures, and the sign-off tool judges them against the specification at tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, resistors and capacitors high) and ff_cold (ff, 1.89 V, -40 C, low). Every figure below comes from the sign-off run of commit 8cdf130 on a clean clone (`.ci/run` with an empty HOME), but the comparison with the model, which that run read at tt and ff_cold and could not read at ss_hot (its charge deck's -5 ns comparison had not settled; commit 9a695fe lengthens the reading window), and whose ss_hot figures are still those of the run of commit b6f4323. A figure marked extracted is a transistor simulation in which the drawn oscillator block (converter, mirror and ring) is its layout's extraction and the other blocks are their committed netlists with junction areas and estimated wire loads. A figure marked model of the extracted loop comes from the sampled loop model with parameters that the same bench measured on those circuits at that corner.
 
 | row | limit | tt | ss_hot | ff_cold | bench, run, source |
 |---|---|---|---|---|---|
-| lowest frequency, band 0 at code 0 | 400 MHz or less | 131.6 MHz | 149.6 MHz | 150.2 MHz | vco, extracted |
-| highest frequency, band 7 at code 31 | 800 MHz or more | 1626 MHz | 1430 MHz | 2025 MHz | vco, extracted |
+| lowest frequency, band 0 at code 0 | 400 MHz or less | 131.9 MHz | 149.7 MHz | 149.8 MHz | vco, extracted |
+| highest frequency, band 7 at code 31 | 800 MHz or more | 1625 MHz | 1432 MHz | 2025 MHz | vco, extracted |
 | ring start-ups that fail (both latch states, band 0 code 0 and band 7 code 31, and every sweep point) | 0 | 0 | 0 | 0 | vco, extracted |
-| least overlap of adjacent bands | 10 % or more | 347 % | 254 % | 403 % | vco, extracted |
-| reference spur at 800 MHz | -35 dBc or lower | -83.5 dBc | -82.1 dBc | -83.9 dBc | spur, extracted |
-| reference spur, eight mismatch samples at tt | -35 dBc or lower | -89.7 to -75.8 dBc | | | spur, extracted |
+| least overlap of adjacent bands | 10 % or more | 346 % | 254 % | 407 % | vco, extracted |
+| reference spur at 800 MHz | -35 dBc or lower | -81.1 dBc | -85.0 dBc | -83.8 dBc | spur, extracted |
+| reference spur, eight mismatch samples at tt | -35 dBc or lower | -83.3 to -78.0 dBc | | | spur, extracted |
 | lock at N = 16: both settling runs settle, the window holds within 1 ns with 16 clock edges in every cycle, corrections of the right sign from 2 ns and from a 20 ps kick | locks | yes | yes | yes | lock, settling runs and window run, extracted |
-| deterministic jitter, peak-to-peak TIE at 800 MHz | 20 ps or less | 6.8 ps | 10.7 ps | 5.3 ps | lock, window run, extracted |
-| static phase error | 150 ps or less | 7.3 ps | 6.4 ps | 6.8 ps | lock, window run, extracted |
-| static phase error, four mismatch samples at tt | 150 ps or less | 9.5 to 33.7 ps | | | lock, settling runs, extracted |
-| power in lock at 800 MHz | 14 mW or less | 4.96 mW | | | lock, window run, extracted |
+| deterministic jitter, peak-to-peak TIE at 800 MHz | 20 ps or less | 6.7 ps | 8.8 ps | 5.2 ps | lock, window run, extracted |
+| static phase error | 150 ps or less | 6.1 ps | 2.4 ps | 5.8 ps | lock, window run's fit, extracted |
+| static phase error, four mismatch samples at tt | 150 ps or less | 10.2 to 32.1 ps | | | lock, settling runs, extracted |
+| power in lock at 800 MHz | 14 mW or less | 4.97 mW | | | lock, window run, extracted |
 | random jitter, 10 kHz to 25 MHz, worst of N = 8 and 16 (estimate) | 12 ps rms or less | 8.39 ps | 9.74 ps | 8.37 ps | model, model of the extracted loop |
-| bandwidth at N = 8, worst over the bands calibration can pick | 1.875 to 3.125 MHz | 2.16 MHz | 2.83 MHz | 2.14 MHz | model, model of the extracted loop |
-| bandwidth at N = 16, worst over the bands calibration can pick | 1.875 to 3.125 MHz | 2.69 MHz | 2.37 MHz | 2.34 MHz | model, model of the extracted loop |
-| peaking at N = 8 | 2 dB or less | 1.27 dB | 1.03 dB | 1.58 dB | model, model of the extracted loop |
-| peaking at N = 16 | 2 dB or less | 1.18 dB | 0.94 dB | 1.57 dB | model, model of the extracted loop |
-| relock from hold and deep standby, worst of N = 8, 12, 16 and of a wake after 10 ms of hold standby | 2 us or less | 1.66 us | 1.78 us | 1.64 us | model, model of the extracted loop and RTL |
-| relock, stretch | 1 us or less (missed) | 1.66 us | 1.78 us | 1.64 us | model, model of the extracted loop and RTL |
-| cold lock with calibration, worst of N = 8, 12, 16 | 20 us or less | 15.51 us | 15.95 us | 15.75 us | model, model of the extracted loop and RTL |
-| model against transistors, phase step at N = 8 | 20 % or less | 4.1 % | 10.7 % | 5.3 % | compare, model against extracted loop |
-| model against transistors, frequency step at N = 8 | 20 % or less | 2.4 % | 3.8 % | 3.5 % | compare, model against extracted loop |
+| bandwidth at N = 8, worst over the bands calibration can pick | 1.875 to 3.125 MHz | 2.18 MHz | 2.84 MHz | 2.15 MHz | model, model of the extracted loop |
+| bandwidth at N = 16, worst over the bands calibration can pick | 1.875 to 3.125 MHz | 2.70 MHz | 2.65 MHz | 2.36 MHz | model, model of the extracted loop |
+| peaking at N = 8 | 2 dB or less | 1.26 dB | 1.02 dB | 1.57 dB | model, model of the extracted loop |
+| peaking at N = 16 | 2 dB or less | 1.17 dB | 0.93 dB | 1.55 dB | model, model of the extracted loop |
+| relock from hold and deep standby, worst of N = 8, 12, 16 and of a wake after 10 ms of hold standby, each from the model's own state | 2 us or less | 1.32 us | 1.58 us | 1.58 us | model, model of the extracted loop and RTL |
+| relock, stretch | 1 us or less (missed) | 1.32 us | 1.58 us | 1.58 us | model, model of the extracted loop and RTL |
+| cold lock with calibration, worst of N = 8, 12, 16 | 20 us or less | 15.51 us | 15.91 us | 15.77 us | model, model of the extracted loop and RTL |
+| model against transistors, phase step at N = 8 | 20 % or less | 5.6 % | 10.7 % (run of commit b6f4323) | 8.7 % | compare, model against extracted loop |
+| model against transistors, frequency step at N = 8 | 20 % or less | 2.8 % | 3.8 % (run of commit b6f4323) | 5.0 % | compare, model against extracted loop |
 | logic cases run | 8 or more | 40 | | | logic, RTL around the model |
 | logic case failures | 0 | 0 | | | logic, RTL around the model |
 | a target outside every band ends in cal_fail | flagged | yes | | | logic, RTL around the model |
 | unknown outputs after reset | 0 | 0 | | | logic, Icarus |
 | stock flow: detailed-route DRC and antenna violations | 0 | 0 | | | flow, sky130hd |
-| stock flow: worst setup slack at the slow corner (ss_n40C_1v60), 5 % derate | 0 ns or more | 0.317 ns | | | flow, sky130hd |
-| stock flow: worst hold slack at the slow corner, 5 % derate | 0 ns or more | 0.522 ns | | | flow, sky130hd |
-| stock flow: worst setup slack at the fast corner (ff_n40C_1v95), 5 % derate | 0 ns or more | 2.644 ns | | | flow, sky130hd |
-| stock flow: worst hold slack at the fast corner, 5 % derate | 0 ns or more | 0.154 ns | | | flow, sky130hd |
+| stock flow: worst setup slack at the slow corner (ss_n40C_1v60), 5 % derate | 0 ns or more | 0.241 ns | | | flow, sky130hd |
+| stock flow: worst hold slack at the slow corner, 5 % derate | 0 ns or more | 0.570 ns | | | flow, sky130hd |
+| stock flow: worst setup slack at the fast corner (ff_n40C_1v95), 5 % derate | 0 ns or more | 2.629 ns | | | flow, sky130hd |
+| stock flow: worst hold slack at the fast corner, 5 % derate | 0 ns or more | 0.171 ns | | | flow, sky130hd |
 | stock flow: unconstrained endpoints and check_setup lines (goals) | 0 | 0 and 0 | | | flow, sky130hd |
-| vint's worst departure from its code over 10 ms of hold standby, bands 0 and 7 (goal) | 1/8 LSB or less | 0.106 LSB | 0.097 LSB | 0.140 LSB (missed) | hold, schematic |
-| vint's worst departure from its code after the wake from hold (goal) | 1/4 LSB or less | 0.105 LSB | 0.082 LSB | 0.140 LSB | hold, schematic |
+| vint's worst departure from its code over 10 ms of hold standby, bands 0 and 7 (goal) | 1/8 LSB or less | 0.096 LSB | 0.076 LSB | 0.121 LSB | hold, schematic and extracted block |
+| vint's worst departure from its code after the wake from hold, to the end of the preset, with the converter (goal) | 1/4 LSB or less | 0.412 LSB (missed) | 0.575 LSB (missed) | 0.448 LSB (missed) | hold, schematic and extracted block |
+| vint's distance from its code when the wake preset ends (goal) | 1/8 LSB or less | 0.028 LSB | 0.071 LSB | 0.013 LSB | hold, schematic and extracted block |
 | supply power of the pump, filter and DAC in hold standby, refreshes included (goal) | 0.3 mW or less | 0.120 mW | | | hold, schematic |
 
 A row marked open is listed in `signoff/pending` with its reason, and so is every row of the specification whose part is not built yet (the supply ripple). Random jitter is an estimate from `.noise` and the ring's impulse sensitivity, not a simulated jitter. Relock is judged on the DAC's measured hold: the model bench runs the hold deck at its corner for vint's drift rate, and its logic cases relock from hold and deep standby and after 10 ms of hold standby.
 
-Seven goals of `signoff/pll.toml` hold figures that no row of the specification judges: the window run's drift at 5 ps or less (1.19, 6.40 and 1.04 ps at tt, ss_hot and ff_cold, missed at ss_hot since the drawn block's redraw), `divider_counts_ok` at 1 (1 at every corner), the three hold figures in the table above, of which the drift is missed at ff_cold, and the flow's unconstrained endpoints and check_setup lines at 0. Both misses are listed in `signoff/pending` with their reasons. At ss_hot the N = 8 bandwidth is band 0's, where calibration locks (2.83 MHz); bands 1 to 7 read 2.23 to 2.75 MHz there.
+Eight goals of `signoff/pll.toml` hold figures that no row of the specification judges: the window run's drift at 5 ps or less (1.15, 1.85 and 0.26 ps at tt, ss_hot and ff_cold), `divider_counts_ok` at 1 (1 at every corner), the four hold figures in the table above, of which the wake step is missed at every corner, and the flow's unconstrained endpoints and check_setup lines at 0. The miss is listed in `signoff/pending` with its reason. At ss_hot the N = 8 bandwidth is band 0's, where calibration locks (2.84 MHz).
 
 ## Use
 
@@ -63,7 +64,7 @@ make signoff    # every configuration in signoff/, then the pending list
 make test       # the measurement, model, logic and netlist tests, the logic's synthesis check, the drawn block's supply and antenna tests
 ```
 
-`make signoff` builds the drawn block's layout and its extraction first (`make extraction`), and both commands install the Python packages they need. The sign-off command is `signoff`, a tool that the project needs on the machine: its last line is the verdict, and only `SIGNOFF PASS` is signed off. `make lock CORNER=tt`, `make vco CORNER=tt`, `make logic` and `make flow` run one bench outside the sign-off tool, with their outputs in `build/`, and `make plots` draws the tuning curves and the lock transient from those runs. `make params` rewrites the logic bench's parameter files and the closed-loop plot from the model bench's measurement of the drawn block's extraction and the other blocks' schematics, at tt and, for the drift case, on a typical die at 1.89 V, -40 C and at 1.71 V, 125 C. `make stress` prints B over the control window with the drawn diffusion lengths at tt, and `make currents CORNER=ff_cold` the drawn block's supply currents at band 7, code 31, which the supply path test takes.
+`make signoff` builds the drawn block's layout and its extraction first (`make extraction`), and both commands install the Python packages they need. The sign-off command is `signoff`, a tool that the project needs on the machine: its last line is the verdict, and only `SIGNOFF PASS` is signed off. `make lock CORNER=tt`, `make vco CORNER=tt`, `make logic` and `make flow` run one bench outside the sign-off tool, with their outputs in `build/`, and `make plots` draws the tuning curves and the lock transient from those runs. `make params` rewrites the logic bench's parameter files and the closed-loop plot from the model bench's measurement of the drawn block's extraction and the other blocks' schematics, at tt and, for the drift case, on a typical die at 1.89 V, -40 C and at 1.71 V, 125 C. `make d2s` runs the D2S's duty, delay and standby decks and `make pump` the pump's mismatch and pulsed decks at the corners (the pump also at the crossings), each outside the sign-off tool. `make stress` prints B over the control window with the drawn diffusion lengths at tt, and `make currents CORNER=ff_cold` the drawn block's supply currents at band 7, code 31, which the supply path test takes.
 
 ## The lock bench
 
@@ -123,20 +124,19 @@ The model takes the charge per comparison that its bench measured at the N = 8 l
 
 The planted faults each fail their row: the filter's base capacitor written with one leg's plates (peaking_n8, model bench) and `late` read on the falling edge of the reference instead of caught (logic_failures) in `signoff/pll.toml`, and in `signoff/vco.toml` the deep n-well left out (LVS) and the ring mirror at 1:1, drawn in the layout with the schematic to match so that LVS still passes (vco_range_high on the block alone, whose tune deck then gives no value because band 0 at code 0 is too slow for its window). Two more are planted by project tests in `make test`, since the sign-off tool checks neither current nor antennas: the ring strap's via2 array drawn as one cut fails the supply path test, and the band inputs drawn as one met4 run fail the antenna test.
 
-| bench | budget, CPU-s a run | CPU-s a run, sign-off run of commit 0188c6e |
-|---|---|---|
-| compare | 1200 | 799, 938 and 929 at tt, ss_hot and ff_cold |
-| lock, corners | 900 | 643, 610 and 665 at tt, ss_hot and ff_cold |
-| lock, mismatch samples | 360 | 230 to 290 |
-| vco | 720 | 620, 533 and 762 (over) at tt, ss_hot and ff_cold |
-| model | 600 | 177 to 229 |
-| spur | 120 | 28 to 40 |
-| logic | 120 | 25 |
-| flow | 900 | 373 |
-| hold | 480 | 462, 487 (over) and 507 (over) at tt, ss_hot and ff_cold |
-| tune (`signoff/vco.toml`) | 240 | 76 to 103 |
+| bench | budget, CPU-s a run | CPU-s a run, sign-off run of commit 0e88d9e | CPU-s a run, sign-off run of commit 8cdf130 |
+|---|---|---|---|
+| compare | 1200 | 659 to 729 | 1768 and 1824 at tt and ff_cold (ss_hot stopped) |
+| lock, corners | 900 | 498 to 553 | 1875, 1944 and 1881 at tt, ss_hot and ff_cold |
+| lock, mismatch samples | 360 | 201 to 226 | 793 to 1028 |
+| vco | 720 | 491 to 666 | 2043, 1910 and 2470 |
+| model | 600 | under 230 | 568, 508 and 734 |
+| spur | 120 | under 40 | 87 to 129 |
+| logic | 120 | 25 | 72 |
+| flow | 900 | 361 | 767 |
+| hold | 480 | 462 to 475 | 1019, 961 and 1011 |
 
-That run on a clean clone passed `.ci/run`: `signoff/pll.toml` SIGNOFF OPEN (its open items all in `signoff/pending`), `signoff/vco.toml` SIGNOFF PASS, 10575 CPU-s of benches (the tune deck's 258 among them) and 2149 s of sign-off wall time with the faults of both configurations (1647 s for the rows of `signoff/pll.toml` and 297 s for its faults). The analog benches ran the same decks as in the run of commit b6f4323, which took 7618 CPU-s with the tune deck and 1484 s: there a lock run took 407 to 424 CPU-s, a compare run 599 to 646 and the vco bench 410 to 577, so every analog run took about 1.4 to 1.5 times as long in this one. The flow bench adds 373 CPU-s on one core, not enough to explain that, so most of the difference is the machine's load; the vco bench at ff_cold and the hold bench at ss_hot and ff_cold are over their budgets in this run. The sign-off run of commit 0e88d9e on a clean clone, with the same circuits and logic and the same figures, took 9158 CPU-s and 1713 s, with every run within its budget (vco 491 to 666, hold 462 to 475, lock 498 to 553 and its samples 201 to 226, compare 659 to 729, flow 361 CPU-s).
+The sign-off run of commit 0e88d9e on a clean clone took 9158 CPU-s of benches and 1713 s of sign-off wall time, with every run within its budget. The run of commit 8cdf130 on a clean clone of this issue's work took 2 to 4 times the CPU of that run in every analog bench, the spur bench and the flow among them, whose decks and scripts this issue changed little or not at all, so most of the difference is the machine it ran on: 3988 s for the rows of `signoff/pll.toml` and 523 s for its faults, and it stopped on the compare bench at ss_hot before `signoff/vco.toml`. The hold bench there adds about 100 to 200 CPU-s of wake runs to its two 10 ms decks, and the lock bench a short start run of its window. Which runs are over their budgets on the machine that the budgets were set on is not known until a sign-off run there, so `cpu_budget` stands in `signoff/pending`.
 
 ## Blocks and model
 
@@ -185,14 +185,14 @@ The phase noise by source is drawn by `doc/phase_noise.py` from the noise estima
 
 The DAC is a 5-bit resistor string with a 32:1 switch tree driven straight from the code bits. With en low its string's top opens and its bottom stays tied to vss, so the taps sit near vss and the open devices at its output are reverse-biased; its output path is standard-Vt and closes only with en high and hold low. In hold standby the preset switches tie vint and vctl to that output, and the logic refreshes it from the string for 8 cycles in every 512.
 
-The hold bench (`benches/hold.py`) runs the pump, filter and DAC (schematic) through 10 ms of hold standby on the logic's schedule, read from `rtl/ragwort_pkg.sv`, in band 0 at code 0 and band 7 at code 31, the ends of the window. A second deck then starts from the hold run's last vint, vctl and dac and wakes the block with the converter and ring (the drawn block), the D2S and osc_en in it: the string turns on, 8 cycles later the output path closes and osc_en rises on that edge, as the sequencer orders them, and the full DAC presets for 8 cycles. An operating point of the whole block gives its static power in each standby mode, with the D2S parked by its en pin. Figures from runs of the hold bench outside CI on the circuits of commit 9b493a8 (drawn block extracted, other blocks schematic):
+The hold bench (`benches/hold.py`) runs the pump, filter and DAC (schematic) through 10 ms of hold standby on the logic's schedule, read from `rtl/ragwort_pkg.sv`, in band 0 at code 0 and band 7 at code 31, the ends of the window. A second deck then starts from the hold run's last vint, vctl and dac and wakes the block with the converter and ring (the drawn block), the D2S and osc_en in it: the string turns on, 8 cycles later the output path closes and osc_en rises on that edge, as the sequencer orders them, and the full DAC presets for 8 cycles. An operating point of the whole block gives its static power in each standby mode, with the D2S parked by its en pin. Figures from the sign-off run of commit 8cdf130 on a clean clone (drawn block extracted, other blocks schematic):
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | vint's worst departure from its code over 10 ms, worst of bands 0 and 7 | 0.096 LSB | 0.076 LSB | 0.121 LSB |
 | vint's worst departure after the wake, to the end of the preset | 0.412 LSB (missed) | 0.575 LSB (missed) | 0.448 LSB (missed) |
 | vint's distance from its code when the 8-cycle preset ends | 0.028 LSB | 0.071 LSB | 0.013 LSB |
-| the same with a 4-cycle preset, the same hold records | 0.091 LSB | 0.189 LSB | 0.058 LSB |
+| the same with a 4-cycle preset, the same hold records (outside CI) | 0.091 LSB | 0.189 LSB | 0.058 LSB |
 | vctl's dip at the wake, band 7 | 6.0 LSB | 6.9 LSB | 6.3 LSB |
 | supply power of the pump, filter and DAC in hold, refreshes included | 0.120 mW | 0.094 mW | 0.155 mW |
 | the whole block's power in hold standby, refreshes included, and in deep standby | 114.2 and 0.110 uW | 89.0 and 1.83 uW | 149.5 and 0.047 uW |
