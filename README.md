@@ -13,7 +13,7 @@ ref ─► PFD ─up/dn─► pump ──vctl──┬── filter (n legs of R
 
 ## Results
 
-The command benches print the figures, and the sign-off tool judges them against the specification at tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, resistors and capacitors high) and ff_cold (ff, 1.89 V, -40 C, low). Every figure below comes from the sign-off run of commit 8cdf130 on a clean clone (`.ci/run` with an empty HOME), but the comparison with the model, which that run read at tt and ff_cold and could not read at ss_hot (its charge deck's -5 ns comparison had not settled; commit 9a695fe lengthens the reading window), and whose ss_hot figures are still those of the run of commit b6f4323. A figure marked extracted is a transistor simulation in which the drawn oscillator block (converter, mirror and ring) is its layout's extraction and the other blocks are their committed netlists with junction areas and estimated wire loads. A figure marked model of the extracted loop comes from the sampled loop model with parameters that the same bench measured on those circuits at that corner.
+The command benches print the figures, and the sign-off tool judges them against the specification at tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, resistors and capacitors high) and ff_cold (ff, 1.89 V, -40 C, low). Every figure below comes from the sign-off run of commit 8cdf130 on a clean clone (`.ci/run` with an empty HOME), but the comparison with the model, which that run could not read at ss_hot (its charge deck's -5 ns comparison had not settled) and which comes from the sign-off run of commit 9a695fe on a clean clone, whose longer reading windows moved the model's figures by under 0.1 %. A figure marked extracted is a transistor simulation in which the drawn oscillator block (converter, mirror and ring) is its layout's extraction and the other blocks are their committed netlists with junction areas and estimated wire loads. A figure marked model of the extracted loop comes from the sampled loop model with parameters that the same bench measured on those circuits at that corner.
 
 | row | limit | tt | ss_hot | ff_cold | bench, run, source |
 |---|---|---|---|---|---|
@@ -36,8 +36,8 @@ The command benches print the figures, and the sign-off tool judges them against
 | relock from hold and deep standby, worst of N = 8, 12, 16 and of a wake after 10 ms of hold standby, each from the model's own state | 2 us or less | 1.32 us | 1.58 us | 1.58 us | model, model of the extracted loop and RTL |
 | relock, stretch | 1 us or less (missed) | 1.32 us | 1.58 us | 1.58 us | model, model of the extracted loop and RTL |
 | cold lock with calibration, worst of N = 8, 12, 16 | 20 us or less | 15.51 us | 15.91 us | 15.77 us | model, model of the extracted loop and RTL |
-| model against transistors, phase step at N = 8 | 20 % or less | 5.6 % | 10.7 % (run of commit b6f4323) | 8.7 % | compare, model against extracted loop |
-| model against transistors, frequency step at N = 8 | 20 % or less | 2.8 % | 3.8 % (run of commit b6f4323) | 5.0 % | compare, model against extracted loop |
+| model against transistors, phase step at N = 8 | 20 % or less | 5.7 % | 12.0 % | 8.3 % | compare, model against extracted loop |
+| model against transistors, frequency step at N = 8 | 20 % or less | 3.1 % | 5.1 % | 5.4 % | compare, model against extracted loop |
 | logic cases run | 8 or more | 40 | | | logic, RTL around the model |
 | logic case failures | 0 | 0 | | | logic, RTL around the model |
 | a target outside every band ends in cal_fail | flagged | yes | | | logic, RTL around the model |
@@ -126,7 +126,7 @@ The planted faults each fail their row: the filter's base capacitor written with
 
 | bench | budget, CPU-s a run | CPU-s a run, sign-off run of commit 0e88d9e | CPU-s a run, sign-off run of commit 8cdf130 |
 |---|---|---|---|
-| compare | 1200 | 659 to 729 | 1768 and 1824 at tt and ff_cold (ss_hot stopped) |
+| compare | 1200 | 659 to 729 | 1768 and 1824 at tt and ff_cold (ss_hot stopped); 1973 to 2051 in the run of commit 9a695fe |
 | lock, corners | 900 | 498 to 553 | 1875, 1944 and 1881 at tt, ss_hot and ff_cold |
 | lock, mismatch samples | 360 | 201 to 226 | 793 to 1028 |
 | vco | 720 | 491 to 666 | 2043, 1910 and 2470 |
