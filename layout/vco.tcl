@@ -17,10 +17,24 @@ proc device {inst type x y args} {
     magic::gencell sky130::$type $inst {*}$args
 }
 
+# each pin's use and direction for the LEF
+set pin_kinds {
+    vdd {power inout} vss {ground inout} vring {power inout}
+    vctl {analog input} ipump {analog output} dmir {analog inout}
+    en {signal input} band0 {signal input} band1 {signal input} band2 {signal input}
+    on0 {signal inout} on1 {signal inout} on2 {signal inout}
+    outp {signal output} outn {signal output}
+}
+
 proc pin {name layer x0 y0 x1 y1} {
+    global pin_kinds
+    if {![dict exists $pin_kinds $name]} { error "pin $name has no use and direction" }
+    lassign [dict get $pin_kinds $name] use class
     rect $layer $x0 $y0 $x1 $y1
     label $name FreeSans 0.2 0 0 0 c $layer
     port make
+    port use $use
+    port class $class
 }
 
 proc fresh {name} {
