@@ -16,7 +16,7 @@ xrp8 p8 p9 vss sky130_fd_pr__res_high_po w=0.69 l=24.4
 xrp9 p9 bp vss sky130_fd_pr__res_high_po w=0.69 l=24.4
 xrr sr br vss sky130_fd_pr__res_high_po w=0.69 l=24.4                                                   ; one segment under the ten-times nfet
 xmsp bp on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                   ; about 0.3 % of the cell resistance
-xmsr br on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=10 mult=10 ad=0.29 as=0.29 pd=2.58 ps=2.58              ; ten pump switches, so b holds
+xmsr br on vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=2 mult=2 ad=1.45 as=1.45 pd=10.58 ps=10.58             ; ten pump switches' width, so b holds
 .ends
 
 * band units, n = 4 + band
@@ -55,15 +55,16 @@ xmoff dmir en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2
 .ends
 
 * one ring stage: two main inverters and a cross-coupled pair
+* fingers as drawn, so the extraction takes the same model bins
 .subckt vco_stage inp inn outp outn vring vss
-xmn1 outn inp vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58        ; lvt for 1.2 ghz at ss_hot
-xmp1 outn inp vring vring sky130_fd_pr__pfet_01v8 w=8 l=0.3 m=8 mult=8 ad=2.32 as=2.32 pd=16.58 ps=16.58     ; 2 l_min for flicker
-xmn2 outp inn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp2 outp inn vring vring sky130_fd_pr__pfet_01v8 w=8 l=0.3 m=8 mult=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmn3 outn outp vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58       ; latch at half the main drive so the stage can flip it
-xmp3 outn outp vring vring sky130_fd_pr__pfet_01v8 w=4 l=0.3 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmn4 outp outn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp4 outp outn vring vring sky130_fd_pr__pfet_01v8 w=4 l=0.3 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn1 outn inp vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58        ; lvt for 1.2 ghz at ss_hot
+xmp1 outn inp vring vring sky130_fd_pr__pfet_01v8 w=16 l=0.3 m=4 mult=4 ad=4.64 as=4.64 pd=32.58 ps=32.58     ; 2 l_min for flicker
+xmn2 outp inn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp2 outp inn vring vring sky130_fd_pr__pfet_01v8 w=16 l=0.3 m=4 mult=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmn3 outn outp vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58       ; latch at half the main drive so the stage can flip it
+xmp3 outn outp vring vring sky130_fd_pr__pfet_01v8 w=16 l=0.3 m=2 mult=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmn4 outp outn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp4 outp outn vring vring sky130_fd_pr__pfet_01v8 w=16 l=0.3 m=2 mult=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 .ends
 
 * two stages, crossed once around the loop

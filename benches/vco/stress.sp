@@ -45,14 +45,14 @@ xmnr2 d g s s sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 sa={1.87*stress} sb={1.87*s
 xmnr3 d g s s sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 sa={2.66*stress} sb={1.08*stress} ad=4.64 as=4.64 pd=32.29 ps=32.29
 xmnr4 d g s s sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 sa={3.45*stress} sb={0.29*stress} ad=4.64 as=4.64 pd=32.29 ps=32.29
 xrr s br vss sky130_fd_pr__res_high_po w=0.69 l=24.4
-xmsr br on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=10 mult=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsr br on vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=2 mult=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 .ends
 
 * ring branch redrawn: ten copies of the pump's finger
 .subckt stress_ring_copies d g on vss stress=1
 xmnr d g s s sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 m=10 mult=10 sa={0.29*stress} sb={0.29*stress} ad=4.64 as=4.64 pd=32.58 ps=32.58
 xrr s br vss sky130_fd_pr__res_high_po w=0.69 l=24.4
-xmsr br on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=10 mult=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsr br on vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=2 mult=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 .ends
 
 * control and switches
