@@ -71,15 +71,12 @@ stress:
 	echo "set num_threads=1" > build/stress/.spiceinit
 	cd build/stress && ngspice -b ../../benches/vco/stress.sp | grep -E "^(point|code|lock|0.5 v|b_)"
 
-# the drawn block's supply currents at band 7, code 31, on its merged extraction (CORNER=ff_cold
-# for the supply path test's figures)
+# the drawn block's supply and device currents on its merged extraction at ff, 1.89 V, 125 C, for
+# the supply path test: the lock point for 800 MHz and band 7 at code 31
 currents: extraction
-	rm -rf build/currents && mkdir -p build/currents
-	$(PYTHON) -c "from ragwort.corners import write_header; write_header('$(CORNER)', 'build/currents')"
-	cp build/currents/$(CORNER).spice build/currents/corner.spice
-	cat build/layout/vco.merged.spice spice/d2s.spice > build/currents/cells.spice
-	echo "set num_threads=1" > build/currents/.spiceinit
-	cd build/currents && ngspice -b ../../benches/vco/currents.sp | grep -E "^(i_|Total)"
+	rm -rf build/currents
+	$(PYTHON) benches/vco/currents.py --netlist build/layout/vco.merged.spice --folder build/currents \
+	  --out tests/cases/vco_currents_ff_hot.json
 
 # the pump's decks (schematic) at the specification's corners and at the crossings of
 # ragwort.corners; pulsed takes about 11 minutes a corner (PUMP_DECKS=mismatch for the dc deck)

@@ -11,6 +11,11 @@ proc via1_at {x y} { area [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [ex
 proc via2_at {x y} { area [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]; sky130::via2_draw }
 proc via3_at {x y} { area [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]; sky130::via3_draw }
 
+# two by two cuts where a bias current passes
+proc via1_pad {x y} { area [expr {$x-0.3}] [expr {$y-0.3}] [expr {$x+0.3}] [expr {$y+0.3}]; sky130::via1_draw }
+proc via2_pad {x y} { area [expr {$x-0.34}] [expr {$y-0.34}] [expr {$x+0.34}] [expr {$y+0.34}]; sky130::via2_draw }
+proc via3_pad {x y} { area [expr {$x-0.36}] [expr {$y-0.36}] [expr {$x+0.36}] [expr {$y+0.36}]; sky130::via3_draw }
+
 # a generated device, its guard-ring centre line starting at (x, y)
 proc device {inst type x y args} {
     area $x $y $x $y
@@ -207,9 +212,9 @@ proc draw_vco_conv {} {
     foreach {net k} {vctl 1 ipump 2 dmir 3 en 5 on0 6 on1 7 on2 8} {
         set px [expr {$x0 + $k * $pitch + 10.75}]
         set by [expr {$y0 + [dict get $bus_y $net]}]
-        rect metal2 [expr {$px - 0.15}] $by [expr {$px + 0.15}] $py
-        via2_at $px $by
-        via2_at $px $py
+        rect metal2 [expr {$px - 0.4}] [expr {$by - 0.4}] [expr {$px + 0.4}] [expr {$py + 0.4}]
+        via2_pad $px $by
+        via2_pad $px $py
         pin $net metal3 [expr {$px - 0.6}] [expr {$py - 0.6}] [expr {$px + 0.6}] [expr {$py + 0.6}]
     }
     set px [expr {$x0 + 10 * $pitch + 10.75}]
@@ -252,8 +257,8 @@ proc draw_vco_bias {} {
         rect metal1 [expr {$xh + 2.025}] [expr {$ym + 0.395}] [expr {$xh + 17.175}] [expr {$ym + 0.625}]
         set x [expr {$xh + 0.455 + 1.29 * ($h == 0 ? 8 : 6)}]
         rect metal1 $x [expr {$ym + 0.395}] [expr {$x + 0.23}] [expr {$ym + 0.83}]
-        rect metal1 [expr {$xh + 2.1}] [expr {$ym - 0.9}] [expr {$xh + 2.6}] [expr {$ym + 0.625}]
-        via1_at [expr {$xh + 2.35}] [expr {$ym - 0.75}]
+        rect metal1 [expr {$xh + 1.95}] [expr {$ym - 0.95}] [expr {$xh + 2.75}] [expr {$ym + 0.625}]
+        via1_pad [expr {$xh + 2.35}] [expr {$ym - 0.55}]
 
         # dummies and guard ring on vdd through the end columns
         rect metal1 [expr {$xh - 0.115}] [expr {$ym + 0.395}] [expr {$xh + 0.685}] [expr {$ym + 50.83}]
@@ -317,9 +322,9 @@ proc draw_vco_bias {} {
 
     # dmir from both gate bars down to its pin
     set xd [expr {$xa + 0.57}]
-    rect metal2 [expr {$xd - 0.14}] [expr {$ym - 0.93}] [expr {$xm + 22.28}] [expr {$ym - 0.57}]
-    via2_at $xd [expr {$ym - 0.75}]
-    rect metal3 [expr {$xd - 0.3}] 1.0 [expr {$xd + 0.3}] [expr {$ym - 0.55}]
+    rect metal2 [expr {$xd - 0.4}] [expr {$ym - 0.95}] [expr {$xm + 22.55}] [expr {$ym - 0.15}]
+    via2_pad $xd [expr {$ym - 0.55}]
+    rect metal3 [expr {$xd - 0.4}] 1.0 [expr {$xd + 0.4}] [expr {$ym - 0.15}]
     pin dmir metal3 [expr {$xd - 0.6}] 0.4 [expr {$xd + 0.6}] 1.6
 
     # off switch
@@ -544,8 +549,8 @@ proc channel {track pins} {
     set xs {}
     foreach {x y} $pins {
         rect m4 [expr {$x - 0.4}] [expr {min($y, $track) - 0.4}] [expr {$x + 0.4}] [expr {max($y, $track) + 0.4}]
-        via3_at $x $y
-        via3_at $x $track
+        via3_pad $x $y
+        via3_pad $x $track
         lappend xs $x
     }
     rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.4}] [expr {$track - 0.4}] \

@@ -1,10 +1,6 @@
-"""Current capacity of the supply paths drawn in a GDS.
+"""Current capacity of the supply paths drawn in a GDS, hop by hop against the kit's technology LEF.
 
-A path is an ordered chain of hops from a net's pin towards its devices. A via
-hop counts the cuts joining the two metal shapes at a point, and a wire hop
-takes the narrowest cross-section of its metal along a segment. Each hop is
-held to the average current density of the kit's technology LEF at 90 °C
-junction. A hop that can't be judged fails the check.
+Paths through the same cuts or the same stretch of metal add their currents there.
 """
 
 import argparse
@@ -248,7 +244,8 @@ class HopResult:
     unit: str = ""
     amount: float = math.nan
     capacity_ma: float = math.nan
-    current_ma: float = math.nan
+    current_ma: float = 0.0
+    paths: int = 0
     broken: str = ""
     error: str = ""
 
@@ -266,7 +263,7 @@ class HopResult:
         verdict = "pass" if self.passed else "FAIL"
         note = f" ({self.broken})" if self.broken else ""
         return (f"{self.net:8s} {self.label:6s} {self.what:44s} {amount:>10s} "
-                f"{self.capacity_ma:7.2f} mA {self.current_ma:7.2f} mA  {verdict}{note}")
+                f"{self.capacity_ma:7.3f} mA {self.current_ma:7.3f} mA {self.paths:3d} paths  {verdict}{note}")
 
 
 def read_paths(path):
@@ -275,23 +272,26 @@ def read_paths(path):
             data = tomllib.load(handle)
     except (OSError, tomllib.TOMLDecodeError) as err:
         raise SupplyError(f"can't read the path file {path}: {err}") from err
-    paths = data.get("path")
+    return validate_paths(data.get("path"), path)
+
+
+def validate_paths(paths, source="the paths"):
     if not isinstance(paths, list) or not paths:
-        raise SupplyError(f"{path}: no [[path]] entries")
+        raise SupplyError(f"{source}: no [[path]] entries")
     for number, entry in enumerate(paths, 1):
-        unknown = set(entry) - {"net", "current_ma", "hops"}
+        unknown = set(entry) - {"net", "current_ma", "hops", "column"}
         if unknown:
-            raise SupplyError(f"{path}: path {number} has unknown keys {sorted(unknown)}")
+            raise SupplyError(f"{source}: path {number} has unknown keys {sorted(unknown)}")
         if not isinstance(entry.get("net"), str) or not entry["net"]:
-            raise SupplyError(f"{path}: path {number} has no net")
+            raise SupplyError(f"{source}: path {number} has no net")
         current = entry.get("current_ma")
         if not isinstance(current, (int, float)) or not current > 0:
-            raise SupplyError(f"{path}: path {number} ({entry['net']}) has no positive current_ma")
+            raise SupplyError(f"{source}: path {number} ({entry['net']}) has no positive current_ma")
         hops = entry.get("hops")
         if not isinstance(hops, list) or not hops:
-            raise SupplyError(f"{path}: path {number} ({entry['net']}) has no hops")
+            raise SupplyError(f"{source}: path {number} ({entry['net']}) has no hops")
         for index, hop in enumerate(hops, 1):
-            where = f"{path}: path {number} ({entry['net']}) hop {index}"
+            where = f"{source}: path {number} ({entry['net']}) hop {index}"
             if not isinstance(hop, dict):
                 raise SupplyError(f"{where} is not a table")
             if "via" in hop:
@@ -317,24 +317,31 @@ def describe(hop):
     return f"{hop['layer']} {point(hop.get('from'))} to {point(hop.get('to'))}"
 
 
-def judge_hop(geometry, net, current_ma, hop):
-    """A hop's result and the merged shapes it touches, as {(layer, index): polygon}."""
+@dataclass
+class Measure:
+    """What a hop's metal can carry at the LEF's limit, and the shapes it touches."""
+    unit: str
+    amount: float
+    capacity_ma: float
+    shapes: dict
+    identity: tuple
+
+
+def measure_hop(geometry, hop):
     technology = geometry.technology
-    current = current_ma * hop.get("share", 1)
     if "via" in hop:
         cut = hop["via"]
-        result = HopResult(net, "", describe(hop), "cuts", current_ma=current)
         limit = technology.limit(cut)
         lower_name, upper_name = technology.metals_of(cut)
         lower_index, lower = geometry.polygon_at(lower_name, hop["at"])
         upper_index, upper = geometry.polygon_at(upper_name, hop["at"])
-        result.amount = geometry.cuts_within(cut, lower, upper)
-        result.capacity_ma = result.amount * limit
-        return result, {(lower_name, lower_index): lower, (upper_name, upper_index): upper}
+        amount = geometry.cuts_within(cut, lower, upper)
+        shapes = {(lower_name, lower_index): lower, (upper_name, upper_index): upper}
+        # every point on the same pair of shapes is the same set of cuts
+        return Measure("cuts", amount, amount * limit, shapes, (cut, lower_index, upper_index))
 
     name = hop["layer"]
     start, end = hop["from"], hop["to"]
-    result = HopResult(net, "", describe(hop), "um", current_ma=current)
     if technology.kind(name) != "ROUTING":
         raise SupplyError(f"{name} is not a routing layer")
     limit = technology.limit(name)
@@ -342,52 +349,76 @@ def judge_hop(geometry, net, current_ma, hop):
     end_index, _ = geometry.polygon_at(name, end)
     if end_index != index:
         raise SupplyError(f"({end[0]}, {end[1]}) is on another {name} shape than ({start[0]}, {start[1]})")
-    result.amount = geometry.narrowest(poly, start, end)
-    result.capacity_ma = result.amount * limit
-    return result, {(name, index): poly}
+    amount = geometry.narrowest(poly, start, end)
+    ends = tuple(sorted((tuple(start), tuple(end))))
+    return Measure("um", amount, amount * limit, {(name, index): poly}, (name, index, ends))
 
 
-def judge_path(geometry, number, entry):
-    net, current = entry["net"], entry["current_ma"]
-    results = []
-    touched = []
-    for index, hop in enumerate(entry["hops"], 1):
-        label = f"{number}.{index}"
-        try:
-            result, shapes = judge_hop(geometry, net, current, hop)
-        except SupplyError as err:
-            result, shapes = HopResult(net, label, describe(hop), error=str(err)), None
-        result.label = label
-        results.append(result)
-        touched.append(shapes)
+def judge(geometry, paths, derate=1.0):
+    """One result for every distinct hop, carrying the summed currents of the paths through it."""
+    measured = {}
+    results = {}
 
-    # the first hop holds the net's label
-    first = results[0]
-    if touched[0] is not None:
-        held = False
-        for (name, _), poly in touched[0].items():
-            held = held or any(text == net and poly.inside(point)
-                               for text, point in geometry.labels(name))
-        if not held:
-            first.error = f"the path does not start on a shape labelled {net}"
+    def result_for(entry, label, hop):
+        what = describe(hop)
+        if what not in measured:
+            try:
+                measured[what] = measure_hop(geometry, hop)
+            except SupplyError as err:
+                measured[what] = err
+        measure = measured[what]
+        key = ("error", what) if isinstance(measure, SupplyError) else measure.identity
+        if key not in results:
+            result = HopResult(entry["net"], label, what)
+            if isinstance(measure, SupplyError):
+                result.error = str(measure)
+            else:
+                result.unit, result.amount = measure.unit, measure.amount
+                result.capacity_ma = measure.capacity_ma * derate
+            results[key] = result
+        result = results[key]
+        if result.net != entry["net"] and not result.error:
+            result.error = f"shared by nets {result.net} and {entry['net']}"
+        result.current_ma += entry["current_ma"] * hop.get("share", 1)
+        result.paths += 1
+        return result, None if isinstance(measure, SupplyError) else measure.shapes
 
-    # each hop shares a shape with the one before
-    for before, after, result in zip(touched, touched[1:], results[1:]):
-        if before is None or after is None or result.error:
-            continue
-        if not set(before) & set(after):
-            result.broken = "not joined to the hop before"
-    return results
-
-
-def check(gds, paths_file, tech_lef=TECH_LEF, layer_properties=LAYER_PROPERTIES):
-    technology = Technology.read(tech_lef, layer_properties)
-    paths = read_paths(paths_file)
-    geometry = Geometry(gds, technology)
-    results = []
     for number, entry in enumerate(paths, 1):
-        results += judge_path(geometry, number, entry)
-    return results
+        hops = [result_for(entry, f"{number}.{index}", hop) for index, hop in enumerate(entry["hops"], 1)]
+
+        # the first hop holds the net's label
+        first, shapes = hops[0]
+        if shapes is not None:
+            held = any(text == entry["net"] and poly.inside(point)
+                       for (name, _), poly in shapes.items() for text, point in geometry.labels(name))
+            if not held:
+                first.error = f"the path does not start on a shape labelled {entry['net']}"
+
+        # each hop shares a shape with the one before
+        for (_, before), (result, after) in zip(hops, hops[1:]):
+            if before is not None and after is not None and not set(before) & set(after):
+                result.broken = "not joined to the hop before"
+    return list(results.values())
+
+
+def check(gds, paths, tech_lef=TECH_LEF, layer_properties=LAYER_PROPERTIES, derate=1.0):
+    """Results for a path file, or for a list of paths in its form, against the limits times derate."""
+    technology = Technology.read(tech_lef, layer_properties)
+    if isinstance(paths, (str, os.PathLike)):
+        paths = read_paths(paths)
+    else:
+        paths = validate_paths(paths)
+    if not 0 < derate <= 1:
+        raise SupplyError(f"a derating of {derate} is outside (0, 1]")
+    return judge(Geometry(gds, technology), paths, derate)
+
+
+def report(results):
+    for result in results:
+        print(result.line())
+    failed = sum(not result.passed for result in results)
+    print(f"supply: {len(results) - failed} of {len(results)} hops pass")
+    return failed
 
 
 def main(argv=None):
@@ -397,17 +428,14 @@ def main(argv=None):
     parser.add_argument("paths", help="TOML file of [[path]] entries")
     parser.add_argument("--tech-lef", default=TECH_LEF)
     parser.add_argument("--layer-properties", default=LAYER_PROPERTIES)
+    parser.add_argument("--derate", type=float, default=1.0, help="fraction of the LEF's limits")
     args = parser.parse_args(argv)
     try:
-        results = check(args.gds, args.paths, args.tech_lef, args.layer_properties)
+        results = check(args.gds, args.paths, args.tech_lef, args.layer_properties, args.derate)
     except SupplyError as err:
         print(f"supply: {err}", file=sys.stderr)
         return 1
-    for result in results:
-        print(result.line())
-    failed = sum(not result.passed for result in results)
-    print(f"supply: {len(results) - failed} of {len(results)} hops pass")
-    return 1 if failed else 0
+    return 1 if report(results) else 0
 
 
 if __name__ == "__main__":

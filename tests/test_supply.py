@@ -4,7 +4,7 @@ import klayout.db as db
 import pytest
 
 from layout_copy import ROOT, build_layout
-from ragwort import supply
+from ragwort import supply, vco_supply
 
 NUMBERS = supply.read_layer_numbers()
 
@@ -13,25 +13,67 @@ NUMBERS = supply.read_layer_numbers()
 CURRENT_MA = 3.3
 
 
-# the committed layout's supply paths, and the planted single cut that must fail them
+# the committed layout's supply paths at 125 C, and the planted faults that must fail them
 
-PATHS = ROOT / "tests/cases/vco_supply_paths.toml"
 SINGLE_CUT = ROOT / "tests/faults/vco_ring_supply_single_cut.patch"
+THIN_COLUMN = ROOT / "tests/faults/vco_ring_column_one_cut.patch"
 
 
-def test_the_drawn_block_carries_its_supply_currents(tmp_path):
-    results = supply.check(build_layout(tmp_path), PATHS)
-    assert results
-    missed = [result.line() for result in results if not result.passed]
-    assert not missed, "\n".join(missed)
+def judge_block(gds):
+    """{case: results} for the lock current against the derated limits and band 7, code 31 against the limits."""
+    currents = vco_supply.read_currents()
+    return {case: supply.check(gds, vco_supply.paths(currents[case]), derate=derate)
+            for case, derate in vco_supply.CASES.items()}
+
+
+@pytest.fixture(scope="module")
+def committed(tmp_path_factory):
+    return judge_block(build_layout(tmp_path_factory.mktemp("committed")))
+
+
+def test_the_drawn_block_carries_its_supply_currents_at_125c(committed):
+    for case, results in committed.items():
+        assert results
+        missed = [result.line() for result in results if not result.passed]
+        assert not missed, case + "\n" + "\n".join(missed)
+
+
+def test_every_column_of_the_ring_and_mirror_has_its_path():
+    currents = vco_supply.read_currents()["band7_code31"]
+    columns = [path["column"] for path in vco_supply.paths(currents)]
+    assert sum("ring nfet source" in column for column in columns) == 16
+    assert sum("ring pfet source" in column for column in columns) == 16
+    # ten output drain columns and fourteen source columns, each on two straps
+    assert sum("mirror drain" in column for column in columns) == 20
+    assert sum("mirror source" in column for column in columns) == 28
+    assert sum("mirror diode drain" in column for column in columns) == 2
+    # band 7 turns on all eleven units of the converter
+    assert sum("converter unit" in column for column in columns) == 11
+
+
+def test_paths_through_one_shape_add_their_currents(committed):
+    currents = vco_supply.read_currents()["band7_code31"]
+    [pin] = [result for result in committed["band7_code31"]
+             if result.what == "met4 (-3.0, 143.6) to (2.0, 143.6)"]
+    assert pin.current_ma == pytest.approx(currents["i_vss_ma"])
+    assert pin.paths == 17
 
 
 def test_a_single_cut_on_the_ring_supply_fails(tmp_path):
-    results = supply.check(build_layout(tmp_path, SINGLE_CUT), PATHS)
-    missed = [result for result in results if not result.passed]
-    assert [(m.net, m.what) for m in missed] == [("vring", "via2 at (49.9, 148.0)")], \
-        "\n".join(result.line() for result in results)
-    assert missed[0].amount == 1
+    results = judge_block(build_layout(tmp_path, SINGLE_CUT))
+    for case, judged in results.items():
+        missed = [result for result in judged if not result.passed]
+        assert [(m.net, m.what) for m in missed] == [("vring", "via2 at (49.9, 148.0)")], \
+            case + "\n" + "\n".join(result.line() for result in judged)
+        assert missed[0].amount == 1
+
+
+def test_one_column_thinned_to_one_cut_fails(tmp_path):
+    results = judge_block(build_layout(tmp_path, THIN_COLUMN))
+    for case, judged in results.items():
+        missed = [result for result in judged if not result.passed]
+        assert [(m.net, m.what, m.amount) for m in missed] == [("vss", "via at (43.16, 144.85)", 1)], \
+            case + "\n" + "\n".join(result.line() for result in judged)
 
 
 # small layouts
@@ -130,6 +172,26 @@ def test_cuts_outside_either_metal_shape_do_not_count(tmp_path):
     boxes += [("via2", (8.9, 0.9, 9.1, 1.1))]
     [hop] = run(tmp_path, boxes, [VIA_HOP])
     assert hop.amount == 4
+
+
+def test_two_paths_through_one_array_add_their_currents(tmp_path):
+    # 2 x 2 cuts carry 1.92 mA: each path's 1.5 mA alone would pass
+    gds = write_gds(tmp_path / "case.gds", PAD + cut_array(1, 1, 2), PIN)
+    paths = [{"net": "vring", "current_ma": 1.5, "hops": [VIA_HOP]},
+             {"net": "vring", "current_ma": 1.5, "hops": [{"via": "via2", "at": [0.8, 0.8]}]}]
+    [hop] = supply.check(gds, paths)
+    assert (hop.paths, hop.current_ma) == (2, pytest.approx(3.0))
+    assert not hop.passed
+
+
+def test_the_limits_are_derated(tmp_path):
+    gds = write_gds(tmp_path / "case.gds", PAD + cut_array(1, 1, 3), PIN)
+    paths = [{"net": "vring", "current_ma": CURRENT_MA, "hops": [VIA_HOP]}]
+    [hop] = supply.check(gds, paths, derate=0.37)
+    assert hop.capacity_ma == pytest.approx(9 * 0.48 * 0.37)
+    assert not hop.passed
+    with pytest.raises(supply.SupplyError, match="derating"):
+        supply.check(gds, paths, derate=1.5)
 
 
 # wire hops
@@ -298,3 +360,29 @@ def test_the_command_line_exits_1_on_an_error(tmp_path, capsys):
     paths = write_paths(tmp_path / "paths.toml", [VIA_HOP])
     assert supply.main([str(tmp_path / "absent.gds"), str(paths)]) == 1
     assert "can't read" in capsys.readouterr().err
+
+
+# the column currents
+
+def test_columns_carry_their_devices_currents():
+    for currents in vco_supply.read_currents().values():
+        halves = currents["half_stages"]
+        for device in ("n", "p"):
+            columns = sum(current for k, half in enumerate(halves)
+                          for _, current in vco_supply.ring_columns(half, device, k))
+            devices = sum(half[f"{device}_main_ma"] + half[f"{device}_latch_ma"] for half in halves)
+            assert columns == pytest.approx(devices)
+        mirror = currents["i_ring_ma"] + currents["i_mirror_diode_ma"]
+        assert sum(c for _, c in vco_supply.mirror_columns(currents, "vdd")) == pytest.approx(mirror)
+        assert sum(c for _, c in vco_supply.mirror_columns(currents, "vring")) == pytest.approx(currents["i_ring_ma"])
+        assert sum(c for _, c in vco_supply.mirror_columns(currents, "dmir")) == pytest.approx(
+            currents["i_mirror_diode_ma"])
+
+
+def test_a_current_file_without_a_figure_fails(tmp_path):
+    data = json.loads(vco_supply.CURRENTS.read_text())
+    del data["lock_800mhz"]["half_stages"][2]["n_latch_ma"]
+    path = tmp_path / "currents.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(vco_supply.CurrentsError, match="half stage 2 has no positive n_latch_ma"):
+        vco_supply.read_currents(path)
