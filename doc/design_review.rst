@@ -497,7 +497,8 @@ sign-off ran on a clean clone.
        to the kit's limits at I_ring = 4.4 mA, the block's vdd current of
        5.31 mA and the converter's 1.0 mA at band 7, code 31, ff_cold
        (``make currents CORNER=ff_cold``, extraction); the ring strap's via2
-       array drawn as one cut fails it.
+       array drawn as one cut fails it. That path file has since given way
+       to a path over every column at 125 C (H15, H16).
    * - E11
      - The pump and ring nfets are drawn with different fingers, and the
        extraction carries no stress terms, so B moves unseen.
@@ -818,7 +819,13 @@ Liberty, and the layout with its GDS, LEF and extraction.
      - serious
      - Every hop at 125 C against the limits times 0.37 at the hot lock
        current, and against the limits as given at band 7, code 31.
-     - Not built yet.
+     - Built (``tests/test_supply.py``): the currents at ff, 1.89 V, 125 C
+       from ``make currents`` on the merged extraction, 1.218 mA of I_ring
+       at the 800 MHz lock point in band 4 and 4.660 mA at band 7, code 31.
+       Every hop passes both; the ring's column via1 pairs carry 0.131 mA
+       against 0.215 in lock and 0.525 against 0.58 at band 7. The path over
+       every column found dmir on single cuts (9 and 10 hops over), now
+       drawn on two-by-two pads.
    * - H16
      - The supply test lists one column in sixteen and never adds currents
        on shared metal, and passes a layout with 30 column via pairs cut to
@@ -826,18 +833,29 @@ Liberty, and the layout with its GDS, LEF and extraction.
      - serious
      - Hops generated for every column, with currents added where paths
        share a shape, and a planted fault on a column no path file names.
-     - Not built yet.
+     - Built (``ragwort/vco_supply.py``, ``ragwort/supply.py``): 358 hops
+       over the ring's 32 source columns, the mirror's 26 source and drain
+       columns, dmir to the converter's units and the converter's return.
+       The planted patch that leaves one inner nfet source column of the
+       third half stage one via1 cut fails at that via in both cases, and
+       the single-cut fault still fails.
    * - H17
      - The LEF gives no pin a USE or a DIRECTION.
      - moderate
      - Each pin's use and direction in the layout script, and a test.
-     - Not built yet.
+     - Built: ``layout/vco.tcl`` gives every pin its use and direction, and
+       ``tests/test_lef.py`` reads USE and DIRECTION of every pin in the
+       LEF that ``make layout`` writes.
    * - H18
      - The schematic writes the ring in other finger widths than the
        drawing, so schematic and extraction use other model bins.
      - moderate
      - The schematic in the drawn fingers, and the tune table run again.
-     - Not built yet.
+     - Built: ``spice/vco.spice`` writes the ring nfets w 8, the pfets w 16
+       and the ring switch w 5 m 2, as drawn; LVS matches 202 devices and
+       the merged extraction carries the same w, m and mult. The tune deck
+       on the schematic gives 1768, 1545 and 2212 MHz at band 7, code 31,
+       extraction factors of 0.923, 0.934 and 0.916 (outside CI).
 
 Review of the plan revised after the standby review
 ---------------------------------------------------
@@ -881,7 +899,8 @@ Review of the plan revised after the standby review
        and ``target_above_band7_code31_fails``, ``close_timeout_flags_and_recal_leaves``
        and ``parked_tile_leaves_on_recal_new_n_or_enable`` check the parked
        enables over 100 to 300 cycles, stale, and each way out. The
-       supply test's judgement of this case at 125 C is not built yet.
+       supply test holds band 7, code 31 at ff, 1.89 V, 125 C to the limits
+       as given, and every hop passes.
    * - J4
      - div_clk at the ring's top frequency over 8 left the overshoot to 1.1
        times the top untimed.

@@ -141,7 +141,33 @@ Ring supply on single cuts
   via2 arrays of 60 and 44 cuts, and meet the mirror and the block's vss on
   met4 through via3 arrays; ``tests/test_supply.py`` holds every hop of the
   paths in ``tests/cases/vco_supply_paths.toml`` to the kit's limits, and a
-  planted single cut fails it.
+  planted single cut fails it. That path file has since given way to a path
+  over every column (next note).
+
+Supply paths judged at 90 C with one column each
+  The supply test held one source column per rail to the technology LEF's
+  limits, which hold at a junction of 90 C, with the current at ff_cold,
+  and judged each path apart, so currents on shared metal never added and
+  a copy with 30 column via pairs cut to one still passed (design review
+  H15, H16). ``ragwort/vco_supply.py`` now builds a path for every source
+  and drain column of the ring and mirror from each device's measured
+  current at ff, 1.89 V, 125 C (``make currents``), ``ragwort/supply.py``
+  adds the currents of paths through the same cuts or metal, and every hop
+  is held at the 800 MHz lock current to the limits times 0.37 and at band
+  7, code 31 to the limits as given. The ring's columns pass: their via1
+  pairs carry 0.131 mA against 0.215 in lock and 0.525 mA against 0.58 at
+  band 7, code 31.
+
+dmir on single cuts
+  The first path over every column found the mirror's diode current drawn
+  through single cuts from the gate bars to the converter's bus: one via1 at
+  each gate bar, one via2 onto the 0.36 um met2 strap, one via3 at each end
+  of both channel drops, and one via2 at each end of the converter's 0.3 um
+  met2 pin drop. At band 7, code 31 the 0.960 mA of dmir stood against 0.29
+  to 0.84 mA on 10 hops, and in lock 0.231 mA against the derated 0.107 to
+  0.178 mA on 9. Each now has a two-by-two pad of cuts, the strap is 0.8 um
+  and the pin drops 0.8 um, and every dmir hop passes (worst 0.75 of its
+  limit, on the gate bars' 0.23 um met1 at band 7, code 31).
 
 Ring nfet's fingers unlike the pump's
   The pump nfet was one 16 um finger with 0.29 um of diffusion each side,

@@ -64,7 +64,7 @@ make signoff    # every configuration in signoff/, then the pending list
 make test       # the measurement, model, logic and netlist tests, the logic's synthesis check, the drawn block's supply and antenna tests
 ```
 
-`make signoff` builds the drawn block's layout and its extraction first (`make extraction`), and both commands install the Python packages they need. The sign-off command is `signoff`, a tool that the project needs on the machine: its last line is the verdict, and only `SIGNOFF PASS` is signed off. `make lock CORNER=tt`, `make vco CORNER=tt`, `make logic` and `make flow` run one bench outside the sign-off tool, with their outputs in `build/`, and `make plots` draws the tuning curves and the lock transient from those runs. `make params` rewrites the logic bench's parameter files and the closed-loop plot from the model bench's measurement of the drawn block's extraction and the other blocks' schematics, at tt and, for the drift case, on a typical die at 1.89 V, -40 C and at 1.71 V, 125 C. `make d2s` runs the D2S's duty, delay and standby decks and `make pump` the pump's mismatch and pulsed decks at the corners (the pump also at the crossings), each outside the sign-off tool. `make stress` prints B over the control window with the drawn diffusion lengths at tt, and `make currents CORNER=ff_cold` the drawn block's supply currents at band 7, code 31, which the supply path test takes.
+`make signoff` builds the drawn block's layout and its extraction first (`make extraction`), and both commands install the Python packages they need. The sign-off command is `signoff`, a tool that the project needs on the machine: its last line is the verdict, and only `SIGNOFF PASS` is signed off. `make lock CORNER=tt`, `make vco CORNER=tt`, `make logic` and `make flow` run one bench outside the sign-off tool, with their outputs in `build/`, and `make plots` draws the tuning curves and the lock transient from those runs. `make params` rewrites the logic bench's parameter files and the closed-loop plot from the model bench's measurement of the drawn block's extraction and the other blocks' schematics, at tt and, for the drift case, on a typical die at 1.89 V, -40 C and at 1.71 V, 125 C. `make d2s` runs the D2S's duty, delay and standby decks and `make pump` the pump's mismatch and pulsed decks at the corners (the pump also at the crossings), each outside the sign-off tool. `make stress` prints B over the control window with the drawn diffusion lengths at tt, and `make currents` writes the drawn block's pin and device currents at ff, 1.89 V, 125 C, which the supply path test takes (`tests/cases/vco_currents_ff_hot.json`, generated).
 
 ## The lock bench
 
@@ -122,7 +122,7 @@ The model takes the charge per comparison that its bench measured at the N = 8 l
 
 ## Faults and CPU
 
-The planted faults each fail their row: the filter's base capacitor written with one leg's plates (peaking_n8, model bench) and `late` read on the falling edge of the reference instead of caught (logic_failures) in `signoff/pll.toml`, and in `signoff/vco.toml` the deep n-well left out (LVS) and the ring mirror at 1:1, drawn in the layout with the schematic to match so that LVS still passes (vco_range_high on the block alone, whose tune deck then gives no value because band 0 at code 0 is too slow for its window). Two more are planted by project tests in `make test`, since the sign-off tool checks neither current nor antennas: the ring strap's via2 array drawn as one cut fails the supply path test, and the band inputs drawn as one met4 run fail the antenna test.
+The planted faults each fail their row: the filter's base capacitor written with one leg's plates (peaking_n8, model bench) and `late` read on the falling edge of the reference instead of caught (logic_failures) in `signoff/pll.toml`, and in `signoff/vco.toml` the deep n-well left out (LVS) and the ring mirror at 1:1, drawn in the layout with the schematic to match so that LVS still passes (vco_range_high on the block alone, whose tune deck then gives no value because band 0 at code 0 is too slow for its window). Three more are planted by project tests in `make test`, since the sign-off tool checks neither current nor antennas: the ring strap's via2 array drawn as one cut and one inner nfet source column of the ring drawn with one via1 cut each fail the supply path test, and the band inputs drawn as one met4 run fail the antenna test.
 
 | bench | budget, CPU-s a run | CPU-s a run, sign-off run of commit 0e88d9e | CPU-s a run, sign-off run of commit 8cdf130 |
 |---|---|---|---|
@@ -305,11 +305,11 @@ The converter, the ring's supply mirror with the band enables, and the ring are 
 | mirror and enables, 42 x 63 um | the 1:5 mirror as one row of 24 fingers of 50 um in two ringed halves, the dmir pairs at positions 3 and 8 of 12 so that both devices share the row's centroid, with a dummy at each end of each half; the off switch and the three band AND gates |
 | ring, 21 x 33 um | four half stages side by side, mirror-symmetric about the centre, pfets in an nwell at vring above the nfets, the four ring nodes on equal-length tracks between them; vss leaves on a 2.75 um met2 source band and vring arrives on a 2.6 um met2 strap, each through a via2 array to met3 and met4 |
 
-The block is 172.3 by 181 um (31,186 um2) inside its outline, drawn on the boundary layer, with one substrate tap ring round it, and every device keeps its generator's guard ring. Every pin is a met4 shape at the outline: vctl, ipump, en and vss at the left edge, vdd, band0 to band2, outp and outn at the top. The ring sits against the top edge, so that outp and outn reach their pins through 2.5 um of met4. `make layout` also writes Magic's LEF abstract of the block (`build/layout/vco.lef`, pins and obstructions), never committed. `signoff run signoff/vco.toml` passes: DRC in the kit's KLayout deck and in Magic's full rules, LVS with 202 devices and 10 ports matched, 3.34 pF of extracted wiring, the LEF check (size, each pin on its own net's metal, all metal covered), and the row below on the extracted block at each corner. Its layout fault, the deep n-well left out (`tests/faults/vco_deep_nwell_dropped.patch`), fails LVS.
+The block is 172.3 by 181 um (31,186 um2) inside its outline, drawn on the boundary layer, with one substrate tap ring round it, and every device keeps its generator's guard ring. Every pin is a met4 shape at the outline: vctl, ipump, en and vss at the left edge, vdd, band0 to band2, outp and outn at the top. The ring sits against the top edge, so that outp and outn reach their pins through 2.5 um of met4. `make layout` also writes Magic's LEF abstract of the block (`build/layout/vco.lef`, pins and obstructions), never committed, with each pin's use and direction from the layout script: vdd power, vss ground, vctl (input) and ipump (output) analog, band0 to band2 and en inputs, outp and outn outputs. `tests/test_lef.py` reads them back from the LEF. `signoff run signoff/vco.toml` passes: DRC in the kit's KLayout deck and in Magic's full rules, LVS with 202 devices and 10 ports matched, 3.34 pF of extracted wiring, the LEF check (size, each pin on its own net's metal, all metal covered), and the row below on the extracted block at each corner. Its layout fault, the deep n-well left out (`tests/faults/vco_deep_nwell_dropped.patch`), fails LVS.
 
 Two project tests read the drawn block, each built by `make layout` in a copy of the sources, since the sign-off tool checks neither current nor antennas:
 
-- `tests/test_supply.py` holds each hop of the block's supply paths (`tests/cases/vco_supply_paths.toml`: vring from the mirror over met4 to the ring and up its strap, the ring's and the converter's vss to the pin, vdd from the pin onto the mirror's straps) to the kit's technology LEF, 0.29 to 0.48 mA a cut and 2.8 to 6.8 mA/um, with `ragwort/supply.py`. The currents are those at band 7, code 31 at ff_cold on the merged extraction (`make currents CORNER=ff_cold`, `benches/vco/currents.sp`, run outside CI): I_ring 4.4 mA, the block's vdd 5.31 mA and the converter's return 1.0 mA. All 31 hops pass. The paths end at one inner source column of the ring's first half stage, on each supply, whose two via1 cuts carry 0.40 mA against 0.58; the mirror's fingers and the mcon cuts under the ring's columns are not listed. A planted patch that draws the ring strap's via2 array as one cut fails it.
+- `tests/test_supply.py` holds every hop of the block's supply paths to the kit's technology LEF (0.29 to 0.48 mA a cut, 2.8 to 6.8 mA/um, limits that hold at a junction of 90 C) with `ragwort/supply.py`. `ragwort/vco_supply.py` builds a path to every source and drain column: the ring's 16 nfet source columns on vss and 16 pfet source columns on vring, the mirror's 10 output drain columns on vring, 14 source columns on vdd and 2 diode drain columns on dmir, dmir on to every converter unit that the band turns on, and the converter's return to the vss pin. A column carries its fingers' shares of its devices' currents, and paths through the same cuts or the same stretch of metal add their currents there, with each rail split at every column it feeds. The currents are the merged extraction's at ff, 1.89 V, 125 C (`make currents`, `benches/vco/currents.py`, run outside CI): at the 800 MHz lock point, band 4 with vctl at 0.671 V, I_ring is 1.218 mA and the block's vss 1.472 mA, and at band 7, code 31 they are 4.660 and 5.717 mA. Each hop is held at the lock current to the limits times 0.37 (Black's law from 90 to 125 C, Ea 0.7 eV, n 2), and at band 7, code 31, which calibration visits only briefly, to the limits as given. All 358 hops pass both. The closest are the ring nfets' inner source columns, whose two via1 cuts carry 0.131 mA against 0.215 in lock and 0.525 mA against 0.58 at band 7, code 31, with their 0.23 um met1 at 0.82 of its limit there; li1 has no limit in the LEF, so each path ends at its column's mcon cuts. Two planted patches fail it: the ring strap's via2 array drawn as one cut, and one inner nfet source column of the third half stage drawn with one via1 cut.
 - `tests/test_antenna.py` runs Magic's antenna check on the block, which finds nothing. Each band input comes down from its pin in met3 and joins its gates through a 2 um met4 jumper, so no long wire reaches a gate before the last metal; drawn as one met4 run instead (a planted patch), the three band gates stand at 429 against 400 and the test catches them.
 
 The ring nfet is ten copies of the pump's finger because Magic writes no diffusion lengths (sa, sb), so the kit's stress terms never act on the extraction. `make stress` runs `benches/vco/stress.sp`, the kit's devices with the drawn sa and sb at tt: with the first drawing's five 32 um fingers B stood 12.1 % high at code 0 and 3.4 % high at the lock point, unseen; with the ten copies it stays within 0.06 % of its value without stress from code 0 to code 31.
@@ -319,13 +319,13 @@ The `tune` deck drives the block alone at band 7 with vctl at the DAC's code-31 
 | figure | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
 | band 7, code 31, extracted | 800 MHz or more | 1632 MHz | 1443 MHz | 2026 MHz |
-| band 7, code 31, schematic | | 1774 MHz | 1560 MHz | 2137 MHz |
+| band 7, code 31, schematic | | 1768 MHz | 1545 MHz | 2212 MHz |
 | band 0, code 0, extracted | | 132.1 MHz | 147.3 MHz | 154.6 MHz |
-| band 0, code 0, schematic | | 142.3 MHz | 160.5 MHz | 160.9 MHz |
-| extraction factor at band 7, code 31 | | 0.920 | 0.925 | 0.948 |
-| extraction factor at band 0, code 0 | | 0.928 | 0.917 | 0.961 |
+| band 0, code 0, schematic | | 144.2 MHz | 158.3 MHz | 170.9 MHz |
+| extraction factor at band 7, code 31 | | 0.923 | 0.934 | 0.916 |
+| extraction factor at band 0, code 0 | | 0.916 | 0.930 | 0.905 |
 
-The extracted figures come from the sign-off run of commit b6f4323 on a clean clone (`signoff run signoff/vco.toml`), and the schematic ones from the same deck run alone (`signoff sim signoff/vco.toml tune --schematic`, outside CI, with the mirror written in the drawn 50 um fingers; its former 10 um fingers gave 1773, 1560 and 2136 MHz and 142.3, 160.5 and 160.9 MHz). The ring keeps 0.92 to 0.96 of its schematic frequency, well above the 0.45 to 0.8 that the plan allowed for, because its own wiring is small beside the gates of its wide devices. The tune deck took 50 to 58 CPU-s a corner in that run.
+The schematic writes every ring device and the ring switch in the drawn finger width and count (nfets w 8, pfets w 16, the switch w 5), so schematic and merged extraction take the same model bins, and the factor is the wiring and the shared diffusions alone. The extracted figures come from the sign-off run of commit b6f4323 on a clean clone (`signoff run signoff/vco.toml`), and a run of the same deck on the layout of commit 3cdd9cc outside CI gave the same figures to the digits shown. The schematic ones come from the same deck run alone on the drawn fingers (`signoff sim signoff/vco.toml tune --schematic`, outside CI); the narrower fingers written before gave 1774, 1560 and 2137 MHz and 142.3, 160.5 and 160.9 MHz, factors of 0.917 to 0.961. The ring keeps 0.90 to 0.93 of its schematic frequency, well above the 0.45 to 0.8 that the plan allowed for, because its own wiring is small beside the gates of its wide devices. The tune deck took 130 to 143 CPU-s a corner extracted and 31 to 33 on the schematic in those runs on this machine.
 
 ![layout of the vco block](doc/layout_vco.png)
 
@@ -371,8 +371,8 @@ The extraction carries capacitance only, so in DC it differs from the schematic 
 | `benches/logic/` | the cocotb cases, the testbenches and the parameter files (tt, and a typical die at 1.89 V, -40 C and at 1.71 V, 125 C) |
 | `benches/<block>/` | each block's own decks |
 | `benches/behav/` | behavioural stand-ins with the blocks' ports, for debugging the loop a block at a time |
-| `ragwort/` | loop model, measurements, noise estimate, netlist assembly, ngspice runs, and the drawn block's supply path check |
+| `ragwort/` | loop model, measurements, noise estimate, netlist assembly, ngspice runs, and the drawn block's supply paths and their check |
 | `signoff/` | the sign-off configurations (`pll.toml` of kind models, `vco.toml` of kind analog), the locked limits and the pending list |
-| `tests/` | tests of the measurements, the model and the benches, the drawn block's supply path and antenna tests with their path file in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `tests/` | tests of the measurements, the model and the benches, the drawn block's supply path, LEF and antenna tests with the block's measured currents in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `tools/` | the CPU summary that CI prints, and the merge of the drawn block's extracted fingers |
 | `doc/` | design review, design failures, plots and their generators |
