@@ -101,8 +101,8 @@ pump:
 # vctl for 800 MHz at each corner as the duty deck's f_mhz reads it
 D2S_CORNERS := tt ss_hot ff_cold
 D2S_VCTL_tt := 0.9
-D2S_VCTL_ss_hot := 0.8793
-D2S_VCTL_ff_cold := 0.8424
+D2S_VCTL_ss_hot := 0.8907
+D2S_VCTL_ff_cold := 0.8149
 D2S_FOLDER ?= build/d2s
 d2s: $(D2S_CORNERS:%=d2s-%)
 

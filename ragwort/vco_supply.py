@@ -37,6 +37,7 @@ PFET_VIA_Y, PFET_MCON_Y = 173.35, 166.0
 VSS_PIN_X = -3.0
 VSS_Y = 143.6
 CONVERTER_VSS_X = 2.0
+RING_VSS_VIA3_LEFT = 30.5
 RING_VSS_VIA3 = (39.5, 143.6)
 RING_VSS_VIA2 = (39.0, 143.5)
 RING_VSS_BAND_Y = 143.5
@@ -53,6 +54,7 @@ MIRROR_VRING_STRAPS_Y = (140.4, 148.4)
 MIRROR_VDD_STRAPS_Y = (166.4, 168.9)
 MIRROR_VDD_PIN = (71.5, 177.0)
 MIRROR_VDD_VIA3 = (71.5, 168.6)
+MIRROR_VDD_VIA3_TOP = 171.8
 MIRROR_VDD_VIA2_DY = -0.2
 MIRROR_VDD_FEED_X = 71.5
 MIRROR_MCON_Y = 145.0
@@ -177,7 +179,7 @@ def paths(currents):
     for x, current in nfet:
         hops = [
             {"layer": "met4", "from": [VSS_PIN_X, VSS_Y], "to": [CONVERTER_VSS_X, VSS_Y]},
-            {"layer": "met4", "from": [CONVERTER_VSS_X, VSS_Y], "to": [30.5, VSS_Y]},
+            {"layer": "met4", "from": [CONVERTER_VSS_X, VSS_Y], "to": [RING_VSS_VIA3_LEFT, VSS_Y]},
             {"via": "via3", "at": list(RING_VSS_VIA3)},
             {"via": "via2", "at": list(RING_VSS_VIA2)},
             *_rail("met2", RING_VSS_BAND_Y, RING_VSS_FEED_X, nfet_x, x),
@@ -237,7 +239,7 @@ def paths(currents):
     for x, current in sources:
         for strap, y in enumerate(MIRROR_VDD_STRAPS_Y):
             hops = [
-                {"layer": "met4", "from": list(MIRROR_VDD_PIN), "to": [MIRROR_VDD_PIN[0], 171.8], "share": 0.5},
+                {"layer": "met4", "from": list(MIRROR_VDD_PIN), "to": [MIRROR_VDD_PIN[0], MIRROR_VDD_VIA3_TOP], "share": 0.5},
                 {"via": "via3", "at": list(MIRROR_VDD_VIA3), "share": 0.5},
                 {"via": "via2", "at": [MIRROR_VDD_FEED_X, y + MIRROR_VDD_VIA2_DY], "share": 0.5},
                 *[hop | {"share": 0.5} for hop in _rail("met2", y, MIRROR_VDD_FEED_X, source_x, x)],

@@ -263,14 +263,14 @@ Each block has its own decks under `benches/<block>/`. The figures below come fr
 | dac | supply power when on | about 2 mW | 3.29 mW | 2.49 mW | 4.33 mW | `dac/transfer.sp` |
 | dac | out's current into a held node with en low, worst over codes 0, 16, 31 and the window | | 0.21 nA | 18.8 nA | 0.17 nA | `dac/leakage.sp` |
 | converter | B with the drawn diffusion lengths over B with none, codes 0 to 31: ten copies of the pump's finger (first drawing's five 32 um fingers) | | 0.9994 to 1.0000 (1.020 to 1.121) | not run | not run | `vco/stress.sp` |
-| drawn block | supply currents at band 7, code 31: vdd, vss, I_ring (merged extraction) | | not run | not run | 5.31, 5.40, 4.42 mA | `vco/currents.sp` |
-| d2s | duty cycle, 400 MHz to 1.2 GHz | 50 +- 5 % | 48.6 to 49.4 % | 48.3 to 48.9 % | 48.9 to 49.1 % | `vco/tune.sp` |
-| d2s | duty cycle and delay at 800 MHz, band 4, with en | 50 +- 5 % | 48.99 %, 483 ps | 48.79 %, 542 ps | 49.24 %, 443 ps | `d2s/duty.sp` |
-| d2s | supply current with en low and the ring stopped, worst of both latch states and balance | | 2.86 nA | 39.0 nA | 1.27 nA | `d2s/standby.sp` |
+| drawn block | vdd, vss and I_ring at 125 C (merged extraction), at the 800 MHz lock point and at band 7, code 31 | | not run | not run | 1.449, 1.472, 1.218 mA and 5.621, 5.717, 4.660 mA (ff at 125 C) | `vco/currents.sp` |
+| d2s | duty cycle, 400 MHz to 1.2 GHz | 50 +- 5 % | 48.6 to 49.4 % | 48.3 to 49.4 % | 49.0 to 49.6 % | `vco/tune.sp` |
+| d2s | duty cycle and delay at 800 MHz, band 4, with en | 50 +- 5 % | 48.99 %, 491 ps | 48.78 %, 542 ps | 49.24 %, 470 ps | `d2s/duty.sp` |
+| d2s | supply current with en low and the ring stopped, worst of both latch states and balance | | 2.27 nA | 34.8 nA | 0.72 nA | `d2s/standby.sp` |
 | divider | highest input frequency counted exactly | 1.1 times the ring's top | 2.9 GHz | 2.3 GHz | 3.7 GHz | `divider/count.sp` |
 | clkbuf | 10-90 % rise and fall into the tile load | 100 ps or less | 73 and 63 ps | 89 and 88 ps | 61 and 48 ps | `clkbuf/clkbuf.sp` |
 
-The leakage row at ss_hot and the one marked tt were both run at 125 C, the tt one with typical models. The charge deck drives the PFD through kit inverters into the pump with vctl held near the lock point, one comparison every 20 ns from -600 to +600 ps of offset, and normalises by the pump's measured DC current; its ss_hot and ff_cold figures, the reset delay, `late` and the enable kick were run before the pump's bias diode went from 32 to 36 fingers (which scales I_pump and leaves the normalised figures), the tt charge and mismatch figures after. The pump's vctl kick was not run again at ss_hot and ff_cold after the PFD's outputs changed. The pump's mismatch deck, here and at the crossings, divides by the mean of I_up and I_dn, and its rows and the D2S's two rows at 800 MHz come from the decks of `make pump` and `make d2s`, run once outside CI on the circuits of this issue; with the branch current as divisor the mismatch read 8/9 of these figures. The clock buffer takes 0.75 mW at tt against a design target of 0.6 mW. The DAC takes 3.29 mW when on at tt against the architecture's 2 mW: at 2.52 mW its preset settled in 399 ns at ss_hot.
+The D2S's rows were run again on the oscillator's schematic in the drawn fingers (commit c371936), where the duty deck needs vctl of 0.9, 0.8907 and 0.8149 V for 800 MHz at tt, ss_hot and ff_cold (`make d2s`). The duty row over 400 MHz to 1.2 GHz takes every `vco/tune.sp` point in that range at codes 0, 16 and 31 of every band, with vctl at the DAC's ideal level; its highest at ff_cold is band 7, code 0 at 402 MHz. The leakage row at ss_hot and the one marked tt were both run at 125 C, the tt one with typical models. The charge deck drives the PFD through kit inverters into the pump with vctl held near the lock point, one comparison every 20 ns from -600 to +600 ps of offset, and normalises by the pump's measured DC current; its ss_hot and ff_cold figures, the reset delay, `late` and the enable kick were run before the pump's bias diode went from 32 to 36 fingers (which scales I_pump and leaves the normalised figures), the tt charge and mismatch figures after. The pump's vctl kick was not run again at ss_hot and ff_cold after the PFD's outputs changed. The pump's mismatch deck, here and at the crossings, divides by the mean of I_up and I_dn, and its rows and the D2S's two rows at 800 MHz come from the decks of `make pump` and `make d2s`, run once outside CI on the circuits of this issue; with the branch current as divisor the mismatch read 8/9 of these figures. The clock buffer takes 0.75 mW at tt against a design target of 0.6 mW. The DAC takes 3.29 mW when on at tt against the architecture's 2 mW: at 2.52 mW its preset settled in 399 ns at ss_hot.
 
 
 ### Crossings
@@ -288,11 +288,11 @@ Each block's shortest deck was run once outside CI at the crossings that the spe
 | dac | Thevenin resistance at code 16 | 0.5 kohm or less | not rerun | not rerun | not rerun | not rerun | `dac/transfer.sp` |
 | divider | highest input frequency counted exactly (N = 8, 12, 15, 16, 100 MHz steps) | 1.1 times the ring's top | 1.9 GHz (aim 1.51) | 2.9 GHz (aim 2.30) | 2.3 GHz (aim 2.03) | 3.7 GHz (aim 2.14) | `divider/count.sp` |
 | clkbuf | 10-90 % rise and fall into the tile load | 100 ps or less | 91 and 68 ps | 72 and 68 ps | 89 and 88 ps | 61 and 48 ps | `clkbuf/clkbuf.sp` |
-| vco | band 0, code 0 | 400 MHz or less | 45.2 MHz | 239.7 MHz | 181.7 MHz | 129.7 MHz | `vco/tune.sp` |
-| vco | band 7, code 31 | 800 MHz or more | 1310 MHz | 1887 MHz | 1767 MHz | 1700 MHz | `vco/tune.sp` |
+| vco | band 0, code 0 | 400 MHz or less | 45.4 MHz | 258.6 MHz | 182.1 MHz | 140.7 MHz | `vco/tune.sp` |
+| vco | band 7, code 31 | 800 MHz or more | 1316 MHz | 1956 MHz | 1779 MHz | 1801 MHz | `vco/tune.sp` |
 | vco | ring starts from four initial states at band 0, code 0 and band 7, code 31 | every state | yes | yes | yes | yes | `vco/startup.sp` |
 
-The oscillator points of these decks take vctl from a source at the DAC's ideal level. At both cold crossings the band 0 point was read over a longer window (1 us instead of 200 ns) in a copy of `vco/tune.sp`, and at the cold ss crossing its start-up too (600 ns, a copy of `vco/startup.sp`), because the ring runs at 45 and 130 MHz there. The divider's N = 15 was added to the deck's moduli because it is the first to use the first cell's divide-by-3; with the first cell's modulus loop widened, N = 15 is the first to fail at the cold ss crossing and at ff, 125 C, and every N fails together one step above the figure at the hot ss crossing. The crossing figures of the PFD and of the charge deck were run before the pump's bias diode went from 32 to 36 fingers, the pump's mismatch after. The pump's leakage aim is at 125 C and was not run at the cold crossings. The filter's preset and the DAC were not run at the crossings again after the DAC became a switch tree. The fs and sf processes were not run.
+The oscillator points of these decks take vctl from a source at the DAC's ideal level, and were run again on the schematic in the drawn fingers (commit c371936), with start-up from every state at every crossing. At both cold crossings the band 0 point was read over a longer window (1 us instead of 200 ns) in a copy of `vco/tune.sp`, and at the cold ss crossing its start-up too (600 ns, a copy of `vco/startup.sp`), because the ring runs at 45 and 130 MHz there. The divider's N = 15 was added to the deck's moduli because it is the first to use the first cell's divide-by-3; with the first cell's modulus loop widened, N = 15 is the first to fail at the cold ss crossing and at ff, 125 C, and every N fails together one step above the figure at the hot ss crossing. The crossing figures of the PFD and of the charge deck were run before the pump's bias diode went from 32 to 36 fingers, the pump's mismatch after. The pump's leakage aim is at 125 C and was not run at the cold crossings. The filter's preset and the DAC were not run at the crossings again after the DAC became a switch tree. The fs and sf processes were not run.
 
 
 ### Drawn block
