@@ -27,8 +27,13 @@ def judge_block(gds):
 
 
 @pytest.fixture(scope="module")
-def committed(tmp_path_factory):
-    return judge_block(build_layout(tmp_path_factory.mktemp("committed")))
+def block_gds(tmp_path_factory):
+    return build_layout(tmp_path_factory.mktemp("committed"))
+
+
+@pytest.fixture(scope="module")
+def committed(block_gds):
+    return judge_block(block_gds)
 
 
 def test_the_drawn_block_carries_its_supply_currents_at_125c(committed):
@@ -386,3 +391,48 @@ def test_a_current_file_without_a_figure_fails(tmp_path):
     path.write_text(json.dumps(data))
     with pytest.raises(vco_supply.CurrentsError, match="half stage 2 has no positive n_latch_ma"):
         vco_supply.read_currents(path)
+
+
+# each half stage's gates, left to right, as the paths share their fingers out
+MAIN_GATES = ("ap", "outn", "outp", "an")
+LATCH_GATES = ("outp", "ap", "an", "outn")
+NFET_GATE_X = [1.14 + 0.48 * finger for finger in range(6)]
+PFET_GATE_X = [0.865 + 0.59 * finger for finger in range(6)]
+NFET_GATE_Y, PFET_GATE_Y = 148.0, 166.0
+
+
+def gate_nets(gds):
+    """A probe of the net on each poly point, through every layer up to met4 and its labels."""
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    top.flatten(-1, True)
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    chain = ["poly", "licon1", "li1", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4"]
+    layers = {name: l2n.make_layer(layout.find_layer(*NUMBERS[f"{name}.drawing"]), name) for name in chain}
+    for name in chain:
+        l2n.connect(layers[name])
+    for lower, upper in zip(chain, chain[1:]):
+        l2n.connect(layers[lower], layers[upper])
+    for name in ("met1", "met2", "met3", "met4"):
+        for purpose in ("label", "pin"):
+            index = layout.find_layer(*NUMBERS[f"{name}.{purpose}"])
+            if index is not None:
+                l2n.connect(layers[name], l2n.make_text_layer(index, f"{name}.{purpose}"))
+    l2n.extract_netlist()
+
+    def probe(x, y):
+        net = l2n.probe_net(layers["poly"], db.DPoint(x, y))
+        assert net is not None, f"no poly at ({x}, {y})"
+        return net.expanded_name()
+    return probe
+
+
+def test_the_ring_fingers_are_where_the_paths_share_them(block_gds):
+    probe = gate_nets(block_gds)
+    for k in range(4):
+        fingers = vco_supply.LEFT_FINGERS if k < 2 else vco_supply.LEFT_FINGERS[::-1]
+        expected = [MAIN_GATES[k] if kind == "main" else LATCH_GATES[k] for kind in fingers]
+        x0 = vco_supply.RING_X0 + k * vco_supply.HALF_PITCH
+        assert [probe(x0 + dx, NFET_GATE_Y) for dx in NFET_GATE_X] == expected, f"nfet of half stage {k}"
+        assert [probe(x0 + dx, PFET_GATE_Y) for dx in PFET_GATE_X] == expected, f"pfet of half stage {k}"
