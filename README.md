@@ -309,7 +309,7 @@ The block is 172.3 by 181 um (31,186 um2) inside its outline, drawn on the bound
 
 Two project tests read the drawn block, each built by `make layout` in a copy of the sources, since the sign-off tool checks neither current nor antennas:
 
-- `tests/test_supply.py` holds every hop of the block's supply paths to the kit's technology LEF (0.29 to 0.48 mA a cut, 2.8 to 6.8 mA/um, limits that hold at a junction of 90 C) with `ragwort/supply.py`. `ragwort/vco_supply.py` builds a path to every source and drain column: the ring's 16 nfet source columns on vss and 16 pfet source columns on vring, the mirror's 10 output drain columns on vring, 14 source columns on vdd and 2 diode drain columns on dmir, dmir on to every converter unit that the band turns on, and the converter's return to the vss pin. A column carries its fingers' shares of its devices' currents, and paths through the same cuts or the same stretch of metal add their currents there, with each rail split at every column it feeds. The currents are the merged extraction's at ff, 1.89 V, 125 C (`make currents`, `benches/vco/currents.py`, run outside CI): at the 800 MHz lock point, band 4 with vctl at 0.671 V, I_ring is 1.218 mA and the block's vss 1.472 mA, and at band 7, code 31 they are 4.660 and 5.717 mA. Each hop is held at the lock current to the limits times 0.37 (Black's law from 90 to 125 C, Ea 0.7 eV, n 2), and at band 7, code 31, which calibration visits only briefly, to the limits as given. All 358 hops pass both. The closest are the ring nfets' inner source columns, whose two via1 cuts carry 0.131 mA against 0.215 in lock and 0.525 mA against 0.58 at band 7, code 31, with their 0.23 um met1 at 0.82 of its limit there; li1 has no limit in the LEF, so each path ends at its column's mcon cuts. Two planted patches fail it: the ring strap's via2 array drawn as one cut, and one inner nfet source column of the third half stage drawn with one via1 cut.
+- `tests/test_supply.py` holds every hop of the block's supply paths to the kit's technology LEF (0.29 to 0.48 mA a cut, 2.8 to 6.8 mA/um, limits that hold at a junction of 90 C) with `ragwort/supply.py`. `ragwort/vco_supply.py` builds a path to every source and drain column: the ring's 16 nfet source columns on vss and 16 pfet source columns on vring, the mirror's 10 output drain columns on vring, 14 source columns on vdd and 2 diode drain columns on dmir, dmir on to every converter unit that the band turns on, and the converter's return to the vss pin. A column carries its fingers' shares of its devices' currents, and paths through the same cuts or the same stretch of metal add their currents there, with each rail split at every column it feeds. The currents are the merged extraction's at ff, 1.89 V, 125 C (`make currents`, `benches/vco/currents.py`, run outside CI): at the 800 MHz lock point, band 4 with vctl at 0.671 V, I_ring is 1.218 mA and the block's vss 1.472 mA, and at band 7, code 31 they are 4.660 and 5.717 mA. Each hop is held at the lock current to the limits times 0.37 (Black's law from 90 to 125 C, Ea 0.7 eV, n 2), and at band 7, code 31, which calibration visits only briefly, to the limits as given. All 358 hops pass both. The closest are the ring nfets' inner source columns, whose two via1 cuts carry 0.131 mA against 0.215 in lock and 0.525 mA against 0.58 at band 7, code 31, with their 0.23 um met1 at 0.82 of its limit there; li1 has no limit in the LEF, so each path ends at its column's mcon cuts. The test also reads each ring finger's gate net from the GDS, so that the main and latch fingers stand where the column currents take them. Two planted patches fail it: the ring strap's via2 array drawn as one cut, and one inner nfet source column of the third half stage drawn with one via1 cut.
 - `tests/test_antenna.py` runs Magic's antenna check on the block, which finds nothing. Each band input comes down from its pin in met3 and joins its gates through a 2 um met4 jumper, so no long wire reaches a gate before the last metal; drawn as one met4 run instead (a planted patch), the three band gates stand at 429 against 400 and the test catches them.
 
 The ring nfet is ten copies of the pump's finger because Magic writes no diffusion lengths (sa, sb), so the kit's stress terms never act on the extraction. `make stress` runs `benches/vco/stress.sp`, the kit's devices with the drawn sa and sb at tt: with the first drawing's five 32 um fingers B stood 12.1 % high at code 0 and 3.4 % high at the lock point, unseen; with the ten copies it stays within 0.06 % of its value without stress from code 0 to code 31.
@@ -325,7 +325,7 @@ The `tune` deck drives the block alone at band 7 with vctl at the DAC's code-31 
 | extraction factor at band 7, code 31 | | 0.923 | 0.934 | 0.916 |
 | extraction factor at band 0, code 0 | | 0.916 | 0.930 | 0.905 |
 
-The schematic writes every ring device and the ring switch in the drawn finger width and count (nfets w 8, pfets w 16, the switch w 5), so schematic and merged extraction take the same model bins, and the factor is the wiring and the shared diffusions alone. The extracted figures come from the sign-off run of commit b6f4323 on a clean clone (`signoff run signoff/vco.toml`), and a run of the same deck on the layout of commit 3cdd9cc outside CI gave the same figures to the digits shown. The schematic ones come from the same deck run alone on the drawn fingers (`signoff sim signoff/vco.toml tune --schematic`, outside CI); the narrower fingers written before gave 1774, 1560 and 2137 MHz and 142.3, 160.5 and 160.9 MHz, factors of 0.917 to 0.961. The ring keeps 0.90 to 0.93 of its schematic frequency, well above the 0.45 to 0.8 that the plan allowed for, because its own wiring is small beside the gates of its wide devices. The tune deck took 130 to 143 CPU-s a corner extracted and 31 to 33 on the schematic in those runs on this machine.
+The schematic writes every ring device and the ring switch in the drawn finger width and count (nfets w 8, pfets w 16, the switch w 5), so schematic and merged extraction take the same model bins, and the factor is the wiring and the shared diffusions alone. The extracted figures come from the sign-off run of commit 4c2efe8 on a clean clone (`signoff run signoff/vco.toml`, with dmir on its two-by-two via pads), the same to the digits shown as in the runs of commits b6f4323 and 3cdd9cc. The schematic ones come from the same deck run alone on the drawn fingers (`signoff sim signoff/vco.toml tune --schematic`, outside CI); the narrower fingers written before gave 1774, 1560 and 2137 MHz and 142.3, 160.5 and 160.9 MHz, factors of 0.917 to 0.961. The ring keeps 0.90 to 0.93 of its schematic frequency, well above the 0.45 to 0.8 that the plan allowed for, because its own wiring is small beside the gates of its wide devices. The tune deck took 130 to 143 CPU-s a corner extracted and 31 to 33 on the schematic in those runs on this machine.
 
 ![layout of the vco block](doc/layout_vco.png)
 
