@@ -156,15 +156,10 @@ def mirror_columns(currents, kind):
     columns = []
     for h, fingers in enumerate(mirror_fingers(currents)):
         for c in range(MIRROR_FINGERS + 1):
-            source = c % 2 == 1
-            if kind == "vdd" and not source:
-                continue
-            if kind != "vdd" and (source or c in (0, MIRROR_FINGERS)):
-                continue
-            if (kind == "dmir") != (c == MIRROR_DIODE_COLUMNS[h]) and kind != "vdd":
-                continue
+            net = "vdd" if c % 2 else "dmir" if c == MIRROR_DIODE_COLUMNS[h] else "vring"
+            # the outer columns touch only a dummy and carry nothing
             current = (fingers[c - 1] if c > 0 else 0.0) + (fingers[c] if c < MIRROR_FINGERS else 0.0)
-            if current > 0:
+            if net == kind and current > 0:
                 columns.append((round(MIRROR_X0 + MIRROR_HALF * h + 0.57 + MIRROR_COLUMN * c, 3), current))
     return columns
 
