@@ -916,3 +916,23 @@ Review of the plan revised after the standby review
      - The logic's relock cases time the wake from the write that clears
        standby, so the lead is inside every relock figure, and the model's
        wake runs the lead and the 8-cycle preset from its own state.
+
+Reading of the clock output's spur
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - The README's spur rows read as clk_out's spur, but are vctl's ripple
+       times K_vco; clk_out also carries a reference-rate spur from the
+       divider's changing load on clk_int.
+     - low
+     - Both rows name their method and what they omit.
+     - README.

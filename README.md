@@ -21,8 +21,8 @@ The command benches print the figures, and the sign-off tool judges them against
 | highest frequency, band 7 at code 31 | 800 MHz or more | 1625 MHz | 1432 MHz | 2025 MHz | vco, extracted |
 | ring start-ups that fail (both latch states, band 0 code 0 and band 7 code 31, and every sweep point) | 0 | 0 | 0 | 0 | vco, extracted |
 | least overlap of adjacent bands | 10 % or more | 346 % | 254 % | 407 % | vco, extracted |
-| reference spur at 800 MHz | -35 dBc or lower | -81.1 dBc | -85.0 dBc | -83.8 dBc | spur, extracted |
-| reference spur, eight mismatch samples at tt | -35 dBc or lower | -83.3 to -78.0 dBc | | | spur, extracted |
+| reference spur at 800 MHz, vctl's ripple in lock times K_vco | -35 dBc or lower | -81.1 dBc | -85.0 dBc | -83.8 dBc | spur, extracted |
+| reference spur at 800 MHz, vctl's ripple in lock times K_vco, eight mismatch samples at tt | -35 dBc or lower | -83.3 to -78.0 dBc | | | spur, extracted |
 | lock at N = 16: both settling runs settle, the window holds within 1 ns with 16 clock edges in every cycle, corrections of the right sign from 2 ns and from a 20 ps kick | locks | yes | yes | yes | lock, settling runs and window run, extracted |
 | deterministic jitter, peak-to-peak TIE at 800 MHz | 20 ps or less | 6.7 ps | 8.8 ps | 5.2 ps | lock, window run, extracted |
 | static phase error | 150 ps or less | 6.1 ps | 2.4 ps | 5.8 ps | lock, window run's fit, extracted |
@@ -52,6 +52,8 @@ The command benches print the figures, and the sign-off tool judges them against
 | vint's worst departure from its code after the wake from hold, to the end of the preset, with the converter (goal) | 1/4 LSB or less | 0.412 LSB (missed) | 0.575 LSB (missed) | 0.448 LSB (missed) | hold, schematic and extracted block |
 | vint's distance from its code when the wake preset ends (goal) | 1/8 LSB or less | 0.028 LSB | 0.071 LSB | 0.013 LSB | hold, schematic and extracted block |
 | supply power of the pump, filter and DAC in hold standby, refreshes included (goal) | 0.3 mW or less | 0.120 mW | | | hold, schematic |
+
+The spur bench reads vctl's ripple alone. The divider's input load on clk_int changes with its state and moves clk_out's edges once a division, and that reference-rate spur is not in these figures.
 
 A row marked open is listed in `signoff/pending` with its reason, and so is every row of the specification whose part is not built yet (the supply ripple). Random jitter is an estimate from `.noise` and the ring's impulse sensitivity, not a simulated jitter. Relock is judged on the DAC's measured hold: the model bench runs the hold deck at its corner for vint's drift rate, and its logic cases relock from hold and deep standby and after 10 ms of hold standby.
 
